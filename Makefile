@@ -1,0 +1,29 @@
+# ilmrect build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := rectifier limiter reference pgood loadswitch
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists signoff test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# netlist one leaf as a subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+signoff: netlists
+	signoff run signoff/ilmrect.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+wake-up after a -6 dBm onset
+
+.include ../spice/ilmrect.spice
+.include rfsource.spice
+
+* -6 dBm available from the reader, onset at 10 ns
+xsource srcp srcn 0 rfsource amplitude=0.448 onset=10n
+vip srcp rfp 0
+vin srcn rfn 0
+xmacro rfp rfn vrec vout pgood pd 0 ilmrect
+
+* storage and sensor load
+cstore vrec 0 {cstore}
+rsensor vout 0 500k
+csensor vout 0 1p
+
+* PD held low by its driver
+vpd pd 0 0
+
+.save v(vrec) v(vout) v(pgood)
+.tran 1n 9.5u
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wakeup.dat v(vrec) v(vout) v(pgood)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""ilmrect measurement and model fitting"""

@@ -1,0 +1,285 @@
+"""Waveform measurements"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+RF_HZ = 915e6
+AVERAGE_CYCLES = 20
+SETTLED_RATIO = 0.01
+PGOOD_HIGH = 0.7
+PGOOD_LOW = 0.3
+
+COLUMNS = {
+    "pce": ["time", "v(rfp)", "v(rfn)", "i(vip)", "i(vin)", "v(vrec)", "i(vload)", "i(vstore)"],
+    "clamp": ["time", "v(rfp)", "v(rfn)", "i(vip)", "i(vin)", "v(vrec)"],
+    "threshold": ["time", "v(vrec)", "v(pgood)"],
+    "startup": ["time", "v(vrec)", "v(vref)", "v(refok)"],
+    "edges": ["time", "v(vrec)", "v(pgood)"],
+    "wakeup": ["time", "v(vrec)", "v(vout)", "v(pgood)"],
+    "brownout": ["time", "v(vrec)", "v(vout)", "v(pgood)"],
+}
+
+
+class MeasureError(Exception):
+    """A waveform that gives no valid figure."""
+
+
+def column_name(name):
+    name = name.strip().lower()
+    if name.endswith("#branch"):
+        return f"i({name[:-len('#branch')]})"
+    return name
+
+
+def read_waveform(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    header = [column_name(name) for name in lines[0].split()]
+    if header != columns:
+        raise MeasureError(f"{path} has columns {' '.join(header)}, expected {' '.join(columns)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(columns):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, expected {len(columns)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number} is not numeric") from error
+    if len(rows) < 3:
+        raise MeasureError(f"{path} holds {len(rows)} points, too few to measure")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds values that are not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path} has a time column that does not increase")
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+def window_mean(time, values, start, stop):
+    """Time average of a sampled signal between start and stop, by trapezoids."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def last_cycles(time, frequency, cycles):
+    """Start and stop of the last whole RF cycles of a run."""
+    stop = time[-1]
+    start = stop - cycles / frequency
+    if start < time[0]:
+        raise MeasureError(f"the run is shorter than {cycles} RF cycles")
+    return start, stop
+
+
+def delivered_power(wave, start, stop):
+    power = wave["v(rfp)"] * wave["i(vip)"] + wave["v(rfn)"] * wave["i(vin)"]
+    watts = window_mean(wave["time"], power, start, stop)
+    if watts <= 0:
+        raise MeasureError(f"input power is {watts:.3g} W, not positive: check the sign of the pin currents")
+    return watts
+
+
+def dbm(watts):
+    return 10 * math.log10(watts / 1e-3)
+
+
+def pce(wave, frequency=RF_HZ, cycles=AVERAGE_CYCLES):
+    """Efficiency from the pin powers over whole cycles, once the storage capacitor has settled."""
+    time = wave["time"]
+    start, stop = last_cycles(time, frequency, cycles)
+    power_in = delivered_power(wave, start, stop)
+    power_out = window_mean(time, wave["v(vrec)"] * wave["i(vload)"], start, stop)
+    load_current = window_mean(time, wave["i(vload)"], start, stop)
+    store_current = window_mean(time, wave["i(vstore)"], start, stop)
+    if load_current <= 0 or power_out <= 0:
+        raise MeasureError("the load draws no current: check the sign of i(vload)")
+    if abs(store_current) > SETTLED_RATIO * load_current:
+        raise MeasureError(f"VREC has not settled: the storage capacitor carries "
+                           f"{100 * store_current / load_current:.2g} % of the load current")
+    return {
+        "pce_pct": 100 * power_out / power_in,
+        "vrec_v": window_mean(time, wave["v(vrec)"], start, stop),
+        "pin_dbm": dbm(power_in),
+    }
+
+
+def clamp(wave, frequency=RF_HZ, cycles=AVERAGE_CYCLES):
+    """Peak VREC from onset, valid only when at least 0 dBm was delivered."""
+    start, stop = last_cycles(wave["time"], frequency, cycles)
+    pin = dbm(delivered_power(wave, start, stop))
+    if pin < 0:
+        raise MeasureError(f"only {pin:.2f} dBm was delivered, below the 0 dBm the clamp row needs")
+    return {"vrec_max_v": float(np.max(wave["v(vrec)"])), "pin_dbm": pin}
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, by linear interpolation."""
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def logic_edges(time, signal, supply):
+    """Rising and falling edges of a logic signal referenced to a moving supply, with hysteresis."""
+    high = signal > PGOOD_HIGH * supply
+    low = signal < PGOOD_LOW * supply
+    ratio = signal - 0.5 * supply
+    rises, falls = [], []
+    state = bool(high[0])
+    for index in range(1, len(time)):
+        if not state and high[index]:
+            state = True
+            rises.append(_last_crossing(time, ratio, index, rising=True))
+        elif state and low[index]:
+            state = False
+            falls.append(_last_crossing(time, ratio, index, rising=False))
+    return rises, falls
+
+
+def _last_crossing(time, ratio, index, rising):
+    found = crossings(time[: index + 1], ratio[: index + 1], 0.0, rising)
+    return float(found[-1]) if len(found) else float(time[index])
+
+
+def threshold(wave):
+    """Rising and falling thresholds of PGOOD from one VREC triangle."""
+    time, vrec = wave["time"], wave["v(vrec)"]
+    rises, falls = logic_edges(time, wave["v(pgood)"], vrec)
+    if len(rises) != 1 or len(falls) != 1:
+        raise MeasureError(f"expected one rising and one falling PGOOD edge, found {len(rises)} and {len(falls)}")
+    if falls[0] < rises[0]:
+        raise MeasureError("PGOOD fell before it rose: the triangle must start low")
+    rise = float(np.interp(rises[0], time, vrec))
+    fall = float(np.interp(falls[0], time, vrec))
+    return {"rise_v": rise, "fall_v": fall, "hyst_v": rise - fall}
+
+
+def settling_time(time, values, start, band=0.01):
+    """Time from start until values last leave the band around their final value."""
+    final = values[-1]
+    if start > time[-1]:
+        raise MeasureError("the settling window starts after the run ends")
+    tail = time >= time[-1] - 0.05 * (time[-1] - start)
+    if np.ptp(values[tail]) > 0.2 * band * abs(final):
+        raise MeasureError("the signal is still moving at the end of the run")
+    outside = (time >= start) & (np.abs(values - final) > band * abs(final))
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(time[min(last + 1, len(time) - 1)] - start)
+
+
+def startup(wave, minimum_vref=0.2):
+    """Reference settling after a VREC ramp."""
+    time, vrec, vref = wave["time"], wave["v(vrec)"], wave["v(vref)"]
+    if vref[-1] < minimum_vref:
+        raise MeasureError(f"VREF ends at {vref[-1]:.3g} V: the reference did not start")
+    ramp_end = crossings(time, vrec, 0.99 * vrec[-1], rising=True)
+    if not len(ramp_end):
+        raise MeasureError("VREC never reaches 99 % of its final value")
+    return {"settle_us": 1e6 * settling_time(time, vref, float(ramp_end[0])), "vref_v": float(vref[-1])}
+
+
+def edges(wave):
+    """Rising PGOOD edges over the run."""
+    rises, _ = logic_edges(wave["time"], wave["v(pgood)"], wave["v(vrec)"])
+    return {"pgood_edges": len(rises)}
+
+
+def wakeup(wave, onset, settle=1e-6, minimum_window=0.5e-6):
+    """Wake-up time after RF onset, and VOUT from settle after PGOOD rises."""
+    time, vrec = wave["time"], wave["v(vrec)"]
+    rises, _ = logic_edges(time, wave["v(pgood)"], vrec)
+    rises = [moment for moment in rises if moment >= onset]
+    if not rises:
+        raise MeasureError("PGOOD never rose after the onset")
+    first = rises[0]
+    window = time >= first + settle
+    if time[-1] - (first + settle) < minimum_window:
+        raise MeasureError("the run ends too soon after PGOOD rises to judge VOUT")
+    vout = wave["v(vout)"][window]
+    return {
+        "t_pgood_us": 1e6 * (first - onset),
+        "vrec_at_pgood_v": float(np.interp(first, time, vrec)),
+        "vout_v": [float(np.min(vout)), float(np.max(vout))],
+        "pgood_edges": len(rises),
+    }
+
+
+def brownout(wave, stop):
+    """VOUT at the PGOOD falling edge once the feed stops."""
+    time = wave["time"]
+    _, falls = logic_edges(time, wave["v(pgood)"], wave["v(vrec)"])
+    falls = [moment for moment in falls if moment >= stop]
+    if not falls:
+        raise MeasureError("PGOOD never fell after the feed stopped")
+    return {
+        "vout_at_fall_v": float(np.interp(falls[0], time, wave["v(vout)"])),
+        "t_fall_us": 1e6 * (falls[0] - stop),
+    }
+
+
+def measure(kind, path, onset=0.0, stop=0.0):
+    wave = read_waveform(path, COLUMNS[kind])
+    if kind == "pce":
+        return pce(wave)
+    if kind == "clamp":
+        return clamp(wave)
+    if kind == "threshold":
+        return threshold(wave)
+    if kind == "startup":
+        return startup(wave)
+    if kind == "edges":
+        return edges(wave)
+    if kind == "wakeup":
+        return wakeup(wave, onset)
+    return brownout(wave, stop)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ilmrect.measure", description="Figures from a bench waveform.")
+    parser.add_argument("kind", choices=sorted(COLUMNS))
+    parser.add_argument("file", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
+    parser.add_argument("--onset", type=float, default=0.0, help="RF onset time in s (wakeup)")
+    parser.add_argument("--stop", type=float, default=0.0, help="time the feed stops in s (brownout)")
+    args = parser.parse_args(argv)
+
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.file
+    print(f"measure {args.kind} from {path}", file=sys.stderr)
+    try:
+        figures = measure(args.kind, path, onset=args.onset, stop=args.stop)
+    except MeasureError as error:
+        print(f"measure {args.kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        for item in value if isinstance(value, list) else [value]:
+            print(f"{name} = {item:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

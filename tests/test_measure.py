@@ -1,0 +1,222 @@
+"""Measurement module tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from ilmrect import measure
+
+FREQUENCY = 915e6
+PERIOD = 1 / FREQUENCY
+
+
+def write_wave(path, columns, data):
+    lines = [" ".join(columns)]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(data)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def rf_wave(tmp_path, amplitude=0.8, resistance=1000.0, vrec=1.2, rload=15e3, store=0.0, cycles=40, sign=1.0):
+    """A differential sine into a resistive input, so each pin takes amplitude**2 / (2 R) on average."""
+    time = np.linspace(0, cycles * PERIOD, cycles * 200 + 1)
+    vp = amplitude * np.sin(2 * math.pi * FREQUENCY * time)
+    vn = -vp
+    ip = sign * vp / resistance
+    iload = np.full_like(time, vrec / rload)
+    columns = measure.COLUMNS["pce"]
+    data = [time, vp, vn, ip, -ip, np.full_like(time, vrec), iload, np.full_like(time, store)]
+    return write_wave(tmp_path / "pce.dat", columns, data)
+
+
+def read(path, kind):
+    return measure.read_waveform(path, measure.COLUMNS[kind])
+
+
+# pce
+
+def test_pce_of_known_sine(tmp_path):
+    figures = measure.pce(read(rf_wave(tmp_path), "pce"))
+    power_in = 2 * 0.8**2 / (2 * 1000.0)
+    power_out = 1.2**2 / 15e3
+    assert figures["pce_pct"] == pytest.approx(100 * power_out / power_in, rel=1e-3)
+    assert figures["pin_dbm"] == pytest.approx(10 * math.log10(power_in / 1e-3), abs=0.01)
+    assert figures["vrec_v"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_pce_catches_factor_of_two(tmp_path):
+    base = measure.pce(read(rf_wave(tmp_path), "pce"))["pce_pct"]
+    double = measure.pce(read(rf_wave(tmp_path, amplitude=0.8 * math.sqrt(2)), "pce"))["pce_pct"]
+    assert double == pytest.approx(base / 2, rel=1e-3)
+
+
+def test_pce_fails_on_reversed_current_sign(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.pce(read(rf_wave(tmp_path, sign=-1.0), "pce"))
+
+
+def test_pce_fails_before_settling(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.pce(read(rf_wave(tmp_path, store=0.05 * 1.2 / 15e3), "pce"))
+
+
+def test_pce_needs_whole_cycles(tmp_path):
+    with pytest.raises(measure.MeasureError, match="shorter than"):
+        measure.pce(read(rf_wave(tmp_path, cycles=10), "pce"))
+
+
+def test_partial_cycle_window_is_exact(tmp_path):
+    time = np.linspace(0, 1.0, 100001)
+    values = np.sin(2 * math.pi * 3 * time) + 0.5
+    assert measure.window_mean(time, values, 0.0, 1.0) == pytest.approx(0.5, abs=1e-6)
+
+
+# clamp
+
+def clamp_wave(tmp_path, peaks, amplitude=0.8):
+    time = np.linspace(0, 40 * PERIOD, 8001)
+    vp = amplitude * np.sin(2 * math.pi * FREQUENCY * time)
+    vrec = np.interp(time, np.linspace(0, time[-1], len(peaks)), peaks)
+    columns = measure.COLUMNS["clamp"]
+    return write_wave(tmp_path / "clamp.dat", columns, [time, vp, -vp, vp / 100.0, -vp / 100.0, vrec])
+
+
+@pytest.mark.parametrize("peaks", [[0.0, 1.93, 1.80, 1.75], [0.0, 1.75, 1.80, 1.93]])
+def test_clamp_takes_largest_in_either_order(tmp_path, peaks):
+    assert measure.clamp(read(clamp_wave(tmp_path, peaks), "clamp"))["vrec_max_v"] == pytest.approx(1.93, abs=1e-3)
+
+
+def test_clamp_refuses_below_zero_dbm(tmp_path):
+    with pytest.raises(measure.MeasureError, match="below the 0 dBm"):
+        measure.clamp(read(clamp_wave(tmp_path, [0.0, 1.8], amplitude=0.2), "clamp"))
+
+
+# thresholds and edges
+
+def triangle(tmp_path, rise=1.45, fall=1.30, swapped=False):
+    time = np.linspace(0, 200e-6, 20001)
+    vrec = 1.1 + 0.6 * (1 - np.abs(time / 100e-6 - 1))
+    up = time < 100e-6
+    good = np.where(up, vrec > rise, vrec > fall)
+    if swapped:
+        good = np.where(up, vrec > fall, vrec > rise)
+    pgood = np.where(good, vrec, 0.0)
+    return write_wave(tmp_path / "threshold.dat", measure.COLUMNS["threshold"], [time, vrec, pgood])
+
+
+def test_threshold_of_known_triangle(tmp_path):
+    figures = measure.threshold(read(triangle(tmp_path), "threshold"))
+    assert figures["rise_v"] == pytest.approx(1.45, abs=2e-3)
+    assert figures["fall_v"] == pytest.approx(1.30, abs=2e-3)
+    assert figures["hyst_v"] == pytest.approx(0.15, abs=4e-3)
+
+
+def test_threshold_keeps_edges_apart(tmp_path):
+    figures = measure.threshold(read(triangle(tmp_path, swapped=True), "threshold"))
+    assert figures["rise_v"] == pytest.approx(1.30, abs=2e-3)
+    assert figures["hyst_v"] < 0
+
+
+def test_threshold_needs_one_edge_each(tmp_path):
+    path = triangle(tmp_path, rise=2.0, fall=2.0)
+    with pytest.raises(measure.MeasureError, match="one rising and one falling"):
+        measure.threshold(read(path, "threshold"))
+
+
+def test_edges_counts_rises_only(tmp_path):
+    time = np.linspace(0, 10e-6, 10001)
+    vrec = np.full_like(time, 1.5)
+    pgood = np.where((time > 2e-6) & (time < 4e-6) | (time > 6e-6), 1.5, 0.0)
+    path = write_wave(tmp_path / "edges.dat", measure.COLUMNS["edges"], [time, vrec, pgood])
+    assert measure.edges(read(path, "edges"))["pgood_edges"] == 2
+
+
+# startup
+
+def startup_wave(tmp_path, final=0.6, tau=1e-6, ramp=1e-6):
+    time = np.linspace(0, 20e-6, 20001)
+    vrec = 1.5 * np.clip(time / ramp, 0, 1)
+    vref = final * (1 - np.exp(-np.clip(time - ramp, 0, None) / tau))
+    refok = np.where(time > 8e-6, vrec, 0.0)
+    return write_wave(tmp_path / "startup.dat", measure.COLUMNS["startup"], [time, vrec, vref, refok])
+
+
+def test_startup_settling_of_known_exponential(tmp_path):
+    figures = measure.startup(read(startup_wave(tmp_path), "startup"))
+    ramp_end = 0.99e-6
+    assert figures["settle_us"] == pytest.approx(1e6 * (1e-6 - ramp_end) + math.log(100), abs=0.02)
+    assert figures["vref_v"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_startup_fails_in_zero_current_state(tmp_path):
+    with pytest.raises(measure.MeasureError, match="did not start"):
+        measure.startup(read(startup_wave(tmp_path, final=0.0), "startup"))
+
+
+# wake-up and brown-out
+
+def wakeup_wave(tmp_path, vout_levels):
+    time = np.linspace(0, 10e-6, 10001)
+    vrec = np.clip(time / 4e-6, 0, 1) * 1.6
+    pgood = np.where(time > 3.5e-6, vrec, 0.0)
+    vout = np.where(time > 4.4e-6, np.interp(time, np.linspace(4.5e-6, 10e-6, len(vout_levels)), vout_levels), 0.0)
+    return write_wave(tmp_path / "wakeup.dat", measure.COLUMNS["wakeup"], [time, vrec, vout, pgood])
+
+
+@pytest.mark.parametrize("levels", [[1.2, 1.5, 1.6], [1.6, 1.5, 1.2]])
+def test_wakeup_picks_least_and_greatest_in_either_order(tmp_path, levels):
+    figures = measure.wakeup(read(wakeup_wave(tmp_path, levels), "wakeup"), onset=0.5e-6)
+    assert figures["t_pgood_us"] == pytest.approx(3.0, abs=0.01)
+    assert figures["vout_v"] == pytest.approx([1.2, 1.6], abs=1e-3)
+    assert figures["vrec_at_pgood_v"] == pytest.approx(1.4, abs=0.01)
+    assert figures["pgood_edges"] == 1
+
+
+def test_brownout_takes_vout_at_falling_edge(tmp_path):
+    time = np.linspace(0, 10e-6, 10001)
+    vrec = np.where(time < 2e-6, 1.6, 1.6 - 0.1e6 * (time - 2e-6))
+    pgood = np.where(vrec > 1.3, vrec, 0.0)
+    vout = vrec - 0.01
+    path = write_wave(tmp_path / "brownout.dat", measure.COLUMNS["brownout"], [time, vrec, vout, pgood])
+    figures = measure.brownout(read(path, "brownout"), stop=2e-6)
+    assert figures["vout_at_fall_v"] == pytest.approx(1.29, abs=2e-3)
+    assert figures["t_fall_us"] == pytest.approx(3.0, abs=0.01)
+
+
+# bad files
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        read(tmp_path / "absent.dat", "pce")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = rf_wave(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="not numeric"):
+        read(path, "pce")
+
+
+def test_truncated_row_fails(tmp_path):
+    path = rf_wave(tmp_path)
+    path.write_text(path.read_text() + "1.0e-6 0.1\n")
+    with pytest.raises(measure.MeasureError, match="fields"):
+        read(path, "pce")
+
+
+def test_wrong_columns_fail(tmp_path):
+    path = rf_wave(tmp_path)
+    with pytest.raises(measure.MeasureError, match="expected"):
+        read(path, "clamp")
+
+
+def test_command_prints_figures_and_fails_cleanly(tmp_path, monkeypatch, capsys):
+    rf_wave(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["pce", "pce.dat"]) == 0
+    assert "pce_pct = " in capsys.readouterr().out
+    assert measure.main(["pce", "absent.dat"]) == 1
+    assert capsys.readouterr().out == ""
