@@ -5,7 +5,7 @@
 * The carrier ramps in over ten cycles from onset. amplitude is the
 * open-circuit differential peak, so the available power is
 * amplitude**2 / 800 W.
-.subckt rfsource RFP RFN VSS amplitude=0.448 onset=0 lseries=19n
+.subckt rfsource RFP RFN VSS amplitude=0.448 onset=0 lseries=140n
 .param frequency=915e6
 .param ramp={10/frequency}
 .param rloss={2*3.14159265*frequency*lseries/30}

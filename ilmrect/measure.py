@@ -13,6 +13,8 @@ AVERAGE_CYCLES = 20
 SETTLED_RATIO = 0.01
 PGOOD_HIGH = 0.7
 PGOOD_LOW = 0.3
+PGOOD_HIGH_FLOOR_V = 0.5
+PGOOD_LOW_FLOOR_V = 0.2
 
 COLUMNS = {
     "pce": ["time", "v(rfp)", "v(rfn)", "i(vip)", "i(vin)", "v(vrec)", "i(vload)", "i(vstore)"],
@@ -145,8 +147,10 @@ def crossings(time, values, level, rising):
 
 def logic_edges(time, signal, supply):
     """Rising and falling edges of a logic signal referenced to a moving supply, with hysteresis."""
-    high = signal > PGOOD_HIGH * supply
-    low = signal < PGOOD_LOW * supply
+    # Hold a floor under both levels, because near VREC = 0 every signal is
+    # within a fraction of the supply and noise would count as edges.
+    high = signal > np.maximum(PGOOD_HIGH * supply, PGOOD_HIGH_FLOOR_V)
+    low = signal < np.maximum(PGOOD_LOW * supply, PGOOD_LOW_FLOOR_V)
     ratio = signal - 0.5 * supply
     rises, falls = [], []
     state = bool(high[0])

@@ -132,6 +132,14 @@ def test_edges_counts_rises_only(tmp_path):
     assert measure.edges(read(path, "edges"))["pgood_edges"] == 2
 
 
+def test_edges_ignore_noise_before_supply_rises(tmp_path):
+    time = np.linspace(0, 10e-6, 10001)
+    vrec = np.clip(time / 5e-6, 0, 1) * 1.5
+    pgood = 0.02 * (1 + np.sin(2 * np.pi * time / 1e-7)) * (time < 1e-6)
+    path = write_wave(tmp_path / "edges.dat", measure.COLUMNS["edges"], [time, vrec, pgood])
+    assert measure.edges(read(path, "edges"))["pgood_edges"] == 0
+
+
 # startup
 
 def startup_wave(tmp_path, final=0.6, tau=1e-6, ramp=1e-6):

@@ -1,0 +1,229 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 0 -700 0 0 {name=p1 lab=RFP}
+C {devices/iopin.sym} 0 -680 0 0 {name=p2 lab=RFN}
+C {devices/iopin.sym} 0 -660 0 0 {name=p3 lab=VREC}
+C {devices/iopin.sym} 0 -640 0 0 {name=p4 lab=VSS}
+T {differential-drive rectifier, two stacked bridges} 0 -800 0 0 0.4 0.4 {}
+T {Each bridge is a cross-coupled pair of CMOS inverters whose gates take the opposite RF phase,
+so the conducting devices see the full differential swing and the threshold drop cancels
+("High-efficiency Rectifier for Passive RF Energy Harvesting Devices", Section 3, Fig. 1). Widths were raised
+until PCE at ss_cold stopped improving, as in "RF energy harvesting system for wireless intraocular
+pressure monitoring", Section 3.4.} 0 -760 0 0 0.25 0.25 {}
+T {stage 1 (VSS to MID)} 160 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -420 0 0 {name=C1A model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -450 0 0 {name=l1 lab=A1}
+C {devices/lab_pin.sym} 200 -390 0 0 {name=l2 lab=RFP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -420 0 0 {name=C1B model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -450 0 0 {name=l3 lab=B1}
+C {devices/lab_pin.sym} 500 -390 0 0 {name=l4 lab=RFN}
+T {21 x 21 um, 0.90 pF (0.79 pF at low cap):
+over ten times the 77 fF worst-case load
+of node A1 or B1 (gates, junctions, wire)} 240 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M1PA
+L=0.15
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -230 0 1 {name=l5 lab=MID}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l6 lab=B1}
+C {devices/lab_pin.sym} 220 -170 0 1 {name=l7 lab=A1}
+C {devices/lab_pin.sym} 220 -200 0 1 {name=l8 lab=MID}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M1PB
+L=0.15
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -230 0 1 {name=l9 lab=MID}
+C {devices/lab_pin.sym} 480 -200 0 0 {name=l10 lab=A1}
+C {devices/lab_pin.sym} 520 -170 0 1 {name=l11 lab=B1}
+C {devices/lab_pin.sym} 520 -200 0 1 {name=l12 lab=MID}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1NA
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l13 lab=A1}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l14 lab=B1}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=M1NB
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l17 lab=B1}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l18 lab=A1}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l20 lab=VSS}
+T {PMOS twice the NMOS width
+to match on-resistance} 250 -160 0 0 0.2 0.2 {}
+T {lvt NMOS W 10: half the PMOS width,
+since the lvt NMOS has the stronger drive} 250 40 0 0 0.2 0.2 {}
+T {stage 2 (MID to VREC)} 960 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -420 0 0 {name=C2A model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -450 0 0 {name=l21 lab=A2}
+C {devices/lab_pin.sym} 1000 -390 0 0 {name=l22 lab=RFP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -420 0 0 {name=C2B model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -450 0 0 {name=l23 lab=B2}
+C {devices/lab_pin.sym} 1300 -390 0 0 {name=l24 lab=RFN}
+T {24 x 24 um, 1.17 pF (1.04 pF at low cap):
+over ten times the 99 fF worst-case load
+of node A2 or B2} 1040 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M2PA
+L=0.15
+W=30
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -230 0 1 {name=l25 lab=VREC}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l26 lab=B2}
+C {devices/lab_pin.sym} 1020 -170 0 1 {name=l27 lab=A2}
+C {devices/lab_pin.sym} 1020 -200 0 1 {name=l28 lab=VREC}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=M2PB
+L=0.15
+W=30
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -230 0 1 {name=l29 lab=VREC}
+C {devices/lab_pin.sym} 1280 -200 0 0 {name=l30 lab=A2}
+C {devices/lab_pin.sym} 1320 -170 0 1 {name=l31 lab=B2}
+C {devices/lab_pin.sym} 1320 -200 0 1 {name=l32 lab=VREC}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M2NA
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l33 lab=A2}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l34 lab=B2}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l35 lab=MID}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l36 lab=MID}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=M2NB
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l37 lab=B2}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l38 lab=A2}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l39 lab=MID}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=l40 lab=MID}
+T {W 30: the stage-2 PMOS has the least gate
+drive at ss_cold; 1.5 times the stage-1 PMOS
+is worth 2 points there, W 40 only 0.3 more} 1050 -160 0 0 0.2 0.2 {}
+T {W 10 in deep n-well, p-well on MID (own source),
+so the upper bridge has no body effect;
+W 15 gained nothing at ss_cold} 1050 40 0 0 0.2 0.2 {}
+T {estimated loads (wire, MIM bottom plate, deep n-well)} 0 170 0 0 0.3 0.3 {}
+C {devices/capa.sym} 100 250 0 0 {name=CwRFP m=1 value=47f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 100 220 0 0 {name=l41 lab=RFP}
+C {devices/lab_pin.sym} 100 280 0 0 {name=l42 lab=VSS}
+C {devices/capa.sym} 250 250 0 0 {name=CwRFN m=1 value=47f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 250 220 0 0 {name=l43 lab=RFN}
+C {devices/lab_pin.sym} 250 280 0 0 {name=l44 lab=VSS}
+T {wire estimate: 20 fF of pin route plus
+the met3 bottom plates of two MIMs
+(12 and 15 fF)} 40 300 0 0 0.18 0.18 {}
+C {devices/capa.sym} 450 250 0 0 {name=CwA1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 450 220 0 0 {name=l45 lab=A1}
+C {devices/lab_pin.sym} 450 280 0 0 {name=l46 lab=VSS}
+C {devices/capa.sym} 550 250 0 0 {name=CwB1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 550 220 0 0 {name=l47 lab=B1}
+C {devices/lab_pin.sym} 550 280 0 0 {name=l48 lab=VSS}
+C {devices/capa.sym} 650 250 0 0 {name=CwA2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 650 220 0 0 {name=l49 lab=A2}
+C {devices/lab_pin.sym} 650 280 0 0 {name=l50 lab=VSS}
+C {devices/capa.sym} 750 250 0 0 {name=CwB2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 750 220 0 0 {name=l51 lab=B2}
+C {devices/lab_pin.sym} 750 280 0 0 {name=l52 lab=VSS}
+T {wire estimate: local routes
+of the bridge nodes} 440 300 0 0 0.18 0.18 {}
+C {devices/capa.sym} 900 250 0 0 {name=CwMID m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 900 220 0 0 {name=l53 lab=MID}
+C {devices/lab_pin.sym} 900 280 0 0 {name=l54 lab=VSS}
+T {wire estimate:
+stage-to-stage route} 880 300 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1100 250 0 0 {name=CwPWDN m=1 value=62f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1100 220 0 0 {name=l55 lab=VREC}
+C {devices/lab_pin.sym} 1100 280 0 0 {name=l56 lab=MID}
+C {devices/capa.sym} 1250 250 0 0 {name=CwDNSUB m=1 value=61f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1250 220 0 0 {name=l57 lab=VREC}
+C {devices/lab_pin.sym} 1250 280 0 0 {name=l58 lab=VSS}
+T {Deep n-well junction estimate, linear: p-well (MID) to deep n-well (VREC), 168 um2 and 52 um,
+and deep n-well to substrate, 360 um2 and 76 um, from the kit's cj and cjsw at the operating bias.
+The kit's diode_pw2dn and diode_ps2dn are not used because their series resistance, scaled by area,
+stops the ngspice transient (timestep too small) or skews PCE by several points.} 1080 300 0 0 0.18 0.18 {}
