@@ -6,7 +6,7 @@ CELLS := rectifier limiter reference pgood loadswitch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists signoff test clean
+.PHONY: all netlists symbols signoff test clean
 
 all: netlists
 
@@ -18,6 +18,10 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+# regenerate the leaf symbols from their port lists
+symbols:
+	$(PYTHON) xschem/make_symbols.py
 
 signoff: netlists
 	signoff run signoff/ilmrect.toml

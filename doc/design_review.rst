@@ -109,3 +109,60 @@ Findings on the plan
      - The function rows use 100 pF, the switch turns on over about 1 us,
        and the sensor load is 500 kohm parallel 1 pF.
      - wakeup bench, rows ``function`` and ``function_typical``
+
+Findings of the second reading
+------------------------------
+
+The second reading worked four cases through the plan by hand. Each case
+that held is kept below, with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With REFOK high, VREC steady at 1.5 V and the shunt gate low, the
+       field steps to 0 dBm. About 0.5 mA charges the storage capacitor, so
+       VREC passes 1.95 V within about 10 ns on 10 pF, while the OTA has
+       under 0.4 uA to lift the shunt gate. The clamp row only tests the
+       onset, when the onset clamp is still active.
+     - blocks
+     - A fast path stays armed after REFOK and acts between VCLAMP and
+       1.95 V.
+     - clampstep bench, row ``clamp_step`` at 10 and 100 pF
+   * - S2
+     - The PCE bench starts VREC from ``.ic`` and stops after about 50
+       cycles, when half of the starting error is still there. The storage
+       capacitor then carries part of the load current, so a starting value
+       near the target can pass both the PCE and the VREC rows.
+     - blocks
+     - The measurement refuses a run whose storage capacitor still carries
+       more than 1 % of the load current over the last 20 cycles, and the
+       bench runs about 350 cycles from the first trial's end state.
+     - pce bench, and the measurement test on an unsettled run
+   * - S3
+     - The divider tap follows the comparator. VREC held at 1.35 V while
+       VREF is still near zero lets the comparator select the falling tap,
+       so REFOK later raises PGOOD at 1.35 V, below VRISE. Releasing PD at
+       a steady 1.35 V lets a comparator that is still powering up latch
+       PGOOD high.
+     - blocks
+     - While REFOK is low or PD is high the comparator output is forced low
+       and the rising tap is selected, and PGOOD is enabled only after the
+       comparator has settled.
+     - pgstart bench, row ``pgood_no_early_edge``
+   * - S4
+     - The model's fits cover the rectifier, the load and the input
+       impedance, but not the reference settling, the REFOK delay or the
+       comparator delay. A corner whose REFOK delay takes the transistors
+       past 8 us would pass the model's wake-up row at about 3.5 us.
+     - blocks
+     - The model fits the REFOK delay, VRISE and the comparator delay from
+       transistor runs at each corner, and its wake-up time is compared
+       with the transistor wakeup bench at each corner.
+     - model bench (not built yet)

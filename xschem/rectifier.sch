@@ -11,9 +11,9 @@ C {devices/iopin.sym} 0 -640 0 0 {name=p4 lab=VSS}
 T {differential-drive rectifier, two stacked bridges} 0 -800 0 0 0.4 0.4 {}
 T {Each bridge is a cross-coupled pair of CMOS inverters whose gates take the opposite RF phase,
 so the conducting devices see the full differential swing and the threshold drop cancels
-("High-efficiency Rectifier for Passive RF Energy Harvesting Devices", Section 3, Fig. 1). Widths were raised
-until PCE at ss_cold stopped improving, as in "RF energy harvesting system for wireless intraocular
-pressure monitoring", Section 3.4.} 0 -760 0 0 0.25 0.25 {}
+("High-efficiency Rectifier for Passive RF Energy Harvesting Devices", Section 3, Fig. 1). Sizes were set at ss_cold
+with 251 uW delivered into 15 kohm parallel 10 pF, changing one device pair at a time (PCE 74 % with the sizes shown).
+Differential input 105 fF parallel 3.5 kohm at ss_cold, 109 fF parallel 3.3 kohm at tt.} 0 -760 0 0 0.25 0.25 {}
 T {stage 1 (VSS to MID)} 160 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -420 0 0 {name=C1A model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -450 0 0 {name=l1 lab=A1}
@@ -22,8 +22,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -420 0 0 {name=C1B model=cap_mim_m3_1 W=21
 C {devices/lab_pin.sym} 500 -450 0 0 {name=l3 lab=B1}
 C {devices/lab_pin.sym} 500 -390 0 0 {name=l4 lab=RFN}
 T {21 x 21 um, 0.90 pF (0.79 pF at low cap):
-over ten times the 77 fF worst-case load
-of node A1 or B1 (gates, junctions, wire)} 240 -460 0 0 0.2 0.2 {}
+over ten times the 58 fF that node A1 or B1
+loads it with at most (ff_hot, over the swing)} 240 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M1PA
 L=0.15
 W=20
@@ -96,10 +96,9 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l17 lab=B1}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l18 lab=A1}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l20 lab=VSS}
-T {PMOS twice the NMOS width
-to match on-resistance} 250 -160 0 0 0.2 0.2 {}
-T {lvt NMOS W 10: half the PMOS width,
-since the lvt NMOS has the stronger drive} 250 40 0 0 0.2 0.2 {}
+T {W 20: W 30 lost 2 points at ss_cold} 250 -160 0 0 0.2 0.2 {}
+T {lvt NMOS W 10: W 5 lost 10 points
+at ss_cold} 250 40 0 0 0.2 0.2 {}
 T {stage 2 (MID to VREC)} 960 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -420 0 0 {name=C2A model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -450 0 0 {name=l21 lab=A2}
@@ -108,8 +107,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -420 0 0 {name=C2B model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1300 -450 0 0 {name=l23 lab=B2}
 C {devices/lab_pin.sym} 1300 -390 0 0 {name=l24 lab=RFN}
 T {24 x 24 um, 1.17 pF (1.04 pF at low cap):
-over ten times the 99 fF worst-case load
-of node A2 or B2} 1040 -460 0 0 0.2 0.2 {}
+over ten times the 73 fF of node A2 or B2} 1040 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M2PA
 L=0.15
 W=30
@@ -183,11 +181,11 @@ C {devices/lab_pin.sym} 1280 0 0 0 {name=l38 lab=A2}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l39 lab=MID}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l40 lab=MID}
 T {W 30: the stage-2 PMOS has the least gate
-drive at ss_cold; 1.5 times the stage-1 PMOS
-is worth 2 points there, W 40 only 0.3 more} 1050 -160 0 0 0.2 0.2 {}
+drive at ss_cold; W 20 lost 5 points there,
+and W 40 gained 2, within the settling spread} 1050 -160 0 0 0.2 0.2 {}
 T {W 10 in deep n-well, p-well on MID (own source),
 so the upper bridge has no body effect;
-W 15 gained nothing at ss_cold} 1050 40 0 0 0.2 0.2 {}
+W 15 lost 8 points at ss_cold} 1050 40 0 0 0.2 0.2 {}
 T {estimated loads (wire, MIM bottom plate, deep n-well)} 0 170 0 0 0.3 0.3 {}
 C {devices/capa.sym} 100 250 0 0 {name=CwRFP m=1 value=47f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 100 220 0 0 {name=l41 lab=RFP}
@@ -213,6 +211,9 @@ C {devices/lab_pin.sym} 750 280 0 0 {name=l52 lab=VSS}
 T {wire estimate: local routes
 of the bridge nodes} 440 300 0 0 0.18 0.18 {}
 C {devices/capa.sym} 900 250 0 0 {name=CwMID m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1400 250 0 0 {name=CwNW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1400 220 0 0 {name=l59 lab=MID}
+C {devices/lab_pin.sym} 1400 280 0 0 {name=l60 lab=VSS}
 C {devices/lab_pin.sym} 900 220 0 0 {name=l53 lab=MID}
 C {devices/lab_pin.sym} 900 280 0 0 {name=l54 lab=VSS}
 T {wire estimate:
@@ -220,10 +221,17 @@ stage-to-stage route} 880 300 0 0 0.18 0.18 {}
 C {devices/capa.sym} 1100 250 0 0 {name=CwPWDN m=1 value=62f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1100 220 0 0 {name=l55 lab=VREC}
 C {devices/lab_pin.sym} 1100 280 0 0 {name=l56 lab=MID}
-C {devices/capa.sym} 1250 250 0 0 {name=CwDNSUB m=1 value=61f footprint=1206 device="ceramic capacitor"}
+C {sky130_fd_pr/diode.sym} 1250 250 0 0 {name=DDNSUB
+model=model__parasitic__diode_ps2dn
+area=360
+perim=76
+spiceprefix=X
+}
 C {devices/lab_pin.sym} 1250 220 0 0 {name=l57 lab=VREC}
 C {devices/lab_pin.sym} 1250 280 0 0 {name=l58 lab=VSS}
-T {Deep n-well junction estimate, linear: p-well (MID) to deep n-well (VREC), 168 um2 and 52 um,
-and deep n-well to substrate, 360 um2 and 76 um, from the kit's cj and cjsw at the operating bias.
-The kit's diode_pw2dn and diode_ps2dn are not used because their series resistance, scaled by area,
-stops the ngspice transient (timestep too small) or skews PCE by several points.} 1080 300 0 0 0.18 0.18 {}
+T {Deep n-well junctions of the stage-2 NMOS. Deep n-well (VREC) to substrate is the kit's diode_ps2dn,
+360 um2 and 76 um. P-well (MID) to deep n-well stays a linear 62 fF (168 um2 and 52 um, the kit's
+diode_pw2dn at 0.9 V reverse): the kit's diode_pw2dn carries a series resistance of 0.9 nohm per um2,
+and its internal node stopped the trapezoidal transient at ff_hot (timestep too small) at 5 of 8 drive levels.
+The n-well of the stage-1 PMOS (MID, about 90 um2 and 38 um) has no substrate diode in the kit's combined
+models and is a linear 20 fF from the ps2nw junction data.} 1080 300 0 0 0.18 0.18 {}
