@@ -22,7 +22,7 @@ csensor vout 0 1p
 evref vref 0 xmacro.vref 0 1
 erefok refok 0 xmacro.refok 0 1
 
-.save v(vrec) v(vref) v(refok)
+.save v(source) v(vrec) v(vref) v(refok)
 .tran 20n {tramp+25u}
 
 .control
@@ -31,6 +31,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata startup.dat v(vrec) v(vref) v(refok)
+wrdata startup.dat v(source) v(vrec) v(vref) v(refok)
 .endc
 .end

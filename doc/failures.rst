@@ -36,3 +36,26 @@ The edge count compared PGOOD with 70 % and 30 % of VREC only. Near
 VREC = 0 a few millivolts of PGOOD passed as high, so a run could show a
 rising edge before the rail existed. The levels now have floors of 0.5 V
 (high) and 0.2 V (low), and a test feeds a small ripple on a rising rail.
+
+Deep n-well diode stops the transient at ff_hot
+-----------------------------------------------
+
+Scratch runs of the rectifier alone at ff_hot stopped with "timestep too
+small" at 5 of 8 drive levels once the p-well to deep n-well junction of the
+stage-2 NMOS was drawn as the kit's ``diode_pw2dn``. Its tiny series
+resistance adds a very stiff internal node. The deep n-well to substrate
+junction stays the kit's ``diode_ps2dn`` (0 of 8 failed), and the p-well
+junction is a linear 62 fF capacitor, as its schematic text says. Gear
+integration also cures it, but would have changed the method of every bench.
+
+PCE bench near its own settling test
+------------------------------------
+
+The first two-trial pce bench ramped the carrier in from t = 0, which pulled
+VREC down by about 100 mV. The rectifier's output resistance is 50 to
+130 kohm, far above the 15 kohm load, so VREC recovered slowly, and at
+ss_cold the storage capacitor still carried 0.92 % and 0.96 % of the load
+current at the end (``signoff sim pce --corner ss_cold``), just inside the
+1 % that the measurement allows. The bench now starts with the carrier at
+full amplitude and takes the second trial's starting VREC from the first
+trial's load current. The same corner then settles to 0.06 %.

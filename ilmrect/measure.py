@@ -20,7 +20,7 @@ COLUMNS = {
     "pce": ["time", "v(rfp)", "v(rfn)", "i(vip)", "i(vin)", "v(vrec)", "i(vload)", "i(vstore)"],
     "clamp": ["time", "v(rfp)", "v(rfn)", "i(vip)", "i(vin)", "v(vrec)"],
     "threshold": ["time", "v(vrec)", "v(pgood)"],
-    "startup": ["time", "v(vrec)", "v(vref)", "v(refok)"],
+    "startup": ["time", "v(source)", "v(vrec)", "v(vref)", "v(refok)"],
     "edges": ["time", "v(vrec)", "v(pgood)"],
     "wakeup": ["time", "v(vrec)", "v(vout)", "v(pgood)"],
     "brownout": ["time", "v(vrec)", "v(vout)", "v(pgood)"],
@@ -198,14 +198,23 @@ def settling_time(time, values, start, band=0.01):
 
 
 def startup(wave, minimum_vref=0.2):
-    """Reference settling after a VREC ramp."""
-    time, vrec, vref = wave["time"], wave["v(vrec)"], wave["v(vref)"]
+    """Reference settling from the end of the supply ramp, and VREF's error when REFOK rises."""
+    time, source, vref = wave["time"], wave["v(source)"], wave["v(vref)"]
     if vref[-1] < minimum_vref:
         raise MeasureError(f"VREF ends at {vref[-1]:.3g} V: the reference did not start")
-    ramp_end = crossings(time, vrec, 0.99 * vrec[-1], rising=True)
-    if not len(ramp_end):
-        raise MeasureError("VREC never reaches 99 % of its final value")
-    return {"settle_us": 1e6 * settling_time(time, vref, float(ramp_end[0])), "vref_v": float(vref[-1])}
+
+    # take the ramp end from the source, because the limiter can hold VREC below it
+    if source[-1] <= 0:
+        raise MeasureError("the supply source never rises")
+    ramp_end = float(time[np.nonzero(source >= 0.999 * source[-1])[0][0]])
+    figures = {"settle_us": 1e6 * settling_time(time, vref, ramp_end), "vref_v": float(vref[-1])}
+
+    rises, _ = logic_edges(time, wave["v(refok)"], wave["v(vrec)"])
+    if not rises:
+        raise MeasureError("REFOK never rose")
+    at_refok = float(np.interp(rises[0], time, vref))
+    figures["refok_error_pct"] = 100 * abs(at_refok - vref[-1]) / vref[-1]
+    return figures
 
 
 def edges(wave):

@@ -142,24 +142,42 @@ def test_edges_ignore_noise_before_supply_rises(tmp_path):
 
 # startup
 
-def startup_wave(tmp_path, final=0.6, tau=1e-6, ramp=1e-6):
+def startup_wave(tmp_path, final=0.6, tau=1e-6, ramp=1e-6, refok_at=8e-6, clamp=1.5):
     time = np.linspace(0, 20e-6, 20001)
-    vrec = 1.5 * np.clip(time / ramp, 0, 1)
+    source = 1.95 * np.clip(time / ramp, 0, 1)
+    vrec = np.minimum(source, clamp)
     vref = final * (1 - np.exp(-np.clip(time - ramp, 0, None) / tau))
-    refok = np.where(time > 8e-6, vrec, 0.0)
-    return write_wave(tmp_path / "startup.dat", measure.COLUMNS["startup"], [time, vrec, vref, refok])
+    refok = np.where(time > refok_at, vrec, 0.0)
+    columns = [time, source, vrec, vref, refok]
+    return write_wave(tmp_path / "startup.dat", measure.COLUMNS["startup"], columns)
 
 
 def test_startup_settling_of_known_exponential(tmp_path):
     figures = measure.startup(read(startup_wave(tmp_path), "startup"))
-    ramp_end = 0.99e-6
-    assert figures["settle_us"] == pytest.approx(1e6 * (1e-6 - ramp_end) + math.log(100), abs=0.02)
+    assert figures["settle_us"] == pytest.approx(math.log(100), abs=0.02)
     assert figures["vref_v"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_startup_counts_from_ramp_end_when_vrec_is_clamped(tmp_path):
+    figures = measure.startup(read(startup_wave(tmp_path, ramp=5e-6, clamp=1.2), "startup"))
+    assert figures["settle_us"] == pytest.approx(math.log(100), abs=0.02)
+
+
+def test_startup_refok_error_of_early_refok(tmp_path):
+    early = measure.startup(read(startup_wave(tmp_path, refok_at=1e-6 + math.log(10) * 1e-6), "startup"))
+    late = measure.startup(read(startup_wave(tmp_path, refok_at=8e-6), "startup"))
+    assert early["refok_error_pct"] == pytest.approx(10, abs=0.1)
+    assert late["refok_error_pct"] < 0.1
 
 
 def test_startup_fails_in_zero_current_state(tmp_path):
     with pytest.raises(measure.MeasureError, match="did not start"):
         measure.startup(read(startup_wave(tmp_path, final=0.0), "startup"))
+
+
+def test_startup_fails_without_refok(tmp_path):
+    with pytest.raises(measure.MeasureError, match="REFOK never rose"):
+        measure.startup(read(startup_wave(tmp_path, refok_at=1.0), "startup"))
 
 
 # wake-up and brown-out

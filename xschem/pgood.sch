@@ -15,575 +15,8 @@ C {devices/ipin.sym} 0 -20 0 0 {name=p5 lab=PD}
 C {devices/iopin.sym} 0 0 0 0 {name=p6 lab=VSS}
 C {devices/opin.sym} 0 20 0 0 {name=p7 lab=PGOOD}
 C {devices/opin.sym} 0 40 0 0 {name=p8 lab=SW_N}
-T {Divider: 63 equal 0.35 x 50 um units (23 Mohm, 65 nA at 1.5 V). Rising tap TB = 26/63, falling tap TA = 28/63,} 300 -200 0 0 0.25 0.25 {}
-T {so VRISE = 2.42 VREF (1.46 V) and VFALL = 2.17 VREF (1.31 V). Units are interleaved in one row so the ratio only sees gradients.} 300 -170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 100 0 0 {name=RD1
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 300 70 0 1 {name=l1 lab=DB1}
-C {devices/lab_pin.sym} 300 130 0 1 {name=l2 lab=VSS}
-C {devices/lab_pin.sym} 280 100 0 0 {name=l3 lab=VSS}
-T {divider unit} 240 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 100 0 0 {name=RD2
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 70 0 1 {name=l4 lab=DB2}
-C {devices/lab_pin.sym} 560 130 0 1 {name=l5 lab=DB1}
-C {devices/lab_pin.sym} 540 100 0 0 {name=l6 lab=VSS}
-T {divider unit} 500 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 100 0 0 {name=RD3
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 820 70 0 1 {name=l7 lab=DB3}
-C {devices/lab_pin.sym} 820 130 0 1 {name=l8 lab=DB2}
-C {devices/lab_pin.sym} 800 100 0 0 {name=l9 lab=VSS}
-T {divider unit} 760 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 100 0 0 {name=RD4
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1080 70 0 1 {name=l10 lab=DB4}
-C {devices/lab_pin.sym} 1080 130 0 1 {name=l11 lab=DB3}
-C {devices/lab_pin.sym} 1060 100 0 0 {name=l12 lab=VSS}
-T {divider unit} 1020 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1340 100 0 0 {name=RD5
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1340 70 0 1 {name=l13 lab=DB5}
-C {devices/lab_pin.sym} 1340 130 0 1 {name=l14 lab=DB4}
-C {devices/lab_pin.sym} 1320 100 0 0 {name=l15 lab=VSS}
-T {divider unit} 1280 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 100 0 0 {name=RD6
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1600 70 0 1 {name=l16 lab=DB6}
-C {devices/lab_pin.sym} 1600 130 0 1 {name=l17 lab=DB5}
-C {devices/lab_pin.sym} 1580 100 0 0 {name=l18 lab=VSS}
-T {divider unit} 1540 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1860 100 0 0 {name=RD7
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1860 70 0 1 {name=l19 lab=DB7}
-C {devices/lab_pin.sym} 1860 130 0 1 {name=l20 lab=DB6}
-C {devices/lab_pin.sym} 1840 100 0 0 {name=l21 lab=VSS}
-T {divider unit} 1800 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2120 100 0 0 {name=RD8
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2120 70 0 1 {name=l22 lab=DB8}
-C {devices/lab_pin.sym} 2120 130 0 1 {name=l23 lab=DB7}
-C {devices/lab_pin.sym} 2100 100 0 0 {name=l24 lab=VSS}
-T {divider unit} 2060 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2380 100 0 0 {name=RD9
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2380 70 0 1 {name=l25 lab=DB9}
-C {devices/lab_pin.sym} 2380 130 0 1 {name=l26 lab=DB8}
-C {devices/lab_pin.sym} 2360 100 0 0 {name=l27 lab=VSS}
-T {divider unit} 2320 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 270 0 0 {name=RD10
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 300 240 0 1 {name=l28 lab=DB10}
-C {devices/lab_pin.sym} 300 300 0 1 {name=l29 lab=DB9}
-C {devices/lab_pin.sym} 280 270 0 0 {name=l30 lab=VSS}
-T {divider unit} 240 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 270 0 0 {name=RD11
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 240 0 1 {name=l31 lab=DB11}
-C {devices/lab_pin.sym} 560 300 0 1 {name=l32 lab=DB10}
-C {devices/lab_pin.sym} 540 270 0 0 {name=l33 lab=VSS}
-T {divider unit} 500 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 270 0 0 {name=RD12
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 820 240 0 1 {name=l34 lab=DB12}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l35 lab=DB11}
-C {devices/lab_pin.sym} 800 270 0 0 {name=l36 lab=VSS}
-T {divider unit} 760 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 270 0 0 {name=RD13
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1080 240 0 1 {name=l37 lab=DB13}
-C {devices/lab_pin.sym} 1080 300 0 1 {name=l38 lab=DB12}
-C {devices/lab_pin.sym} 1060 270 0 0 {name=l39 lab=VSS}
-T {divider unit} 1020 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1340 270 0 0 {name=RD14
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1340 240 0 1 {name=l40 lab=DB14}
-C {devices/lab_pin.sym} 1340 300 0 1 {name=l41 lab=DB13}
-C {devices/lab_pin.sym} 1320 270 0 0 {name=l42 lab=VSS}
-T {divider unit} 1280 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 270 0 0 {name=RD15
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1600 240 0 1 {name=l43 lab=DB15}
-C {devices/lab_pin.sym} 1600 300 0 1 {name=l44 lab=DB14}
-C {devices/lab_pin.sym} 1580 270 0 0 {name=l45 lab=VSS}
-T {divider unit} 1540 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1860 270 0 0 {name=RD16
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1860 240 0 1 {name=l46 lab=DB16}
-C {devices/lab_pin.sym} 1860 300 0 1 {name=l47 lab=DB15}
-C {devices/lab_pin.sym} 1840 270 0 0 {name=l48 lab=VSS}
-T {divider unit} 1800 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2120 270 0 0 {name=RD17
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2120 240 0 1 {name=l49 lab=DB17}
-C {devices/lab_pin.sym} 2120 300 0 1 {name=l50 lab=DB16}
-C {devices/lab_pin.sym} 2100 270 0 0 {name=l51 lab=VSS}
-T {divider unit} 2060 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2380 270 0 0 {name=RD18
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2380 240 0 1 {name=l52 lab=DB18}
-C {devices/lab_pin.sym} 2380 300 0 1 {name=l53 lab=DB17}
-C {devices/lab_pin.sym} 2360 270 0 0 {name=l54 lab=VSS}
-T {divider unit} 2320 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 440 0 0 {name=RD19
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 300 410 0 1 {name=l55 lab=DB19}
-C {devices/lab_pin.sym} 300 470 0 1 {name=l56 lab=DB18}
-C {devices/lab_pin.sym} 280 440 0 0 {name=l57 lab=VSS}
-T {divider unit} 240 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 440 0 0 {name=RD20
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 410 0 1 {name=l58 lab=DB20}
-C {devices/lab_pin.sym} 560 470 0 1 {name=l59 lab=DB19}
-C {devices/lab_pin.sym} 540 440 0 0 {name=l60 lab=VSS}
-T {divider unit} 500 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 440 0 0 {name=RD21
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 820 410 0 1 {name=l61 lab=DB21}
-C {devices/lab_pin.sym} 820 470 0 1 {name=l62 lab=DB20}
-C {devices/lab_pin.sym} 800 440 0 0 {name=l63 lab=VSS}
-T {divider unit} 760 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 440 0 0 {name=RD22
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1080 410 0 1 {name=l64 lab=DB22}
-C {devices/lab_pin.sym} 1080 470 0 1 {name=l65 lab=DB21}
-C {devices/lab_pin.sym} 1060 440 0 0 {name=l66 lab=VSS}
-T {divider unit} 1020 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1340 440 0 0 {name=RD23
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1340 410 0 1 {name=l67 lab=DB23}
-C {devices/lab_pin.sym} 1340 470 0 1 {name=l68 lab=DB22}
-C {devices/lab_pin.sym} 1320 440 0 0 {name=l69 lab=VSS}
-T {divider unit} 1280 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 440 0 0 {name=RD24
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1600 410 0 1 {name=l70 lab=DB24}
-C {devices/lab_pin.sym} 1600 470 0 1 {name=l71 lab=DB23}
-C {devices/lab_pin.sym} 1580 440 0 0 {name=l72 lab=VSS}
-T {divider unit} 1540 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1860 440 0 0 {name=RD25
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1860 410 0 1 {name=l73 lab=DB25}
-C {devices/lab_pin.sym} 1860 470 0 1 {name=l74 lab=DB24}
-C {devices/lab_pin.sym} 1840 440 0 0 {name=l75 lab=VSS}
-T {divider unit} 1800 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2120 440 0 0 {name=RD26
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2120 410 0 1 {name=l76 lab=TB}
-C {devices/lab_pin.sym} 2120 470 0 1 {name=l77 lab=DB25}
-C {devices/lab_pin.sym} 2100 440 0 0 {name=l78 lab=VSS}
-T {divider unit} 2060 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2380 440 0 0 {name=RD27
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2380 410 0 1 {name=l79 lab=DM1}
-C {devices/lab_pin.sym} 2380 470 0 1 {name=l80 lab=TB}
-C {devices/lab_pin.sym} 2360 440 0 0 {name=l81 lab=VSS}
-T {divider unit} 2320 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 610 0 0 {name=RD28
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 300 580 0 1 {name=l82 lab=TA}
-C {devices/lab_pin.sym} 300 640 0 1 {name=l83 lab=DM1}
-C {devices/lab_pin.sym} 280 610 0 0 {name=l84 lab=VSS}
-T {divider unit} 240 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 610 0 0 {name=RD29
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 580 0 1 {name=l85 lab=DT1}
-C {devices/lab_pin.sym} 560 640 0 1 {name=l86 lab=TA}
-C {devices/lab_pin.sym} 540 610 0 0 {name=l87 lab=VSS}
-T {divider unit} 500 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 610 0 0 {name=RD30
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 820 580 0 1 {name=l88 lab=DT2}
-C {devices/lab_pin.sym} 820 640 0 1 {name=l89 lab=DT1}
-C {devices/lab_pin.sym} 800 610 0 0 {name=l90 lab=VSS}
-T {divider unit} 760 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 610 0 0 {name=RD31
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1080 580 0 1 {name=l91 lab=DT3}
-C {devices/lab_pin.sym} 1080 640 0 1 {name=l92 lab=DT2}
-C {devices/lab_pin.sym} 1060 610 0 0 {name=l93 lab=VSS}
-T {divider unit} 1020 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1340 610 0 0 {name=RD32
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1340 580 0 1 {name=l94 lab=DT4}
-C {devices/lab_pin.sym} 1340 640 0 1 {name=l95 lab=DT3}
-C {devices/lab_pin.sym} 1320 610 0 0 {name=l96 lab=VSS}
-T {divider unit} 1280 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 610 0 0 {name=RD33
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1600 580 0 1 {name=l97 lab=DT5}
-C {devices/lab_pin.sym} 1600 640 0 1 {name=l98 lab=DT4}
-C {devices/lab_pin.sym} 1580 610 0 0 {name=l99 lab=VSS}
-T {divider unit} 1540 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1860 610 0 0 {name=RD34
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1860 580 0 1 {name=l100 lab=DT6}
-C {devices/lab_pin.sym} 1860 640 0 1 {name=l101 lab=DT5}
-C {devices/lab_pin.sym} 1840 610 0 0 {name=l102 lab=VSS}
-T {divider unit} 1800 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2120 610 0 0 {name=RD35
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2120 580 0 1 {name=l103 lab=DT7}
-C {devices/lab_pin.sym} 2120 640 0 1 {name=l104 lab=DT6}
-C {devices/lab_pin.sym} 2100 610 0 0 {name=l105 lab=VSS}
-T {divider unit} 2060 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2380 610 0 0 {name=RD36
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2380 580 0 1 {name=l106 lab=DT8}
-C {devices/lab_pin.sym} 2380 640 0 1 {name=l107 lab=DT7}
-C {devices/lab_pin.sym} 2360 610 0 0 {name=l108 lab=VSS}
-T {divider unit} 2320 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 780 0 0 {name=RD37
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 300 750 0 1 {name=l109 lab=DT9}
-C {devices/lab_pin.sym} 300 810 0 1 {name=l110 lab=DT8}
-C {devices/lab_pin.sym} 280 780 0 0 {name=l111 lab=VSS}
-T {divider unit} 240 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 780 0 0 {name=RD38
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 750 0 1 {name=l112 lab=DT10}
-C {devices/lab_pin.sym} 560 810 0 1 {name=l113 lab=DT9}
-C {devices/lab_pin.sym} 540 780 0 0 {name=l114 lab=VSS}
-T {divider unit} 500 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 780 0 0 {name=RD39
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 820 750 0 1 {name=l115 lab=DT11}
-C {devices/lab_pin.sym} 820 810 0 1 {name=l116 lab=DT10}
-C {devices/lab_pin.sym} 800 780 0 0 {name=l117 lab=VSS}
-T {divider unit} 760 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 780 0 0 {name=RD40
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1080 750 0 1 {name=l118 lab=DT12}
-C {devices/lab_pin.sym} 1080 810 0 1 {name=l119 lab=DT11}
-C {devices/lab_pin.sym} 1060 780 0 0 {name=l120 lab=VSS}
-T {divider unit} 1020 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1340 780 0 0 {name=RD41
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1340 750 0 1 {name=l121 lab=DT13}
-C {devices/lab_pin.sym} 1340 810 0 1 {name=l122 lab=DT12}
-C {devices/lab_pin.sym} 1320 780 0 0 {name=l123 lab=VSS}
-T {divider unit} 1280 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 780 0 0 {name=RD42
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1600 750 0 1 {name=l124 lab=DT14}
-C {devices/lab_pin.sym} 1600 810 0 1 {name=l125 lab=DT13}
-C {devices/lab_pin.sym} 1580 780 0 0 {name=l126 lab=VSS}
-T {divider unit} 1540 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1860 780 0 0 {name=RD43
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1860 750 0 1 {name=l127 lab=DT15}
-C {devices/lab_pin.sym} 1860 810 0 1 {name=l128 lab=DT14}
-C {devices/lab_pin.sym} 1840 780 0 0 {name=l129 lab=VSS}
-T {divider unit} 1800 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2120 780 0 0 {name=RD44
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2120 750 0 1 {name=l130 lab=DT16}
-C {devices/lab_pin.sym} 2120 810 0 1 {name=l131 lab=DT15}
-C {devices/lab_pin.sym} 2100 780 0 0 {name=l132 lab=VSS}
-T {divider unit} 2060 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2380 780 0 0 {name=RD45
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2380 750 0 1 {name=l133 lab=DT17}
-C {devices/lab_pin.sym} 2380 810 0 1 {name=l134 lab=DT16}
-C {devices/lab_pin.sym} 2360 780 0 0 {name=l135 lab=VSS}
-T {divider unit} 2320 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 950 0 0 {name=RD46
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 300 920 0 1 {name=l136 lab=DT18}
-C {devices/lab_pin.sym} 300 980 0 1 {name=l137 lab=DT17}
-C {devices/lab_pin.sym} 280 950 0 0 {name=l138 lab=VSS}
-T {divider unit} 240 990 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 950 0 0 {name=RD47
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 920 0 1 {name=l139 lab=DT19}
-C {devices/lab_pin.sym} 560 980 0 1 {name=l140 lab=DT18}
-C {devices/lab_pin.sym} 540 950 0 0 {name=l141 lab=VSS}
-T {divider unit} 500 990 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 950 0 0 {name=RD48
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 820 920 0 1 {name=l142 lab=DT20}
-C {devices/lab_pin.sym} 820 980 0 1 {name=l143 lab=DT19}
-C {devices/lab_pin.sym} 800 950 0 0 {name=l144 lab=VSS}
-T {divider unit} 760 990 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 950 0 0 {name=RD49
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1080 920 0 1 {name=l145 lab=DT21}
-C {devices/lab_pin.sym} 1080 980 0 1 {name=l146 lab=DT20}
-C {devices/lab_pin.sym} 1060 950 0 0 {name=l147 lab=VSS}
-T {divider unit} 1020 990 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1340 950 0 0 {name=RD50
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1340 920 0 1 {name=l148 lab=DT22}
-C {devices/lab_pin.sym} 1340 980 0 1 {name=l149 lab=DT21}
-C {devices/lab_pin.sym} 1320 950 0 0 {name=l150 lab=VSS}
-T {divider unit} 1280 990 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 950 0 0 {name=RD51
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1600 920 0 1 {name=l151 lab=DT23}
-C {devices/lab_pin.sym} 1600 980 0 1 {name=l152 lab=DT22}
-C {devices/lab_pin.sym} 1580 950 0 0 {name=l153 lab=VSS}
-T {divider unit} 1540 990 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1860 950 0 0 {name=RD52
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1860 920 0 1 {name=l154 lab=DT24}
-C {devices/lab_pin.sym} 1860 980 0 1 {name=l155 lab=DT23}
-C {devices/lab_pin.sym} 1840 950 0 0 {name=l156 lab=VSS}
-T {divider unit} 1800 990 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2120 950 0 0 {name=RD53
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2120 920 0 1 {name=l157 lab=DT25}
-C {devices/lab_pin.sym} 2120 980 0 1 {name=l158 lab=DT24}
-C {devices/lab_pin.sym} 2100 950 0 0 {name=l159 lab=VSS}
-T {divider unit} 2060 990 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2380 950 0 0 {name=RD54
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2380 920 0 1 {name=l160 lab=DT26}
-C {devices/lab_pin.sym} 2380 980 0 1 {name=l161 lab=DT25}
-C {devices/lab_pin.sym} 2360 950 0 0 {name=l162 lab=VSS}
-T {divider unit} 2320 990 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 1120 0 0 {name=RD55
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 300 1090 0 1 {name=l163 lab=DT27}
-C {devices/lab_pin.sym} 300 1150 0 1 {name=l164 lab=DT26}
-C {devices/lab_pin.sym} 280 1120 0 0 {name=l165 lab=VSS}
-T {divider unit} 240 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 1120 0 0 {name=RD56
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 1090 0 1 {name=l166 lab=DT28}
-C {devices/lab_pin.sym} 560 1150 0 1 {name=l167 lab=DT27}
-C {devices/lab_pin.sym} 540 1120 0 0 {name=l168 lab=VSS}
-T {divider unit} 500 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 1120 0 0 {name=RD57
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 820 1090 0 1 {name=l169 lab=DT29}
-C {devices/lab_pin.sym} 820 1150 0 1 {name=l170 lab=DT28}
-C {devices/lab_pin.sym} 800 1120 0 0 {name=l171 lab=VSS}
-T {divider unit} 760 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 1120 0 0 {name=RD58
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1080 1090 0 1 {name=l172 lab=DT30}
-C {devices/lab_pin.sym} 1080 1150 0 1 {name=l173 lab=DT29}
-C {devices/lab_pin.sym} 1060 1120 0 0 {name=l174 lab=VSS}
-T {divider unit} 1020 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1340 1120 0 0 {name=RD59
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1340 1090 0 1 {name=l175 lab=DT31}
-C {devices/lab_pin.sym} 1340 1150 0 1 {name=l176 lab=DT30}
-C {devices/lab_pin.sym} 1320 1120 0 0 {name=l177 lab=VSS}
-T {divider unit} 1280 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 1120 0 0 {name=RD60
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1600 1090 0 1 {name=l178 lab=DT32}
-C {devices/lab_pin.sym} 1600 1150 0 1 {name=l179 lab=DT31}
-C {devices/lab_pin.sym} 1580 1120 0 0 {name=l180 lab=VSS}
-T {divider unit} 1540 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1860 1120 0 0 {name=RD61
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1860 1090 0 1 {name=l181 lab=DT33}
-C {devices/lab_pin.sym} 1860 1150 0 1 {name=l182 lab=DT32}
-C {devices/lab_pin.sym} 1840 1120 0 0 {name=l183 lab=VSS}
-T {divider unit} 1800 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2120 1120 0 0 {name=RD62
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2120 1090 0 1 {name=l184 lab=DT34}
-C {devices/lab_pin.sym} 2120 1150 0 1 {name=l185 lab=DT33}
-C {devices/lab_pin.sym} 2100 1120 0 0 {name=l186 lab=VSS}
-T {divider unit} 2060 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2380 1120 0 0 {name=RD63
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2380 1090 0 1 {name=l187 lab=VREC}
-C {devices/lab_pin.sym} 2380 1150 0 1 {name=l188 lab=DT34}
-C {devices/lab_pin.sym} 2360 1120 0 0 {name=l189 lab=VSS}
-T {divider unit} 2320 1160 0 0 0.15 0.15 {}
+T {Divider: three 0.35 um wide devices of 1300, 150 and 1700 um (18 Mohm, 83 nA at 1.5 V). Rising tap TB = 26/63, falling tap TA = 29/63,} 300 -200 0 0 0.25 0.25 {}
+T {so VRISE = 2.42 VREF (1.45 V) and VFALL = 2.17 VREF (1.30 V). The end resistance of a device is 0.6 kohm, so the ratios hold to 0.01 %.} 300 -170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1290 0 0 {name=CF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1260 0 1 {name=l190 lab=VREC}
 C {devices/lab_pin.sym} 300 1320 0 1 {name=l191 lab=TA}
@@ -860,24 +293,6 @@ C {devices/lab_pin.sym} 1580 1980 0 0 {name=l247 lab=O1}
 T {second stage, same density as the load, so it trips at balance} 1540 2020 0 0 0.15 0.15 {}
 T {Kickback filter: the tap step at each PGOOD edge couples through the pair. RK and CK keep that charge local,} 300 280 0 0 0.25 0.25 {}
 T {so the shared VREF moves by a few mV instead of 2 %.} 300 310 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 2210 0 0 {name=RK1
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 300 2180 0 1 {name=l248 lab=VREF}
-C {devices/lab_pin.sym} 300 2240 0 1 {name=l249 lab=NK1}
-C {devices/lab_pin.sym} 280 2210 0 0 {name=l250 lab=VSS}
-T {filter unit} 240 2250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 2210 0 0 {name=RK2
-L=50
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 2180 0 1 {name=l251 lab=NK1}
-C {devices/lab_pin.sym} 560 2240 0 1 {name=l252 lab=VRF}
-C {devices/lab_pin.sym} 540 2210 0 0 {name=l253 lab=VSS}
-T {filter unit} 500 2250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 2210 0 0 {name=CK model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2180 0 1 {name=l254 lab=VRF}
 C {devices/lab_pin.sym} 820 2240 0 1 {name=l255 lab=VSS}
@@ -1281,3 +696,39 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 820 3040 0 1 {name=l342 lab=INP}
 C {devices/lab_pin.sym} 820 3100 0 1 {name=l343 lab=VSS}
 T {wire estimate, divider taps to the pair} 760 3110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 100 0 0 {name=RDT
+L=1700
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 70 0 1 {name=l3000 lab=VREC}
+C {devices/lab_pin.sym} 300 130 0 1 {name=l3001 lab=TA}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l3002 lab=VSS}
+T {divider top, 34 units of 50 um} 240 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 100 0 0 {name=RDM
+L=150
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 560 70 0 1 {name=l3010 lab=TA}
+C {devices/lab_pin.sym} 560 130 0 1 {name=l3011 lab=TB}
+C {devices/lab_pin.sym} 540 100 0 0 {name=l3012 lab=VSS}
+T {hysteresis step, 3 units} 500 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 100 0 0 {name=RDB
+L=1300
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 820 70 0 1 {name=l3020 lab=TB}
+C {devices/lab_pin.sym} 820 130 0 1 {name=l3021 lab=VSS}
+C {devices/lab_pin.sym} 800 100 0 0 {name=l3022 lab=VSS}
+T {divider bottom, 26 units} 760 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 2210 0 0 {name=RK
+L=100
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 2180 0 1 {name=l3030 lab=VREF}
+C {devices/lab_pin.sym} 300 2240 0 1 {name=l3031 lab=VRF}
+C {devices/lab_pin.sym} 280 2210 0 0 {name=l3032 lab=VSS}
+T {kickback filter, 0.57 Mohm} 240 2250 0 0 0.15 0.15 {}
