@@ -19,7 +19,7 @@ csensor vout 0 1p
 vpd pd 0 0
 
 .save v(vrec) v(vout) v(pgood)
-.tran 10n 60u
+.tran 10n 60u uic
 
 .control
 set num_threads=1

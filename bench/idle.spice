@@ -16,7 +16,7 @@ vpd pddrive 0 pwl(0 0 40u 0 40.1u 1.5)
 rpd pddrive pd 1k
 
 .save i(vmeter) v(pgood) v(vrec)
-.tran 10n 80u
+.tran 10n 80u uic
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ csensor vout 0 1p
 bsensor 0 pd i=pdcase*(time > 30u)*(time < 31u)*(v(vout)-v(pd))/10k
 
 .save v(vrec) v(pgood) v(vout) v(pd)
-.tran 10n 60u
+.tran 10n 60u uic
 
 .control
 set num_threads=1

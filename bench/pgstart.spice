@@ -21,7 +21,7 @@ rsensor vout 0 500k
 csensor vout 0 1p
 
 .save v(vrec) v(pgood)
-.tran 20n 45u 0.3u
+.tran 20n 45u 0.3u uic
 
 .control
 set num_threads=1

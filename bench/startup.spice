@@ -23,7 +23,7 @@ evref vref 0 xmacro.vref 0 1
 erefok refok 0 xmacro.refok 0 1
 
 .save v(source) v(vrec) v(vref) v(refok)
-.tran 20n {tramp+25u}
+.tran 20n {tramp+25u} uic
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ csensor vout 0 1p
 * Its 25 mV/us slope keeps the run short; the divider's feed-forward
 * capacitor holds the tap lag to a few mV at this rate.
 .save v(vrec) v(pgood)
-.tran 20n 52u 2u
+.tran 20n 52u 2u uic
 
 .control
 set num_threads=1

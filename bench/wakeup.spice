@@ -18,11 +18,21 @@ csensor vout 0 1p
 vpd pd 0 0
 
 .save v(vrec) v(vout) v(pgood)
-.tran 1n 9.5u
 
 .control
 set num_threads=1
-run
+
+* Stop 1.5 us after PGOOD first rises, which leaves the measurement 0.5 us
+* of VOUT after its 1 us settling, and saves a third of the run at tt.
+stop when v(pgood) > 1.0
+tran 1n 9.5u 0 1n uic
+let tnow = time[length(time)-1]
+if tnow < 9.4u
+  let tend = tnow + 1.5u
+  delete all
+  stop when time > $&tend
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

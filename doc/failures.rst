@@ -59,3 +59,75 @@ current at the end (``signoff sim pce --corner ss_cold``), just inside the
 1 % that the measurement allows. The bench now starts with the carrier at
 full amplitude and takes the second trial's starting VREC from the first
 trial's load current. The same corner then settles to 0.06 %.
+
+Reference overshoot at start-up
+-------------------------------
+
+In scratch runs of the reference the start-up transistor held VP low until
+VN had passed its final value, so VREF went to 1.0 to 1.3 V and came back
+with a time constant of 0.5 to 0.75 us. REFOK then rose with VREF 3.8 %
+high. The kick now injects current from VP into VN and is ended from VREF,
+which removed the overshoot.
+
+Start-up kick that never ended
+------------------------------
+
+With the kick's pull-down gated from VN and 1 um wide, the MU pull-up stack
+won on the sign-off models, so the kick stayed on. VREF sat at 0.77 V (tt)
+or 1.47 V (ff_hot) and REFOK never rose. Gating the pull-down from VREF
+fixed it, with about two times margin at ff_hot. The same change brought
+the ss_cold settling from 6.96 us to 3.4 us, because the earlier kick ended
+at about 15 % of the final current.
+
+Scratch models that accepted what sign-off rejects
+--------------------------------------------------
+
+Scratch decks on the kit's binned library accepted a pfet with L = 60 um,
+and the first ``signoff sim`` run then failed with "could not find a valid
+modelname", because the continuous models that sign-off uses allow L up to
+20 um. A pfet of W 0.42 um and L 20 um also stopped with a fatal output
+conductance error at ss. Scratch decks now use the sign-off model header,
+and the MU stack is 1 um by 20 um.
+
+Core stuck until VREC reached 1.15 V
+------------------------------------
+
+An lvt cascode on the reference's 8x side, gated from VREF, kept the core
+in a low-current state (NS near 3 mV) until VREC reached about 1.15 V on a
+slow ramp (scratch), because the cascode needed VREF to conduct and VREF
+needed the core. The cascode is now a native nfet_03v3_nvt gated from VN. A
+PMOS cascode on the MPA side held the core off until about 1.1 V at
+ss_cold in the same way, and was removed. Only the VREF output keeps its
+PMOS cascode.
+
+Timer coupling into VN
+----------------------
+
+With the timer's headroom gate MPT2 drawn at 1 um by 10 um, the
+``signoff sim startup`` run gave settle_us = 7.7 us, against 5 us. The
+device's channel charge coupled onto VN when the timer node rose. At
+0.42 um by 2 um it settles in 4.43 us at ss_cold.
+
+REFOK before VREF has settled
+-----------------------------
+
+The row on VREF's error when REFOK rises (``signoff sim startup`` at the
+three corners) is still missed: 2.3 % at tt and 2.5 % at ff_hot on a 1 us
+ramp, and 18 % at ff_hot on a 100 us ramp. On the slow ramp the timer is
+gated by a headroom device that trips near 0.72 V at ff_hot, while VREF
+needs VREC above about 0.87 V there. A gate made of threshold voltages
+trips too early at ff_hot or too late at ss_cold. Comparing VREC against
+VREF, or a longer timer at some cost in wake-up time, is the next step.
+The first attempt is this headroom gate.
+
+PGOOD latched at 1.37 V after the reference was made faster
+-----------------------------------------------------------
+
+The pgstart run at tt and ff_hot (``signoff sim pgstart``) gave one PGOOD
+edge with VREC held at 1.37 V, below VRISE, once REFOK came about 3 us
+earlier. The 10 x 10 um feed-forward capacitor of the power-good divider
+overcompensated it, so a 1 us step of VREC left the rising tap 25 mV high
+for about 2 us, and the comparator was enabled while the tap still read
+above VREF. Once PGOOD rose, the tap switched to the falling one and held
+it. At 8.5 x 8.5 um the tap trails a 25 mV/us ramp by a few millivolts and
+pgstart gives no edge at any corner.

@@ -15,12 +15,12 @@ C {devices/ipin.sym} 0 -20 0 0 {name=p5 lab=PD}
 C {devices/iopin.sym} 0 0 0 0 {name=p6 lab=VSS}
 C {devices/opin.sym} 0 20 0 0 {name=p7 lab=PGOOD}
 C {devices/opin.sym} 0 40 0 0 {name=p8 lab=SW_N}
-T {Divider: three 0.35 um wide devices of 1300, 150 and 1700 um (18 Mohm, 83 nA at 1.5 V). Rising tap TB = 26/63, falling tap TA = 29/63,} 300 -200 0 0 0.25 0.25 {}
-T {so VRISE = 2.42 VREF (1.45 V) and VFALL = 2.17 VREF (1.30 V). The end resistance of a device is 0.6 kohm, so the ratios hold to 0.01 %.} 300 -170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1290 0 0 {name=CF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {Divider: three 0.35 um wide devices of 1300, 110 and 1740 um (18 Mohm, 83 nA at 1.5 V). Rising tap TB = 1300/3150, falling tap TA = 1410/3150,} 300 -200 0 0 0.25 0.25 {}
+T {so VRISE = 2.42 VREF (1.46 V) and VFALL = 2.23 VREF (1.35 V), which keeps VFALL over 1.2 V at 3 sigma of VREF. The end resistance of a device is 0.6 kohm, so the ratios hold to 0.01 %.} 300 -170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1290 0 0 {name=CF model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1260 0 1 {name=l190 lab=VREC}
 C {devices/lab_pin.sym} 300 1320 0 1 {name=l191 lab=TA}
-T {feed-forward, cancels the tap lag from poly and gate capacitance} 240 1330 0 0 0.15 0.15 {}
+T {feed-forward, 8.5 x 8.5 leaves the tap a few mV behind a 25 mV/us ramp; 10 x 10 overshot a VREC step by 25 mV for 2 us and let PGOOD latch at 1.37 V} 240 1330 0 0 0.15 0.15 {}
 T {Tap select: PGOOD picks the falling tap, so the hysteresis is a resistor ratio. PGOOD is forced low until the} 300 100 0 0 0.25 0.25 {}
 T {comparator has settled, so the rising tap is in use whenever REFOK is low or PD is high.} 300 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1520 0 0 {name=MSA
@@ -697,23 +697,23 @@ C {devices/lab_pin.sym} 820 3040 0 1 {name=l342 lab=INP}
 C {devices/lab_pin.sym} 820 3100 0 1 {name=l343 lab=VSS}
 T {wire estimate, divider taps to the pair} 760 3110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 100 0 0 {name=RDT
-L=1700
+L=1740
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 70 0 1 {name=l3000 lab=VREC}
 C {devices/lab_pin.sym} 300 130 0 1 {name=l3001 lab=TA}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l3002 lab=VSS}
-T {divider top, 34 units of 50 um} 240 140 0 0 0.15 0.15 {}
+T {divider top, 1740 um} 240 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 100 0 0 {name=RDM
-L=150
+L=110
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 560 70 0 1 {name=l3010 lab=TA}
 C {devices/lab_pin.sym} 560 130 0 1 {name=l3011 lab=TB}
 C {devices/lab_pin.sym} 540 100 0 0 {name=l3012 lab=VSS}
-T {hysteresis step, 3 units} 500 140 0 0 0.15 0.15 {}
+T {hysteresis step, 110 um} 500 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 100 0 0 {name=RDB
 L=1300
 model=res_xhigh_po_0p35
