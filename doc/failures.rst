@@ -131,3 +131,45 @@ for about 2 us, and the comparator was enabled while the tap still read
 above VREF. Once PGOOD rose, the tap switched to the falling one and held
 it. At 8.5 x 8.5 um the tap trails a 25 mV/us ramp by a few millivolts and
 pgstart gives no edge at any corner.
+
+Shunt wider than the model bins
+-------------------------------
+
+The first limiter drew the shunt and its floor diode as single W = 400 um
+devices, which the models reject ("could not find a valid modelname" in a
+scratch transient). The shunt is now two W = 100 um devices and the floor
+twelve, repeated as instances.
+
+Loop gain near one at 1 uA
+--------------------------
+
+In the first loop runs the floor diode was as wide as the shunt, so the
+idle shunt current was about 100 nA and the gate sat within 100 mV of the
+floor, where the OTA's output device left saturation. The loop gain at DC
+was about one and the feed correction barely moved the shunt current. The
+floor is now six times the shunt, which puts the idle shunt near 14 nA.
+
+Second feedback path through the reference
+------------------------------------------
+
+VREF moved with VREC by about 35 mV/V in the first reference, and with
+only the divider broken at VSENSE that inner loop gave a measured loop gain
+of +10 at 10 Hz, so the 100 uA phase margin meant nothing. The loop bench
+now supplies the reference from VSENSE too, and the reference was cascoded
+down to about 1 mV/V.
+
+False operating point of the loop bench
+---------------------------------------
+
+A fresh operating point with a feed of 0.5 mA or more landed at VREC 8.7 V
+and VREF 6.4 V, and node sets did not help. The loop bench now has a diode
+from VREC to 2.5 V, which is reverse-biased at every true operating point,
+and checks VREF, REFOK and the shunt current before it prints a figure.
+
+Clamp-step source wired backwards
+---------------------------------
+
+The first clampstep run delivered only -12.5 dBm because the step source
+subtracted from the field. With the sign fixed, 1.8 V and 2.2 V
+open-circuit still delivered only -1.2 and -0.1 dBm into the clamped
+rectifier, so the step now goes to 2.6 V (+0.8 dBm).

@@ -1,0 +1,77 @@
+ilmrect clampstep: VREC after the field steps from -6 to 0 dBm with REFOK high
+
+.include ../spice/ilmrect.spice
+.include rfsource.spice
+
+* field: about -6 dBm delivered, stepping at tstep to at least 0 dBm over ten cycles
+* The clamped rectifier takes less power, so the step goes to 2.6 V open-circuit.
+* The source runs from 1 us before zero, a whole number of cycles, so it is at
+* full amplitude from the start and in phase with the step source.
+.param f0=915e6 amp0=0.74 amp1=2.6 tstep=40n
+.param tstop={tstep + 150n + 4e3*cstore}
+xsource srcp srcn 0 rfsource amplitude={amp0} onset=-1u
+bstepp stepp srcp v=(amp1-amp0)/2*min(1, max(0, (time-tstep)*f0/10))*sin(2*3.14159265*f0*time)
+bstepn stepn srcn v=-(amp1-amp0)/2*min(1, max(0, (time-tstep)*f0/10))*sin(2*3.14159265*f0*time)
+vip stepp rfp 0
+vin stepn rfn 0
+
+* macro, PD held low
+xmacro rfp rfn vrec vout pgood pd 0 ilmrect
+rpd pd 0 10k
+
+* load that holds VREC near 1.5 V at -6 dBm, storage and sensor load
+rload vrec 0 12k
+cstore vrec 0 {cstore}
+rsensor vout 0 500k
+csensor vout 0 1p
+
+* start from the settled state at 1.5 V: reference running, REFOK high, shunt gate at rest
+.ic v(vrec)=1.5 v(vout)=1.5 v(xmacro.xrectifier.mid)=0.72
+.ic v(xmacro.vref)=0.601 v(xmacro.refok)=1.5 v(xmacro.xreference.vn)=0.391 v(xmacro.xreference.vp)=0.860
+.ic v(xmacro.xreference.tm)=1.5 v(xmacro.xreference.rdy)=1.5
+.ic v(xmacro.xlimiter.gate)=0.354 v(xmacro.xlimiter.tap)=0.514 v(xmacro.xlimiter.floor)=0.289
+
+.tran 30p {tstop} 0 30p
+.save v(rfp) v(rfn) i(vip) i(vin) v(vrec) v(xmacro.refok) v(xmacro.xlimiter.gate)
+
+.control
+set num_threads=1
+option numdgt=7
+
+* The step is capped at 30 ps (36 points a cycle), as in the pce bench.
+run
+let last = length(time) - 1
+let tend = time[last]
+let period = 1/915e6
+
+* REFOK must stay high and VREC must have been steady before the step
+let before = time lt 40e-9
+let after = time ge 40e-9
+let vrec_before = vecmax(v(vrec)*before)
+let index = 0
+while time[index] lt 40e-9
+  let index = index + 1
+end
+let vrec_step = v(vrec)[index]
+let refok_low = vecmin(v(xmacro.refok)/v(vrec) + 2*before)
+echo "clampstep: VREC $&vrec_step V at the step, at most $&vrec_before V before it, REFOK share at least $&refok_low after it"
+
+* delivered power over the last 20 cycles, by trapezoids
+let pin_energy = integ(v(rfp)*i(vip) + v(rfn)*i(vin))
+let index = last
+while time[index] gt tend - 20*period
+  let index = index - 1
+end
+let pin_w = (pin_energy[last] - pin_energy[index])/(tend - time[index])
+let gate_max = vecmax(v(xmacro.xlimiter.gate))
+echo "clampstep: delivered $&pin_w W after the step, shunt gate at most $&gate_max V"
+
+if (refok_low gt 0.9) and (vrec_before lt 1.65) and (pin_w ge 1e-3)
+  let vrec_max_v = vecmax(v(vrec)*after)
+  let pin_dbm = 10*log10(pin_w/1e-3)
+  print vrec_max_v pin_dbm
+else
+  echo "clampstep: not the case to judge (REFOK low, VREC high before the step, or under 0 dBm delivered), no figure"
+end
+.endc
+.end

@@ -1,0 +1,192 @@
+ilmrect loop: limiter loop gain, broken at VSENSE
+
+.include ../spice/ilmrect.spice
+
+* Norton feed for the rectifier
+* The feed is stepped by the control section until the shunt carries ishunt.
+.param rout=15k
+ifeed 0 vrec dc 90u
+rrectifier vrec 0 {rout}
+cstore vrec 0 {cstore}
+
+* cells on their own, so that VSENSE is a separate node
+* The reference is supplied from VSENSE as well, because VREF follows its
+* supply and so closes a second path from VREC to the OTA.
+* The ammeter reads the shunt plus the OTA bias, which the idle point removes.
+vshunt vrec vlimiter 0
+xlimiter vlimiter vsense vref ib_lim refok 0 limiter
+xreference vsense pd 0 vref ib_lim ib_cmp refok reference
+xpgood vrec vref ib_cmp refok pd 0 pgood sw_n pgood
+xswitch vrec vout sw_n 0 loadswitch
+
+* PD high keeps the switch open under the sensor load
+vpd pd vrec 0
+rsensor vout 0 500k
+csensor vout 0 1p
+
+* loop break: DC through the inductor, AC drive through the capacitor
+* The break is closed for the transient and opened for the AC by the control section.
+lbreak vrec vsense 1n
+cinject drive vsense 1f
+vdrive drive 0 dc 0 ac 1
+
+* bound VREC for .op only
+* A fresh .op at a feed of 0.5 mA or more finds a false solution with VREC
+* near 8 V, where the resistor models misbehave. This diode is reverse biased
+* by more than 0.7 V at every true operating point, so it draws nothing then.
+dbound vrec bound dbound
+vbound bound 0 2.5
+.model dbound d is=1e-18 n=1
+
+* parameters as node voltages, for the control section
+vtarget target 0 {ishunt}
+vratio ratio 0 {rout}
+
+.control
+set num_threads=1
+option numdgt=7
+
+* settle the reference from power-up at the idle feed, since .op can't be trusted for it
+tran 10n 12u uic
+let last = length(time) - 1
+let vref_end = v(vref)[last]
+let refok_end = v(refok)[last]/v(vrec)[last]
+set vref_tran = $&vref_end
+set refok_tran = $&refok_end
+let vrec_end = v(vrec)[last]
+set vrec_tran = $&vrec_end
+echo "loop: transient end VREC $vrec_tran V, VREF $vref_tran V"
+
+* idle point well below the clamp: OTA bias and idle shunt
+* Each analysis opens a new plot, so results are kept in variables.
+op
+let bias_now = i(vshunt)
+let rest_now = 90e-6 - v(vrec)/v(ratio) - i(vshunt)
+let feed_now = v(vref)*35/12/v(ratio) + rest_now + bias_now + v(target)
+set bias = $&bias_now
+set ishunt = $&v(target)
+set feed = $&feed_now
+set vref_idle = $&v(vref)
+echo "loop: idle point VREC $&v(vrec) V, VREF $vref_idle V, limiter $bias A"
+
+* feed from the expected clamp voltage, reached in small steps so that each
+* .op starts from the last and never jumps to the resistors' false solution
+* at several volts
+let step_ratio = ($feed/90e-6)^(1/8)
+set ratio = $&step_ratio
+set feed_now = 90e-6
+repeat 8
+  let feed_step = $feed_now*$ratio
+  set feed_now = $&feed_step
+  alter ifeed dc = $feed_now
+  op
+end
+let shunt_now = i(vshunt) - $bias
+set shunt = $&shunt_now
+echo "loop: first feed $feed A, VREC $&v(vrec) V, shunt $shunt A"
+let feed_next = $feed + $ishunt - $shunt
+repeat 4
+  set feed_last = $feed
+  set shunt_last = $shunt
+  set feed = $&feed_next
+  alter ifeed dc = $feed
+  op
+  let shunt_now = i(vshunt) - $bias
+  set shunt = $&shunt_now
+  echo "loop: feed $feed A, VREC $&v(vrec) V, shunt $shunt A"
+  let slope = ($shunt - $shunt_last)/($feed - $feed_last + 1e-15)
+  if abs(slope) < 0.05
+    let slope = 1
+  end
+  let feed_next = $feed + ($ishunt - $shunt)/slope
+end
+let refok_now = v(refok)/v(vrec)
+set vref_op = $&v(vref)
+set refok_op = $&refok_now
+set vrec_op = $&v(vrec)
+echo "loop: operating point VREC $vrec_op V, VREF $vref_op V, shunt $shunt A"
+
+* check the operating point against the transient
+set good = 1
+if $vref_tran < 0.3
+  echo "loop: VREF is $vref_tran V at the end of the transient, the reference is off"
+  set good = 0
+end
+if abs($vref_idle - $vref_tran) > 0.01*$vref_tran
+  echo "loop: VREF is $vref_idle V at the idle point but $vref_tran V in the transient"
+  set good = 0
+end
+if abs($vref_op - $vref_idle) > 0.05*$vref_idle
+  echo "loop: VREF moves from $vref_idle V to $vref_op V between the idle and operating points"
+  set good = 0
+end
+if $refok_tran < 0.9
+  echo "loop: REFOK did not rise in the transient"
+  set good = 0
+end
+if $refok_op < 0.9
+  echo "loop: REFOK is low at the operating point"
+  set good = 0
+end
+if abs($shunt - $ishunt) > 0.05*$ishunt
+  echo "loop: the shunt carries $shunt A, not $ishunt A"
+  set good = 0
+end
+
+* loop gain from the return at VREC
+alter lbreak = 1e9
+alter cinject = 1
+ac dec 40 10 1g
+let loopgain = -v(vrec)/v(vsense)
+let gain_db = db(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+if vecmax(gain_db) < 0
+  echo "loop: the loop gain stays below 0 dB, no crossover"
+  set good = 0
+end
+* Crossings are found by walking the sweep, because meas would print its
+* intermediate results as figures.
+let points = length(gain_db)
+let index = 0
+let ugf_found = 0
+while index lt points - 1
+  if gain_db[index + 1] le 0
+    let ugf_found = 1
+    break
+  end
+  let index = index + 1
+end
+let index_180 = 0
+let f180_found = 0
+while index_180 lt points - 1
+  if phase_deg[index_180 + 1] le -180
+    let f180_found = 1
+    break
+  end
+  let index_180 = index_180 + 1
+end
+if abs(phase_deg[0]) gt 90
+  echo "loop: the loop gain is not negative feedback at 10 Hz"
+  set good = 0
+end
+if $good = 1
+  if ugf_found
+    let share = gain_db[index]/(gain_db[index] - gain_db[index + 1])
+    let ugf_hz = real(frequency[index])*(real(frequency[index + 1])/real(frequency[index]))^share
+    let pm_deg = 180 + phase_deg[index] + share*(phase_deg[index + 1] - phase_deg[index])
+    print pm_deg ugf_hz
+  else
+    echo "loop: no 0 dB crossing up to 1 GHz"
+  end
+  if f180_found
+    let share = (phase_deg[index_180] + 180)/(phase_deg[index_180] - phase_deg[index_180 + 1])
+    let gm_db = -(gain_db[index_180] + share*(gain_db[index_180 + 1] - gain_db[index_180]))
+    print gm_db
+  else
+    echo "loop: the phase stays above -180 deg up to 1 GHz, no gain margin"
+  end
+else
+  echo "loop: wrong operating point, no figure"
+end
+.endc
+.end
