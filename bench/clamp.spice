@@ -3,10 +3,11 @@ ilmrect clamp: VREC from RF onset at 0 dBm or more delivered, switch open
 .include rfsource.spice
 
 * RF drive
-* No power search: 1.8 V open-circuit differential (4 mW available) delivers
-* more than 0 dBm at every corner, which is the stricter case. The post script
+* No power search. The clamped rectifier takes less power than a matched load,
+* so 1.8 V open-circuit delivered only -1.1 dBm at ss_cold. 2.6 V delivers more
+* than 0 dBm at every corner, which is the stricter case. The post script
 * refuses the run if the last 20 cycles deliver less than 0 dBm.
-xsource srcp srcn 0 rfsource amplitude=1.8 onset=0
+xsource srcp srcn 0 rfsource amplitude=2.6 onset=0
 vip srcp rfp 0
 vin srcn rfn 0
 
@@ -37,7 +38,8 @@ tran 30p 6u 0 30p
 * check that REFOK rose, so that the limiter loop holds VREC at the end
 let last = length(time) - 1
 let refok_share = v(xdut.refok)[last]/v(vrec)[last]
-echo "clamp: REFOK share $&refok_share at the end, VREC $&v(vrec)[last] V"
+let vrec_end = v(vrec)[last]
+echo "clamp: REFOK share $&refok_share at the end, VREC $&vrec_end V"
 if refok_share gt 0.9
   wrdata clamp.dat v(rfp) v(rfn) i(vip) i(vin) v(vrec)
 else

@@ -112,13 +112,27 @@ REFOK before VREF has settled
 -----------------------------
 
 The row on VREF's error when REFOK rises (``signoff sim startup`` at the
-three corners) is still missed: 2.3 % at tt and 2.5 % at ff_hot on a 1 us
-ramp, and 18 % at ff_hot on a 100 us ramp. On the slow ramp the timer is
-gated by a headroom device that trips near 0.72 V at ff_hot, while VREF
-needs VREC above about 0.87 V there. A gate made of threshold voltages
-trips too early at ff_hot or too late at ss_cold. Comparing VREC against
-VREF, or a longer timer at some cost in wake-up time, is the next step.
-The first attempt is this headroom gate.
+three corners) is still missed: 2.1 % at tt and 2.4 % at ff_hot on a 1 us
+ramp, and 18 % at ff_hot on a 100 us ramp. On the fast ramp VREF overshoots
+by about 9 % after the kick and decays with a time constant near 1 us. On
+the slow ramp the timer is gated by a headroom device that trips near
+0.55 V at ff_hot, while VREF needs VREC above about 0.87 V there. Three
+attempts were run (scratch decks on the sign-off model header, 1 us and
+100 us ramps):
+
+1. The headroom gate MPT2 with its gate on VN, which is in the cell. It
+   gives the figures above.
+2. MPT2 with its gate on VREF. The 100 us ramp at tt improved from 1.06 %
+   to 0.32 %, but at ss_cold the timer needs more than 1.5 V and REFOK
+   never rose.
+3. A kick-ending device MD three times wider, so the kick stops sooner.
+   The 1 us ramp improved to 0.79 % (tt) and 0.91 % (ff_hot), but the
+   ss_cold settling time grew from 4.39 to 5.47 us, past the 5 us limit,
+   and the ff_hot slow ramp stayed at 18 %.
+
+A threshold made of device thresholds trips too early at ff_hot or too late
+at ss_cold. Comparing VREC with VREF in a small comparator is the next
+design step.
 
 PGOOD latched at 1.37 V after the reference was made faster
 -----------------------------------------------------------
@@ -173,3 +187,30 @@ The first clampstep run delivered only -12.5 dBm because the step source
 subtracted from the field. With the sign fixed, 1.8 V and 2.2 V
 open-circuit still delivered only -1.2 and -0.1 dBm into the clamped
 rectifier, so the step now goes to 2.6 V (+0.8 dBm).
+
+Miller capacitor stalls start-up
+--------------------------------
+
+With a 5 pF Miller capacitor between VREC and the shunt gate, the rising
+VREC pushed about C dVREC/dt into the gate before REFOK. The only pull-down
+there, the long onset-clamp device on REFOKB, sinks well under 1 uA near
+VREC 0.6 V. The gate followed VREC, the shunt drew about 25 uA at 0.6 V, and
+VREC crawled from 0.6 to 0.9 V between 1 and 3 us. PGOOD rose at 7.98 us,
+against 8 us (``signoff sim`` wakeup at tt, schematic).
+
+Switching the capacitor onto the gate only at REFOK removed the stall, but
+joining its 5 pF to the gate pulled the gate down and VREC overshot to
+2.02 V at tt. A slow, staged join held the gate, but the clamp diode then
+had to carry the join current, and VREC rose to 1.98 V at ss_cold on 10 pF
+(scratch decks with internal nodes saved). The capacitor is now 2.5 pF and
+always on the gate. PGOOD rises at 6.8 us at tt, and the clamp-step peak
+moved from 1.81 to 1.82 V at ss_cold.
+
+REFOK chatter on a rippled VREC
+-------------------------------
+
+At 0 dBm on 10 pF, VREC carries about 0.1 V of RF ripple, and the timer
+node crossed the first inverter's threshold over a few hundred ns. REFOK
+toggled about ten times between 2.9 and 3.06 us (scratch clamp run at
+ss_cold). A weak pull-up from the first inverter's output back onto the
+timer node now latches REFOK on its first edge.

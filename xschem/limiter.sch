@@ -419,10 +419,10 @@ C {devices/lab_pin.sym} 1360 -130 0 1 {name=l85 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 1360 -70 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1360 -100 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -100 0 0 {name=l88 sig_type=std_logic lab=GATE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -100 0 0 {name=CM model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -100 0 0 {name=CM model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -130 0 1 {name=l89 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 1900 -70 0 1 {name=l90 sig_type=std_logic lab=VREC}
-T {Miller 5 pF, bottom plate on VREC: the gate follows a fast VREC step by 0.9 of it} 1860 -60 0 0 0.2 0.2 {}
+T {Miller 2.5 pF, bottom plate on VREC: the gate follows a fast VREC step by 0.85 of it; 5 pF stalled start-up near VREC 0.6 V} 1860 -60 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2060 -100 0 0 {name=Cw1
 m=1
 value=50f
