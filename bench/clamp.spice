@@ -31,9 +31,18 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* run from onset to 1 us past REFOK, which rises near 4.5 us at tt
+* run from onset to 1 us past REFOK, which rises near 4.5 us at tt and
+* 2.9 us at ss_cold, so that the onset clamp's release is inside the run
 * The step is capped at 30 ps (36 points a cycle), as in the pce bench.
-tran 30p 6u 0 30p
+stop when v(xdut.refok) > 1.2
+tran 30p 8u 0 30p
+let tnow = time[length(time)-1]
+if tnow < 7.9u
+  let tend = tnow + 1u
+  delete all
+  stop when time > $&tend
+  resume
+end
 
 * check that REFOK rose, so that the limiter loop holds VREC at the end
 let last = length(time) - 1

@@ -23,11 +23,12 @@ vpd pd 0 0
 set num_threads=1
 
 * Stop 1.5 us after PGOOD first rises, which leaves the measurement 0.5 us
-* of VOUT after its 1 us settling, and saves a third of the run at tt.
+* of VOUT after its 1 us settling. PGOOD rises near 9.5 us at ss_cold, so
+* the run is capped at 14 us.
 stop when v(pgood) > 1.0
-tran 1n 9.5u 0 1n uic
+tran 1n 14u 0 1n uic
 let tnow = time[length(time)-1]
-if tnow < 9.4u
+if tnow < 13.9u
   let tend = tnow + 1.5u
   delete all
   stop when time > $&tend

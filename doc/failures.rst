@@ -112,8 +112,10 @@ REFOK before VREF has settled
 -----------------------------
 
 The row on VREF's error when REFOK rises (``signoff sim startup`` at the
-three corners) is still missed: 2.1 % at tt and 2.4 % at ff_hot on a 1 us
-ramp, and 18 % at ff_hot on a 100 us ramp. On the fast ramp VREF overshoots
+three corners) is still missed: 3.4 % at tt and 2.8 % at ff_hot on a 1 us
+ramp, and 1.03 % at tt and 18 % at ff_hot on a 100 us ramp (``signoff run``
+after the Miller capacitor was halved; the 1 us figures were 2.1 % and 2.4 %
+before). On the fast ramp VREF overshoots
 by about 9 % after the kick and decays with a time constant near 1 us. On
 the slow ramp the timer is gated by a headroom device that trips near
 0.55 V at ff_hot, while VREF needs VREC above about 0.87 V there. Three

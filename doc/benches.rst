@@ -1,0 +1,78 @@
+Bench CPU times
+===============
+
+Every bench must finish a run within 3 minutes of CPU time, so that the whole
+sign-off run fits the CI budget of 30 minutes on 8 cores. The table gives
+the user CPU time of ``signoff sim signoff/ilmrect.toml BENCH --corner C``
+divided by the number of runs at that corner, with the post script
+included. Each ngspice run uses one thread. The times were taken on the
+schematic netlists of this revision, on the 8-core build machine, with up
+to eight runs sharing it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 62
+
+   * - Bench
+     - Runs a corner
+     - CPU a run
+     - What sets the time
+   * - pce
+     - 1
+     - 19 s (tt)
+     - a trial of 100 RF cycles and a trial of 350, from ``.ic`` values,
+       with the step capped at 30 ps
+   * - clamp
+     - 4
+     - 133 s (tt), 166 s (ss_cold)
+     - RF from onset until 1 us after REFOK, at a 30 ps step cap; the
+       ss_cold runs are the longest because of the high ripple at 0 dBm
+   * - loop
+     - 10
+     - 3.6 s (tt)
+     - a 12 us settling transient, a few operating points and one AC sweep
+   * - threshold
+     - 31
+     - 2.5 s (tt)
+     - a slow VREC triangle with the RF idle; 30 mismatch samples and the
+       nominal run
+   * - startup
+     - 2
+     - 4.5 s (tt)
+     - a ramp and 25 us of settling with the RF idle
+   * - idle
+     - 1 or 2
+     - 11 s (tt)
+     - 120 us with the RF idle, because the shunt gate settles for 60 us
+       after REFOK
+   * - wakeup
+     - 1
+     - 119 s (tt), 145 s (ss_cold), 77 s (ff_hot)
+     - RF from onset at a 1 ns step until 1.5 us after PGOOD rises; PGOOD
+       rises at 6.8 us (tt), 9.3 us (ss_cold) and 5.1 us (ff_hot)
+   * - clampstep
+     - 2
+     - 11.5 s (tt)
+     - starts at 1.5 V from ``.ic`` values with REFOK high and runs 0.2 to
+       0.6 us past the step
+   * - pgstart
+     - 1
+     - 3.9 s (tt)
+     - VREC held between the thresholds with the RF idle
+   * - brownout
+     - 2
+     - 6.3 s (tt)
+     - a Norton feed that stops, with the RF idle
+   * - pdmodes
+     - 2
+     - 6.4 s (tt)
+     - a Norton feed with PD open or driven from VOUT
+
+A whole ``signoff run signoff/ilmrect.toml`` takes 2670 s of CPU and 423 s
+on the 8 cores.
+
+The whole-macro RF benches (pce, clamp, wakeup) dominate. The wake-up run
+starts with uic from zero, since its figure is the time from onset, and
+the clamp run starts from onset for the same reason. The pce bench needs
+no search beyond its second trial, because the first trial's delivered
+power sets the second trial's amplitude by a secant on amplitude squared.

@@ -25,7 +25,42 @@ power-down input with a static pull-down.
 
 ## Results
 
-RESULTS
+All figures below come from one `signoff run signoff/ilmrect.toml` on the
+schematic netlists, at the tt, ss_cold and ff_hot corners. No layout is
+extracted yet, so none of them is a post-layout figure. The worst value over
+the corners and cases is given, with the bench that made it.
+
+| Row | Specification | Worst figure | Where | Bench (schematic) |
+|---|---|---|---|---|
+| PCE, -6 dBm delivered, 15 kohm parallel 10 pF | at least 30 % | 73.0 % | ss_cold | pce |
+| VREC, same load | at least 1.1 V | 1.655 V | ff_hot | pce |
+| PCE at typical (stretch, after extraction) | at least 45 % | 75.7 % | tt | pce |
+| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.832 V | ss_cold, 10 pF | clamp |
+| Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 89.0 deg, no figure at ff_hot 1 uA | tt, 100 pF, 100 uA | loop |
+| Power-good rising threshold | 1.25 to 1.65 V | 1.467 V | ss_cold | threshold |
+| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.575 V | ss_cold | threshold |
+| Hysteresis | at least 50 mV | 127 mV | ss_cold | threshold |
+| Hysteresis, 3 sigma | at least 50 mV | 120 mV | ss_cold | threshold |
+| Falling threshold (project row) | at least 1.2 V | 1.328 V | tt | threshold |
+| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.256 V | tt | threshold |
+| Reference settling to 1 % | at most 5 us | 4.49 us | ss_cold, 1 us ramp | startup |
+| Enabled quiescent current at 1.5 V | at most 2 uA | 1.11 uA | tt | idle |
+| Power-down current, 70 C (stretch) | at most 100 nA | 1359 nA, missed | ff_hot | idle |
+| PGOOD after a -6 dBm onset, 100 pF | at most 8 us | 6.82 us | tt | wakeup |
+| VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.409 to 1.722 V | ff_hot, ss_cold | wakeup |
+| VREC when PGOOD rises (project row) | 1.25 to 1.65 V | 1.721 V, missed | ss_cold | wakeup |
+| PGOOD edges at wake-up (project row) | exactly 1 | 1 | every corner | wakeup |
+| VREF error when REFOK rises (project row) | at most 1 % | 17.8 %, missed | ff_hot, 100 us ramp | startup |
+| VOUT when PGOOD falls (project row) | at least 1.1 V | 1.299 V | ff_hot, 20 pF | brownout |
+| PGOOD edges with PD open, PD from VOUT (project rows) | exactly 1, exactly 2 | 1, 2 | every corner | pdmodes |
+| VREC with PD open or driven (project row) | at most 1.95 V | 1.776 V | ss_cold | pdmodes |
+| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.823 V | ss_cold, 10 pF | clampstep |
+| PGOOD edges between the thresholds (project row) | exactly 0 | 0 | every corner | pgstart |
+
+The model rows (wake-up time on the model at every corner, and model PCE
+against the transistors) have no figure yet, because the model is not
+built. Every row that is missed or has no figure stands in
+`signoff/pending` with its reason.
 
 ## Running it
 
@@ -66,7 +101,44 @@ make test
 
 ## Design
 
-DESIGN
+The rectifier has two stacked differential-drive bridges. In each bridge a
+cross-coupled pair of CMOS inverters takes the opposite RF phase on its
+gates, so both transistors of a conducting path are driven by the full
+swing rather than by their own drain. Each stage couples to RFP and RFN
+through its own pair of MIM capacitors. Stage 1 runs from VSS to MID and
+stage 2 from MID to VREC. The stage-2 NMOS devices sit in deep n-well with
+their p-well on MID, which keeps their body effect off, and the input
+capacitance stays within 0.8 pF so that -6 dBm available from a 100 ohm
+source behind a Q = 30 inductor still reaches about 0.87 V at the pins.
+
+The reference is a beta-multiplier with K = 8 in weak inversion, about
+120 nA a branch, and its VREF of about 0.6 V is a gate-source voltage plus a
+PTAT drop across a resistor network, cascoded so that it moves by about
+1 mV per volt of VREC. A start-up branch kicks the core and is ended from
+VREF. REFOK comes from a timer capacitor charged by one mirror unit, which
+starts only once VREC gives the core its headroom, and a weak feedback
+device latches it so that RF ripple on VREC cannot make it chatter. The
+reference also supplies the limiter and comparator bias currents, and it
+holds PD low through a static pull-down of about 50 nA.
+
+The limiter compares a divider tap of VREC (12/35) with VREF in a
+five-transistor OTA and drives a 200 um shunt NMOS. A 2.5 pF MIM Miller
+capacitor from VREC to the shunt gate makes a fast VREC rise lift the gate
+at once, and a MIM feed-forward capacitor across the divider's top leg
+cancels the tap pole. The OTA's mirror sits on a floor diode six times the
+shunt's width, which keeps the idle shunt current near 1/6 of the tail.
+Before REFOK, while VREF is not trusted, an onset clamp (a PMOS diode from
+VREC to the shunt gate against a long pull-down) holds VREC under 1.95 V
+from the first RF cycle. REFOK releases it and the loop takes over.
+
+The power-good cell divides VREC with three long resistors into a rising
+tap (VRISE = 2.42 VREF, 1.46 V) and a falling tap (VFALL = 2.23 VREF,
+1.35 V), and PGOOD selects the tap, so the hysteresis is a resistor ratio.
+The comparator's output is forced low, and the rising tap selected, while
+REFOK is low or PD is high, and PGOOD is enabled only 0.7 us after REFOK,
+once the comparator has settled. SW_N then turns on the 10 um load-switch
+PMOS over about 1 us, so the rectifier carries the inrush into the
+sensor's capacitance.
 
 ## Not built yet
 
