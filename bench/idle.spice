@@ -12,8 +12,9 @@ vsupply supply 0 pwl(0 0 1u 1.5)
 vmeter supply vrec 0
 
 * PD low, then high at 80 us
-* The shunt gate leaves the onset-clamp level after REFOK through the 2.5 pF
-* Miller capacitor on the amplifier's 60 nA, which takes until about 60 us.
+* The shunt gate leaves the onset-clamp level after REFOK through the Miller
+* capacitor on the amplifier's 100 nA tail. A scratch run at tt was within
+* 0.03 % of its final current from 30 us, so 60 to 80 us leaves margin.
 vpd pddrive 0 pwl(0 0 80u 0 80.1u 1.5)
 rpd pddrive pd 1k
 

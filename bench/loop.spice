@@ -186,7 +186,7 @@ if $good = 1
     echo "loop: the phase stays above -180 deg up to 1 GHz, no gain margin"
   end
 else
-  echo "loop: wrong operating point, no figure"
+  echo "loop: a check above failed, no figure"
 end
 .endc
 .end

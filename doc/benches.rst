@@ -43,8 +43,9 @@ to eight runs sharing it.
    * - idle
      - 1 or 2
      - 11 s (tt)
-     - 120 us with the RF idle, because the shunt gate settles for 60 us
-       after REFOK
+     - 120 us with the RF idle; the enabled current is read from 60 to
+       80 us, well after the shunt gate has settled (about 30 us in a scratch
+       run at tt)
    * - wakeup
      - 1
      - 119 s (tt), 145 s (ss_cold), 77 s (ff_hot)

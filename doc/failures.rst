@@ -197,16 +197,18 @@ With a 5 pF Miller capacitor between VREC and the shunt gate, the rising
 VREC pushed about C dVREC/dt into the gate before REFOK. The only pull-down
 there, the long onset-clamp device on REFOKB, sinks well under 1 uA near
 VREC 0.6 V. The gate followed VREC, the shunt drew about 25 uA at 0.6 V, and
-VREC crawled from 0.6 to 0.9 V between 1 and 3 us. PGOOD rose at 7.98 us,
-against 8 us (``signoff sim`` wakeup at tt, schematic).
+VREC crawled from 0.6 to 0.9 V between 1 and 3 us (scratch wake-up deck at
+tt with internal nodes saved). PGOOD rose at 7.98 us, against 8 us
+(``signoff sim`` wakeup at tt, schematic).
 
 Switching the capacitor onto the gate only at REFOK removed the stall, but
 joining its 5 pF to the gate pulled the gate down and VREC overshot to
-2.02 V at tt. A slow, staged join held the gate, but the clamp diode then
-had to carry the join current, and VREC rose to 1.98 V at ss_cold on 10 pF
-(scratch decks with internal nodes saved). The capacitor is now 2.5 pF and
-always on the gate. PGOOD rises at 6.8 us at tt, and the clamp-step peak
-moved from 1.81 to 1.82 V at ss_cold.
+2.02 V (scratch wake-up deck at tt). A slow, staged join held the gate, but
+the clamp diode then had to carry the join current, and VREC rose to 1.98 V
+(scratch clamp deck at ss_cold on 10 pF, 1.8 V drive). The capacitor is now
+2.5 pF and always on the gate. PGOOD rises at 6.82 us at tt, and the
+clamp-step peak at ss_cold moved from 1.81 V (``signoff sim clampstep``,
+5 pF) to 1.82 V (``signoff run``, 2.5 pF), both on the schematic.
 
 REFOK chatter on a rippled VREC
 -------------------------------
@@ -216,3 +218,43 @@ node crossed the first inverter's threshold over a few hundred ns. REFOK
 toggled about ten times between 2.9 and 3.06 us (scratch clamp run at
 ss_cold). A weak pull-up from the first inverter's output back onto the
 timer node now latches REFOK on its first edge.
+
+Clamp bench under 0 dBm at ss_cold
+----------------------------------
+
+The first ``signoff sim clamp --corner ss_cold`` run gave no figure, because
+1.8 V open-circuit delivered only -1.06 dBm into the clamped rectifier and
+the measurement refuses less than 0 dBm. The bench now drives 2.6 V, as the
+clampstep bench does, and stops 1 us after REFOK so that a run stays under
+3 minutes of CPU (166 s at ss_cold). The row gives 1.832 V at ss_cold on
+10 pF (``signoff run``, schematic).
+
+Wake-up run ended before PGOOD at ss_cold
+-----------------------------------------
+
+In the first whole ``signoff run`` the ss_cold wake-up gave no figure,
+because PGOOD rose near 9.3 us and the run was capped at 9.5 us, which left
+no time to judge VOUT. The cap is now 14 us, and the run stops 1.5 us after
+PGOOD as before.
+
+Quiescent current read before it settled
+----------------------------------------
+
+The idle bench read the enabled current from 30 to 40 us. In scratch runs
+with the shunt gate saved, the gate was still falling from the onset-clamp
+level there. The window read 1.14 uA with the previous limiter and 1.29 uA
+with a switched-capacitor variant, against a settled 1.11 uA. The
+bench now reads it from 70 to 80 us and prints no figure unless the 60 to
+70 us window agrees to 1 %.
+
+Shunt leakage at ff_hot stops the loop at 1 uA
+----------------------------------------------
+
+In the ``signoff run`` at ff_hot, the loop runs at 1 uA of shunt current
+give no phase margin. At 70 C the 0.15 um shunt leaks about 1 uA with its
+gate at the floor (0.29 V against a floor of 0.22 V, DIBL at 1.7 V of
+drain), so the OTA sits at its output limit and the loop gain peaks at
+-6.2 dB. A scratch run with a floor of 24 times the shunt (48 diodes) only
+raised the peak to -0.04 dB. The row stays open in the pending list. A
+shunt with less DIBL, or a floor that copies the shunt's drain voltage, is
+the next design step.

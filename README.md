@@ -101,6 +101,10 @@ make test
 
 ## Design
 
+The numbers in this section are design values, as written beside the
+devices in the schematics, and not simulated figures. The simulated
+figures are those of the results table above.
+
 The rectifier has two stacked differential-drive bridges. In each bridge a
 cross-coupled pair of CMOS inverters takes the opposite RF phase on its
 gates, so both transistors of a conducting path are driven by the full
