@@ -5,10 +5,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := rectifier limiter reference pgood loadswitch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(wildcard layout/*.tcl)
+GDS := $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 
-.PHONY: all netlists symbols signoff test clean
+.PHONY: all netlists layout symbols signoff test clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -19,11 +22,19 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
+layout: $(GDS)
+
+# draw one cell from its Magic script, which writes CELL.gds in the build folder
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
+	@test -s $@ || { echo "magic wrote no layout for $*" >&2; exit 1; }
+
 # regenerate the leaf symbols from their port lists
 symbols:
 	$(PYTHON) xschem/make_symbols.py
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/ilmrect.toml
 
 test:
