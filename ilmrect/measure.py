@@ -11,6 +11,8 @@ import numpy as np
 RF_HZ = 915e6
 AVERAGE_CYCLES = 20
 SETTLED_RATIO = 0.01
+PCE_PIN_DBM = -6.0
+PIN_TOLERANCE_DB = 0.1
 PGOOD_HIGH = 0.7
 PGOOD_LOW = 0.3
 PGOOD_HIGH_FLOOR_V = 0.5
@@ -105,11 +107,16 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
-def pce(wave, frequency=RF_HZ, cycles=AVERAGE_CYCLES):
+def pce(wave, target_dbm=PCE_PIN_DBM, frequency=RF_HZ, cycles=AVERAGE_CYCLES):
     """Efficiency from the pin powers over whole cycles, once the storage capacitor has settled."""
     time = wave["time"]
     start, stop = last_cycles(time, frequency, cycles)
     power_in = delivered_power(wave, start, stop)
+
+    # refuse a trial that missed its delivered power
+    if abs(dbm(power_in) - target_dbm) > PIN_TOLERANCE_DB:
+        raise MeasureError(f"{dbm(power_in):.2f} dBm was delivered, more than {PIN_TOLERANCE_DB} dB "
+                           f"off the {target_dbm:g} dBm the figure is defined at")
     power_out = window_mean(time, wave["v(vrec)"] * wave["i(vload)"], start, stop)
     load_current = window_mean(time, wave["i(vload)"], start, stop)
     store_current = window_mean(time, wave["i(vstore)"], start, stop)

@@ -18,7 +18,11 @@ def write_wave(path, columns, data):
     return path
 
 
-def rf_wave(tmp_path, amplitude=0.8, resistance=1000.0, vrec=1.2, rload=15e3, store=0.0, cycles=40, sign=1.0):
+# pin amplitude that delivers -6 dBm into 2 x 1 kohm
+MINUS_6_DBM_V = math.sqrt(10**(-6 / 10) * 1e-3 * 1000.0)
+
+
+def rf_wave(tmp_path, amplitude=MINUS_6_DBM_V, resistance=1000.0, vrec=1.2, rload=15e3, store=0.0, cycles=40, sign=1.0):
     """A differential sine into a resistive input, so each pin takes amplitude**2 / (2 R) on average."""
     time = np.linspace(0, cycles * PERIOD, cycles * 200 + 1)
     vp = amplitude * np.sin(2 * math.pi * FREQUENCY * time)
@@ -38,7 +42,7 @@ def read(path, kind):
 
 def test_pce_of_known_sine(tmp_path):
     figures = measure.pce(read(rf_wave(tmp_path), "pce"))
-    power_in = 2 * 0.8**2 / (2 * 1000.0)
+    power_in = 2 * MINUS_6_DBM_V**2 / (2 * 1000.0)
     power_out = 1.2**2 / 15e3
     assert figures["pce_pct"] == pytest.approx(100 * power_out / power_in, rel=1e-3)
     assert figures["pin_dbm"] == pytest.approx(10 * math.log10(power_in / 1e-3), abs=0.01)
@@ -47,8 +51,23 @@ def test_pce_of_known_sine(tmp_path):
 
 def test_pce_catches_factor_of_two(tmp_path):
     base = measure.pce(read(rf_wave(tmp_path), "pce"))["pce_pct"]
-    double = measure.pce(read(rf_wave(tmp_path, amplitude=0.8 * math.sqrt(2)), "pce"))["pce_pct"]
+    double = measure.pce(read(rf_wave(tmp_path, amplitude=MINUS_6_DBM_V * math.sqrt(2)), "pce"),
+                         target_dbm=-6 + 10 * math.log10(2))["pce_pct"]
     assert double == pytest.approx(base / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset_db", [-0.15, 0.15])
+def test_pce_refuses_power_off_target(tmp_path, offset_db):
+    amplitude = MINUS_6_DBM_V * 10**(offset_db / 20)
+    with pytest.raises(measure.MeasureError, match="dBm was delivered"):
+        measure.pce(read(rf_wave(tmp_path, amplitude=amplitude), "pce"))
+
+
+@pytest.mark.parametrize("offset_db", [-0.08, 0.08])
+def test_pce_accepts_power_near_target(tmp_path, offset_db):
+    amplitude = MINUS_6_DBM_V * 10**(offset_db / 20)
+    figures = measure.pce(read(rf_wave(tmp_path, amplitude=amplitude), "pce"))
+    assert figures["pin_dbm"] == pytest.approx(-6 + offset_db, abs=0.005)
 
 
 def test_pce_fails_on_reversed_current_sign(tmp_path):
