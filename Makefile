@@ -8,8 +8,10 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/*.tcl)
 GDS := $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
+CROSSINGS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ss_low_passives,ff_high_passives
+CROSSING_BENCHES := pce loop startup threshold brownout
 
-.PHONY: all netlists layout symbols signoff test clean
+.PHONY: all netlists layout symbols signoff crossings test clean
 
 all: netlists layout
 
@@ -36,6 +38,16 @@ symbols:
 
 signoff: netlists layout
 	signoff run signoff/ilmrect.toml
+
+# run each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlists layout
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench at $(CROSSINGS)"; \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	  grep -E "^(row |$$bench )" build/crossings/$$bench.log; \
+	done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
