@@ -186,52 +186,3 @@ and W 40 gained 2, within the settling spread} 1050 -160 0 0 0.2 0.2 {}
 T {W 10 in deep n-well, p-well on MID (own source),
 so the upper bridge has no body effect;
 W 15 lost 8 points at ss_cold} 1050 40 0 0 0.2 0.2 {}
-T {estimated loads (wire, MIM bottom plate, deep n-well)} 0 170 0 0 0.3 0.3 {}
-C {devices/capa.sym} 100 250 0 0 {name=CwRFP m=1 value=47f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 220 0 0 {name=l41 lab=RFP}
-C {devices/lab_pin.sym} 100 280 0 0 {name=l42 lab=VSS}
-C {devices/capa.sym} 250 250 0 0 {name=CwRFN m=1 value=47f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 250 220 0 0 {name=l43 lab=RFN}
-C {devices/lab_pin.sym} 250 280 0 0 {name=l44 lab=VSS}
-T {wire estimate: 20 fF of pin route plus
-the met3 bottom plates of two MIMs
-(12 and 15 fF)} 40 300 0 0 0.18 0.18 {}
-C {devices/capa.sym} 450 250 0 0 {name=CwA1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 450 220 0 0 {name=l45 lab=A1}
-C {devices/lab_pin.sym} 450 280 0 0 {name=l46 lab=VSS}
-C {devices/capa.sym} 550 250 0 0 {name=CwB1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 550 220 0 0 {name=l47 lab=B1}
-C {devices/lab_pin.sym} 550 280 0 0 {name=l48 lab=VSS}
-C {devices/capa.sym} 650 250 0 0 {name=CwA2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 650 220 0 0 {name=l49 lab=A2}
-C {devices/lab_pin.sym} 650 280 0 0 {name=l50 lab=VSS}
-C {devices/capa.sym} 750 250 0 0 {name=CwB2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 750 220 0 0 {name=l51 lab=B2}
-C {devices/lab_pin.sym} 750 280 0 0 {name=l52 lab=VSS}
-T {wire estimate: local routes
-of the bridge nodes} 440 300 0 0 0.18 0.18 {}
-C {devices/capa.sym} 900 250 0 0 {name=CwMID m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 1400 250 0 0 {name=CwNW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 220 0 0 {name=l59 lab=MID}
-C {devices/lab_pin.sym} 1400 280 0 0 {name=l60 lab=VSS}
-C {devices/lab_pin.sym} 900 220 0 0 {name=l53 lab=MID}
-C {devices/lab_pin.sym} 900 280 0 0 {name=l54 lab=VSS}
-T {wire estimate:
-stage-to-stage route} 880 300 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1100 250 0 0 {name=CwPWDN m=1 value=62f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 220 0 0 {name=l55 lab=VREC}
-C {devices/lab_pin.sym} 1100 280 0 0 {name=l56 lab=MID}
-C {sky130_fd_pr/diode.sym} 1250 250 0 0 {name=DDNSUB
-model=model__parasitic__diode_ps2dn
-area=360
-perim=76
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1250 220 0 0 {name=l57 lab=VREC}
-C {devices/lab_pin.sym} 1250 280 0 0 {name=l58 lab=VSS}
-T {Deep n-well junctions of the stage-2 NMOS. Deep n-well (VREC) to substrate is the kit's diode_ps2dn,
-360 um2 and 76 um. P-well (MID) to deep n-well stays a linear 62 fF (168 um2 and 52 um, the kit's
-diode_pw2dn at 0.9 V reverse): the kit's diode_pw2dn carries a series resistance of 0.9 nohm per um2,
-and its internal node stopped the trapezoidal transient at ff_hot (timestep too small) at 5 of 8 drive levels.
-The n-well of the stage-1 PMOS (MID, about 90 um2 and 38 um) has no substrate diode in the kit's combined
-models and is a linear 20 fF from the ps2nw junction data.} 1080 300 0 0 0.18 0.18 {}
