@@ -1,17 +1,14 @@
 # Rectifier layout
 
-# The cell is mirror-symmetric about x = 0: the left half carries the A nets
-# and RFP, the right half the B nets and RFN. Units are microns.
-
 load rectifier
-snap internal
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
 
-# paint a box and its mirror image
+# Paint a box and its mirror image about x = 0. The left half carries RFP
+# and the A nets, the right half RFN and the B nets.
 proc both {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
@@ -22,13 +19,19 @@ proc tag {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# Device geometry of the kit's generator at w 5, l 0.15: 0.48 um finger
-# pitch, guard ring 0.57 um beyond the outer stripe, first gate contact row
-# pad above the diffusion edge.
+# move the box to a point, where the next generator puts its lower left corner
+proc at {x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+}
+
+# Generator geometry at w 5, l 0.15 (um): finger pitch, guard ring centre
+# beyond the outer stripe and above the centre, lower edge of the top gate
+# contacts. Gate contacts alternate between top and bottom at this length.
 set pitch 0.48
 set half_w 2.5
-array set pad {n 2.66 p 2.705}
+set ring_gap 0.57
 array set ring_y {n 3.285 p 3.33}
+array set pad {n 2.66 p 2.705}
 
 # Column centres and trunk offsets, shared by both stages
 set column 3.6
@@ -43,25 +46,22 @@ set y1n 7.6
 set y2n 16.9
 set y2p 24.5
 
-# place a left and a right device with their tap side facing the centre
+# place a left and a right device, with metal on the guard ring side that faces the centre
 proc device {kind model name nf cy} {
-    global pitch half_w ring_y column
-    set ring_x [expr {$nf * $pitch / 2 + 0.57}]
-    set ry $ring_y($kind)
-    box [format %.3fum [expr {-$column - $ring_x}]] [format %.3fum [expr {$cy - $ry}]] \
-        [format %.3fum [expr {-$column - $ring_x}]] [format %.3fum [expr {$cy - $ry}]]
+    global pitch half_w ring_gap ring_y column
+    set ring_x [expr {$nf * $pitch / 2 + $ring_gap}]
+    at [expr {-$column - $ring_x}] [expr {$cy - $ring_y($kind)}]
     magic::gencell sky130::$model ${name}A w [expr {2 * $half_w}] l 0.15 nf $nf viagr 100
-    box [format %.3fum [expr {$column - $ring_x}]] [format %.3fum [expr {$cy - $ry}]] \
-        [format %.3fum [expr {$column - $ring_x}]] [format %.3fum [expr {$cy - $ry}]]
+    at [expr {$column - $ring_x}] [expr {$cy - $ring_y($kind)}]
     magic::gencell sky130::$model ${name}B w [expr {2 * $half_w}] l 0.15 nf $nf viagl 100
 }
 
 # Strap one mirrored pair: drains to the outer trunk, sources and the tap
 # ring to a bar across the centre, gates to the inner trunk.
 proc wire {kind nf cy source_x} {
-    global pitch half_w pad column gate_trunk drain_trunk
+    global pitch half_w ring_gap pad column gate_trunk drain_trunk
     set cx [expr {-$column}]
-    set ring_x [expr {$nf * $pitch / 2 + 0.57}]
+    set ring_x [expr {$nf * $pitch / 2 + $ring_gap}]
     set p $pad($kind)
 
     # widen the stripes and drop vias on drains (odd) and sources (even)
@@ -135,12 +135,13 @@ device n sky130_fd_pr__nfet_01v8_lvt M1N 2 $y1n
 device n sky130_fd_pr__nfet_01v8_lvt M2N 2 $y2n
 device p sky130_fd_pr__pfet_01v8 M2P 6 $y2p
 
-# Straps, with MID reaching out to its own trunks
+# Straps, with the MID bars reaching out to their own trunks
 set mid_x [expr {-[lindex $mid_trunk 0]}]
+set bar_x 7.0
 wire p 4 $y1p $mid_x
-wire n 2 $y1n 7.0
+wire n 2 $y1n $bar_x
 wire n 2 $y2n $mid_x
-wire p 6 $y2p 7.0
+wire p 6 $y2p $bar_x
 
 # MID trunks join the stage 1 PMOS sources to the stage 2 NMOS sources
 lassign $mid_trunk m0 m1
@@ -158,21 +159,29 @@ rect dnwell [expr {-$hole_x - 1.03}] [expr {$y2n - $hole_y - 1.03}] [expr {$hole
 rect nwell [expr {-$hole_x - 1.43}] [expr {$y2n - $hole_y - 1.43}] [expr {$hole_x + 1.43}] [expr {$y2p + 3.595}]
 rect pwell [expr {-$hole_x}] [expr {$y2n - $hole_y}] $hole_x [expr {$y2n + $hole_y}]
 
-# Cross-coupled stages, with A2 and B2 running out to the outer MIMs
+# MIM cells (um): half width and height of the bottom plate, and the top
+# plate's centre left of the cell origin, because the generator adds the
+# bottom plate contact on the right. The cells sit 2 um apart.
+set mim_gap 2.0
+set mim_offset 0.73
+array set mim_half {21 11.43 24 12.93}
+array set mim_height {21 21.4 24 24.4}
+set c1_origin [expr {-$mim_gap / 2 - $mim_half(21)}]
+set c2_origin [expr {$c1_origin - $mim_half(21) - $mim_gap - $mim_half(24)}]
+set c1_x [expr {$c1_origin - $mim_offset}]
+set c2_x [expr {$c2_origin - $mim_offset}]
 set y_mim 32.6
-stage $y2n $y2p A2 B2 39.52
-stage $y1p $y1n A1 B1 13.16
+
+# Cross-coupled stages, each link running out to its MIM
+stage $y2n $y2p A2 B2 [expr {-$c2_x}]
+stage $y1p $y1n A1 B1 [expr {-$c1_x}]
 
 # MIMs side by side, the right pair flipped, bottom plates on the RF pins
-foreach {name w origin} {C1A 21 -12.43 C2A 24 -38.79} {
-    set half [expr {$w / 2.0 + 0.93}]
-    set lift [expr {$w / 2.0 + 0.2}]
-    box [format %.3fum [expr {$origin - $half}]] [format %.3fum $y_mim] \
-        [format %.3fum [expr {$origin - $half}]] [format %.3fum $y_mim]
+foreach {name w origin} [list C1A 21 $c1_origin C2A 24 $c2_origin] {
+    at [expr {$origin - $mim_half($w)}] $y_mim
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
     set mirror [string map {A B} $name]
-    box [format %.3fum [expr {-$origin - $half}]] [format %.3fum $y_mim] \
-        [format %.3fum [expr {-$origin - $half}]] [format %.3fum $y_mim]
+    at [expr {-$origin - $mim_half($w)}] $y_mim
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $mirror w $w l $w
     select cell $mirror
     sideways
@@ -180,20 +189,24 @@ foreach {name w origin} {C1A 21 -12.43 C2A 24 -38.79} {
 }
 
 # RF pins join the two bottom plates of each side
-both metal3 -25.86 $y_mim -23.86 [expr {$y_mim + 21.4}]
-tag RFP metal3 -25.86 $y_mim -23.86 [expr {$y_mim + 21.4}]
-tag RFN metal3 23.86 $y_mim 25.86 [expr {$y_mim + 21.4}]
+set rf_x0 [expr {$c2_origin + $mim_half(24)}]
+set rf_x1 [expr {$c1_origin - $mim_half(21)}]
+set rf_y1 [expr {$y_mim + $mim_height(21)}]
+both metal3 $rf_x0 $y_mim $rf_x1 $rf_y1
+tag RFP metal3 $rf_x0 $y_mim $rf_x1 $rf_y1
+tag RFN metal3 [expr {-$rf_x1}] $y_mim [expr {-$rf_x0}] $rf_y1
 
 # Top plates drop onto their links. Both drops of a stage start at the lower
-# link, so the A and B routes keep the same length.
+# link, so the A and B routes keep the same length. Stage 1 drops on met5
+# to cross the stage 2 links.
 set c2 [expr {($y2n + $y2p) / 2.0}]
 set c1 [expr {($y1p + $y1n) / 2.0}]
-both metal4 -40.52 [expr {$c2 - 1.8}] -38.52 [expr {$y_mim + 2.0}]
-both metal4 -14.16 [expr {$y_mim - 2.6}] -12.16 [expr {$y_mim + 2.0}]
-both via4 -13.86 [expr {$y_mim - 2.4}] -12.46 [expr {$y_mim - 1.0}]
-both metal5 -14.16 [expr {$c1 - 1.8}] -12.16 [expr {$y_mim - 0.8}]
-rect via4 -13.86 [expr {$c1 + 0.3}] -12.46 [expr {$c1 + 1.7}]
-rect via4 12.46 [expr {$c1 - 1.7}] 13.86 [expr {$c1 - 0.3}]
+both metal4 [expr {$c2_x - 1.0}] [expr {$c2 - 1.8}] [expr {$c2_x + 1.0}] [expr {$y_mim + 2.0}]
+both metal4 [expr {$c1_x - 1.0}] [expr {$y_mim - 2.6}] [expr {$c1_x + 1.0}] [expr {$y_mim + 2.0}]
+both via4 [expr {$c1_x - 0.7}] [expr {$y_mim - 2.4}] [expr {$c1_x + 0.7}] [expr {$y_mim - 1.0}]
+both metal5 [expr {$c1_x - 1.0}] [expr {$c1 - 1.8}] [expr {$c1_x + 1.0}] [expr {$y_mim - 0.8}]
+rect via4 [expr {$c1_x - 0.7}] [expr {$c1 + 0.3}] [expr {$c1_x + 0.7}] [expr {$c1 + 1.7}]
+rect via4 [expr {-$c1_x - 0.7}] [expr {$c1 - 1.7}] [expr {-$c1_x + 0.7}] [expr {$c1 - 0.3}]
 
 # Ports and inner nets
 tag VSS metal2 -0.5 [expr {$y1n - 2.2}] 0.5 [expr {$y1n - 0.3}]

@@ -186,3 +186,6 @@ and W 40 gained 2, within the settling spread} 1050 -160 0 0 0.2 0.2 {}
 T {W 10 in deep n-well, p-well on MID (own source),
 so the upper bridge has no body effect;
 W 15 lost 8 points at ss_cold} 1050 40 0 0 0.2 0.2 {}
+T {Wire loads and the deep n-well junctions come from the extracted layout. Magic's sky130 extraction gives
+linear capacitors for these junctions (0.12 fF/um2 of area: p-well on MID to deep n-well on VREC, and deep
+n-well to substrate), and no diode, so none is drawn here and LVS compares the transistors and MIMs alone.} 0 170 0 0 0.18 0.18 {}
