@@ -46,14 +46,18 @@ set y1n 7.6
 set y2n 16.9
 set y2p 24.5
 
-# place a left and a right device, with metal on the guard ring side that faces the centre
+# Place a left device and its flipped twin on the right, with metal on the
+# guard ring side that faces the centre
 proc device {kind model name nf cy} {
     global pitch half_w ring_gap ring_y column
     set ring_x [expr {$nf * $pitch / 2 + $ring_gap}]
-    at [expr {-$column - $ring_x}] [expr {$cy - $ring_y($kind)}]
-    magic::gencell sky130::$model ${name}A w [expr {2 * $half_w}] l 0.15 nf $nf viagr 100
-    at [expr {$column - $ring_x}] [expr {$cy - $ring_y($kind)}]
-    magic::gencell sky130::$model ${name}B w [expr {2 * $half_w}] l 0.15 nf $nf viagl 100
+    foreach {side x} [list A [expr {-$column - $ring_x}] B [expr {$column - $ring_x}]] {
+        at $x [expr {$cy - $ring_y($kind)}]
+        magic::gencell sky130::$model $name$side w [expr {2 * $half_w}] l 0.15 nf $nf viagr 100
+    }
+    select cell ${name}B
+    sideways
+    select clear
 }
 
 # Strap one mirrored pair: drains to the outer trunk, sources and the tap
