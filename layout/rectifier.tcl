@@ -33,7 +33,8 @@ set ring_gap 0.57
 array set ring_y {n 3.285 p 3.33}
 array set pad {n 2.66 p 2.705}
 
-# Column centres and trunk offsets, shared by both stages
+# Column centre, and trunks set off from the guard ring of the widest
+# device (nf 6), shared by both stages
 set column 3.6
 set reach 2.01
 set gate_trunk [list [expr {-$column + $reach + 0.45}] [expr {-$column + $reach + 1.05}]]
