@@ -5,13 +5,14 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := rectifier limiter reference pgood loadswitch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/*.tcl)
 GDS := $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 CROSSINGS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ss_low_passives,ff_high_passives
 CROSSING_BENCHES := pce loop startup threshold brownout
 
-.PHONY: all netlists layout symbols signoff crossings test clean
+.PHONY: all netlists layout pictures symbols signoff crossings test clean
 
 all: netlists layout
 
@@ -31,6 +32,13 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 	@test -s $@ || { echo "magic wrote no layout for $*" >&2; exit 1; }
+
+# draw the committed layout pictures
+pictures: $(GDS)
+	@for gds in $(GDS); do \
+	  cell=$$(basename $$gds .gds); \
+	  $(PYTHON_EXE) layout/png.py $$gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # regenerate the leaf symbols from their port lists
 symbols:
