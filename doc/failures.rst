@@ -44,9 +44,11 @@ Scratch runs of the rectifier alone at ff_hot stopped with "timestep too
 small" at 5 of 8 drive levels once the p-well to deep n-well junction of the
 stage-2 NMOS was drawn as the kit's ``diode_pw2dn``. Its tiny series
 resistance adds a very stiff internal node. The deep n-well to substrate
-junction stays the kit's ``diode_ps2dn`` (0 of 8 failed), and the p-well
-junction is a linear 62 fF capacitor, as its schematic text says. Gear
-integration also cures it, but would have changed the method of every bench.
+junction stayed the kit's ``diode_ps2dn`` (0 of 8 failed), and the p-well
+junction became a linear 62 fF capacitor. Gear integration also cures it,
+but would have changed the method of every bench. Both elements left the
+schematic once the rectifier was drawn, because Magic's extraction gives
+these junctions as linear area capacitors (0.12 fF/um2) and no diode.
 
 PCE bench near its own settling test
 ------------------------------------
@@ -258,3 +260,25 @@ drain), so the OTA sits at its output limit and the loop gain peaks at
 raised the peak to -0.04 dB. The row stays open in the pending list. A
 shunt with less DIBL, or a floor that copies the shunt's drain voltage, is
 the next design step.
+
+Rectifier layout shorted to the substrate
+-----------------------------------------
+
+The first extraction of the drawn rectifier (``signoff extract
+signoff/rectifier.toml``) reported VREC and VSS shorted through the
+substrate, with every inner net merged. The script had passed the device
+width to the generator, which takes the finger width, so the diffusion was
+2.5 um tall while the widened met1 stripes were 5 um and ran into the gate
+contacts. The script now passes the finger width, and DRC and LVS pass in
+``signoff run signoff/rectifier.toml``.
+
+Schematic RF benches detuned without wire loads
+-----------------------------------------------
+
+With the estimated wire loads gone from the rectifier's schematic, the
+schematic wake-up at ss_cold (``signoff sim signoff/ilmrect.toml wakeup
+--corner ss_cold --schematic``) raised PGOOD at 13.03 us and printed no
+figure. The 140 nH source is tuned to the input capacitance with the pin
+loads, which the bare schematic lacks. The RF rows run on the extracted
+rectifier, whose pins carry their drawn loads, so use ``--schematic`` for
+the RF benches only with that in mind.
