@@ -278,7 +278,8 @@ Schematic RF benches detuned without wire loads
 With the estimated wire loads gone from the rectifier's schematic, the
 schematic wake-up at ss_cold (``signoff sim signoff/ilmrect.toml wakeup
 --corner ss_cold --schematic``) raised PGOOD at 13.03 us and printed no
-figure. The 140 nH source is tuned to the input capacitance with the pin
-loads, which the bare schematic lacks. The RF rows run on the extracted
+figure. The likely cause, which was not checked further, is that the
+140 nH source is tuned to the input capacitance with the pin loads, which
+the bare schematic lacks. The RF rows run on the extracted
 rectifier, whose pins carry their drawn loads, so use ``--schematic`` for
 the RF benches only with that in mind.
