@@ -14,8 +14,9 @@ cstore vrec 0 {cstore}
 rsensor vout 0 500k
 csensor vout 0 1p
 
-* PD held low by its driver
-vpd pd 0 0
+* PD driven low through its driver's resistance
+vpd pdrive 0 0
+rpd pdrive pd 10k
 
 .save v(vrec) v(vout) v(pgood)
 

@@ -24,7 +24,11 @@ COLUMNS = {
     "edges": ["time", "v(vrec)", "v(pgood)"],
     "wakeup": ["time", "v(vrec)", "v(vout)", "v(pgood)"],
     "brownout": ["time", "v(vrec)", "v(vout)", "v(pgood)"],
+    "dip": ["time", "v(vrec)", "v(vref)", "v(refok)", "v(pgood)"],
+    "pgstep": ["time", "v(source)", "v(vrec)", "v(pgood)"],
 }
+STEP_OFFSET_V = 0.03
+STEP_LEVEL_TOLERANCE_V = 0.002
 
 
 class MeasureError(Exception):
@@ -256,7 +260,72 @@ def brownout(wave, stop):
     }
 
 
-def measure(kind, path, onset=0.0, stop=0.0):
+def dip(wave, start):
+    """PGOOD and REFOK rises after VREC dips at start, and VREF's error at the new PGOOD edge."""
+    time, vrec, vref = wave["time"], wave["v(vrec)"], wave["v(vref)"]
+    if start <= time[0] or start >= time[-1]:
+        raise MeasureError(f"the dip at {start:.4g} s lies outside the run")
+
+    # PGOOD must be up before the dip, or the recovery proves nothing
+    rises, _ = logic_edges(time, wave["v(pgood)"], vrec)
+    if not any(moment < start for moment in rises):
+        raise MeasureError("PGOOD was not up before the dip")
+    if np.interp(start, time, wave["v(pgood)"]) < PGOOD_HIGH * np.interp(start, time, vrec):
+        raise MeasureError("PGOOD was not up before the dip")
+
+    after = [moment for moment in rises if moment > start]
+    refok_rises, _ = logic_edges(time, wave["v(refok)"], vrec)
+    figures = {
+        "pgood_edges": len(after),
+        "refok_edges": len([moment for moment in refok_rises if moment > start]),
+    }
+    if not after:
+        raise MeasureError("PGOOD never rose again after the dip")
+    tail = time >= time[-1] - 0.05 * (time[-1] - start)
+    final = float(vref[-1])
+    if final <= 0 or np.ptp(vref[tail]) > 0.002 * final:
+        raise MeasureError("VREF is still moving at the end of the run")
+    at_edge = float(np.interp(after[0], time, vref))
+    figures["vref_error_pct"] = 100 * abs(at_edge - final) / final
+    figures["vrec_at_pgood_v"] = float(np.interp(after[0], time, vrec))
+    return figures
+
+
+def step_segments(time, source, low):
+    """Start and end of each stretch where the source stands above low."""
+    high = source > low
+    starts = list(np.nonzero(~high[:-1] & high[1:])[0] + 1)
+    ends = list(np.nonzero(high[:-1] & ~high[1:])[0] + 1)
+    if high[-1]:
+        ends.append(len(time) - 1)
+    return list(zip(starts, ends))
+
+
+def pgstep(ramp, steps, base=1.15):
+    """VRISE from a slow ramp, then the PGOOD rises during steps just below and just above it."""
+    rises, _ = logic_edges(ramp["time"], ramp["v(pgood)"], ramp["v(vrec)"])
+    if len(rises) != 1:
+        raise MeasureError(f"expected one PGOOD rise on the ramp, found {len(rises)}")
+    vrise = float(np.interp(rises[0], ramp["time"], ramp["v(vrec)"]))
+
+    # take the two steps from the source, and check they stand where the ramp says
+    time, source = steps["time"], steps["v(source)"]
+    segments = step_segments(time, source, base + 0.05)
+    if len(segments) != 2:
+        raise MeasureError(f"expected two steps in the source, found {len(segments)}")
+    step_rises, _ = logic_edges(time, steps["v(pgood)"], steps["v(vrec)"])
+    figures = {"vrise_v": vrise}
+    for (first, last), name, offset in zip(segments, ["edges_below", "edges_above"], [-STEP_OFFSET_V, STEP_OFFSET_V]):
+        level = float(np.median(source[first:last]))
+        if abs(level - (vrise + offset)) > STEP_LEVEL_TOLERANCE_V:
+            raise MeasureError(f"a step stands at {level:.4f} V, not at {vrise + offset:.4f} V")
+        figures[name] = len([moment for moment in step_rises if time[first - 1] <= moment <= time[last]])
+    if len(step_rises) != figures["edges_below"] + figures["edges_above"]:
+        raise MeasureError("PGOOD rose outside the steps")
+    return figures
+
+
+def measure(kind, path, onset=0.0, stop=0.0, start=0.0, ramp=None):
     wave = read_waveform(path, COLUMNS[kind])
     if kind == "pce":
         return pce(wave)
@@ -270,6 +339,12 @@ def measure(kind, path, onset=0.0, stop=0.0):
         return edges(wave)
     if kind == "wakeup":
         return wakeup(wave, onset)
+    if kind == "dip":
+        return dip(wave, start)
+    if kind == "pgstep":
+        if ramp is None:
+            raise MeasureError("pgstep needs the ramp file (--ramp)")
+        return pgstep(read_waveform(ramp, COLUMNS[kind]), wave)
     return brownout(wave, stop)
 
 
@@ -279,12 +354,16 @@ def main(argv=None):
     parser.add_argument("file", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("--onset", type=float, default=0.0, help="RF onset time in s (wakeup)")
     parser.add_argument("--stop", type=float, default=0.0, help="time the feed stops in s (brownout)")
+    parser.add_argument("--start", type=float, default=0.0, help="time VREC starts to dip in s (dip)")
+    parser.add_argument("--ramp", help="wrdata file of the slow ramp (pgstep)")
     args = parser.parse_args(argv)
 
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.file
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / args.file
+    ramp = folder / args.ramp if args.ramp else None
     print(f"measure {args.kind} from {path}", file=sys.stderr)
     try:
-        figures = measure(args.kind, path, onset=args.onset, stop=args.stop)
+        figures = measure(args.kind, path, onset=args.onset, stop=args.stop, start=args.start, ramp=ramp)
     except MeasureError as error:
         print(f"measure {args.kind}: {error}", file=sys.stderr)
         return 1

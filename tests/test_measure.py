@@ -246,3 +246,82 @@ def test_command_prints_figures_and_fails_cleanly(tmp_path, monkeypatch, capsys)
     assert "pce_pct = " in capsys.readouterr().out
     assert measure.main(["pce", "absent.dat"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# dip and power-good steps
+
+def dip_wave(tmp_path, refok_back=60e-6, pgood_back=62e-6, refok_falls=True, vref_low=0.0):
+    time = np.linspace(0, 100e-6, 20001)
+    vrec = np.where((time > 21e-6) & (time < 52e-6), 0.45, 1.6)
+    settled = 0.6 * (1 - np.exp(-np.clip(time - 52e-6, 0, None) / 1e-6))
+    vref = np.where(time < 21e-6, 0.6, np.where(time < 52e-6, 0.03, settled))
+    vref = np.where((time > 52e-6) & (time < pgood_back + 1e-6), vref - vref_low, vref)
+    refok = np.where((time > 21e-6) & (time < refok_back) & refok_falls, 0.0, vrec)
+    pgood = np.where((time > 3e-6) & ((time < 21e-6) | (time > pgood_back)), vrec, 0.0)
+    return write_wave(tmp_path / "dip.dat", measure.COLUMNS["dip"], [time, vrec, vref, refok, pgood])
+
+
+def test_dip_counts_fresh_start(tmp_path):
+    figures = measure.dip(read(dip_wave(tmp_path), "dip"), start=20e-6)
+    assert figures["pgood_edges"] == 1
+    assert figures["refok_edges"] == 1
+    assert figures["vref_error_pct"] < 0.01
+    assert figures["vrec_at_pgood_v"] == pytest.approx(1.6, abs=1e-3)
+
+
+def test_dip_vref_error_of_early_edge(tmp_path):
+    figures = measure.dip(read(dip_wave(tmp_path, pgood_back=52e-6 + math.log(10) * 1e-6), "dip"), start=20e-6)
+    assert figures["vref_error_pct"] == pytest.approx(10, abs=0.2)
+
+
+def test_dip_sees_latched_refok(tmp_path):
+    figures = measure.dip(read(dip_wave(tmp_path, refok_falls=False), "dip"), start=20e-6)
+    assert figures["refok_edges"] == 0
+
+
+def test_dip_fails_without_pgood_before(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not up before"):
+        measure.dip(read(dip_wave(tmp_path), "dip"), start=2e-6)
+
+
+def test_dip_fails_without_new_edge(tmp_path):
+    with pytest.raises(measure.MeasureError, match="never rose again"):
+        measure.dip(read(dip_wave(tmp_path, pgood_back=200e-6), "dip"), start=20e-6)
+
+
+def pgstep_waves(tmp_path, vrise=1.46, below_edge=False, offset=0.03):
+    time = np.linspace(0, 50e-6, 25001)
+    ramp = np.interp(time, [0, 1e-6, 10e-6, 50e-6], [0, 1.15, 1.15, 1.75])
+    ramp_pgood = np.where(ramp > vrise, ramp, 0.0)
+    ramp_path = write_wave(tmp_path / "pgstep_ramp.dat", measure.COLUMNS["pgstep"], [time, ramp, ramp, ramp_pgood])
+    levels = [0, 1.15, 1.15, vrise - offset, vrise - offset, 1.15, 1.15, vrise + offset, vrise + offset]
+    source = np.interp(time, [0, 1e-6, 10e-6, 10.1e-6, 20e-6, 20.1e-6, 30e-6, 30.1e-6, 50e-6], levels)
+    high = (time > 30.5e-6) | (below_edge & (time > 12e-6) & (time < 20e-6))
+    pgood = np.where(high, source, 0.0)
+    step_path = write_wave(tmp_path / "pgstep.dat", measure.COLUMNS["pgstep"], [time, source, source, pgood])
+    return read(ramp_path, "pgstep"), read(step_path, "pgstep")
+
+
+def test_pgstep_counts_edges_by_step(tmp_path):
+    figures = measure.pgstep(*pgstep_waves(tmp_path))
+    assert figures["vrise_v"] == pytest.approx(1.46, abs=1e-3)
+    assert figures["edges_below"] == 0
+    assert figures["edges_above"] == 1
+
+
+def test_pgstep_sees_edge_below_vrise(tmp_path):
+    figures = measure.pgstep(*pgstep_waves(tmp_path, below_edge=True))
+    assert figures["edges_below"] == 1
+    assert figures["edges_above"] == 1
+
+
+def test_pgstep_refuses_steps_off_vrise(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not at"):
+        measure.pgstep(*pgstep_waves(tmp_path, offset=0.06))
+
+
+def test_pgstep_command_needs_ramp(tmp_path, monkeypatch):
+    pgstep_waves(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["pgstep", "pgstep.dat", "--ramp", "pgstep_ramp.dat"]) == 0
+    assert measure.main(["pgstep", "pgstep.dat"]) == 1
