@@ -17,10 +17,10 @@ C {devices/opin.sym} 0 20 0 0 {name=p7 lab=PGOOD}
 C {devices/opin.sym} 0 40 0 0 {name=p8 lab=SW_N}
 T {Divider: three 0.35 um wide devices of 1300, 110 and 1740 um (18 Mohm, 83 nA at 1.5 V). Rising tap TB = 1300/3150, falling tap TA = 1410/3150,} 300 -200 0 0 0.25 0.25 {}
 T {so VRISE = 2.42 VREF (1.46 V) and VFALL = 2.23 VREF (1.35 V), which keeps VFALL over 1.2 V at 3 sigma of VREF. The end resistance of a device is 0.6 kohm, so the ratios hold to 0.01 %.} 300 -170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1290 0 0 {name=CF model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1290 0 0 {name=CF model=cap_mim_m3_1 W=6.4 L=6.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1260 0 1 {name=l190 lab=VREC}
 C {devices/lab_pin.sym} 300 1320 0 1 {name=l191 lab=TA}
-T {feed-forward, 8.5 x 8.5 leaves the tap a few mV behind a 25 mV/us ramp; 10 x 10 overshot a VREC step by 25 mV for 2 us and let PGOOD latch at 1.37 V} 240 1330 0 0 0.15 0.15 {}
+T {top leg, 6.4 x 6.4 (82 fF)} 240 1330 0 0 0.15 0.15 {}
 T {Tap select: PGOOD picks the falling tap, so the hysteresis is a resistor ratio. PGOOD is forced low until the} 300 100 0 0 0.25 0.25 {}
 T {comparator has settled, so the rising tap is in use whenever REFOK is low or PD is high.} 300 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1520 0 0 {name=MSA
@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} 820 2180 0 1 {name=l254 lab=VRF}
 C {devices/lab_pin.sym} 820 2240 0 1 {name=l255 lab=VSS}
 T {local VREF decoupling} 760 2250 0 0 0.15 0.15 {}
 T {Logic PMOS are regular pfet_01v8 at L 0.35: an lvt pfet at L 0.35 leaks about 175 nA at ff_hot and would hold DL and O1 high.} 300 400 0 0 0.25 0.25 {}
-T {EN = REFOK and not PD. ENS rises about 0.7 us after EN, once the comparator has settled, and falls at once with EN.} 300 340 0 0 0.25 0.25 {}
+T {ENS = REFOK and DLB. DLB rises about 0.7 us after PD is released or the bias starts, once the comparator has settled, so at power-on the delay runs while the reference settles and REFOK passes at once.} 300 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2440 0 0 {name=MIPP
 L=0.35
 W=0.42
@@ -353,7 +353,7 @@ C {devices/lab_pin.sym} 840 2410 0 1 {name=l264 lab=VREC}
 C {devices/lab_pin.sym} 840 2470 0 1 {name=l265 lab=ENB}
 C {devices/lab_pin.sym} 840 2440 0 1 {name=l266 lab=VREC}
 C {devices/lab_pin.sym} 800 2440 0 0 {name=l267 lab=REFOK}
-T {NAND of REFOK and PDN} 760 2480 0 0 0.15 0.15 {}
+T {NAND of REFOK and DLB} 760 2480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 2440 0 0 {name=MEP2
 L=0.35
 W=0.42
@@ -371,7 +371,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1100 2410 0 1 {name=l268 lab=VREC}
 C {devices/lab_pin.sym} 1100 2470 0 1 {name=l269 lab=ENB}
 C {devices/lab_pin.sym} 1100 2440 0 1 {name=l270 lab=VREC}
-C {devices/lab_pin.sym} 1060 2440 0 0 {name=l271 lab=PDN}
+C {devices/lab_pin.sym} 1060 2440 0 0 {name=l271 lab=DLB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 2440 0 0 {name=MEN1
 L=0.15
 W=0.42
@@ -407,7 +407,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1620 2410 0 1 {name=l276 lab=EX}
 C {devices/lab_pin.sym} 1620 2470 0 1 {name=l277 lab=VSS}
 C {devices/lab_pin.sym} 1620 2440 0 1 {name=l278 lab=VSS}
-C {devices/lab_pin.sym} 1580 2440 0 0 {name=l279 lab=PDN}
+C {devices/lab_pin.sym} 1580 2440 0 0 {name=l279 lab=DLB}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 2440 0 0 {name=MIEP
 L=0.35
 W=0.42
@@ -423,7 +423,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1880 2410 0 1 {name=l280 lab=VREC}
-C {devices/lab_pin.sym} 1880 2470 0 1 {name=l281 lab=EN}
+C {devices/lab_pin.sym} 1880 2470 0 1 {name=l281 lab=ENS}
 C {devices/lab_pin.sym} 1880 2440 0 1 {name=l282 lab=VREC}
 C {devices/lab_pin.sym} 1840 2440 0 0 {name=l283 lab=ENB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 2440 0 0 {name=MIEN
@@ -440,7 +440,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2140 2410 0 1 {name=l284 lab=EN}
+C {devices/lab_pin.sym} 2140 2410 0 1 {name=l284 lab=ENS}
 C {devices/lab_pin.sym} 2140 2470 0 1 {name=l285 lab=VSS}
 C {devices/lab_pin.sym} 2140 2440 0 1 {name=l286 lab=VSS}
 C {devices/lab_pin.sym} 2100 2440 0 0 {name=l287 lab=ENB}
@@ -461,8 +461,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2400 2410 0 1 {name=l288 lab=VREC}
 C {devices/lab_pin.sym} 2400 2470 0 1 {name=l289 lab=DL}
 C {devices/lab_pin.sym} 2400 2440 0 1 {name=l290 lab=VREC}
-C {devices/lab_pin.sym} 2360 2440 0 0 {name=l291 lab=EN}
-T {recharges DL at once} 2320 2480 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2360 2440 0 0 {name=l291 lab=PDN}
+T {recharges DL at once in PD} 2320 2480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2610 0 0 {name=MDN
 L=0.15
 W=0.42
@@ -480,8 +480,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 320 2580 0 1 {name=l292 lab=DL}
 C {devices/lab_pin.sym} 320 2640 0 1 {name=l293 lab=DS}
 C {devices/lab_pin.sym} 320 2610 0 1 {name=l294 lab=VSS}
-C {devices/lab_pin.sym} 280 2610 0 0 {name=l295 lab=EN}
-T {lets MN4 discharge DL} 240 2650 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 280 2610 0 0 {name=l295 lab=PDN}
+T {lets MN4 discharge DL once PD is low} 240 2650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 2610 0 0 {name=CD model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 2580 0 1 {name=l296 lab=VREC}
 C {devices/lab_pin.sym} 560 2640 0 1 {name=l297 lab=DL}
@@ -501,7 +501,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 840 2580 0 1 {name=l298 lab=VREC}
-C {devices/lab_pin.sym} 840 2640 0 1 {name=l299 lab=ENS}
+C {devices/lab_pin.sym} 840 2640 0 1 {name=l299 lab=DLB}
 C {devices/lab_pin.sym} 840 2610 0 1 {name=l300 lab=VREC}
 C {devices/lab_pin.sym} 800 2610 0 0 {name=l301 lab=DL}
 T {long, slow input} 760 2650 0 0 0.15 0.15 {}
@@ -519,7 +519,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 2580 0 1 {name=l302 lab=ENS}
+C {devices/lab_pin.sym} 1100 2580 0 1 {name=l302 lab=DLB}
 C {devices/lab_pin.sym} 1100 2640 0 1 {name=l303 lab=VSS}
 C {devices/lab_pin.sym} 1100 2610 0 1 {name=l304 lab=VSS}
 C {devices/lab_pin.sym} 1060 2610 0 0 {name=l305 lab=DL}
@@ -732,3 +732,13 @@ C {devices/lab_pin.sym} 300 2180 0 1 {name=l3030 lab=VREF}
 C {devices/lab_pin.sym} 300 2240 0 1 {name=l3031 lab=VRF}
 C {devices/lab_pin.sym} 280 2210 0 0 {name=l3032 lab=VSS}
 T {kickback filter, 0.57 Mohm} 240 2250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1290 0 0 {name=CM model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1260 0 1 {name=l3033 lab=TA}
+C {devices/lab_pin.sym} 1080 1320 0 1 {name=l3034 lab=TB}
+T {hysteresis leg, 21 x 21 (0.9 pF)} 1020 1330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 1290 0 0 {name=CB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 1260 0 1 {name=l3035 lab=TB}
+C {devices/lab_pin.sym} 1340 1320 0 1 {name=l3036 lab=VSS}
+T {bottom leg, 4 x 4, the pair and tap switches make up the rest} 1280 1330 0 0 0.15 0.15 {}
+T {Each leg carries a MIM capacitor so that C/R is the same in all three, counting the resistor ends, the tap switches and the pair on the rising tap.} 300 -140 0 0 0.25 0.25 {}
+T {VREC to the rising tap is flat to 0.5 % up to 100 MHz in an AC run at tt. With PGOOD high the pair moves to TA, which then leads by 6 % above 3 MHz, so the falling threshold errs early.} 300 -110 0 0 0.25 0.25 {}
