@@ -31,17 +31,41 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* run from onset to 1 us past REFOK, which rises near 4.5 us at tt and
-* 2.9 us at ss_cold, so that the onset clamp's release is inside the run
+* run from onset to REFOK, then on in steps of 0.25 us until the 20-cycle
+* mean of VREC rises by less than 1 mV/us over the last 0.5 us
+* A falling mean also ends the run, because the figure is the peak and the
+* loop approaches its level without overshoot. Waiting for a falling VREC to
+* settle as well would cost about 40 s of CPU for each further microsecond.
+* The run goes on for at least 0.75 us past REFOK, so that a slow start of
+* the hand-over is not missed, and the count of steps bounds it at 10 us past
+* REFOK. A run that ends with VREC still rising is refused by the post script.
 * The step is capped at 30 ps (36 points a cycle), as in the pce bench.
 stop when v(xdut.refok) > 1.2
-tran 30p 8u 0 30p
-let tnow = time[length(time)-1]
-if tnow < 7.9u
-  let tend = tnow + 1u
+tran 30p 16u 0 30p
+let period = 1/915e6
+let settled = 0
+let chunk = 0
+while (chunk < 40) and (settled = 0)
+  let tnow = time[length(time) - 1]
+  if tnow > 15.7u
+    break
+  end
   delete all
-  stop when time > $&tend
+  let tnext = tnow + 0.25u
+  stop when time > $&tnext
   resume
+  let tnow = time[length(time) - 1]
+  let end_from = tnow - 20*period
+  let early_to = tnow - 0.5u
+  let early_from = early_to - 20*period
+  meas tran mean_end avg v(vrec) from=$&end_from to=$&tnow
+  meas tran mean_early avg v(vrec) from=$&early_from to=$&early_to
+  let slope = (mean_end - mean_early)/0.5u
+  echo "clamp: at $&tnow s the 20-cycle mean is $&mean_end V, moving $&slope V/s"
+  if (slope < 1e3) and (chunk >= 2)
+    let settled = 1
+  end
+  let chunk = chunk + 1
 end
 
 * check that REFOK rose, so that the limiter loop holds VREC at the end

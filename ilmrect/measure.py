@@ -15,6 +15,8 @@ PGOOD_HIGH = 0.7
 PGOOD_LOW = 0.3
 PGOOD_HIGH_FLOOR_V = 0.5
 PGOOD_LOW_FLOOR_V = 0.2
+CLAMP_SETTLE_SPAN = 0.5e-6
+CLAMP_SETTLED_SLOPE = 1e3
 
 COLUMNS = {
     "pce": ["time", "v(rfp)", "v(rfn)", "i(vip)", "i(vin)", "v(vrec)", "i(vload)", "i(vstore)"],
@@ -126,11 +128,16 @@ def pce(wave, frequency=RF_HZ, cycles=AVERAGE_CYCLES):
 
 
 def clamp(wave, frequency=RF_HZ, cycles=AVERAGE_CYCLES):
-    """Peak VREC from onset, valid only when at least 0 dBm was delivered."""
-    start, stop = last_cycles(wave["time"], frequency, cycles)
+    """Peak VREC from onset, valid only when at least 0 dBm was delivered and VREC has stopped rising."""
+    time = wave["time"]
+    start, stop = last_cycles(time, frequency, cycles)
     pin = dbm(delivered_power(wave, start, stop))
     if pin < 0:
         raise MeasureError(f"only {pin:.2f} dBm was delivered, below the 0 dBm the clamp row needs")
+    slope = settling_slope(time, wave["v(vrec)"], start, stop)
+    if slope > CLAMP_SETTLED_SLOPE:
+        raise MeasureError(f"VREC is still rising at {slope * 1e-3:.3g} mV/us at the end of the run, "
+                           f"so its peak may lie beyond it")
     return {"vrec_max_v": float(np.max(wave["v(vrec)"])), "pin_dbm": pin}
 
 
@@ -292,6 +299,16 @@ def main(argv=None):
         for item in value if isinstance(value, list) else [value]:
             print(f"{name} = {item:.6g}")
     return 0
+
+
+def settling_slope(time, values, start, stop, span=CLAMP_SETTLE_SPAN):
+    """Rate of change of a windowed mean, from the window span earlier to the last one."""
+    if start - span < time[0]:
+        raise MeasureError(f"the run is shorter than {1e6 * (stop - start + span):.3g} us, "
+                           f"too short to tell whether VREC has settled")
+    earlier = window_mean(time, values, start - span, stop - span)
+    latest = window_mean(time, values, start, stop)
+    return (latest - earlier) / span
 
 
 if __name__ == "__main__":

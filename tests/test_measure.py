@@ -74,10 +74,12 @@ def test_partial_cycle_window_is_exact(tmp_path):
 
 # clamp
 
-def clamp_wave(tmp_path, peaks, amplitude=0.8):
-    time = np.linspace(0, 40 * PERIOD, 8001)
+def clamp_wave(tmp_path, peaks, amplitude=0.8, cycles=600, slope=0.0):
+    """VREC through the peaks over the first 40 cycles, then on at a steady slope in V/s."""
+    time = np.linspace(0, cycles * PERIOD, cycles * 50 + 1)
     vp = amplitude * np.sin(2 * math.pi * FREQUENCY * time)
-    vrec = np.interp(time, np.linspace(0, time[-1], len(peaks)), peaks)
+    onset = 40 * PERIOD
+    vrec = np.interp(time, np.linspace(0, onset, len(peaks)), peaks) + slope * np.maximum(time - onset, 0)
     columns = measure.COLUMNS["clamp"]
     return write_wave(tmp_path / "clamp.dat", columns, [time, vp, -vp, vp / 100.0, -vp / 100.0, vrec])
 
@@ -246,3 +248,29 @@ def test_command_prints_figures_and_fails_cleanly(tmp_path, monkeypatch, capsys)
     assert "pce_pct = " in capsys.readouterr().out
     assert measure.main(["pce", "absent.dat"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# clamp settling at the end of the run
+
+def test_clamp_refuses_rising_vrec(tmp_path):
+    wave = read(clamp_wave(tmp_path, [0.0, 1.75], slope=2e3), "clamp")
+    with pytest.raises(measure.MeasureError, match="still rising at 2 mV/us"):
+        measure.clamp(wave)
+
+
+def test_clamp_accepts_slow_rise_and_any_fall(tmp_path):
+    rising = measure.clamp(read(clamp_wave(tmp_path, [0.0, 1.75], slope=0.5e3), "clamp"))
+    assert rising["vrec_max_v"] == pytest.approx(1.75 + 0.5e3 * 560 * PERIOD, abs=1e-4)
+    falling = measure.clamp(read(clamp_wave(tmp_path, [0.0, 1.9], slope=-20e3), "clamp"))
+    assert falling["vrec_max_v"] == pytest.approx(1.9, abs=1e-4)
+
+
+def test_clamp_slope_of_known_ramp(tmp_path):
+    wave = read(clamp_wave(tmp_path, [0.0, 1.75], slope=3e3), "clamp")
+    start, stop = measure.last_cycles(wave["time"], FREQUENCY, 20)
+    assert measure.settling_slope(wave["time"], wave["v(vrec)"], start, stop) == pytest.approx(3e3, rel=1e-3)
+
+
+def test_clamp_refuses_run_too_short_to_judge(tmp_path):
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.clamp(read(clamp_wave(tmp_path, [0.0, 1.75], cycles=400), "clamp"))

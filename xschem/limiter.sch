@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 480 60 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 60 0 0 {name=l32 sig_type=std_logic lab=MIR}
 T {output sink, holds the idle gate on FLOOR} 420 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 60 0 0 {name=MF1
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 680 60 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 60 0 0 {name=l36 sig_type=std_logic lab=FLOOR}
 T {six times the shunt: idle shunt 1/6 of the tail} 620 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 60 0 0 {name=MF2
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 840 90 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 840 60 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 60 0 0 {name=l40 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 980 60 0 0 {name=MF3
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 1000 90 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1000 60 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 60 0 0 {name=l44 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 60 0 0 {name=MF4
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 1160 90 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 60 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 60 0 0 {name=l48 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 60 0 0 {name=MF5
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -256,7 +256,7 @@ C {devices/lab_pin.sym} 1320 90 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 60 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 60 0 0 {name=l52 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 60 0 0 {name=MF6
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 1480 90 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 60 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1440 60 0 0 {name=l56 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 60 0 0 {name=MF7
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -292,7 +292,7 @@ C {devices/lab_pin.sym} 1640 90 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1640 60 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1600 60 0 0 {name=l60 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 60 0 0 {name=MF8
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -310,7 +310,7 @@ C {devices/lab_pin.sym} 1800 90 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1800 60 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1760 60 0 0 {name=l64 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 60 0 0 {name=MF9
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 1960 90 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1960 60 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 60 0 0 {name=l68 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 60 0 0 {name=MF10
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 2120 90 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 60 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2080 60 0 0 {name=l72 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 60 0 0 {name=MF11
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -364,7 +364,7 @@ C {devices/lab_pin.sym} 2280 90 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2280 60 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2240 60 0 0 {name=l76 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 2420 60 0 0 {name=MF12
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -383,7 +383,7 @@ C {devices/lab_pin.sym} 2440 60 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2400 60 0 0 {name=l80 sig_type=std_logic lab=FLOOR}
 T {Shunt and Miller capacitor} 1160 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 -100 0 0 {name=MSH1
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -402,7 +402,7 @@ C {devices/lab_pin.sym} 1200 -100 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 -100 0 0 {name=l84 sig_type=std_logic lab=GATE}
 T {shunt W 200 in two: 100 um is the model bin limit, 0.6 mA near 0.6 V gate} 1140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -100 0 0 {name=MSH2
-L=0.15
+L=0.35
 W=100
 nf=10
 mult=1
@@ -419,18 +419,10 @@ C {devices/lab_pin.sym} 1360 -130 0 1 {name=l85 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 1360 -70 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1360 -100 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -100 0 0 {name=l88 sig_type=std_logic lab=GATE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -100 0 0 {name=CM model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -100 0 0 {name=CM1 model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -130 0 1 {name=l89 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 1900 -70 0 1 {name=l90 sig_type=std_logic lab=VREC}
-T {Miller 2.5 pF, bottom plate on VREC: the gate follows a fast VREC step by 0.85 of it; 5 pF stalled start-up near VREC 0.6 V} 1860 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2060 -100 0 0 {name=Cw1
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2060 -130 0 1 {name=l91 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 2060 -70 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {wire estimate, GATE across the shunt and CM} 2020 -60 0 0 0.2 0.2 {}
+T {Miller 2.5 pF in two halves (the kit draws at most 30 um), bottom plate on VREC: the gate follows most of a fast VREC step; 5 pF stalled start-up near VREC 0.6 V} 1860 -60 0 0 0.2 0.2 {}
 T {Onset clamp, active while REFOK is low} 2480 140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 240 0 0 {name=MIP
 L=0.15
@@ -556,15 +548,87 @@ T {bottom 900 um, 12 units; the end resistance shifts the ratio by 5 ppm} -300 4
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 420 0 0 {name=CFF model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 390 0 1 {name=l122 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 400 450 0 1 {name=l123 sig_type=std_logic lab=VSENSE}
-T {feed-forward, CFF RTOP = CBOT RBOT with gate and wire in CBOT} 360 460 0 0 0.2 0.2 {}
+T {feed-forward, CFF RTOP = CBOT RBOT with the gate in CBOT} 360 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 420 0 0 {name=CBOT model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 390 0 1 {name=l124 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 560 450 0 1 {name=l125 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 720 420 0 0 {name=Cw2
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 720 390 0 1 {name=l126 sig_type=std_logic lab=TAP}
-C {devices/lab_pin.sym} 720 450 0 1 {name=l127 sig_type=std_logic lab=VSS}
-T {wire estimate, TAP to M1} 680 460 0 0 0.2 0.2 {}
+T {Tail boost, active once REFOK is high} 1160 600 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 700 0 0 {name=MR
+L=0.7
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1200 670 0 1 {name=l128 sig_type=std_logic lab=BOOSTN}
+C {devices/lab_pin.sym} 1200 730 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1200 700 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1160 700 0 0 {name=l131 sig_type=std_logic lab=GATE}
+T {shunt copy at 1/476, same L as the shunt} 1140 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 700 0 0 {name=MRS
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 670 0 1 {name=l132 sig_type=std_logic lab=BOOST}
+C {devices/lab_pin.sym} 1360 730 0 1 {name=l133 sig_type=std_logic lab=BOOSTN}
+C {devices/lab_pin.sym} 1360 700 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 700 0 0 {name=l135 sig_type=std_logic lab=REFOK}
+T {off until REFOK, so the onset clamp sees the plain tail} 1300 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 700 0 0 {name=MRD
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 670 0 1 {name=l136 sig_type=std_logic lab=VREC}
+C {devices/lab_pin.sym} 1520 730 0 1 {name=l137 sig_type=std_logic lab=BOOST}
+C {devices/lab_pin.sym} 1520 700 0 1 {name=l138 sig_type=std_logic lab=VREC}
+C {devices/lab_pin.sym} 1480 700 0 0 {name=l139 sig_type=std_logic lab=BOOST}
+T {boost diode} 1460 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 700 0 0 {name=MRT
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 670 0 1 {name=l140 sig_type=std_logic lab=VREC}
+C {devices/lab_pin.sym} 1680 730 0 1 {name=l141 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 1680 700 0 1 {name=l142 sig_type=std_logic lab=VREC}
+C {devices/lab_pin.sym} 1640 700 0 0 {name=l143 sig_type=std_logic lab=BOOST}
+T {adds the shunt copy to the tail: the loop speeds up with the shunt current} 1620 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -100 0 0 {name=CM2 model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 -130 0 1 {name=l144 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 1980 -70 0 1 {name=l145 sig_type=std_logic lab=VREC}
