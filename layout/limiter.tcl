@@ -63,13 +63,14 @@ proc stub {x y0 y} {
 # drains) and above (gates)
 # Each entry: device w l nf even_net gate_net odd_net, where the even
 # stripes (0, 2, ...) go to even_net.
-proc row {y type tapnet entries {gap 1.0}} {
+proc row {y type tapnet entries {gap 1.0} {columns 0}} {
     global left track_pitch trunk
     if {$type eq "n"} {set dy 0.155; set pad 0.16} else {set dy 0.18; set pad 0.205}
     set x $left
     set low 1e9
     set high -1e9
     set places {}
+    set gaps {}
     foreach entry $entries {
         lassign $entry device w l nf even gate odd
         set pitch [expr {$l + 0.29}]
@@ -78,6 +79,7 @@ proc row {y type tapnet entries {gap 1.0}} {
         lappend places [list $cx $entry]
         set low [expr {min($low, $y - $w / 2.0 - $dy)}]
         set high [expr {max($high, $y + $w / 2.0 - $dy + $pad + 0.23)}]
+        lappend gaps [expr {$x + $width + $gap / 2.0}]
         set x [expr {$x + $width + $gap}]
     }
     set xmax $x
@@ -123,6 +125,15 @@ proc row {y type tapnet entries {gap 1.0}} {
     rect viali [expr {$x0 + 0.2}] [expr {$yt - 0.085}] [expr {$x0 + 0.8}] [expr {$yt + 0.085}]
     rect metal1 [expr {$x0 + 0.14}] [expr {$yt - 0.145}] [expr {$x0 + 0.86}] [expr {$yt + 0.145}]
     stub [expr {$x0 + 0.5}] $yt $ybelow($tapnet)
+
+    # Tap columns between the devices of a tall row, joined to the strip
+    if {$columns} {
+        foreach xc [lrange $gaps 0 end-1] {
+            rect $diff [expr {$xc - 0.25}] $yt [expr {$xc + 0.25}] [expr {$high - 0.5}]
+            rect $cont [expr {$xc - 0.085}] [expr {$yt + 0.3}] [expr {$xc + 0.085}] [expr {$high - 0.65}]
+            rect locali [expr {$xc - 0.17}] $yt [expr {$xc + 0.17}] [expr {$high - 0.57}]
+        }
+    }
 
     # Place each device and wire its stripes down and its gates up
     set count 0
@@ -171,17 +182,17 @@ lassign [row $rowa n VSS {
 }] bottom_a top_a right_a
 
 # Floor and shunt, interdigitated as F F F S F F F F F F S F F F between dummies
-set rowb [expr {$top_a + 12.0}]
-set entries {{nfet_01v8 10 0.35 1 VSS VSS VSS}}
+set rowb [expr {$top_a + 32.0}]
+set entries {{nfet_01v8 50 0.35 1 VSS VSS VSS}}
 foreach unit {F F F S F F F F F F S F F F} {
     if {$unit eq "F"} {
-        lappend entries {nfet_01v8 10 0.35 10 VSS FLOOR FLOOR}
+        lappend entries {nfet_01v8 50 0.35 2 VSS FLOOR FLOOR}
     } else {
-        lappend entries {nfet_01v8 10 0.35 10 VSS GATE VREC}
+        lappend entries {nfet_01v8 50 0.35 2 VSS GATE VREC}
     }
 }
-lappend entries {nfet_01v8 10 0.35 1 VSS VSS VSS}
-lassign [row $rowb n VSS $entries] bottom_b top_b right_b
+lappend entries {nfet_01v8 50 0.35 1 VSS VSS VSS}
+lassign [row $rowb n VSS $entries 1.6 1] bottom_b top_b right_b
 
 # Bias and onset PMOS in one well on VREC, MT split around MZ
 set rowc [expr {$top_b + 8.0}]

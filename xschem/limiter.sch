@@ -167,7 +167,7 @@ T {output sink, holds the idle gate on FLOOR} 420 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 60 0 0 {name=MF1
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -186,7 +186,7 @@ T {six times the shunt: idle shunt 1/6 of the tail} 620 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 60 0 0 {name=MF2
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 800 60 0 0 {name=l40 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 980 60 0 0 {name=MF3
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 960 60 0 0 {name=l44 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 60 0 0 {name=MF4
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 1120 60 0 0 {name=l48 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 60 0 0 {name=MF5
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 1280 60 0 0 {name=l52 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 60 0 0 {name=MF6
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 1440 60 0 0 {name=l56 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 60 0 0 {name=MF7
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -294,7 +294,7 @@ C {devices/lab_pin.sym} 1600 60 0 0 {name=l60 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 60 0 0 {name=MF8
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -312,7 +312,7 @@ C {devices/lab_pin.sym} 1760 60 0 0 {name=l64 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 60 0 0 {name=MF9
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 1920 60 0 0 {name=l68 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 60 0 0 {name=MF10
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -348,7 +348,7 @@ C {devices/lab_pin.sym} 2080 60 0 0 {name=l72 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 60 0 0 {name=MF11
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -366,7 +366,7 @@ C {devices/lab_pin.sym} 2240 60 0 0 {name=l76 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 2420 60 0 0 {name=MF12
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -385,7 +385,7 @@ T {Shunt and Miller capacitor} 1160 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 -100 0 0 {name=MSH1
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -404,7 +404,7 @@ T {shunt W 200 in two: 100 um is the model bin limit, 0.6 mA near 0.6 V gate} 11
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -100 0 0 {name=MSH2
 L=0.35
 W=100
-nf=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
