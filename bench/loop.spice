@@ -2,10 +2,14 @@ ilmrect loop: limiter loop gain, broken at VSENSE
 
 .include ../spice/ilmrect.spice
 
-* Norton feed for the rectifier
-* The feed is stepped by the control section until the shunt carries ishunt.
+* Norton feed for the rectifier, at rout of 15 kohm (loaded) or about
+* 100 kohm (switch open, the rectifier alone)
+* The feed starts at an idle level that holds VREC near 1.35 V, well below
+* the clamp, and is stepped by the control section until the shunt carries
+* ishunt.
 .param rout=15k
-ifeed 0 vrec dc 90u
+.param idle={1.35/rout}
+ifeed 0 vrec dc {idle}
 rrectifier vrec 0 {rout}
 cstore vrec 0 {cstore}
 
@@ -41,13 +45,16 @@ vbound bound 0 2.5
 * parameters as node voltages, for the control section
 vtarget target 0 {ishunt}
 vratio ratio 0 {rout}
+vidle idlefeed 0 {idle}
+.csparam tsettle={12u + 4*rout*cstore}
 
 .control
 set num_threads=1
 option numdgt=7
 
-* settle the reference from power-up at the idle feed, since .op can't be trusted for it
-tran 10n 12u uic
+* settle the reference from power-up at the idle feed, since .op can't be
+* trusted for it, for 12 us past four time constants of the storage
+tran 10n $&tsettle uic
 let last = length(time) - 1
 let vref_end = v(vref)[last]
 let refok_end = v(refok)[last]/v(vrec)[last]
@@ -60,8 +67,9 @@ echo "loop: transient end VREC $vrec_tran V, VREF $vref_tran V"
 * idle point well below the clamp: OTA bias and idle shunt
 * Each analysis opens a new plot, so results are kept in variables.
 op
+set idle = $&v(idlefeed)
 let bias_now = i(vshunt)
-let rest_now = 90e-6 - v(vrec)/v(ratio) - i(vshunt)
+let rest_now = v(idlefeed) - v(vrec)/v(ratio) - i(vshunt)
 let feed_now = v(vref)*35/12/v(ratio) + rest_now + bias_now + v(target)
 set bias = $&bias_now
 set ishunt = $&v(target)
@@ -72,9 +80,9 @@ echo "loop: idle point VREC $&v(vrec) V, VREF $vref_idle V, limiter $bias A"
 * feed from the expected clamp voltage, reached in small steps so that each
 * .op starts from the last and never jumps to the resistors' false solution
 * at several volts
-let step_ratio = ($feed/90e-6)^(1/8)
+let step_ratio = ($feed/$idle)^(1/8)
 set ratio = $&step_ratio
-set feed_now = 90e-6
+set feed_now = $idle
 repeat 8
   let feed_step = $feed_now*$ratio
   set feed_now = $&feed_step
