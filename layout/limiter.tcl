@@ -20,7 +20,7 @@ proc via {cut lower upper x y {size 0.32} {pad 0.4}} {
     rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Place a kit device with its centre at x y
+# Place a kit device with its center at x y
 proc place {name device x y args} {
     box 0 0 0 0
     eval magic::gencell sky130::sky130_fd_pr__$device $name $args

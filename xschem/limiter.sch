@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 680 30 0 1 {name=l33 sig_type=std_logic lab=FLOOR}
 C {devices/lab_pin.sym} 680 90 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 60 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 60 0 0 {name=l36 sig_type=std_logic lab=FLOOR}
-T {six times the shunt: idle shunt 1/6 of the tail} 620 100 0 0 0.2 0.2 {}
+T {six times the shunt at its L: idle shunt 1/6 of the tail} 620 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 60 0 0 {name=MF2
 L=0.35
 W=100
@@ -400,7 +400,7 @@ C {devices/lab_pin.sym} 1200 -130 0 1 {name=l81 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 1200 -70 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 -100 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 -100 0 0 {name=l84 sig_type=std_logic lab=GATE}
-T {shunt W 200 in two: 100 um is the model bin limit, 0.6 mA near 0.6 V gate} 1140 -60 0 0 0.2 0.2 {}
+T {shunt W 200 in two, 50 um fingers; L 0.35 as the floor, because at 0.15 DIBL at 1.5 to 1.9 V on the drain multiplied the idle current by 4 to 5 at ff_hot and left the OTA sink in triode} 1140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -100 0 0 {name=MSH2
 L=0.35
 W=100
@@ -571,7 +571,7 @@ C {devices/lab_pin.sym} 1200 670 0 1 {name=l128 sig_type=std_logic lab=BOOSTN}
 C {devices/lab_pin.sym} 1200 730 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 700 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 700 0 0 {name=l131 sig_type=std_logic lab=GATE}
-T {shunt copy at 1/476, same L as the shunt} 1140 740 0 0 0.2 0.2 {}
+T {shunt copy, about 1/1000 of its current} 1140 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 700 0 0 {name=MRS
 L=0.15
 W=0.42
@@ -628,7 +628,7 @@ C {devices/lab_pin.sym} 1680 670 0 1 {name=l140 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 1680 730 0 1 {name=l141 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1680 700 0 1 {name=l142 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 1640 700 0 0 {name=l143 sig_type=std_logic lab=BOOST}
-T {adds the shunt copy to the tail: the loop speeds up with the shunt current} 1620 740 0 0 0.2 0.2 {}
+T {adds the shunt copy to the tail, so the loop speeds up as the field rises and hands over from the onset clamp within a microsecond} 1620 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -100 0 0 {name=CM2 model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -130 0 1 {name=l144 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 1980 -70 0 1 {name=l145 sig_type=std_logic lab=VREC}
