@@ -283,3 +283,36 @@ figure. The likely cause, which was not checked further, is that the
 the bare schematic lacks. The RF rows run on the extracted
 rectifier, whose pins carry their drawn loads, so use ``--schematic`` for
 the RF benches only with that in mind.
+
+REFOK lost under mismatch when VREC passed 1.4 V
+------------------------------------------------
+
+The threshold bench with its 30 mismatch samples gave no figure at two
+corners (``signoff sim threshold`` at ss_cold and ff_hot, extracted
+rectifier and limiter). At ss_cold sample 6 REFOK rose near 10 us and fell
+again at VREC 1.42 V, so PGOOD never rose. At ff_hot sample 11 REFOK dipped
+near VREC 1.59 V and PGOOD rose twice. The settling comparator's output Q2
+cannot rise above the common mode of its PMOS pair, so its high level stays
+near 0.7 to 0.9 V whatever VREC is. The NAND that combines it with K2 trips
+near mid-rail, and once VREC passed about 1.4 V it read Q2 as low. Q2 now
+drives a regular-Vt common-source stage with a 30 nA load from VP and an
+inverter, so the NAND sees a rail-to-rail QR. Both corners then gave all 30
+samples.
+
+Falling threshold under 1.2 V at 3 sigma
+----------------------------------------
+
+With every sample measured, the ss_cold falling threshold at 3 sigma was
+1.1985 V against 1.2 V (``signoff sim threshold --corner ss_cold``). On the
+bench's 25 mV/us ramp PGOOD fell 0.86 us after the tap crossed VREF, which
+puts the measured VFALL about 20 mV under the static one and breaks the
+0.5 us falling path that the brown-out budget assumes. The first stage
+slewed O1 into the gate and Miller capacitance of the 2 um2 second-stage
+PMOS. That device is now 0.42 by 0.84 um at the same W/L, which moved the
+nominal VFALL at ss_cold up by 9 mV in a scratch run. Doubling the first
+stage's tail current as well gave only 1 mV more, so it was left at 100 nA.
+The hysteresis leg was also cut from 110 to 100 um and the top leg
+lengthened from 1740 to 1750 um, so VRISE is unchanged and VFALL is 0.7 %
+higher. The hysteresis capacitor was scaled with its resistor (22 by 22 um).
+The 3-sigma VFALL at ss_cold is now 1.217 V, and the hysteresis at 3 sigma
+is 143 mV.

@@ -15,8 +15,8 @@ C {devices/ipin.sym} 0 -20 0 0 {name=p5 lab=PD}
 C {devices/iopin.sym} 0 0 0 0 {name=p6 lab=VSS}
 C {devices/opin.sym} 0 20 0 0 {name=p7 lab=PGOOD}
 C {devices/opin.sym} 0 40 0 0 {name=p8 lab=SW_N}
-T {Divider: three 0.35 um wide devices of 1300, 110 and 1740 um (18 Mohm, 83 nA at 1.5 V). Rising tap TB = 1300/3150, falling tap TA = 1410/3150,} 300 -200 0 0 0.25 0.25 {}
-T {so VRISE = 2.42 VREF (1.46 V) and VFALL = 2.23 VREF (1.35 V), which keeps VFALL over 1.2 V at 3 sigma of VREF. The end resistance of a device is 0.6 kohm, so the ratios hold to 0.01 %.} 300 -170 0 0 0.25 0.25 {}
+T {Divider: three 0.35 um wide devices of 1300, 100 and 1750 um (18 Mohm, 83 nA at 1.5 V). Rising tap TB = 1300/3150, falling tap TA = 1400/3150,} 300 -200 0 0 0.25 0.25 {}
+T {so VRISE = 2.42 VREF (1.46 V) and VFALL = 2.25 VREF (1.36 V), which keeps VFALL over 1.2 V at 3 sigma at ss_cold. The end resistance of a device is 0.6 kohm, so the ratios hold to 0.01 %.} 300 -170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1290 0 0 {name=CF model=cap_mim_m3_1 W=6.4 L=6.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1260 0 1 {name=l190 lab=VREC}
 C {devices/lab_pin.sym} 300 1320 0 1 {name=l191 lab=TA}
@@ -273,8 +273,8 @@ C {devices/lab_pin.sym} 1360 1980 0 1 {name=l242 lab=VREC}
 C {devices/lab_pin.sym} 1320 1980 0 0 {name=l243 lab=PDN}
 T {holds O1 high in PD} 1280 2020 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1980 0 0 {name=MP3
-L=2
-W=1
+L=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 1620 1950 0 1 {name=l244 lab=VREC}
 C {devices/lab_pin.sym} 1620 2010 0 1 {name=l245 lab=O2}
 C {devices/lab_pin.sym} 1620 1980 0 1 {name=l246 lab=VREC}
 C {devices/lab_pin.sym} 1580 1980 0 0 {name=l247 lab=O1}
-T {second stage, same density as the load, so it trips at balance} 1540 2020 0 0 0.15 0.15 {}
+T {second stage, same density as the load, so it trips at balance; small, because its gate and Miller capacitance on O1 set the falling delay} 1540 2020 0 0 0.15 0.15 {}
 T {Kickback filter: the tap step at each PGOOD edge couples through the pair. RK and CK keep that charge local,} 300 280 0 0 0.25 0.25 {}
 T {so the shared VREF moves by a few mV instead of 2 %.} 300 310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 2210 0 0 {name=CK model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
@@ -697,23 +697,23 @@ C {devices/lab_pin.sym} 820 3040 0 1 {name=l342 lab=INP}
 C {devices/lab_pin.sym} 820 3100 0 1 {name=l343 lab=VSS}
 T {wire estimate, divider taps to the pair} 760 3110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 100 0 0 {name=RDT
-L=1740
+L=1750
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 70 0 1 {name=l3000 lab=VREC}
 C {devices/lab_pin.sym} 300 130 0 1 {name=l3001 lab=TA}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l3002 lab=VSS}
-T {divider top, 1740 um} 240 140 0 0 0.15 0.15 {}
+T {divider top, 1750 um} 240 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 100 0 0 {name=RDM
-L=110
+L=100
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 560 70 0 1 {name=l3010 lab=TA}
 C {devices/lab_pin.sym} 560 130 0 1 {name=l3011 lab=TB}
 C {devices/lab_pin.sym} 540 100 0 0 {name=l3012 lab=VSS}
-T {hysteresis step, 110 um} 500 140 0 0 0.15 0.15 {}
+T {hysteresis step, 100 um} 500 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 100 0 0 {name=RDB
 L=1300
 model=res_xhigh_po_0p35
@@ -732,10 +732,10 @@ C {devices/lab_pin.sym} 300 2180 0 1 {name=l3030 lab=VREF}
 C {devices/lab_pin.sym} 300 2240 0 1 {name=l3031 lab=VRF}
 C {devices/lab_pin.sym} 280 2210 0 0 {name=l3032 lab=VSS}
 T {kickback filter, 0.57 Mohm} 240 2250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1290 0 0 {name=CM model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1290 0 0 {name=CM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1260 0 1 {name=l3033 lab=TA}
 C {devices/lab_pin.sym} 1080 1320 0 1 {name=l3034 lab=TB}
-T {hysteresis leg, 21 x 21 (0.9 pF)} 1020 1330 0 0 0.15 0.15 {}
+T {hysteresis leg, 22 x 22 (1.0 pF), scaled with RDM} 1020 1330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 1290 0 0 {name=CB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1260 0 1 {name=l3035 lab=TB}
 C {devices/lab_pin.sym} 1340 1320 0 1 {name=l3036 lab=VSS}
