@@ -33,12 +33,12 @@ to eight runs sharing it.
      - a 12 us settling transient, a few operating points and one AC sweep
    * - threshold
      - 31
-     - 2.5 s (tt)
+     - 5.5 to 6.6 s
      - a slow VREC triangle with the RF idle; 30 mismatch samples and the
-       nominal run
+       nominal run (170 to 204 s a corner)
    * - startup
      - 2
-     - 4.5 s (tt)
+     - 8.0 s (tt), 11 s (ff_hot)
      - a ramp and 25 us of settling with the RF idle
    * - idle
      - 1 or 2
@@ -48,9 +48,11 @@ to eight runs sharing it.
        run at tt)
    * - wakeup
      - 1
-     - 119 s (tt), 145 s (ss_cold), 77 s (ff_hot)
+     - 244 s (tt), 306 s (ss_cold), 177 s (ff_hot)
      - RF from onset at a 1 ns step until 1.5 us after PGOOD rises; PGOOD
-       rises at 6.8 us (tt), 9.3 us (ss_cold) and 5.1 us (ff_hot)
+       rises at 6.2 us (tt), 7.7 us (ss_cold) and 4.8 us (ff_hot); on the
+       extracted rectifier and limiter the tt and ss_cold runs are over the
+       3 minute budget
    * - clampstep
      - 2
      - 11.5 s (tt)
@@ -58,16 +60,28 @@ to eight runs sharing it.
        0.6 us past the step
    * - pgstart
      - 1
-     - 3.9 s (tt)
+     - 9.0 s (tt)
      - VREC held between the thresholds with the RF idle
    * - brownout
      - 2
-     - 6.3 s (tt)
+     - 16 s (tt)
      - a Norton feed that stops, with the RF idle
    * - pdmodes
      - 2
-     - 6.4 s (tt)
+     - 12.5 s (tt)
      - a Norton feed with PD open or driven from VOUT
+   * - dip
+     - 2
+     - 12.5 s (tt)
+     - VREC held, dipped to 0.45 V for 30 us and brought back, RF idle
+   * - pgstep
+     - 1
+     - 16 s (tt)
+     - a slow ramp to find VRISE, then the two steps, in one deck
+
+The rows from threshold to pgstep were retaken on the extracted rectifier
+and limiter, with each ``signoff sim`` on one core (``-j 1``), and include the
+extraction that each ``signoff sim`` makes first.
 
 A whole ``signoff run signoff/ilmrect.toml`` takes 2670 s of CPU and 423 s
 on the 8 cores.

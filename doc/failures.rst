@@ -316,3 +316,47 @@ lengthened from 1740 to 1750 um, so VRISE is unchanged and VFALL is 0.7 %
 higher. The hysteresis capacitor was scaled with its resistor (22 by 22 um).
 The 3-sigma VFALL at ss_cold is now 1.217 V, and the hysteresis at 3 sigma
 is 143 mV.
+
+REFOK edge couples into VREF through the drawn limiter
+------------------------------------------------------
+
+Once the limiter was simulated from its layout, the startup bench on a 1 us
+ramp missed the row on VREF's error when REFOK rises at tt (1.32 %) and
+ff_hot (1.67 %, 2.57 % before the comparator change above), and the dip
+bench missed the row on VREF's error at the new PGOOD edge at ss_cold
+(1.08 %) and ff_hot (1.28 %). The ss_cold reference settling read 6.37 us
+against 5 us on the merged cells. In every case VREF had settled before
+REFOK rose (0.27 % at tt in a scratch run) and was thrown out of its band by
+the REFOK edge itself:
+
+- The extracted limiter couples its IBIAS wire to REFOK (12.3 fF) and to
+  VREF (12.0 fF). The REFOK edge lifts IBIAS for about 20 ns and VREF with
+  it by about 10 mV. Deleting either capacitor from the extracted netlist
+  brought the tt figure to 0.41 % or 0.33 % (scratch runs).
+- The limiter's tail boost, switched on by REFOK, lifts the OTA tail by
+  0.24 V at ff_hot, which pulls VREF up by 34 mV through the input pair's
+  gate. With the boost switch held off the ff_hot figure was 0.53 %.
+- At ss_cold the same edge pulled VREF to 0.5980 V, 0.2 mV under the 1 %
+  band, so the settling time was read at that edge (7.35 us) instead of at
+  the core's own settling (5.77 us). With the Q2 restore above the dip
+  stops 0.2 mV inside the band and the figure is 4.79 us, so this row holds
+  with almost no margin until the coupling is removed.
+
+The extracted limiter also couples VREF to VSENSE by 12.9 fF, and deleting
+that capacitor gave 4.71 us at ss_cold on the merged cells.
+
+Two changes in the reference were tried (scratch runs, 1 us ramp, errors at
+tt, ss_cold and ff_hot):
+
+1. A REFOK pull-up limited to two mirror units (120 nA), so that REFOK
+   rises over about 1 us. The errors grew to 1.66, 0.56 and 3.92 %, because
+   the limiter's onset clamp and boost then move for the whole slow edge.
+2. A MIM capacitor on VREF of 0.29 pF, then 0.58 pF, to swamp the coupled
+   charge. The errors grew to 3.15, 0.43 and 6.37 %, then 3.74, 2.23 and
+   9.91 %, and the ss_cold settling went to 6.81 and 10.2 us, because the
+   start-up kick is ended from VREF and a slower VREF lets the core
+   overshoot.
+
+The coupling has to be removed where it enters: a kickback filter on the
+limiter's VREF input (as in the power-good cell), the IBIAS wire routed
+away from REFOK and VREF, and a tail boost that does not step at REFOK.
