@@ -360,3 +360,29 @@ tt, ss_cold and ff_hot):
 The coupling has to be removed where it enters: a kickback filter on the
 limiter's VREF input (as in the power-good cell), the IBIAS wire routed
 away from REFOK and VREF, and a tail boost that does not step at REFOK.
+
+Wake-up at ss_cold outruns the reference
+----------------------------------------
+
+The wakeup bench at ss_cold (``signoff sim wakeup --corner ss_cold``,
+extracted rectifier and limiter) raises PGOOD at 7.75 us with VREC at
+1.723 V, above the 1.65 V bound of the wake-up threshold row. VREC passes
+the reference's 1.04 V headroom level at 2.7 us and 1.65 V at 4.0 us, and
+the onset clamp then holds it near 1.72 V. In a scratch replay of that VREC
+waveform the start-up kick ended at 3.5 us, the core current overshot by
+20 % while VREC was still rising, VREF peaked 3.4 % high at 4.5 us, and the
+REFOK timer (RT CT) took another 4.3 us. Two shorter timers were tried in
+the replay:
+
+1. RT of 240 um instead of 960 um. REFOK rose at 4.58 us with VREF 7.7 %
+   high, and PGOOD at 4.87 us, still at VREC 1.72 V.
+2. RT of 96 um. REFOK rose at 4.02 us (VREC 1.66 V) with VREF 6.6 % high,
+   and PGOOD waited for the comparator enable until 4.87 us (VREC 1.72 V).
+
+Neither brings PGOOD under 1.65 V, and both let PGOOD rise before VREF has
+settled, so the timer was kept. The row needs REFOK by about 3.9 us at
+ss_cold, 1.2 us after the headroom level, which the core cannot meet with
+its settling time constant of about 0.8 us and its overshoot after the
+kick. It needs a faster core without overshoot (about four times the
+gm/C, paid in current or in matching area), a shorter comparator enable
+delay, or an onset clamp that holds VREC under 1.65 V at ss_cold.
