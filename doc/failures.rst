@@ -345,8 +345,8 @@ the REFOK edge itself:
 The extracted limiter also couples VREF to VSENSE by 12.9 fF, and deleting
 that capacitor gave 4.71 us at ss_cold on the merged cells.
 
-Two changes in the reference were tried (scratch runs, 1 us ramp, errors at
-tt, ss_cold and ff_hot):
+Three changes in the reference were tried (scratch runs, 1 us ramp, errors
+at tt, ss_cold and ff_hot):
 
 1. A REFOK pull-up limited to two mirror units (120 nA), so that REFOK
    rises over about 1 us. The errors grew to 1.66, 0.56 and 3.92 %, because
@@ -356,6 +356,12 @@ tt, ss_cold and ff_hot):
    9.91 %, and the ss_cold settling went to 6.81 and 10.2 us, because the
    start-up kick is ended from VREF and a slower VREF lets the core
    overshoot.
+3. A MIM capacitor on IB_LIM of 0.1, 0.2 and 0.4 pF, to hold the limiter's
+   IBIAS node still at the edge. The tt error went to 1.04, 0.87 and
+   0.74 %, the ff_hot error to 2.81, 2.70 and 0.80 %, and the ss_cold
+   settling to 4.63, 3.85 and 5.75 us. The figures do not move steadily
+   with the capacitance and the largest one misses at ss_cold, so none was
+   kept.
 
 The coupling has to be removed where it enters: a kickback filter on the
 limiter's VREF input (as in the power-good cell), the IBIAS wire routed
