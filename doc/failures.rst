@@ -345,7 +345,7 @@ the REFOK edge itself:
 The extracted limiter also couples VREF to VSENSE by 12.9 fF, and deleting
 that capacitor gave 4.71 us at ss_cold on the merged cells.
 
-Three changes in the reference were tried (scratch runs, 1 us ramp, errors
+Four changes in the reference were tried (scratch runs, 1 us ramp, errors
 at tt, ss_cold and ff_hot):
 
 1. A REFOK pull-up limited to two mirror units (120 nA), so that REFOK
@@ -362,6 +362,16 @@ at tt, ss_cold and ff_hot):
    settling to 4.63, 3.85 and 5.75 us. The figures do not move steadily
    with the capacitance and the largest one misses at ss_cold, so none was
    kept.
+4. A 1 or 3 Mohm series resistor between the REFOK driver and the pin, so
+   the edge into the limiter takes some tens of ns. The tt error went to
+   0.37 and 0.08 %, but the ff_hot error stayed at 2.36 and 5.19 %, and the
+   ss_cold settling read 6.49 and 4.85 us.
+
+Apart from the VREF capacitors, which slow the reference itself, the
+variants moved the ss_cold settling between 3.85 and 6.49 us and the ff_hot
+error between 0.8 and 5.2 % with no steady trend, because both figures are
+read where the edge's kick leaves the 1 % band. A change in the reference
+can only move the kick, not remove it.
 
 The coupling has to be removed where it enters: a kickback filter on the
 limiter's VREF input (as in the power-good cell), the IBIAS wire routed
