@@ -309,11 +309,13 @@ puts the measured VFALL about 20 mV under the static one and breaks the
 0.5 us falling path that the brown-out budget assumes. The first stage
 slewed O1 into the gate and Miller capacitance of the 2 um2 second-stage
 PMOS. That device is now 0.42 by 0.84 um at the same W/L, which moved the
-nominal VFALL at ss_cold up by 9 mV in a scratch run. Doubling the first
+nominal VFALL at ss_cold up by 9 mV in a scratch run, and PGOOD now falls
+0.46 us after the tap crosses VREF (0.35 us on the rising edge). Doubling the first
 stage's tail current as well gave only 1 mV more, so it was left at 100 nA.
 The hysteresis leg was also cut from 110 to 100 um and the top leg
 lengthened from 1740 to 1750 um, so VRISE is unchanged and VFALL is 0.7 %
-higher. The hysteresis capacitor was scaled with its resistor (22 by 22 um).
+higher. The hysteresis and top-leg capacitors were scaled with their resistors
+(22 by 22 um and 6.38 by 6.38 um).
 The 3-sigma VFALL at ss_cold is now 1.217 V, and the hysteresis at 3 sigma
 is 143 mV.
 

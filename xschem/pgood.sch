@@ -17,10 +17,10 @@ C {devices/opin.sym} 0 20 0 0 {name=p7 lab=PGOOD}
 C {devices/opin.sym} 0 40 0 0 {name=p8 lab=SW_N}
 T {Divider: three 0.35 um wide devices of 1300, 100 and 1750 um (18 Mohm, 83 nA at 1.5 V). Rising tap TB = 1300/3150, falling tap TA = 1400/3150,} 300 -200 0 0 0.25 0.25 {}
 T {so VRISE = 2.42 VREF (1.46 V) and VFALL = 2.25 VREF (1.36 V), which keeps VFALL over 1.2 V at 3 sigma at ss_cold. The end resistance of a device is 0.6 kohm, so the ratios hold to 0.01 %.} 300 -170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1290 0 0 {name=CF model=cap_mim_m3_1 W=6.4 L=6.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1290 0 0 {name=CF model=cap_mim_m3_1 W=6.38 L=6.38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1260 0 1 {name=l190 lab=VREC}
 C {devices/lab_pin.sym} 300 1320 0 1 {name=l191 lab=TA}
-T {top leg, 6.4 x 6.4 (82 fF)} 240 1330 0 0 0.15 0.15 {}
+T {top leg, 6.38 x 6.38 (81 fF)} 240 1330 0 0 0.15 0.15 {}
 T {Tap select: PGOOD picks the falling tap, so the hysteresis is a resistor ratio. PGOOD is forced low until the} 300 100 0 0 0.25 0.25 {}
 T {comparator has settled, so the rising tap is in use whenever REFOK is low or PD is high.} 300 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1520 0 0 {name=MSA
