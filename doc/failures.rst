@@ -305,19 +305,29 @@ Falling threshold under 1.2 V at 3 sigma
 With every sample measured, the ss_cold falling threshold at 3 sigma was
 1.1985 V against 1.2 V (``signoff sim threshold --corner ss_cold``). On the
 bench's 25 mV/us ramp PGOOD fell 0.86 us after the tap crossed VREF, which
-puts the measured VFALL about 20 mV under the static one and breaks the
-0.5 us falling path that the brown-out budget assumes. The first stage
-slewed O1 into the gate and Miller capacitance of the 2 um2 second-stage
-PMOS. That device is now 0.42 by 0.84 um at the same W/L, which moved the
-nominal VFALL at ss_cold up by 9 mV in a scratch run, and PGOOD now falls
-0.46 us after the tap crosses VREF (0.35 us on the rising edge). Doubling the first
-stage's tail current as well gave only 1 mV more, so it was left at 100 nA.
-The hysteresis leg was also cut from 110 to 100 um and the top leg
-lengthened from 1740 to 1750 um, so VRISE is unchanged and VFALL is 0.7 %
-higher. The hysteresis and top-leg capacitors were scaled with their resistors
-(22 by 22 um and 6.38 by 6.38 um).
-The 3-sigma VFALL at ss_cold is now 1.217 V, and the hysteresis at 3 sigma
-is 143 mV.
+puts the measured VFALL about 20 mV under the static one, and the falling
+path is longer than the 0.5 us that the brown-out budget assumes. The
+first stage slews O1 into the gate and Miller capacitance of the 2 um2
+second-stage PMOS.
+
+The hysteresis leg was cut from 110 to 100 um and the top leg lengthened
+from 1740 to 1750 um, so VRISE is unchanged and VFALL is 0.7 % higher. The
+hysteresis and top-leg capacitors were scaled with their resistors (22 by
+22 um and 6.38 by 6.38 um). The 3-sigma VFALL is now 1.2099 V (tt),
+1.2073 V (ss_cold) and 1.2301 V (ff_hot), and the 3-sigma hysteresis is at
+least 142 mV.
+
+The second-stage PMOS was also shrunk to 0.42 by 0.84 um at the same W/L.
+That raised VFALL by 9 mV and brought the falling delay to 0.46 us (0.35 us
+rising) in a scratch run at ss_cold, but at ff_hot 4 of the 30 samples then
+gave two PGOOD edges at the rising threshold (``signoff sim threshold
+--corner ff_hot``, sample 7 among them). When PGOOD rises the pair switches
+to the higher tap, the step kicks O1 up for a few ns, and the faster second
+stage pulled O2 back under the NAND's threshold. On those four samples a
+device of 0.63 by 1.26 um left a 32 mV dip of O2 after the edge, 0.84 by
+1.68 um a 16 mV dip, and the original 1 by 2 um none. The original device
+was kept, so the falling path is still about 0.8 us. A faster comparator
+needs hysteresis in the PGOOD gate or a make-before-break tap switch first.
 
 REFOK edge couples into VREF through the drawn limiter
 ------------------------------------------------------

@@ -273,8 +273,8 @@ C {devices/lab_pin.sym} 1360 1980 0 1 {name=l242 lab=VREC}
 C {devices/lab_pin.sym} 1320 1980 0 0 {name=l243 lab=PDN}
 T {holds O1 high in PD} 1280 2020 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1980 0 0 {name=MP3
-L=0.84
-W=0.42
+L=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 1620 1950 0 1 {name=l244 lab=VREC}
 C {devices/lab_pin.sym} 1620 2010 0 1 {name=l245 lab=O2}
 C {devices/lab_pin.sym} 1620 1980 0 1 {name=l246 lab=VREC}
 C {devices/lab_pin.sym} 1580 1980 0 0 {name=l247 lab=O1}
-T {second stage, same density as the load, so it trips at balance; small, because its gate and Miller capacitance on O1 set the falling delay} 1540 2020 0 0 0.15 0.15 {}
+T {second stage, same density as the load, so it trips at balance; at 0.42 x 0.84 it followed the tap-switch kick and PGOOD chattered at ff_hot} 1540 2020 0 0 0.15 0.15 {}
 T {Kickback filter: the tap step at each PGOOD edge couples through the pair. RK and CK keep that charge local,} 300 280 0 0 0.25 0.25 {}
 T {so the shared VREF moves by a few mV instead of 2 %.} 300 310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 2210 0 0 {name=CK model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
