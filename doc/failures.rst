@@ -333,10 +333,10 @@ REFOK edge couples into VREF through the drawn limiter
 ------------------------------------------------------
 
 Once the limiter was simulated from its layout, the startup bench on a 1 us
-ramp missed the row on VREF's error when REFOK rises at tt (1.32 %) and
-ff_hot (1.67 %, 2.57 % before the comparator change above), and the dip
-bench missed the row on VREF's error at the new PGOOD edge at ss_cold
-(1.08 %) and ff_hot (1.28 %). The ss_cold reference settling read 6.37 us
+ramp missed the row on VREF's error when REFOK rises at tt (1.33 %) and
+ff_hot (1.67 %, 2.57 % before the Q2 restore above), and the dip bench
+missed the row on VREF's error at the new PGOOD edge at ss_cold (1.20 %)
+and ff_hot (1.29 %). The ss_cold reference settling read 6.37 us
 against 5 us on the merged cells. In every case VREF had settled before
 REFOK rose (0.27 % at tt in a scratch run) and was thrown out of its band by
 the REFOK edge itself:
