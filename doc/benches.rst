@@ -33,12 +33,12 @@ to eight runs sharing it.
      - a 12 us settling transient, a few operating points and one AC sweep
    * - threshold
      - 31
-     - 5.5 to 6.6 s
+     - 5.3 to 5.4 s
      - a slow VREC triangle with the RF idle; 30 mismatch samples and the
-       nominal run (170 to 204 s a corner)
+       nominal run (165 to 169 s a corner)
    * - startup
      - 2
-     - 8.0 s (tt), 11 s (ff_hot)
+     - 7.7 to 10 s
      - a ramp and 25 us of settling with the RF idle
    * - idle
      - 1 or 2
@@ -48,9 +48,9 @@ to eight runs sharing it.
        run at tt)
    * - wakeup
      - 1
-     - 244 s (tt), 306 s (ss_cold), 177 s (ff_hot)
+     - 220 s (tt), 301 s (ss_cold), 182 s (ff_hot)
      - RF from onset at a 1 ns step until 1.5 us after PGOOD rises; PGOOD
-       rises at 6.2 us (tt), 7.7 us (ss_cold) and 4.8 us (ff_hot); on the
+       rises at 6.1 us (tt), 7.8 us (ss_cold) and 4.8 us (ff_hot); on the
        extracted rectifier and limiter the tt and ss_cold runs are over the
        3 minute budget
    * - clampstep
