@@ -398,7 +398,7 @@ extracted rectifier and limiter) raises PGOOD at 7.75 us with VREC at
 the reference's 1.04 V headroom level at 2.7 us and 1.65 V at 4.0 us, and
 the onset clamp then holds it near 1.72 V. In a scratch replay of that VREC
 waveform the start-up kick ended at 3.5 us, the core current overshot by
-20 % while VREC was still rising, VREF peaked 3.4 % high at 4.5 us, and the
+20 % while VREC was still rising, VREF peaked 5.7 % high at 4.3 us, and the
 REFOK timer (RT CT) took another 4.3 us. Two shorter timers were tried in
 the replay:
 
