@@ -11,6 +11,7 @@ LAYOUTS := $(wildcard layout/*.tcl)
 GDS := $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 CROSSINGS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ss_low_passives,ff_high_passives
 CROSSING_BENCHES := pce loop startup threshold brownout
+CROSSING_CORES ?= $(shell nproc)
 
 .PHONY: all netlists layout pictures symbols signoff crossings test clean
 
@@ -52,7 +53,7 @@ crossings: netlists layout
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  echo "crossings: $$bench at $(CROSSINGS)"; \
-	  signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(CROSSING_CORES) \
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	  grep -E "^(row |$$bench )" build/crossings/$$bench.log; \
 	done; exit $$status
