@@ -28,72 +28,57 @@ vpd pd vrec 0
 rsensor vout 0 500k
 csensor vout 0 1p
 
-* loop break: DC through the inductor, AC drive through the capacitor
-* The break is closed for the transient and opened for the AC by the control section.
-lbreak vrec vsense 1n
-cinject drive vsense 1f
-vdrive drive 0 dc 0 ac 1
-
-* bound VREC for .op only
-* A fresh .op at a feed of 0.5 mA or more finds a false solution with VREC
-* near 8 V, where the resistor models misbehave. This diode is reverse biased
-* by more than 0.7 V at every true operating point, so it draws nothing then.
-dbound vrec bound dbound
-vbound bound 0 2.5
-.model dbound d is=1e-18 n=1
+* loop probe at the break, for voltage and current injection
+vprobe vrec vsense dc 0 ac 1
+iprobe 0 vsense dc 0 ac 0
 
 * parameters as node voltages, for the control section
 vtarget target 0 {ishunt}
 vratio ratio 0 {rout}
 vidle idlefeed 0 {idle}
-.csparam tsettle={12u + 4*rout*cstore}
+.csparam tsettle={300u + 4*rout*cstore}
 
 .control
 set num_threads=1
 option numdgt=7
 
-* settle the reference from power-up at the idle feed, since .op can't be
-* trusted for it, for 12 us past four time constants of the storage
-tran 10n $&tsettle uic
-let last = length(time) - 1
-let vref_end = v(vref)[last]
-let refok_end = v(refok)[last]/v(vrec)[last]
-set vref_tran = $&vref_end
-set refok_tran = $&refok_end
-let vrec_end = v(vrec)[last]
-set vrec_tran = $&vrec_end
-echo "loop: transient end VREC $vrec_tran V, VREF $vref_tran V"
+* find every operating point by a power-up transient
+* Newton from the junction guesses fails on this circuit, and gmin or source
+* stepping then lands on a different false state at each feed (the reference
+* off, REFOK low, or VREC 0.3 V off for the same feed). A transient from zero
+* at the fixed feed finds the state that the circuit really powers up into.
+* The loop settles with its crossover near 8 kHz at 1 uA, so 300 us leaves
+* fifteen time constants (150 us and 300 us agreed to 0.4 % of the shunt
+* current in a scratch run at tt).
+optran 0 0 0 100n $&tsettle 0
 
 * idle point well below the clamp: OTA bias and idle shunt
 * Each analysis opens a new plot, so results are kept in variables.
 op
-set idle = $&v(idlefeed)
 let bias_now = i(vshunt)
 let rest_now = v(idlefeed) - v(vrec)/v(ratio) - i(vshunt)
 let feed_now = v(vref)*35/12/v(ratio) + rest_now + bias_now + v(target)
+let refok_now = v(refok)/v(vrec)
 set bias = $&bias_now
 set ishunt = $&v(target)
 set feed = $&feed_now
 set vref_idle = $&v(vref)
+set refok_idle = $&refok_now
 echo "loop: idle point VREC $&v(vrec) V, VREF $vref_idle V, limiter $bias A"
 
-* feed from the expected clamp voltage, reached in small steps so that each
-* .op starts from the last and never jumps to the resistors' false solution
-* at several volts
-let step_ratio = ($feed/$idle)^(1/8)
-set ratio = $&step_ratio
-set feed_now = $idle
-repeat 8
-  let feed_step = $feed_now*$ratio
-  set feed_now = $&feed_step
-  alter ifeed dc = $feed_now
-  op
-end
+* feed from the expected clamp voltage, then secant steps on the shunt current
+alter ifeed dc = $feed
+op
 let shunt_now = i(vshunt) - $bias
 set shunt = $&shunt_now
 echo "loop: first feed $feed A, VREC $&v(vrec) V, shunt $shunt A"
 let feed_next = $feed + $ishunt - $shunt
-repeat 4
+set attempt = 0
+while $attempt < 3
+  let miss = abs($shunt - $ishunt)/$ishunt
+  if miss < 0.01
+    break
+  end
   set feed_last = $feed
   set shunt_last = $shunt
   set feed = $&feed_next
@@ -107,6 +92,8 @@ repeat 4
     let slope = 1
   end
   let feed_next = $feed + ($ishunt - $shunt)/slope
+  let attempt_next = $attempt + 1
+  set attempt = $&attempt_next
 end
 let refok_now = v(refok)/v(vrec)
 set vref_op = $&v(vref)
@@ -114,22 +101,18 @@ set refok_op = $&refok_now
 set vrec_op = $&v(vrec)
 echo "loop: operating point VREC $vrec_op V, VREF $vref_op V, shunt $shunt A"
 
-* check the operating point against the transient
+* check the operating points
 set good = 1
-if $vref_tran < 0.3
-  echo "loop: VREF is $vref_tran V at the end of the transient, the reference is off"
-  set good = 0
-end
-if abs($vref_idle - $vref_tran) > 0.01*$vref_tran
-  echo "loop: VREF is $vref_idle V at the idle point but $vref_tran V in the transient"
+if $vref_idle < 0.3
+  echo "loop: VREF is $vref_idle V at the idle point, the reference is off"
   set good = 0
 end
 if abs($vref_op - $vref_idle) > 0.05*$vref_idle
   echo "loop: VREF moves from $vref_idle V to $vref_op V between the idle and operating points"
   set good = 0
 end
-if $refok_tran < 0.9
-  echo "loop: REFOK did not rise in the transient"
+if $refok_idle < 0.9
+  echo "loop: REFOK is low at the idle point"
   set good = 0
 end
 if $refok_op < 0.9
@@ -141,11 +124,18 @@ if abs($shunt - $ishunt) > 0.05*$ishunt
   set good = 0
 end
 
-* loop gain from the return at VREC
-alter lbreak = 1e9
-alter cinject = 1
+* loop gain by voltage and then current injection at the probe
+* The two ratios are combined as in Middlebrook's double injection, so the
+* load of the divider and the reference on VSENSE is counted exactly.
 ac dec 40 10 1g
-let loopgain = -v(vrec)/v(vsense)
+set voltage_plot = $curplot
+let voltage_ratio = -v(vrec)/v(vsense)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 10 1g
+let current_ratio = -i(vprobe)/(1 + i(vprobe))
+let voltage_ratio = {$voltage_plot}.voltage_ratio
+let loopgain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
 if vecmax(gain_db) < 0

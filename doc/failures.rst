@@ -283,3 +283,30 @@ figure. The likely cause, which was not checked further, is that the
 the bare schematic lacks. The RF rows run on the extracted
 rectifier, whose pins carry their drawn loads, so use ``--schematic`` for
 the RF benches only with that in mind.
+
+False operating points in the loop bench
+----------------------------------------
+
+Once the limiter and rectifier were simulated extracted, ``signoff sim
+loop`` printed no phase margin for 8 of the 10 limiter_stability points at
+tt, 2 at ss_cold and 6 at ff_hot, and for 8 to 9 of the 10 switch-open
+points. Every ``op`` after the first failed Newton from the junction
+guesses, and gmin stepping, source stepping or ngspice's default 10 us
+transient op then landed on a different state at each feed. At tt one feed
+near 118 uA gave VREC 1.733 V, 1.456 V and 1.638 V in three calls, and the
+idle limiter current read 489 nA where a settled transient gives about
+140 nA. The schematic run (``--schematic``, tt, 100 pF, 1 uA) failed in the
+same way, so the extraction is not the cause. The inductor break made it
+worse, because the AC analysis computed its own operating point with the
+break opened.
+
+Every operating point is now a 300 us power-up transient at the fixed feed
+(``optran`` with Newton, gmin and source stepping off). A scratch run at tt
+agreed to 0.4 % of the shunt current between 150 us and 300 us. The loop is
+no longer opened for the AC. A 0 V probe source at the break is driven
+first as a voltage and then as a current injection, and the two ratios are
+combined as in Middlebrook's double injection. A scratch deck of a
+one-pole transconductor loaded on both sides of the break gave 66.67 against
+an exact 66.67 at DC, where the voltage ratio alone gave 100.5. At tt,
+10 pF and 3 uA the new bench gives 92.4 deg against 91.8 deg from the one
+old run that had converged.
