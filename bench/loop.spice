@@ -7,8 +7,12 @@ ilmrect loop: limiter loop gain, broken at VSENSE
 * The feed starts at an idle level that holds VREC near 1.35 V, well below
 * the clamp, and is stepped by the control section until the shunt carries
 * ishunt.
+* The idle feed carries 1.5 uA for the macro's own current on top of the
+* Norton resistance's share. Without it VREC idled at 1.24 V behind
+* 100 kohm, and at ff_hot with 100 pF the power-up stalled at 0.99 V with
+* REFOK low while the onset clamp drew 2.4 uA.
 .param rout=15k
-.param idle={1.35/rout}
+.param idle={1.35/rout + 1.5u}
 ifeed 0 vrec dc {idle}
 rrectifier vrec 0 {rout}
 cstore vrec 0 {cstore}
@@ -36,7 +40,7 @@ iprobe 0 vsense dc 0 ac 0
 vtarget target 0 {ishunt}
 vratio ratio 0 {rout}
 vidle idlefeed 0 {idle}
-.csparam tsettle={300u + 4*rout*cstore}
+.csparam tsettle={600u + 4*rout*cstore}
 
 .control
 set num_threads=1
@@ -47,9 +51,10 @@ option numdgt=7
 * stepping then lands on a different false state at each feed (the reference
 * off, REFOK low, or VREC 0.3 V off for the same feed). A transient from zero
 * at the fixed feed finds the state that the circuit really powers up into.
-* The loop settles with its crossover near 8 kHz at 1 uA, so 300 us leaves
-* fifteen time constants (150 us and 300 us agreed to 0.4 % of the shunt
-* current in a scratch run at tt).
+* The closed loop settles with its crossover, which is as low as 3.4 kHz at
+* 1 uA (ss_cold), so 600 us leaves about thirteen time constants. At 300 us
+* the shunt current still scattered by 0.2 to 0.5 uA from one feed to the
+* next at ss_cold.
 optran 0 0 0 100n $&tsettle 0
 
 * idle point well below the clamp: OTA bias and idle shunt
@@ -74,7 +79,7 @@ set shunt = $&shunt_now
 echo "loop: first feed $feed A, VREC $&v(vrec) V, shunt $shunt A"
 let feed_next = $feed + $ishunt - $shunt
 set attempt = 0
-while $attempt < 3
+while $attempt < 4
   let miss = abs($shunt - $ishunt)/$ishunt
   if miss < 0.01
     break

@@ -28,9 +28,10 @@ to eight runs sharing it.
      - RF from onset until 1 us after REFOK, at a 30 ps step cap; the
        ss_cold runs are the longest because of the high ripple at 0 dBm
    * - loop
-     - 10
-     - 3.6 s (tt)
-     - a 12 us settling transient, a few operating points and one AC sweep
+     - 20
+     - 23 s (tt, extracted limiter)
+     - four to six operating points, each a power-up transient of 300 us
+       plus four storage time constants, and two AC sweeps
    * - threshold
      - 31
      - 2.5 s (tt)
