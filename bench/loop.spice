@@ -71,34 +71,47 @@ set vref_idle = $&v(vref)
 set refok_idle = $&refok_now
 echo "loop: idle point VREC $&v(vrec) V, VREF $vref_idle V, limiter $bias A"
 
-* feed from the expected clamp voltage, then secant steps on the shunt current
+* feed from the expected clamp voltage, then steps on the shunt current
+* Each step moves the feed by the shunt current's error, because a slope taken
+* from two operating points swung wildly: the shunt current scatters by 0.1 to
+* 0.3 uA from one feed to the next, so the closest point is kept.
 alter ifeed dc = $feed
 op
 let shunt_now = i(vshunt) - $bias
 set shunt = $&shunt_now
 echo "loop: first feed $feed A, VREC $&v(vrec) V, shunt $shunt A"
-let feed_next = $feed + $ishunt - $shunt
+set best_feed = $feed
+set best_shunt = $shunt
 set attempt = 0
-while $attempt < 4
+while $attempt < 5
   let miss = abs($shunt - $ishunt)/$ishunt
-  if miss < 0.01
+  if miss < 0.02
     break
   end
-  set feed_last = $feed
-  set shunt_last = $shunt
+  let feed_next = $feed + $ishunt - $shunt
   set feed = $&feed_next
   alter ifeed dc = $feed
   op
   let shunt_now = i(vshunt) - $bias
   set shunt = $&shunt_now
   echo "loop: feed $feed A, VREC $&v(vrec) V, shunt $shunt A"
-  let slope = ($shunt - $shunt_last)/($feed - $feed_last + 1e-15)
-  if abs(slope) < 0.05
-    let slope = 1
+  let closer = abs($shunt - $ishunt) - abs($best_shunt - $ishunt)
+  if closer < 0
+    set best_feed = $feed
+    set best_shunt = $shunt
   end
-  let feed_next = $feed + ($ishunt - $shunt)/slope
   let attempt_next = $attempt + 1
   set attempt = $&attempt_next
+end
+
+* return to the closest feed, whose operating point is repeated exactly
+if $best_feed ne $feed
+  set feed = $best_feed
+  alter ifeed dc = $feed
+  op
+  let shunt_now = i(vshunt) - $bias
+  set shunt = $&shunt_now
+  echo "loop: back to feed $feed A, VREC $&v(vrec) V, shunt $shunt A"
 end
 let refok_now = v(refok)/v(vrec)
 set vref_op = $&v(vref)

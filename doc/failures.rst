@@ -310,3 +310,55 @@ one-pole transconductor loaded on both sides of the break gave 66.67 against
 an exact 66.67 at DC, where the voltage ratio alone gave 100.5. At tt,
 10 pF and 3 uA the new bench gives 92.4 deg against 91.8 deg from the one
 old run that had converged.
+
+Loop bench idle point stalled at ff_hot
+---------------------------------------
+
+With the idle feed at 1.35 V over the Norton resistance, the switch-open
+points at ff_hot with 100 pF (``signoff sim loop --corner ff_hot``) gave no
+figure. The power-up transient behind 100 kohm settled at VREC 0.99 V with
+REFOK low, where the onset clamp drew 2.4 uA, and the idle check refused
+it. Behind 15 kohm the same feed idles at 1.33 V. The idle feed now adds
+1.5 uA for the macro's own current, so VREC idles near 1.35 V behind either
+resistance, and the point gives 109 deg. Note that a field this weak holds
+VREC below VRISE in either state, so the stall costs no power-good edge.
+
+Clamp runs over their CPU budget after extraction
+-------------------------------------------------
+
+On the extracted rectifier and limiter a clamp run costs about 80 s of CPU
+for each microsecond of RF. The schematic runs of the earlier cut, at 133 s
+for a run of about 5 us, cost roughly a third of that. REFOK
+rises 4.1 us after onset at tt and about 4.9 us at ss_cold, and the run
+must go on for at least 0.75 us after it, so a run takes 430 to 475 s
+(``signoff sim clamp`` at tt and ss_cold, four runs each) against the
+3 minutes of the budget. Most of it (about 330 s at tt) lies before REFOK,
+which the limiter does not set, so a faster hand-over alone can't bring the
+run inside the budget. The hand-over itself is quick: the 20-cycle mean of
+VREC moves by under 2 mV/us within about 1.2 us of REFOK at tt. The clamp
+figure itself is met (1.768 V at tt, 1.882 V at ss_cold on 10 pF).
+
+Tail boost latched the shunt on
+-------------------------------
+
+The tail boost copies the shunt current into the OTA tail through MR and
+the MRD, MRT mirror, with no bound. A crossing run of the pce bench at
+ff_cold (ff, 0 C, low resistance and capacitance) started with VREC held at
+1.7 V and found a second operating point with GATE at 1.227 V, MIR at
+1.234 V and TAIL at 1.383 V. MR then sank tens of microamps, the boost put
+them into the tail, both input devices fell into triode (0.15 V across
+them), and the OTA had no differential gain left to pull GATE down. The
+shunt took about 10 mA and VREC fell from 1.7 V to 0.9 V within 10 ns, and
+stayed there for the whole run. The loop bench's crossing runs gave no
+figure for 30 of 60 points, mostly at ss_hot and ff_cold.
+
+A boost four times stronger (MR at 1.68 um) was tried first, to shorten the
+hand-over at ff_hot. In ``signoff sim clamp --corner ff_hot`` (10 pF, PD
+low) the run ended at 5.5 us instead of 8.5 us (448 s of CPU against
+640 s), but VREC settled at 1.660 V instead of 1.747 V, the same positive
+feedback pulling the loop off its setpoint. It was dropped.
+
+The boost now flows through MRL, a device at ten times MB's width and the
+same length with its gate on IBIAS, so the boost can never exceed about
+1 uA and the tail stays within what the input pair can carry. MR keeps its
+size, so below 1 mA in the shunt the boost is as before.

@@ -32,7 +32,7 @@ proc place {name device x y args} {
 }
 
 # Nets, each with one vertical trunk on metal3 at the left edge
-set nets {VSS VREC VSENSE VREF IBIAS REFOK PBIAS TAIL MIR GATE FLOOR ONSET REFOKB TAP BOOST BOOSTN}
+set nets {VSS VREC VSENSE VREF IBIAS REFOK PBIAS TAIL MIR GATE FLOOR ONSET REFOKB TAP BOOST BOOSTN BOOSTL}
 set trunk_pitch 1.2
 set index 0
 foreach net $nets {
@@ -177,7 +177,8 @@ lassign [row $rowa n VSS {
     {nfet_01v8_lvt 1 4 1 VSS VSS VSS}
     {nfet_01v8_lvt 0.5 4 1 VSS REFOKB GATE}
     {nfet_01v8 0.42 0.15 1 VSS REFOK REFOKB}
-    {nfet_01v8 0.42 0.7 1 VSS GATE BOOSTN}
+    {nfet_01v8 0.42 0.7 1 VSS GATE BOOSTL}
+    {nfet_01v8 5 4 2 BOOSTL IBIAS BOOSTN}
     {nfet_01v8 0.42 0.15 1 BOOSTN REFOK BOOST}
 }] bottom_a top_a right_a
 

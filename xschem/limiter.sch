@@ -567,7 +567,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1200 670 0 1 {name=l128 sig_type=std_logic lab=BOOSTN}
+C {devices/lab_pin.sym} 1200 670 0 1 {name=l128 sig_type=std_logic lab=BOOSTL}
 C {devices/lab_pin.sym} 1200 730 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 700 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 700 0 0 {name=l131 sig_type=std_logic lab=GATE}
@@ -632,3 +632,22 @@ T {adds the shunt copy to the tail, so the loop speeds up as the field rises and
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -100 0 0 {name=CM2 model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -130 0 1 {name=l144 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 1980 -70 0 1 {name=l145 sig_type=std_logic lab=VREC}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 880 0 0 {name=MRL
+L=4
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1200 850 0 1 {name=l146 sig_type=std_logic lab=BOOSTN}
+C {devices/lab_pin.sym} 1200 910 0 1 {name=l147 sig_type=std_logic lab=BOOSTL}
+C {devices/lab_pin.sym} 1200 880 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1160 880 0 0 {name=l149 sig_type=std_logic lab=IBIAS}
+T {boost limit, ten times MB: at most 1 uA, because an unbounded boost latched GATE near 1.2 V with the input pair in triode (tens of uA in the tail)} 1140 920 0 0 0.2 0.2 {}
