@@ -362,3 +362,18 @@ The boost now flows through MRL, a device at ten times MB's width and the
 same length with its gate on IBIAS, so the boost can never exceed about
 1 uA and the tail stays within what the input pair can carry. MR keeps its
 size, so below 1 mA in the shunt the boost is as before.
+
+Clamp step refused at ff_hot
+----------------------------
+
+``signoff sim clampstep --corner ff_hot`` gave no figure on either storage
+capacitor, because REFOK fell after the step. A scratch copy of the 10 pF
+run with the reference's internal nodes saved showed VREC rising from
+1.45 V to 1.83 V within 60 ns of the step, then the headroom comparator's
+output K2 falling from 1.5 V to 0.64 V by 150 ns, which raised NR, pulled
+REFOK low and emptied the timer. The onset clamp then took over and held
+VREC near 1.6 V, under the 1.95 V limit, but the bench rightly refuses a run
+in which REFOK is low. The comparator belongs to the reference, whose
+headroom test must ride through a fast rise of VREC. At tt and ss_cold
+REFOK stayed high and the row is met (1.900 V and 1.877 V at worst, before
+the boost was bounded).

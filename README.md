@@ -133,7 +133,10 @@ cancels the tap pole. The OTA's mirror sits on a floor diode six times the
 shunt's width, which keeps the idle shunt current near 1/6 of the tail.
 Before REFOK, while VREF is not trusted, an onset clamp (a PMOS diode from
 VREC to the shunt gate against a long pull-down) holds VREC under 1.95 V
-from the first RF cycle. REFOK releases it and the loop takes over.
+from the first RF cycle. REFOK releases it and the loop takes over. Once REFOK is high, a small copy
+of the shunt current is added to the OTA's tail, so the loop speeds up as
+the field rises. The copy passes a device biased from IBIAS, which caps it
+near 1 uA so that the input pair always keeps its gain.
 
 The power-good cell divides VREC with three long resistors into a rising
 tap (VRISE = 2.42 VREF, 1.46 V) and a falling tap (VFALL = 2.23 VREF,
