@@ -71,10 +71,9 @@ set vref_idle = $&v(vref)
 set refok_idle = $&refok_now
 echo "loop: idle point VREC $&v(vrec) V, VREF $vref_idle V, limiter $bias A"
 
-* feed from the expected clamp voltage, then steps on the shunt current
-* Each step moves the feed by the shunt current's error, because a slope taken
-* from two operating points swung wildly: the shunt current scatters by 0.1 to
-* 0.3 uA from one feed to the next, so the closest point is kept.
+* feed from the expected clamp voltage, then secant steps on the shunt current
+* The shunt current scatters by 0.1 to 0.3 uA from one feed to the next, so
+* the secant slope is held between 0.7 and 3, and the closest point is kept.
 alter ifeed dc = $feed
 op
 let shunt_now = i(vshunt) - $bias
@@ -82,19 +81,30 @@ set shunt = $&shunt_now
 echo "loop: first feed $feed A, VREC $&v(vrec) V, shunt $shunt A"
 set best_feed = $feed
 set best_shunt = $shunt
+set slope = 1
 set attempt = 0
 while $attempt < 5
   let miss = abs($shunt - $ishunt)/$ishunt
   if miss < 0.02
     break
   end
-  let feed_next = $feed + $ishunt - $shunt
+  set feed_last = $feed
+  set shunt_last = $shunt
+  let feed_next = $feed + ($ishunt - $shunt)/$slope
   set feed = $&feed_next
   alter ifeed dc = $feed
   op
   let shunt_now = i(vshunt) - $bias
   set shunt = $&shunt_now
   echo "loop: feed $feed A, VREC $&v(vrec) V, shunt $shunt A"
+  let slope_now = ($shunt - $shunt_last)/($feed - $feed_last + 1e-15)
+  if slope_now < 0.7
+    let slope_now = 0.7
+  end
+  if slope_now > 3
+    let slope_now = 3
+  end
+  set slope = $&slope_now
   let closer = abs($shunt - $ishunt) - abs($best_shunt - $ishunt)
   if closer < 0
     set best_feed = $feed

@@ -24,13 +24,16 @@ to eight runs sharing it.
        with the step capped at 30 ps
    * - clamp
      - 4
-     - 133 s (tt), 166 s (ss_cold)
-     - RF from onset until 1 us after REFOK, at a 30 ps step cap; the
-       ss_cold runs are the longest because of the high ripple at 0 dBm
+     - 427 s (tt), 442 s (ss_cold), 640 s (ff_hot), extracted, over the
+       budget
+     - RF from onset at a 30 ps step cap until VREC stops rising, at least
+       0.75 us after REFOK; REFOK comes 4.1 us (tt) to 4.9 us (ss_cold)
+       after onset, and at ff_hot the loop takes about 5 us to lift VREC
+       from the onset-clamp level to its own
    * - loop
      - 20
-     - 23 s (tt, extracted limiter)
-     - four to six operating points, each a power-up transient of 300 us
+     - 39 s (tt), 44 s (ss_cold), 46 s (ff_hot), extracted limiter
+     - two to eight operating points, each a power-up transient of 600 us
        plus four storage time constants, and two AC sweeps
    * - threshold
      - 31
@@ -43,7 +46,7 @@ to eight runs sharing it.
      - a ramp and 25 us of settling with the RF idle
    * - idle
      - 1 or 2
-     - 11 s (tt)
+     - 23 s (tt), extracted
      - 120 us with the RF idle; the enabled current is read from 60 to
        80 us, well after the shunt gate has settled (about 30 us in a scratch
        run at tt)
@@ -54,7 +57,7 @@ to eight runs sharing it.
        rises at 6.8 us (tt), 9.3 us (ss_cold) and 5.1 us (ff_hot)
    * - clampstep
      - 2
-     - 11.5 s (tt)
+     - 39 s (tt), 36 s (ss_cold), extracted
      - starts at 1.5 V from ``.ic`` values with REFOK high and runs 0.2 to
        0.6 us past the step
    * - pgstart
