@@ -377,3 +377,14 @@ in which REFOK is low. The comparator belongs to the reference, whose
 headroom test must ride through a fast rise of VREC. At tt and ss_cold
 REFOK stayed high and the row is met (1.900 V and 1.877 V at worst, before
 the boost was bounded).
+
+Loop bench could not place 1 uA at ss_cold
+------------------------------------------
+
+With transient operating points the shunt current scatters by 0.1 to
+0.3 uA from one feed to the next. The secant search then swung between
+0.91 and 1.09 uA at ss_cold, 10 pF, 1 uA behind 100 kohm (``signoff sim
+loop --corner ss_cold``), and the 5 % check refused the point. A plain step
+by the current error toggled in the same way. The secant slope is now held
+between 0.7 and 3 and the closest operating point is kept, which placed
+1.022 uA and gave 88.9 deg at that point.
