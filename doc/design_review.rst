@@ -166,3 +166,188 @@ that held is kept below, with the run that shows it.
        transistor runs at each corner, and its wake-up time is compared
        with the transistor wakeup bench at each corner.
      - model bench (not built yet)
+
+Findings on the first whole-macro circuit
+-----------------------------------------
+
+The first circuit to pass most rows at the typical corner was reviewed by
+reading its netlists and benches and by short runs of single cells. Each
+finding below was fixed at its cause, and each has a row or a recorded run
+that fails without the fix. Rows that are still missed stand in
+``signoff/pending`` with their figures, and their attempts are in the
+design failure notes. The figures here come from ``signoff sim`` runs of
+one bench at one corner, with the rectifier and limiter simulated from
+their extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Wake-up was a serial chain. At ss_cold with 100 pF, VREC passed
+       VRISE at 3.4 us, REFOK rose at 7.0 us, and the comparator's 0.7 us
+       enable delay stretched to 2.3 us, so PGOOD came at 9.30 us while
+       the onset clamp held VREC at 1.72 V.
+     - blocks
+     - The comparator's enable delay now runs from PD release, so REFOK
+       enables it at once, and the REFOK timer charges through a resistor,
+       so its delay no longer follows the core current. PGOOD now comes at
+       6.15 us (tt), 7.76 us (ss_cold) and 4.83 us (ff_hot). The 5 us aim
+       is missed at tt and ss_cold, and at ss_cold PGOOD still rises at
+       VREC 1.72 V, because REFOK comes after VREC has reached the onset
+       clamp.
+     - wakeup bench, rows ``wakeup_time``, ``function`` and
+       ``wakeup_threshold`` (open at ss_cold)
+   * - R13
+     - REFOK was a timer. At ff_hot on a 100 us ramp it rose with VREF
+       17.9 % low, and after a dip to 0.45 V it stayed latched high while
+       VREF collapsed.
+     - blocks
+     - REFOK rises only above a headroom level on VREC (about 1.04 V) once
+       VREF has caught up with the core current, and its timer is emptied
+       whenever VREC falls under that level, so every recovery is a fresh
+       start. On the 100 us ramp VREF is now within 0.4 % at the edge. On
+       the 1 us ramp and after a 1 us recovery the REFOK edge itself kicks
+       VREF by 1.2 to 1.7 % through the drawn limiter, so those cases are
+       still missed.
+     - startup bench, row ``refok_settled``; dip bench, rows
+       ``dip_single_edge``, ``dip_refok_restart`` and ``dip_vref_settled``
+   * - R14
+     - The feed-forward capacitor across the divider's top leg
+       over-compensated it, so PGOOD rose at VREC 1.378 V in the ff_hot
+       wake-up against a static VRISE of 1.466 V.
+     - costs margin
+     - Every divider leg carries a MIM capacitor with the same C/R,
+       counting the resistor ends, the tap switches and the pair. A step
+       of VREC in 0.1 us to 30 mV under VRISE gives no edge and a step to
+       30 mV over gives exactly one, at every corner. In the ff_hot
+       wake-up PGOOD now rises at a mean VREC of 1.433 V against a static
+       VRISE of 1.468 V, inside the row's window. The cause of that 35 mV
+       was not traced.
+     - pgstep bench, rows ``pgstep_below`` and ``pgstep_above``; wakeup
+       bench, row ``wakeup_threshold``
+   * - R15
+     - At ff_hot with 1 uA in the shunt the loop had no crossover, because
+       the L = 0.15 shunt idled at 4 to 5 times its design current and
+       pushed the OTA's output sink into triode.
+     - blocks
+     - The shunt and its floor device are both at L = 0.35, so their
+       drain effects match and the idle current stays at its ratio. A tail
+       boost from a copy of the shunt speeds the loop as the field rises,
+       and it is bounded at about 1 uA, because an unbounded boost latched
+       the shunt on. The loop bench finds its operating points by a
+       power-up transient and reads the loop gain by double injection,
+       because ``.op`` landed on false states.
+     - loop bench, row ``limiter_stability``; idle bench, row
+       ``quiescent``
+   * - R16
+     - The clamp run ended 1 us after REFOK while VREC still rose
+       (30 mV/us at ff_hot on 100 pF), so the maximum from onset was never
+       reached.
+     - bench blind spot
+     - The clamp bench runs until the 20-cycle mean of VREC moves by less
+       than 1 mV/us, and the measurement refuses a waveform that is still
+       rising or too short to judge. The run now costs 430 to 710 s of CPU
+       on the extracted cells, over the 3-minute budget, because most of
+       it lies before REFOK.
+     - clamp bench, row ``clamp``; measurement tests on the clamp slope
+   * - R17
+     - The pce bench held its delivered power to nothing, the wakeup bench
+       drove PD from an ideal source and had never compared its 1 ns step
+       cap, and the loop bench covered only the loaded Norton resistance.
+     - costs margin
+     - The pce measurement refuses a delivered power more than 0.1 dB off
+       -6 dBm. The wakeup bench drives PD through 10 kohm. At tt a 30 ps
+       step cap gives PGOOD 0.18 us earlier (5.975 against 6.151 us) and
+       VREC at the edge 7 mV higher, for 2.6 times the CPU, which the bench
+       table records. The loop bench also runs at 100 kohm, the rectifier
+       alone.
+     - pce measurement tests, wakeup bench, row
+       ``limiter_stability_open``
+
+Threshold mismatch budget
+-------------------------
+
+The share of each matched group in the spread of VRISE was taken from the
+threshold bench's 30 fixed-seed samples. Each sample's deck was run again
+with the mismatch of every device outside one group switched off (``mult``
+set to 1e12 on those instances, which in the kit's continuous models scales
+only the mismatch term). The runs with every group on reproduce the sigma
+that ``signoff sim threshold`` prints. They were made with a smaller
+second-stage PMOS in the comparator, since put back, whose all-on sigma of
+VRISE differs from the final design's by 0.1 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 13 13 14
+
+   * - Group
+     - Devices
+     - 3 sigma, tt
+     - 3 sigma, ss_cold
+     - Hand estimate (1 sigma, tt)
+   * - Reference PMOS mirrors
+     - MPA, MPB, MPO (10 um2 units)
+     - 90 mV
+     - 100 mV
+     - 34 mV
+   * - of which the core mirror
+     - MPA against MPB
+     - 87 mV
+     - not split
+     -
+   * - of which the output mirror
+     - MPO
+     - 35 mV
+     - not split
+     -
+   * - Reference core pair
+     - MA (20 um2) against MB (160 um2)
+     - 35 mV
+     - 35 mV
+     - 12.3 mV
+   * - Reference resistors
+     - RC, RA, RB1, RB2
+     - 19 mV
+     - 18 mV
+     -
+   * - Rest of the reference
+     - gate drive, cascodes, start-up, REFOK logic
+     - 8 mV
+     - 8 mV
+     -
+   * - Comparator
+     - every pgood device
+     - 26 mV
+     - 26 mV
+     -
+   * - of which the input pair
+     - MN1, MN2 (8 um2 each)
+     - 16 mV
+     - not split
+     - 6.6 mV
+   * - Divider ratio
+     - RDT, RDM, RDB
+     - 9 mV
+     - 9 mV
+     -
+   * - All groups on
+     -
+     - 95 mV
+     - 103 mV
+     -
+
+The hand estimates take the shift of VRISE for a 1 mV gate offset on each
+group from a perturbation run and multiply it by the kit's matching
+coefficient. They agree with the sampled sigma (30.1 mV for the mirrors,
+11.5 mV for the core pair, 5.5 mV for the comparator pair). The PMOS mirrors
+are the largest term, three times the core pair, where the plan's budget had
+assumed about 1 mV for the two together. The sample mean of VRISE also sits
+18 mV (tt) and 20 mV (ss_cold) under the nominal run, almost all from the
+mirror group. The rows still hold, with 3-sigma VRISE from 1.362 to 1.572 V
+over the three corners. VFALL splits the same way to within 5 %.
