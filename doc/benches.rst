@@ -5,9 +5,9 @@ Every bench must finish a run within 3 minutes of CPU time, so that the whole
 sign-off run fits the CI budget of 30 minutes on 8 cores. The table gives
 the user CPU time of ``signoff sim signoff/ilmrect.toml BENCH --corner C``
 divided by the number of runs at that corner, with the post script
-included. Each ngspice run uses one thread. The times were taken on the
-schematic netlists of this revision, on the 8-core build machine, with up
-to eight runs sharing it.
+included. Each ngspice run uses one thread. The rectifier and limiter are
+simulated from their extracted layouts, and the reference, power-good
+comparator and load switch from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -19,12 +19,12 @@ to eight runs sharing it.
      - What sets the time
    * - pce
      - 1
-     - 19 s (tt)
+     - 27 to 35 s, extracted
      - a trial of 100 RF cycles and a trial of 350, from ``.ic`` values,
        with the step capped at 30 ps
    * - clamp
      - 4
-     - 427 s (tt), 442 s (ss_cold), 640 s (ff_hot), extracted, over the
+     - 427 s (tt), 442 s (ss_cold), 711 s (ff_hot), extracted, over the
        budget
      - RF from onset at a 30 ps step cap until VREC stops rising, at least
        0.75 us after REFOK; REFOK comes 4.1 us (tt) to 4.9 us (ss_cold)
@@ -90,8 +90,15 @@ extraction that each ``signoff sim`` makes first.
 A whole ``signoff run signoff/ilmrect.toml`` takes 2670 s of CPU and 423 s
 on the 8 cores.
 
+The wakeup bench caps its step at 1 ns. A scratch copy of the tt deck with
+a 30 ps cap, the pce bench's, gave PGOOD at 5.975 us against 6.151 us and
+VREC at the edge 7 mV higher (1.6119 against 1.6052 V), for 630 s of CPU
+against 244 s. The 1 ns cap therefore reads the wake-up time about 3 % late,
+on the safe side of the 8 us row, and is kept.
+
 The whole-macro RF benches (pce, clamp, wakeup) dominate. The wake-up run
 starts with uic from zero, since its figure is the time from onset, and
 the clamp run starts from onset for the same reason. The pce bench needs
 no search beyond its second trial, because the first trial's delivered
 power sets the second trial's amplitude by a secant on amplitude squared.
+At two of the crossings that is not enough, as the crossings page records.
