@@ -85,7 +85,12 @@ Run the tests of the measurement code:
 make test
 ```
 
-`make netlists` alone writes the leaf netlists into `build/xschem/`.
+`make netlists` alone writes the leaf netlists into `build/xschem/`, and
+`make layout` the drawn cells into `build/layout/`. `make crossings` runs
+each block's shortest bench at the crossings of the specification's ranges,
+outside CI, as `doc/crossings.rst` describes. Each configuration also
+applies its planted faults in `tests/faults/` to a copy of the project and
+checks that the row or LVS that guards each one fails.
 `.ci/run` does all of the above from a clean clone.
 
 ## Pins
@@ -119,11 +124,15 @@ The reference is a beta-multiplier with K = 8 in weak inversion, about
 120 nA a branch, and its VREF of about 0.6 V is a gate-source voltage plus a
 PTAT drop across a resistor network, cascoded so that it moves by about
 1 mV per volt of VREC. A start-up branch kicks the core and is ended from
-VREF. REFOK comes from a timer capacitor charged by one mirror unit, which
-starts only once VREC gives the core its headroom, and a weak feedback
-device latches it so that RF ripple on VREC cannot make it chatter. The
-reference also supplies the limiter and comparator bias currents, and it
-holds PD low through a static pull-down of about 50 nA.
+VREF. REFOK is the AND of three conditions: VREC above a headroom level of
+about 1.04 V, VREF caught up with the core current (0.77 VREF above the
+core's own node), and a timer capacitor charged through a resistor for about
+4.4 us once the kick has ended. The timer is emptied whenever VREC falls
+under the headroom level, so each recovery from a dip is a fresh start, and
+a weak feedback device latches the timer so that RF ripple on VREC cannot
+make REFOK chatter. The reference also supplies the limiter and comparator
+bias currents, and it holds PD low through a static pull-down of about
+50 nA.
 
 The limiter compares a divider tap of VREC (12/35) with VREF in a
 five-transistor OTA and drives a 200 um shunt NMOS. A 2.5 pF MIM Miller
@@ -139,22 +148,42 @@ the field rises. The copy passes a device biased from IBIAS, which caps it
 near 1 uA so that the input pair always keeps its gain.
 
 The power-good cell divides VREC with three long resistors into a rising
-tap (VRISE = 2.42 VREF, 1.46 V) and a falling tap (VFALL = 2.23 VREF,
-1.35 V), and PGOOD selects the tap, so the hysteresis is a resistor ratio.
+tap (VRISE = 2.42 VREF, 1.46 V) and a falling tap (VFALL = 2.25 VREF,
+1.36 V), and PGOOD selects the tap, so the hysteresis is a resistor ratio.
 The comparator's output is forced low, and the rising tap selected, while
-REFOK is low or PD is high, and PGOOD is enabled only 0.7 us after REFOK,
-once the comparator has settled. SW_N then turns on the 10 um load-switch
+REFOK is low or PD is high. PGOOD is enabled by REFOK and by a delay of
+about 0.7 us that runs from PD release, so at power-on the comparator has
+settled by the time REFOK rises, and REFOK enables it at once. Each leg of
+the divider carries a MIM capacitor with the same C/R, so a fast step of
+VREC reaches the tap in the divider's own ratio. SW_N then turns on the 10 um load-switch
 PMOS over about 1 us, so the rectifier carries the inrush into the
 sensor's capacitance.
 
+## Layout
+
+The rectifier and the limiter are drawn, each by one Magic script in
+`layout/` that places the kit's devices through Magic's generators and wires
+them. `make layout` writes the GDS into `build/layout/`, and every main row
+simulates the extracted netlists of both cells. The two rectifier bridges
+and their MIM capacitors are mirror images, so RFP and RFN see the same
+load. The limiter's input pair and mirrors are common-centroid between
+dummies, and its shunt and floor devices are interdigitated. Each cell has
+its own configuration (`signoff/rectifier.toml`, `signoff/limiter.toml`),
+where DRC, LVS and extraction are judged, and `make pictures` draws the two
+pictures below from the GDS.
+
+![Rectifier layout](doc/rectifier_layout.png)
+
+![Limiter layout](doc/limiter_layout.png)
+
 ## Not built yet
 
-The rectifier and limiter layouts, the Verilog-A model and its fit, the
-datasheet and the planted faults are not built yet, and stand in
-`signoff/pending` under keys without a colon. The macro has no clocked
-logic, only a few static gates inside the power-good cell, so the
-specification's logic fault, its Icarus reset test and its OpenROAD flow do
-not apply.
+The Verilog-A model and its fit, the datasheet and the planted fault that
+must move a model figure are not built yet, and stand in `signoff/pending`
+under keys without a colon. The reference, power-good cell and load switch
+are simulated from their schematics. The macro has no clocked logic, only a
+few static gates inside the power-good cell, so the specification's logic
+fault, its Icarus reset test and its OpenROAD flow do not apply.
 
 ## Folders
 
@@ -162,8 +191,9 @@ not apply.
 |---|---|
 | `xschem/` | leaf schematics, and symbols generated by `make_symbols.py` |
 | `spice/` | the hand-written top level |
+| `layout/` | Magic layout scripts, and the script that draws the layout pictures |
 | `bench/` | ngspice testbenches |
 | `ilmrect/` | Python waveform measurements used by the benches |
-| `tests/` | pytest tests of the measurements |
+| `tests/` | pytest tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, copies of the locked limits, pending list |
-| `doc/` | design review, design failures, bench CPU times |
+| `doc/` | design review, design failures, bench CPU times, crossings, layout pictures |
