@@ -498,16 +498,49 @@ Clamp step refused at ff_hot
 ----------------------------
 
 ``signoff sim clampstep --corner ff_hot`` gave no figure on either storage
-capacitor, because REFOK fell after the step. A scratch copy of the 10 pF
-run with the reference's internal nodes saved showed VREC rising from
-1.45 V to 1.83 V within 60 ns of the step, then the headroom comparator's
-output K2 falling from 1.5 V to 0.64 V by 150 ns, which raised NR, pulled
-REFOK low and emptied the timer. The onset clamp then took over and held
-VREC near 1.6 V, under the 1.95 V limit, but the bench rightly refuses a run
-in which REFOK is low. The comparator belongs to the reference, whose
-headroom test must ride through a fast rise of VREC. At tt and ss_cold
-REFOK stayed high and the row is met (1.900 V and 1.877 V at worst, before
-the boost was bounded).
+capacitor, because REFOK fell after the step (REFOK share -0.0002 on 10 pF
+and -0.0015 on 100 pF). A scratch copy of the 10 pF run with the reference's
+internal nodes saved showed VREC rising from 1.45 V to 1.83 V within 60 ns of
+the step, then the headroom comparator's output K2 falling from 1.5 V to
+0.64 V by 150 ns, which raised NR, pulled REFOK low and emptied the timer.
+The onset clamp then took over and held VREC near 1.6 V.
+
+The rise of VREC is not the cause. The same copy shows VREF climbing from
+0.603 V to 0.776 V in the 40 ns before the step and to 0.94 V by 120 ns,
+while H, the headroom divider tap, stayed between 0.86 V and 0.91 V, so K2
+fell once VREF passed H. The bench starts the reference from fixed initial
+conditions (VN 0.391 V, VP 0.860 V, VREF 0.601 V) near the tt state. With
+the reference's own settled state at 1.5 V in ff_hot (VN 0.349 V, VP
+1.061 V), the start state gives the core about 0.2 V too much source-gate
+voltage on its PMOS bank, and MPO drives VREF far above its band until VP
+catches up. A scratch run of the macro with VREC held at 1.5 V by a source
+and no RF, from the bench's initial conditions, drew VREF to 0.956 V and
+dropped REFOK at 300 ns at ff_hot with no step at all.
+
+The reference was then given time to settle with the same source, holding
+1.5 V for 3 us and rising to 1.83 V in 20 ns. At ff_hot it started from its
+settled state, and at tt and ss_cold from the bench's initial conditions.
+REFOK stayed high at every corner. VREF rose by 73 mV at ff_hot (0.606 V to
+0.679 V), 73 mV at tt (0.609 V to 0.682 V) and 76 mV at ss_cold (0.588 V,
+still recovering from the start state, to 0.664 V), and H stayed about
+0.2 V above it.
+Two scratch copies of the clampstep runs at ff_hot with the reference's
+settled values in place of the bench's (VN 0.349 V, VP 1.061 V, VPC
+0.815 V, XO 1.025 V, VREF 0.606 V) gave a figure at last. VREC peaked at
+1.812 V on both 10 pF and 100 pF, with a REFOK share of at least 0.980.
+
+The reference was not changed, because it rides through the step and a
+REFOK that falls while VREF is 50 % high is right. The bench must start
+the reference from each corner's settled state, or let it settle at
+-6 dBm before the step, before the row can give its ff_hot figure. At tt
+the bench's start state is close enough (VREF peaks at 0.708 V, under H),
+and ``signoff sim`` gives 1.864 V and 1.887 V at tt and 1.878 V and
+1.873 V at ss_cold (10 pF and 100 pF).
+
+Note that H lags VREC by several hundred nanoseconds, because the headroom
+divider is 20 Mohm of xhigh_po with its own capacitance. After the 20 ns
+step H took about 500 ns to reach 1.03 V of its final 1.056 V. This does no
+harm on a rise, but it delays the headroom test on a fast dip.
 
 Loop bench could not place 1 uA at ss_cold
 ------------------------------------------
