@@ -529,8 +529,8 @@ settled values in place of the bench's (VN 0.349 V, VP 1.061 V, VPC
 0.815 V, XO 1.025 V, VREF 0.606 V) gave a figure at last. VREC peaked at
 1.812 V on both 10 pF and 100 pF, with a REFOK share of at least 0.980.
 Two more copies kept the bench's initial conditions but moved the step to
-6 us, so the macro settled at -6 dBm first. REFOK fell and rose again
-during that time and was high at the step, with VREF at 0.607 V. VREC had
+6 us, so the macro settled at -6 dBm first. REFOK was high at the step,
+with VREF at 0.607 V. VREC had
 settled to 1.38 V (10 pF) and 1.37 V (100 pF) instead of the 1.5 V of the
 start state, and it peaked at 1.677 V and 1.704 V after the step, with a
 REFOK share of at least 0.978.
