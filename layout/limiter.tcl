@@ -32,7 +32,9 @@ proc place {name device x y args} {
 }
 
 # Nets, each with one vertical trunk on metal3 at the left edge
-set nets {VSS VREC VSENSE VREF IBIAS REFOK PBIAS TAIL MIR GATE FLOOR ONSET REFOKB TAP BOOST BOOSTN BOOSTL}
+# VREF sits at the edge beside VSS, and IBIAS between VSS and PBIAS, because
+# trunks side by side coupled the REFOK edge into IBIAS and VREF (12 fF each).
+set nets {VREF VSS IBIAS PBIAS VREC VSENSE TAIL MIR GATE FLOOR ONSET REFOK REFOKB TAP BOOST BOOSTN BOOSTL RAMP RAMPS}
 set trunk_pitch 1.2
 set index 0
 foreach net $nets {
@@ -44,7 +46,13 @@ set track_pitch 0.8
 
 # Run a metal2 track from the trunk to xmax, with its via to the trunk
 proc track {net y xmax} {
-    global trunk
+    global trunk span
+    if {[info exists span($net)]} {
+        lassign $span($net) y0 y1
+        set span($net) [list [expr {min($y0, $y)}] [expr {max($y1, $y)}]]
+    } else {
+        set span($net) [list $y $y]
+    }
     rect metal2 [expr {$trunk($net) - 0.2}] [expr {$y - 0.15}] $xmax [expr {$y + 0.15}]
     via via2 metal2 metal3 $trunk($net) $y 0.32 0.6
 }
@@ -160,7 +168,7 @@ proc row {y type tapnet entries {gap 1.0} {columns 0}} {
     return [list $bottom $top $xmax]
 }
 
-# Bias mirrors, OTA sink and REFOK logic, with MB split around MN and M3, M4
+# Bias mirrors, OTA sink, REFOK logic and boost ramp, with MB split around MN and M3, M4
 # common-centroid between dummies
 set rowa 0
 lassign [row $rowa n VSS {
@@ -179,7 +187,9 @@ lassign [row $rowa n VSS {
     {nfet_01v8 0.42 0.15 1 VSS REFOK REFOKB}
     {nfet_01v8 0.42 0.7 1 VSS GATE BOOSTL}
     {nfet_01v8 5 4 2 BOOSTL IBIAS BOOSTN}
-    {nfet_01v8 0.42 0.15 1 BOOSTN REFOK BOOST}
+    {nfet_01v8 0.42 0.15 1 BOOSTN RAMP BOOST}
+    {nfet_01v8 0.42 0.15 1 VSS REFOKB RAMP}
+    {nfet_01v8 5 8 1 VSS RAMP VSS}
 }] bottom_a top_a right_a
 
 # Floor and shunt, interdigitated as F F F S F F F F F F S F F F between dummies
@@ -195,8 +205,10 @@ foreach unit {F F F S F F F F F F S F F F} {
 lappend entries {nfet_01v8 50 0.35 1 VSS VSS VSS}
 lassign [row $rowb n VSS $entries 1.6 1] bottom_b top_b right_b
 
-# Bias and onset PMOS in one well on VREC, MT split around MZ
-set rowc [expr {$top_b + 8.0}]
+# Bias, onset and boost PMOS in one well on VREC, MT split around MZ
+# The row sits 10 um up, so its nine source and drain tracks clear the
+# shunt row's gate tracks.
+set rowc [expr {$top_b + 10.0}]
 lassign [row $rowc p VREC {
     {pfet_01v8 1 2 1 VREC VREC VREC}
     {pfet_01v8 1 2 1 VREC PBIAS TAIL}
@@ -208,6 +220,8 @@ lassign [row $rowc p VREC {
     {pfet_01v8 4 0.35 2 ONSET GATE GATE}
     {pfet_01v8 2 2 1 VREC BOOST BOOST}
     {pfet_01v8 2 2 1 VREC BOOST TAIL}
+    {pfet_01v8 1 2 1 VREC PBIAS RAMPS}
+    {pfet_01v8 0.42 0.15 1 RAMPS REFOKB RAMP}
 }] bottom_c top_c right_c
 
 # Input pair in its own well on TAIL, common-centroid between dummies
@@ -280,21 +294,25 @@ foreach net $channel {
     track $net $ytrack($net) $right_cap
 }
 
-# Trunks from the lowest track to the highest
-set ylow [expr {$bottom_a - 0.5}]
-set yhigh [expr {$yres + $track_pitch + 0.5}]
+# Run each trunk only between its own lowest and highest track
+# A trunk over the whole height coupled every net to its neighbours.
 foreach net $nets {
-    rect metal3 [expr {$trunk($net) - 0.2}] $ylow [expr {$trunk($net) + 0.2}] $yhigh
+    lassign $span($net) y0 y1
+    set y1 [expr {max($y1, $y0 + 1.0)}]
+    set span($net) [list $y0 $y1]
+    rect metal3 [expr {$trunk($net) - 0.2}] [expr {$y0 - 0.3}] [expr {$trunk($net) + 0.2}] [expr {$y1 + 0.3}]
 }
 
-# Label every net on its trunk, and make the cell's ports
-set number 1
+# Label every net on its trunk, and make the cell's ports in their old order
+set ports {VSS VREC VSENSE VREF IBIAS REFOK}
 foreach net $nets {
-    box [expr {$trunk($net) - 0.2}]um [expr {$yhigh - 1.0}]um [expr {$trunk($net) + 0.2}]um [expr {$yhigh - 0.6}]um
+    lassign $span($net) y0 y1
+    set ylabel [expr {($y0 + $y1) / 2.0}]
+    box [expr {$trunk($net) - 0.2}]um [expr {$ylabel - 0.2}]um [expr {$trunk($net) + 0.2}]um [expr {$ylabel + 0.2}]um
     label $net c metal3
-    if {[lsearch {VREC VSENSE VREF IBIAS REFOK VSS} $net] >= 0} {
-        port make $number
-        incr number
+    set number [lsearch $ports $net]
+    if {$number >= 0} {
+        port make [expr {$number + 1}]
     }
 }
 

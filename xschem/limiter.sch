@@ -589,7 +589,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1360 670 0 1 {name=l132 sig_type=std_logic lab=BOOST}
 C {devices/lab_pin.sym} 1360 730 0 1 {name=l133 sig_type=std_logic lab=BOOSTN}
 C {devices/lab_pin.sym} 1360 700 0 1 {name=l134 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 700 0 0 {name=l135 sig_type=std_logic lab=REFOK}
+C {devices/lab_pin.sym} 1320 700 0 0 {name=l135 sig_type=std_logic lab=RAMP}
 T {off until REFOK, so the onset clamp sees the plain tail} 1300 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 700 0 0 {name=MRD
 L=2
@@ -651,3 +651,80 @@ C {devices/lab_pin.sym} 1200 910 0 1 {name=l147 sig_type=std_logic lab=BOOSTL}
 C {devices/lab_pin.sym} 1200 880 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 880 0 0 {name=l149 sig_type=std_logic lab=IBIAS}
 T {boost limit, ten times MB: at most 1 uA, because an unbounded boost latched GATE near 1.2 V with the input pair in triode (tens of uA in the tail)} 1140 920 0 0 0.2 0.2 {}
+T {Boost ramp, so the tail does not step at the REFOK edge} 1160 1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 1100 0 0 {name=MCS
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1200 1070 0 1 {name=l200 sig_type=std_logic lab=VREC}
+C {devices/lab_pin.sym} 1200 1130 0 1 {name=l201 sig_type=std_logic lab=RAMPS}
+C {devices/lab_pin.sym} 1200 1100 0 1 {name=l202 sig_type=std_logic lab=VREC}
+C {devices/lab_pin.sym} 1160 1100 0 0 {name=l203 sig_type=std_logic lab=PBIAS}
+T {one MZ unit, 50 nA} 1140 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 1100 0 0 {name=MCW
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 1070 0 1 {name=l204 sig_type=std_logic lab=RAMPS}
+C {devices/lab_pin.sym} 1360 1130 0 1 {name=l205 sig_type=std_logic lab=RAMP}
+C {devices/lab_pin.sym} 1360 1100 0 1 {name=l206 sig_type=std_logic lab=VREC}
+C {devices/lab_pin.sym} 1320 1100 0 0 {name=l207 sig_type=std_logic lab=REFOKB}
+T {on once REFOK is high} 1300 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=MCR
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 1070 0 1 {name=l208 sig_type=std_logic lab=RAMP}
+C {devices/lab_pin.sym} 1520 1130 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 1100 0 1 {name=l210 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 1100 0 0 {name=l211 sig_type=std_logic lab=REFOKB}
+T {clears RAMP while REFOK is low} 1460 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 1100 0 0 {name=MCC
+L=8
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 1070 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1680 1130 0 1 {name=l213 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1680 1100 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1640 1100 0 0 {name=l215 sig_type=std_logic lab=RAMP}
+T {gate capacitor, about 0.3 pF: RAMP rises near 0.2 V/us, so the tail moves over about 2 us and VREF is not kicked through the input pair} 1620 1140 0 0 0.2 0.2 {}
