@@ -389,6 +389,60 @@ The coupling has to be removed where it enters: a kickback filter on the
 limiter's VREF input (as in the power-good cell), the IBIAS wire routed
 away from REFOK and VREF, and a tail boost that does not step at REFOK.
 
+The limiter was then changed in two steps, each checked with the startup
+bench on a 1 us ramp (extracted limiter and rectifier, schematic
+reference). On the merged cells before the change the tt figure was
+0.997 %.
+
+1. Every metal3 trunk of the drawn limiter had run over the whole cell
+   height. Each trunk now runs only between its own lowest and highest
+   track, and the trunks were reordered so that VREF sits at the edge
+   beside VSS and IBIAS between VSS and PBIAS, far from REFOK and VSENSE.
+   IBIAS is then only drawn within the bias row, where VREF has no track.
+   The tt error fell to 0.524 %, but ff_hot still gave 1.764 %, so the
+   tail boost was the rest.
+2. The boost switch MRS no longer takes its gate from REFOK. Its gate
+   RAMP is charged by one MZ unit (50 nA, MCS and the switch MCW) into a
+   gate capacitor of about 0.3 pF (MCC) once REFOK is high, and cleared by
+   MCR while REFOK is low. RAMP rises near 0.2 V/us, so the boost current,
+   and with it the tail, moves over about 2 us instead of at the edge. MRL
+   still bounds the boost to about 1 uA, so the latch below cannot return.
+   The figures are in the table.
+
+.. list-table:: Startup and dip after the change, 1 us ramp and recovery
+   :header-rows: 1
+
+   * - Corner
+     - refok_error_pct
+     - settle_us
+     - dip vref_error_pct
+   * - tt
+     - 0.500
+     - 3.59
+     - 0.025
+   * - ss_cold
+     - 0.274
+     - 4.49
+     - 0.116
+   * - ff_hot
+     - 0.555
+     - 2.32
+     - 0.354
+
+The 100 us ramps give 0.06 to 0.42 % and the 100 us recovery under 0.04 %.
+The ss_cold settling time is now read at the core's own settling rather
+than at the REFOK edge.
+
+PMOS row drawn over the shunt row's gate tracks
+-----------------------------------------------
+
+The boost ramp added two source and drain tracks (RAMP and RAMPS) under
+the PMOS row of the limiter layout. With that row still 8 um above the
+shunt row, its lowest tracks landed on the shunt row's gate tracks, and
+``signoff run signoff/limiter.toml`` failed DRC (metal1 spacing near
+60.7, 68.7 um) and LVS, with GATE and FLOOR shorted. The PMOS row now
+sits 10 um above the shunt row.
+
 Wake-up at ss_cold outruns the reference
 ----------------------------------------
 

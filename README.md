@@ -135,7 +135,9 @@ Before REFOK, while VREF is not trusted, an onset clamp (a PMOS diode from
 VREC to the shunt gate against a long pull-down) holds VREC under 1.95 V
 from the first RF cycle. REFOK releases it and the loop takes over. Once REFOK is high, a small copy
 of the shunt current is added to the OTA's tail, so the loop speeds up as
-the field rises. The copy passes a device biased from IBIAS, which caps it
+the field rises. The copy is switched in by a gate that one bias unit
+charges over about 2 us, because a tail that stepped at the REFOK edge
+kicked VREF through the input pair. The copy passes a device biased from IBIAS, which caps it
 near 1 uA so that the input pair always keeps its gain.
 
 The power-good cell divides VREC with three long resistors into a rising
