@@ -433,6 +433,12 @@ The 100 us ramps give 0.06 to 0.42 % and the 100 us recovery under 0.04 %.
 The ss_cold settling time is now read at the core's own settling rather
 than at the REFOK edge.
 
+Because the boost now comes in later, the clamp bench was rerun at tt with
+10 pF and gave 1.767 V with PD low and high (1.770 V before). The loop
+bench at 1 uA in the shunt gave at least 102 deg at tt and 137 deg at
+ff_hot (10 and 100 pF), and 77 deg with the 100 kohm feed. The quiescent
+current at tt is 1.271 uA (1.257 uA before).
+
 PMOS row drawn over the shunt row's gate tracks
 -----------------------------------------------
 
