@@ -437,7 +437,10 @@ Because the boost now comes in later, the clamp bench was rerun at tt with
 10 pF and gave 1.767 V with PD low and high (1.770 V before). The loop
 bench at 1 uA in the shunt gave at least 102 deg at tt and 137 deg at
 ff_hot (10 and 100 pF), and 77 deg with the 100 kohm feed. The quiescent
-current at tt is 1.271 uA (1.257 uA before).
+current at tt is 1.271 uA (1.257 uA before). The wakeup bench gave PGOOD
+at 6.18 us (tt) and 7.86 us (ss_cold, 7.75 us before), with VREC at the
+PGOOD edge at 1.606 V and 1.723 V, so the ss_cold wake-up now has 0.14 us
+of margin to 8 us.
 
 PMOS row drawn over the shunt row's gate tracks
 -----------------------------------------------
