@@ -621,3 +621,21 @@ loop --corner ss_cold``), and the 5 % check refused the point. A plain step
 by the current error toggled in the same way. The secant slope is now held
 between 0.7 and 3 and the closest operating point is kept, which placed
 1.022 uA and gave 88.9 deg at that point.
+
+Clamp step from a start state of the wrong corner
+-------------------------------------------------
+
+The clampstep bench started the reference and limiter from ``.ic`` values
+taken at tt. At ff_hot the reference settles at VP 1.061 V and VN 0.349 V,
+so a start at VP 0.860 V drove VREF to about 0.95 V, K2 fell and REFOK
+dropped, and the bench refused both runs. The bench now first runs 8 us with
+the field off and VREC fed from a 125 uA source, and starts the RF run from
+the reference and limiter voltages at the end of it. With that start every
+corner gives a figure (``signoff sim clampstep`` at the three corners, with
+the limiter's ramped boost): 1.942 and 1.952 V at tt (10 and 100 pF),
+1.916 and 1.923 V at ss_cold, and 1.813 and 1.857 V at ff_hot. The tt figure
+at 100 pF is 2 mV over the 1.95 V bound. The earlier tt figure of 1.886 V
+came from a hand-set shunt gate of 0.354 V, above the floor where the gate
+rests when VREC is under the limiter's level, so the loop then needed less
+slew to catch the step. The settled start is the true one, and the row is
+open until the limiter's response to the step is faster.
