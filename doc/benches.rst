@@ -87,8 +87,9 @@ The rows from threshold to pgstep were retaken on the extracted rectifier
 and limiter, with each ``signoff sim`` on one core (``-j 1``), and include the
 extraction that each ``signoff sim`` makes first.
 
-A whole ``signoff run signoff/ilmrect.toml`` takes 2670 s of CPU and 423 s
-on the 8 cores.
+The rows of a whole ``signoff run signoff/ilmrect.toml`` took 1660 s on the
+8 cores, with the rectifier and limiter extracted, so the whole CI stays
+well inside its 120 minutes but over its 30-minute aim.
 
 The wakeup bench caps its step at 1 ns. A scratch copy of the tt deck with
 a 30 ps cap, the pce bench's, gave PGOOD at 5.975 us against 6.151 us and

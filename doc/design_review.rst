@@ -197,7 +197,7 @@ their extracted layouts.
      - The comparator's enable delay now runs from PD release, so REFOK
        enables it at once, and the REFOK timer charges through a resistor,
        so its delay no longer follows the core current. PGOOD now comes at
-       6.15 us (tt), 7.76 us (ss_cold) and 4.83 us (ff_hot). The 5 us aim
+       6.18 us (tt), 7.86 us (ss_cold) and 4.85 us (ff_hot). The 5 us aim
        is missed at tt and ss_cold, and at ss_cold PGOOD still rises at
        VREC 1.72 V, because REFOK comes after VREC has reached the onset
        clamp.
@@ -211,10 +211,13 @@ their extracted layouts.
      - REFOK rises only above a headroom level on VREC (about 1.04 V) once
        VREF has caught up with the core current, and its timer is emptied
        whenever VREC falls under that level, so every recovery is a fresh
-       start. On the 100 us ramp VREF is now within 0.4 % at the edge. On
-       the 1 us ramp and after a 1 us recovery the REFOK edge itself kicks
-       VREF by 1.2 to 1.7 % through the drawn limiter, so those cases are
-       still missed.
+       start. The REFOK edge then still kicked VREF by 1.2 to 1.7 %
+       through the drawn limiter, over metal3 trunks that ran the whole
+       cell height and a tail boost that stepped in with REFOK. The trunks
+       now run only between their own tracks, VREF sits beside VSS alone,
+       and the boost ramps in over about 2 us. VREF is now within 0.56 %
+       at the REFOK edge on both ramps and within 0.36 % at the new PGOOD
+       edge after a dip.
      - startup bench, row ``refok_settled``; dip bench, rows
        ``dip_single_edge``, ``dip_refok_restart`` and ``dip_vref_settled``
    * - R14

@@ -25,42 +25,51 @@ power-down input with a static pull-down.
 
 ## Results
 
-All figures below come from one `signoff run signoff/ilmrect.toml` on the
-schematic netlists, at the tt, ss_cold and ff_hot corners. No layout is
-extracted yet, so none of them is a post-layout figure. The worst value over
-the corners and cases is given, with the bench that made it.
+All figures below come from one `signoff run signoff/ilmrect.toml` at the
+tt, ss_cold and ff_hot corners. The rectifier and the limiter are simulated
+from their extracted layouts, and the reference, power-good cell and load
+switch from their schematics, so every row that runs RF or the limiter loop
+(the PCE rows among them) is an extracted figure. `signoff` labels the rows
+"on the schematic" because three cells are not drawn. The worst value over
+the corners and cases is given.
 
-| Row | Specification | Worst figure | Where | Bench (schematic) |
-|---|---|---|---|---|
-| PCE, -6 dBm delivered, 15 kohm parallel 10 pF | at least 30 % | 73.0 % | ss_cold | pce |
-| VREC, same load | at least 1.1 V | 1.655 V | ff_hot | pce |
-| PCE at typical (stretch, after extraction) | at least 45 % | 75.7 % | tt | pce |
-| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.832 V | ss_cold, 10 pF | clamp |
-| Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 89.0 deg, no figure at ff_hot 1 uA | tt, 100 pF, 100 uA | loop |
-| Power-good rising threshold | 1.25 to 1.65 V | 1.467 V | ss_cold | threshold |
-| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.575 V | ss_cold | threshold |
-| Hysteresis | at least 50 mV | 127 mV | ss_cold | threshold |
-| Hysteresis, 3 sigma | at least 50 mV | 120 mV | ss_cold | threshold |
-| Falling threshold (project row) | at least 1.2 V | 1.328 V | tt | threshold |
-| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.256 V | tt | threshold |
-| Reference settling to 1 % | at most 5 us | 4.49 us | ss_cold, 1 us ramp | startup |
-| Enabled quiescent current at 1.5 V | at most 2 uA | 1.11 uA | tt | idle |
-| Power-down current, 70 C (stretch) | at most 100 nA | 1359 nA, missed | ff_hot | idle |
-| PGOOD after a -6 dBm onset, 100 pF | at most 8 us | 6.82 us | tt | wakeup |
-| VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.409 to 1.722 V | ff_hot, ss_cold | wakeup |
-| VREC when PGOOD rises (project row) | 1.25 to 1.65 V | 1.721 V, missed | ss_cold | wakeup |
-| PGOOD edges at wake-up (project row) | exactly 1 | 1 | every corner | wakeup |
-| VREF error when REFOK rises (project row) | at most 1 % | 17.8 %, missed | ff_hot, 100 us ramp | startup |
-| VOUT when PGOOD falls (project row) | at least 1.1 V | 1.299 V | ff_hot, 20 pF | brownout |
-| PGOOD edges with PD open, PD from VOUT (project rows) | exactly 1, exactly 2 | 1, 2 | every corner | pdmodes |
-| VREC with PD open or driven (project row) | at most 1.95 V | 1.776 V | ss_cold | pdmodes |
-| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.823 V | ss_cold, 10 pF | clampstep |
-| PGOOD edges between the thresholds (project row) | exactly 0 | 0 | every corner | pgstart |
+| Row | Specification | Worst figure | Where | Bench | Netlist |
+|---|---|---|---|---|---|
+| PCE, -6 dBm delivered, 15 kohm parallel 10 pF | at least 30 % | 72.8 % | ss_cold | pce | extracted rectifier and limiter |
+| VREC, same load | at least 1.1 V | 1.646 V | ff_hot | pce | extracted rectifier and limiter |
+| PCE at typical after extraction (stretch) | at least 45 % | 75.6 % | tt | pce | extracted rectifier and limiter |
+| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.882 V | ss_cold, 10 pF | clamp | extracted rectifier and limiter |
+| Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 86.1 deg, no figure at ss_cold 10 pF 1 uA | tt, 100 pF, 500 uA | loop | extracted limiter |
+| Same, switch open (project row) | at least 45 deg | 77.1 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
+| Power-good rising threshold | 1.25 to 1.65 V | 1.488 V | ss_cold | threshold | extracted limiter, schematic comparator |
+| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.620 V | ss_cold | threshold | same |
+| Hysteresis | at least 50 mV | 146 mV | ff_hot | threshold | same |
+| Hysteresis, 3 sigma | at least 50 mV | 139 mV | ff_hot | threshold | same |
+| Falling threshold (project row) | at least 1.2 V | 1.320 V | tt | threshold | same |
+| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.208 V | ss_cold | threshold | same |
+| Reference settling to 1 % | at most 5 us | 4.49 us | ss_cold, 1 us ramp | startup | schematic reference, extracted limiter |
+| VREF error when REFOK rises (project row) | at most 1 % | 0.55 % | ff_hot, 1 us ramp | startup | same |
+| Enabled quiescent current at 1.5 V | at most 2 uA | 1.27 uA | tt | idle | extracted limiter |
+| Power-down current, 70 C (stretch) | at most 100 nA | 1492 nA, missed | ff_hot | idle | extracted limiter |
+| PGOOD after a -6 dBm onset, 100 pF, tt | at most 8 us | 6.18 us | tt | wakeup | extracted rectifier and limiter |
+| PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 7.86 us | ss_cold | wakeup | same |
+| VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.479 to 1.756 V | ff_hot, ss_cold | wakeup | same |
+| VREC when PGOOD rises (project row) | 1.25 to 1.65 V | 1.723 V, missed | ss_cold | wakeup | same |
+| PGOOD edges at wake-up (project row) | exactly 1 | 1 | every corner | wakeup | same |
+| VOUT when PGOOD falls (project row) | at least 1.1 V | 1.230 V | tt, 20 pF | brownout | extracted limiter |
+| PGOOD edges with PD open, PD from VOUT (project rows) | exactly 1, exactly 2 | 1, 2 | every corner | pdmodes | extracted limiter |
+| VREC with PD open or driven (project row) | at most 1.95 V | 1.806 V | ss_cold | pdmodes | extracted limiter |
+| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.952 V, missed | tt, 100 pF | clampstep | extracted rectifier and limiter |
+| PGOOD edges between the thresholds (project row) | exactly 0 | 0 | every corner | pgstart | extracted limiter |
+| PGOOD edges after a dip to 0.45 V, REFOK restarts (project rows) | exactly 1 each | 1, 1 | every corner | dip | extracted limiter |
+| VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.35 % | ff_hot, 1 us recovery | dip | extracted limiter |
+| PGOOD edges after a step 30 mV under and over VRISE (project rows) | exactly 0, exactly 1 | 0, 1 | every corner | pgstep | extracted limiter |
 
 The model rows (wake-up time on the model at every corner, and model PCE
 against the transistors) have no figure yet, because the model is not
 built. Every row that is missed or has no figure stands in
-`signoff/pending` with its reason.
+`signoff/pending` with its reason. The drawn cells pass DRC and LVS in their
+own configurations, where the rectifier alone gives its own PCE row.
 
 ## Running it
 
