@@ -46,6 +46,12 @@ vidle idlefeed 0 {idle}
 set num_threads=1
 option numdgt=7
 
+* tighten the tolerance so the shunt current resolves to 1 %
+* At the default 1e-3 the operating point of the shunt current, a 1 uA part
+* of a feed near 120 uA, scattered by 0.1 to 0.3 uA from one feed to the next,
+* and the search at ss_cold with 10 pF stopped 10 % off its 1 uA target.
+option reltol=1e-5
+
 * find every operating point by a power-up transient
 * Newton from the junction guesses fails on this circuit, and gmin or source
 * stepping then lands on a different false state at each feed (the reference
@@ -72,8 +78,7 @@ set refok_idle = $&refok_now
 echo "loop: idle point VREC $&v(vrec) V, VREF $vref_idle V, limiter $bias A"
 
 * feed from the expected clamp voltage, then secant steps on the shunt current
-* The shunt current scatters by 0.1 to 0.3 uA from one feed to the next, so
-* the secant slope is held between 0.7 and 3, and the closest point is kept.
+* The secant slope is held between 0.7 and 3, and the closest point is kept.
 alter ifeed dc = $feed
 op
 let shunt_now = i(vshunt) - $bias

@@ -622,6 +622,16 @@ by the current error toggled in the same way. The secant slope is now held
 between 0.7 and 3 and the closest operating point is kept, which placed
 1.022 uA and gave 88.9 deg at that point.
 
+The whole sign-off run then stopped at the loaded point of the same corner
+and capacitor (15 kohm), where five steps ended at 0.899 and 1.105 uA and
+the point gave no figure. The scatter is the simulator's own tolerance. With
+the default relative tolerance of 1e-3 the operating point resolves the
+shunt current only to about 0.1 uA of a 120 uA feed. The bench now sets
+``reltol`` to 1e-5, and the search placed 1.007 uA in two steps and gave
+102.9 deg (``signoff sim loop --corner ss_cold --at cstore=10p --at
+ishunt=1u``, extracted limiter, 53 s of CPU for the loaded point). The
+switch-open point there gave 89.0 deg.
+
 Clamp step from a start state of the wrong corner
 -------------------------------------------------
 
