@@ -27,12 +27,12 @@ cstore vrec 0 {cstore}
 rsensor vout 0 500k
 csensor vout 0 1p
 
-* start from the settled state at 1.5 V: reference running, REFOK high, shunt gate at rest
+* start from the settled state near 1.5 V: reference running, REFOK high, shunt gate at rest
 * The reference and limiter values are typical ones here and are replaced by
 * the end of a settling run at the corner, because at ff_hot a start from
 * typical values drives VREF to 0.95 V and REFOK low.
-.param vref0=0.601 vn0=0.391 vp0=0.860 gate0=0.354 tap0=0.514 floor0=0.289
-.ic v(vrec)=1.5 v(vout)=1.5 v(xmacro.xrectifier.mid)=0.72
+.param vrec0=1.5 vref0=0.601 vn0=0.391 vp0=0.860 gate0=0.354 tap0=0.514 floor0=0.289
+.ic v(vrec)={vrec0} v(vout)={vrec0} v(xmacro.xrectifier.mid)=0.72
 .ic v(xmacro.vref)={vref0} v(xmacro.refok)=1.5 v(xmacro.xreference.vn)={vn0} v(xmacro.xreference.vp)={vp0}
 .ic v(xmacro.xreference.tm)=1.5 v(xmacro.xreference.rdy)=1.5
 .ic v(xmacro.xlimiter.gate)={gate0} v(xmacro.xlimiter.tap)={tap0} v(xmacro.xlimiter.floor)={floor0}
@@ -47,6 +47,9 @@ option numdgt=7
 
 * settle the reference and limiter for 8 us with the field off and VREC fed
 * from a current source, then start the RF run from where they came to rest
+* VREC starts from its settled value too. With the 1.5 V of the first start
+* and the reference held at its 1.45 V state, VREF climbed by 70 mV in the
+* first 300 ns with no step at all, and the loop aimed 0.2 V high.
 alterparam onset = 1
 alterparam tstep = 1
 alterparam feed = 125u
@@ -68,6 +71,7 @@ set vp_next = $&vp_end
 set gate_next = $&gate_end
 set tap_next = $&tap_end
 set floor_next = $&floor_end
+set vrec_next = $&vrec_end
 alterparam onset = -1u
 alterparam tstep = 40n
 alterparam feed = 0
@@ -77,6 +81,7 @@ alterparam vp0 = $vp_next
 alterparam gate0 = $gate_next
 alterparam tap0 = $tap_next
 alterparam floor0 = $floor_next
+alterparam vrec0 = $vrec_next
 reset
 
 * The step is capped at 30 ps (36 points a cycle), as in the pce bench.

@@ -647,5 +647,21 @@ the limiter's ramped boost): 1.942 and 1.952 V at tt (10 and 100 pF),
 at 100 pF is 2 mV over the 1.95 V bound. The earlier tt figure of 1.886 V
 came from a hand-set shunt gate of 0.354 V, above the floor where the gate
 rests when VREC is under the limiter's level, so the loop then needed less
-slew to catch the step. The settled start is the true one, and the row is
-open until the limiter's response to the step is faster.
+slew to catch the step.
+
+That start still put VREC at 1.5 V while the reference and limiter came from
+their state at 1.45 V. A scratch copy of the tt run with no step showed VREF
+climbing from 0.602 V to 0.672 V in the first 300 ns. With VREC also started
+from its settled value VREF stayed within 0.5 mV of 0.602 V, and with the
+step moved to 2 us VREF was still 14 mV high when the field stepped. The
+70 mV came from the start state, not from the field, because a 10 kohm and
+2 pF filter on the reference's supply left it unchanged. It raised the
+limiter's level by about 0.2 V during the step. The bench now starts VREC
+from its settled value as well, and ``signoff sim clampstep`` at the three
+corners gives 1.887 V at tt (10 and 100 pF), 1.865 V at ss_cold and
+1.766 V at ff_hot (extracted rectifier and limiter).
+
+A 1 pF capacitor from VREF to VSS was tried first, before the start state
+was found to be the cause. It lowered the old tt figure from 1.952 V to
+1.931 V, but the reference then took 13.6 us to settle after a 1 us ramp at
+ss_cold, with VREF 4.7 % off when REFOK rose, so it was not kept.
