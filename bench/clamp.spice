@@ -37,17 +37,19 @@ option numdgt=7
 * loop approaches its level without overshoot. Waiting for a falling VREC to
 * settle as well would cost about 40 s of CPU for each further microsecond.
 * The run goes on for at least 0.75 us past REFOK, so that a slow start of
-* the hand-over is not missed, and the count of steps bounds it at 10 us past
-* REFOK. A run that ends with VREC still rising is refused by the post script.
+* the hand-over is not missed, and the count of steps bounds it at 15 us past
+* REFOK. At ff_hot VREC climbs from the onset level at the OTA's slew and
+* was still rising at 1.06 mV/us 10 us past REFOK. A run that ends with VREC
+* still rising is refused by the post script.
 * The step is capped at 30 ps (36 points a cycle), as in the pce bench.
 stop when v(xdut.refok) > 1.2
-tran 30p 16u 0 30p
+tran 30p 20u 0 30p
 let period = 1/915e6
 let settled = 0
 let chunk = 0
-while (chunk < 40) and (settled = 0)
+while (chunk < 60) and (settled = 0)
   let tnow = time[length(time) - 1]
-  if tnow > 15.7u
+  if tnow > 19.7u
     break
   end
   delete all

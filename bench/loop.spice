@@ -7,12 +7,12 @@ ilmrect loop: limiter loop gain, broken at VSENSE
 * The feed starts at an idle level that holds VREC near 1.35 V, well below
 * the clamp, and is stepped by the control section until the shunt carries
 * ishunt.
-* The idle feed carries 1.5 uA for the macro's own current on top of the
-* Norton resistance's share. Without it VREC idled at 1.24 V behind
-* 100 kohm, and at ff_hot with 100 pF the power-up stalled at 0.99 V with
-* REFOK low while the onset clamp drew 2.4 uA.
+* The idle feed carries 5 uA for the macro's own current on top of the
+* Norton resistance's share. With 1.5 uA the power-up behind 100 kohm with
+* 100 pF stalled at ff_hot near 1.0 V with REFOK low, because the onset
+* clamp already draws 3.6 uA there, under the 1.04 V headroom level.
 .param rout=15k
-.param idle={1.35/rout + 1.5u}
+.param idle={1.35/rout + 5u}
 ifeed 0 vrec dc {idle}
 rrectifier vrec 0 {rout}
 cstore vrec 0 {cstore}

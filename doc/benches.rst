@@ -24,12 +24,11 @@ comparator and load switch from their schematics.
        with the step capped at 30 ps
    * - clamp
      - 4
-     - 427 s (tt), 442 s (ss_cold), 711 s (ff_hot), extracted, over the
-       budget
+     - about 1100 s (tt) and 500 s (ss_cold), extracted, over the budget
+       (wall time with every core busy, not CPU time)
      - RF from onset at a 30 ps step cap until VREC stops rising, at least
-       0.75 us after REFOK; REFOK comes 4.1 us (tt) to 4.9 us (ss_cold)
-       after onset, and at ff_hot the loop takes about 5 us to lift VREC
-       from the onset-clamp level to its own
+       0.75 us and at most 15 us after REFOK; at tt and ff_hot the loop
+       lifts VREC from the onset-clamp level to its own at the OTA's slew
    * - loop
      - 20
      - 39 s (tt), 44 s (ss_cold), 46 s (ff_hot), extracted limiter
@@ -52,11 +51,12 @@ comparator and load switch from their schematics.
        run at tt)
    * - wakeup
      - 1
-     - 220 s (tt), 301 s (ss_cold), 182 s (ff_hot)
+     - 220 s (tt), 301 s (ss_cold), 182 s (ff_hot), measured before the
+       onset clamp was lowered
      - RF from onset at a 1 ns step until 1.5 us after PGOOD rises; PGOOD
-       rises at 6.1 us (tt), 7.8 us (ss_cold) and 4.8 us (ff_hot); on the
-       extracted rectifier and limiter the tt and ss_cold runs are over the
-       3 minute budget
+       rises at 6.2 us (tt), 7.9 us (ss_cold) and 7.6 us (ff_hot, 4.8 us
+       when the CPU was measured); on the extracted rectifier and limiter
+       the tt and ss_cold runs are over the 3 minute budget
    * - clampstep
      - 2
      - 39 s (tt), 36 s (ss_cold), extracted

@@ -196,13 +196,16 @@ their extracted layouts.
      - blocks
      - The comparator's enable delay now runs from PD release, so REFOK
        enables it at once, and the REFOK timer charges through a resistor,
-       so its delay no longer follows the core current. PGOOD now comes at
-       6.18 us (tt), 7.86 us (ss_cold) and 4.85 us (ff_hot). The 5 us aim
-       is missed at tt and ss_cold, and at ss_cold PGOOD still rises at
-       VREC 1.72 V, because REFOK comes after VREC has reached the onset
-       clamp.
+       so its delay no longer follows the core current. The onset clamp's
+       diode is shorter, so at -6 dBm it holds VREC at 1.63 V at ss_cold,
+       under the 1.65 V bound, and the boost comes in sooner after REFOK,
+       which lifts VREC from the lower ff_hot level. PGOOD now comes at
+       6.22 us (tt), 7.86 us (ss_cold) and 7.60 us (ff_hot), with VREC at
+       1.504, 1.633 and 1.484 V. The 5 us aim is missed at every corner,
+       because REFOK waits for VREF to settle after the kick, and at
+       ff_hot VREC then climbs from the onset level at the OTA's slew.
      - wakeup bench, rows ``wakeup_time``, ``function`` and
-       ``wakeup_threshold`` (open at ss_cold)
+       ``wakeup_threshold``
    * - R13
      - REFOK was a timer. At ff_hot on a 100 us ramp it rose with VREF
        17.9 % low, and after a dip to 0.45 V it stayed latched high while
@@ -215,9 +218,9 @@ their extracted layouts.
        through the drawn limiter, over metal3 trunks that ran the whole
        cell height and a tail boost that stepped in with REFOK. The trunks
        now run only between their own tracks, VREF sits beside VSS alone,
-       and the boost ramps in over about 2 us. VREF is now within 0.56 %
-       at the REFOK edge on both ramps and within 0.36 % at the new PGOOD
-       edge after a dip.
+       and the boost ramps in, coming in about 0.7 us after REFOK. VREF
+       is now within 0.47 % at the REFOK edge on both ramps and within
+       0.44 % at the new PGOOD edge after a dip.
      - startup bench, row ``refok_settled``; dip bench, rows
        ``dip_single_edge``, ``dip_refok_restart`` and ``dip_vref_settled``
    * - R14

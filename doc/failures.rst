@@ -478,6 +478,51 @@ kick. It needs a faster core without overshoot (about four times the
 gm/C, paid in current or in matching area), a shorter comparator enable
 delay, or an onset clamp that holds VREC under 1.65 V at ss_cold.
 
+Onset clamp level and the hand-over at ff_hot
+---------------------------------------------
+
+The onset clamp was then lowered. Its level is the onset diode's
+source-gate voltage plus the shunt's gate voltage, and at ss_cold the
+L = 0.35 diode had a threshold of 1.03 V with 14 uA from the gate
+pull-down (DC sweep of the limiter alone). Each try below edited a scratch
+copy of the extracted netlists and ran the wakeup bench at the corner.
+
+1. Pull-down MPD at L = 8 and W = 0.42 instead of L = 4 and W = 0.5. At
+   ss_cold VREC held at 1.66 V, and PGOOD rose at 1.659 V and 8.89 us.
+2. MPD at L = 16. The weaker pull-down no longer held the shunt gate against
+   the Miller capacitors and the OTA while VREF was still near zero, so the
+   shunt drew current at VREC 0.7 V and the reference only started at
+   5.5 us at ss_cold.
+3. Onset diode at L = 0.2 (MPD as drawn). At ss_cold PGOOD rose at
+   1.596 V and 7.89 us, and at tt at 1.459 V and 6.26 us, but at ff_hot
+   it came at 8.69 us. There the diode held VREC at 1.27 V, and once REFOK
+   released it the OTA's tail of about 0.15 uA pulled the shunt gate down
+   through the 2.5 pF Miller capacitor, so VREC climbed at 0.06 V/us.
+4. Onset diode at L = 0.25 and the boost's shunt copy MR at W = 2 and
+   L = 0.35. The ff_hot wake-up took 7.35 us, but at ss_cold PGOOD rose at
+   1.651 V, 1 mV over.
+5. As 3, with MR at W = 2 and L = 0.35, the boost ramp capacitor MCC at
+   L = 2.5 instead of 8, and 1 pF from VREF to VSS. The extra capacitance
+   slowed REFOK to 8.69 us at ss_cold and 8.51 us at ff_hot.
+6. As 3, with MR at W = 4 and L = 0.35 (1/50 of the shunt current) and
+   MCC at L = 2.5. This was drawn and extracted, and every wakeup row was
+   met (PGOOD at 6.23, 7.88 and 7.41 us, VREC 1.458, 1.596 and 1.497 V at
+   tt, ss_cold and ff_hot). The loop bench then gave no phase margin at
+   100 uA at tt and ss_cold, because the loop gain no longer read as
+   negative feedback at 10 Hz. A larger copy feeds the gate back into the
+   tail, and scratch copies with MR at W = 2 and W = 1 (L = 0.35) failed
+   the same way, while the drawn MR of W = 0.42 and L = 0.7 gave 87.3 deg.
+
+The limiter now has the onset diode at L = 0.23 (two W = 4 devices in the
+layout), the original MR, and MCC at L = 2.5, which brings the boost in
+about 0.7 us after REFOK. With the diode at L = 0.23 and L = 0.24 the
+scratch wakeup runs gave PGOOD at 1.633 V and 1.643 V at ss_cold, and
+7.62 us and 7.37 us at ff_hot, so L = 0.23 leaves 17 mV and 0.38 us. After
+DRC, LVS and extraction ``signoff sim wakeup`` gives PGOOD at 6.22 us and
+VREC 1.504 V (tt), 7.86 us and 1.633 V (ss_cold), and 7.60 us and 1.484 V
+(ff_hot), and the clamp bench at ss_cold now peaks at 1.793 V (1.882 V
+before).
+
 False operating points in the loop bench
 ----------------------------------------
 
@@ -665,3 +710,27 @@ A 1 pF capacitor from VREF to VSS was tried first, before the start state
 was found to be the cause. It lowered the old tt figure from 1.952 V to
 1.931 V, but the reference then took 13.6 us to settle after a 1 us ramp at
 ss_cold, with VREF 4.7 % off when REFOK rose, so it was not kept.
+
+Slower hand-over at ff_hot after the lower onset clamp
+------------------------------------------------------
+
+With the onset diode at L = 0.23, ``signoff sim clamp --corner ff_hot``
+refused two of its four runs (PD low, 10 and 100 pF), because VREC was still
+rising at 1.06 and 1.04 mV/us when the bench's count of steps ended the run
+10 us after REFOK. At 0 dBm the clamp now holds VREC lower before REFOK, and
+the loop then lifts it at the OTA's slew, so VREC crept from 1.748 to
+1.749 V over the last 0.75 us with a slope that fell by about a sixth every
+0.25 us. The two runs with PD high ended just under 1 mV/us and gave 1.754 V
+and 1.750 V. The bench now allows 15 us past REFOK and runs to 20 us at
+most. On the 8-core machine with every core busy, a clamp run at tt now
+takes 1090 to 1130 s and one at ss_cold 500 to 520 s (427 s and 442 s of
+CPU before), because the climb from the lower onset level is slow.
+
+The loop bench's power-up behind 100 kohm with 100 pF also stalled at
+ff_hot, at VREC 1.003 V with REFOK low, so the five switch-open points
+with 100 pF gave no figure. The bench's idle feed carried 1.5 uA for the
+macro's own current, and the lower onset clamp already draws 3.6 uA at
+1.0 V at ff_hot, under the reference's 1.04 V headroom level. The idle feed
+now carries 5 uA, and the five points give 89.4 to 98.9 deg. Note that the
+same stall would hold a macro whose field delivers only about 15 uA at
+ff_hot, which is far below the -6 dBm of the specification.

@@ -189,7 +189,7 @@ lassign [row $rowa n VSS {
     {nfet_01v8 5 4 2 BOOSTL IBIAS BOOSTN}
     {nfet_01v8 0.42 0.15 1 BOOSTN RAMP BOOST}
     {nfet_01v8 0.42 0.15 1 VSS REFOKB RAMP}
-    {nfet_01v8 5 8 1 VSS RAMP VSS}
+    {nfet_01v8 5 2.5 1 VSS RAMP VSS}
 }] bottom_a top_a right_a
 
 # Floor and shunt, interdigitated as F F F S F F F F F F S F F F between dummies
@@ -217,7 +217,8 @@ lassign [row $rowc p VREC {
     {pfet_01v8 1 2 1 VREC VREC VREC}
     {pfet_01v8 1 0.15 1 VREC REFOK REFOKB}
     {pfet_01v8 4 0.15 1 VREC REFOK ONSET}
-    {pfet_01v8 4 0.35 2 ONSET GATE GATE}
+    {pfet_01v8 4 0.23 1 ONSET GATE GATE}
+    {pfet_01v8 4 0.23 1 ONSET GATE GATE}
     {pfet_01v8 2 2 1 VREC BOOST BOOST}
     {pfet_01v8 2 2 1 VREC BOOST TAIL}
     {pfet_01v8 1 2 1 VREC PBIAS RAMPS}

@@ -481,7 +481,7 @@ C {devices/lab_pin.sym} 2680 240 0 1 {name=l103 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 2640 240 0 0 {name=l104 sig_type=std_logic lab=REFOK}
 T {onset switch, off once REFOK is high} 2620 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2820 240 0 0 {name=MOD
-L=0.35
+L=0.23
 W=8
 nf=2
 mult=1
@@ -498,7 +498,7 @@ C {devices/lab_pin.sym} 2840 210 0 1 {name=l105 sig_type=std_logic lab=ONSET}
 C {devices/lab_pin.sym} 2840 270 0 1 {name=l106 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 2840 240 0 1 {name=l107 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 2800 240 0 0 {name=l108 sig_type=std_logic lab=GATE}
-T {onset diode: 0.6 mA at 1.86 V (ss_cold), 1.67 V (tt), 1.46 V (ff_hot)} 2780 280 0 0 0.2 0.2 {}
+T {onset diode, L 0.23: VREC held at 1.63 V (ss_cold) and 1.32 V (ff_hot) at -6 dBm, under the 1.65 V that PGOOD may rise at} 2780 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 240 0 0 {name=MPD
 L=4
 W=0.5
@@ -571,7 +571,7 @@ C {devices/lab_pin.sym} 1200 670 0 1 {name=l128 sig_type=std_logic lab=BOOSTL}
 C {devices/lab_pin.sym} 1200 730 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 700 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 700 0 0 {name=l131 sig_type=std_logic lab=GATE}
-T {shunt copy, about 1/1000 of its current} 1140 740 0 0 0.2 0.2 {}
+T {shunt copy, about 1/1000 of its current; a copy of 1/200 or more made the loop read as positive feedback at 100 uA} 1140 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 700 0 0 {name=MRS
 L=0.15
 W=0.42
@@ -710,7 +710,7 @@ C {devices/lab_pin.sym} 1520 1100 0 1 {name=l210 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 1100 0 0 {name=l211 sig_type=std_logic lab=REFOKB}
 T {clears RAMP while REFOK is low} 1460 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 1100 0 0 {name=MCC
-L=8
+L=2.5
 W=5
 nf=1
 mult=1
@@ -727,4 +727,4 @@ C {devices/lab_pin.sym} 1680 1070 0 1 {name=l212 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 1130 0 1 {name=l213 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 1100 0 1 {name=l214 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1640 1100 0 0 {name=l215 sig_type=std_logic lab=RAMP}
-T {gate capacitor, about 0.3 pF: RAMP rises near 0.2 V/us, so the tail moves over about 2 us and VREF is not kicked through the input pair} 1620 1140 0 0 0.2 0.2 {}
+T {gate capacitor, about 0.1 pF: RAMP rises near 0.6 V/us, so the boost comes in about 0.7 us after REFOK, soon enough to take over from the onset clamp} 1620 1140 0 0 0.2 0.2 {}
