@@ -59,7 +59,8 @@ Results
 -------
 
 The figures below are from one ``make crossings`` on the design with the
-bounded tail boost in the limiter. A dash means that the run gave no figure.
+shorter onset diode and the sooner boost in the limiter. A dash means that
+the run gave no figure.
 
 .. list-table::
    :header-rows: 1
@@ -73,84 +74,85 @@ bounded tail boost in the limiter. A dash means that the run gave no figure.
      - ss_low_passives
      - ff_high_passives
    * - PCE, at least 30 % (pce)
-     - (numeric failure)
+     - 72.8 %
      - 73.3 %
      - 74.9 %
      - (not settled)
      - 72.6 %
-     - (-6.13 dBm)
+     - (-6.12 dBm)
    * - VREC loaded, at least 1.1 V (pce)
-     - (numeric failure)
+     - 1.665 V
      - 1.646 V
      - 1.678 V
      - (not settled)
      - 1.669 V
-     - (-6.13 dBm)
+     - (-6.12 dBm)
    * - Phase margin, at least 45 deg (loop, 10 points)
-     - 85.7 to 103.9 deg
-     - 88.3 to 146.5 deg
-     - 85.8 to 104.5 deg
-     - 85.5 to 104.0 deg, 100 uA has no figure
-     - 85.2 to 104.2 deg
-     - 89.0 to 157.8 deg
+     - 86.3 to 102.6 deg
+     - 89.4 to 155.3 deg
+     - 86.4 to 104.2 deg
+     - 86.2 to 104.5 deg, 100 uA has no figure
+     - 85.7 to 103.5 deg
+     - 90.2 to 121.7 deg, 1 uA has no figure
    * - Reference settling, at most 5 us (startup, 1 us ramp)
-     - 4.45 us
-     - 3.44 us
-     - 3.97 us
-     - 2.58 us
-     - 5.09 us, missed
-     - 4.52 us
+     - 4.49 us
+     - 3.28 us
+     - 3.61 us
+     - 3.46 us
+     - 5.07 us, missed
+     - 5.74 us, missed
    * - VREF error at REFOK, at most 1 % (startup, 1 us ramp)
-     - 3.84 %, missed
-     - 1.14 %, missed
-     - 0.08 %
-     - 3.45 %, missed
-     - 1.37 %, missed
-     - 2.36 %, missed
-   * - VREF error at REFOK, at most 1 % (startup, 100 us ramp)
-     - 0.13 %
+     - 0.36 %
+     - 0.92 %
      - 0.24 %
-     - 0.29 %
-     - 0.03 %
-     - 0.23 %
-     - 0.09 %
+     - 0.85 %
+     - 1.52 %, missed
+     - 0.17 %
+   * - VREF error at REFOK, at most 1 % (startup, 100 us ramp)
+     - 0.49 %
+     - 0.13 %
+     - 0.12 %
+     - 0.42 %
+     - 0.10 %
+     - 0.32 %
    * - VRISE, 1.25 to 1.65 V (threshold)
-     - 1.489 V
-     - 1.478 V
+     - 1.488 V
+     - 1.477 V
+     - 1.522 V
+     - 1.442 V
      - 1.523 V
-     - 1.444 V
-     - 1.524 V
-     - 1.441 V
+     - 1.440 V
    * - Hysteresis, at least 50 mV (threshold)
-     - 163 mV
-     - 148 mV
-     - 165 mV
-     - 148 mV
-     - 156 mV
+     - 160 mV
+     - 146 mV
+     - 162 mV
+     - 146 mV
      - 154 mV
+     - 151 mV
    * - VFALL, at least 1.2 V (threshold)
-     - 1.327 V
-     - 1.330 V
-     - 1.358 V
-     - 1.296 V
-     - 1.368 V
-     - 1.287 V
+     - 1.328 V
+     - 1.331 V
+     - 1.360 V
+     - 1.297 V
+     - 1.369 V
+     - 1.288 V
    * - VOUT at PGOOD fall, at least 1.1 V (brownout, 20 pF)
-     - 1.229 V
-     - 1.230 V
-     - 1.258 V
-     - 1.203 V
-     - 1.272 V
-     - 1.188 V
-   * - Same, 100 pF
-     - 1.310 V
-     - 1.311 V
-     - 1.339 V
+     - 1.237 V
+     - 1.237 V
+     - 1.265 V
+     - 1.209 V
      - 1.279 V
-     - 1.349 V
-     - 1.273 V
+     - 1.196 V
+   * - Same, 100 pF
+     - 1.317 V
+     - 1.312 V
+     - 1.342 V
+     - 1.281 V
+     - 1.351 V
+     - 1.272 V
 
-The make target took 53 minutes of CPU (18 minutes on three cores).
+The make target ran on four cores, beside other runs, and took about
+27 minutes.
 
 Misses
 ------
@@ -158,33 +160,38 @@ Misses
 Every miss below stands in ``signoff/pending`` under a ``crossing-`` key with
 its figure.
 
-The pce bench fails at three crossings, and each failure is in the bench's
-start rather than a measured PCE under 30 %. The bench starts VREC at 1.70 V
-from ``.ic`` values, and at ff_cold the limiter's own level (VREF times the
-divider ratio, about 1.72 V) is so close that the operating point before
-the first step leaves the OTA's output high. The shunt then pulls VREC to
-1.29 V in trial 1, and trial 2 ends with the storage capacitor still
-carrying 3.2 % of the load current, which the measurement refuses. At
-ff_high_passives the two-trial secant lands at -6.13 dBm, which the
-measurement refuses as more than 0.1 dB off. At ss_cold_high the operating
-point of trial 2 diverges and ngspice stops on a model expression. Note
-that the small margin between the loaded VREC (1.65 to 1.70 V) and the
-limiter's level at the fast corners is also a design concern, because ripple
-peaks can reach the limiter there.
+The pce bench gives no figure at two crossings, and neither is a measured
+PCE under 30 %. At ff_cold the bench's start from VREC 1.70 V is so close to
+the limiter's own level (about 1.72 V) that trial 2 ends with the storage
+capacitor still carrying 2.9 % of the load current, which the measurement
+refuses. At ff_high_passives the two-trial secant lands at -6.12 dBm, which
+the measurement refuses as more than 0.1 dB off. Note that the small margin
+between the loaded VREC (1.65 to 1.70 V) and the limiter's level at the fast
+corners is also a design concern, because ripple peaks can reach the limiter
+there.
 
-The REFOK edge kicks VREF through the drawn limiter, as the design failure
-notes describe for the main corners, and on the 1 us ramp that kick is larger
-at most crossings (up to 3.84 % at ss_cold_high). On the 100 us ramp every
-crossing holds. The same kick delays the 1 % settling at ss_low_passives to
-5.09 us.
+On the 1 us ramp the reference misses at the two passive crossings. At
+ss_low_passives VREF is 1.52 % off when REFOK rises and settles to 1 % in
+5.07 us, and at ff_high_passives it settles in 5.74 us with REFOK itself
+within 0.17 %. The late settling at ff_high_passives was not traced. On the
+100 us ramp every crossing holds.
 
-The loop bench gives no figure at ff_cold with 100 uA in the shunt, at
-both storage capacitors: the operating point is found (VREC 1.695 V, shunt
-102 uA), but the loop gain at 10 Hz does not read as negative feedback. This
-was not traced further.
+The loop bench gives no figure at ff_cold with 100 uA in the shunt, at both
+storage capacitors, because the loop gain at 10 Hz does not read as negative
+feedback, as in the earlier run. At ff_high_passives with 1 uA, at both
+capacitors, the operating point is found (VREC 1.680 V, shunt 1.009 uA) but
+the loop gain stays under 0 dB, so there is no crossover to read a margin
+at. Neither case was traced further.
 
-Earlier run
------------
+Earlier runs
+------------
+
+The run before this one was made on the design with the bounded tail boost
+and before the limiter's trunks were shortened. The pce bench then also
+failed at ss_cold_high (trial 2's operating point diverged), the REFOK edge
+kicked VREF by 1.14 to 3.84 % on the 1 us ramp at five crossings, and the
+reference settled in 5.09 us at ss_low_passives. The loop bench found the
+same two ff_cold points without a figure and none at ff_high_passives.
 
 Before the limiter's tail boost was bounded, the same crossings showed a
 second operating point of the limiter. At ff_cold the pce bench's first
@@ -192,6 +199,5 @@ operating point held the shunt gate at 1.23 V with both input devices in
 triode, and VREC fell from 1.70 to 0.90 V within 10 ns and stayed there.
 The loop bench gave no figure at 30 of its 60 crossing points, most of them
 at ss_hot and ff_cold. The boost is now capped at about 1 uA, and the loop
-bench finds its operating points by a power-up transient. The pce figures at
-ss_hot, ff_hot_low and ss_low_passives were within 0.7 points of this run,
-and threshold and brownout were met at every crossing in both runs.
+bench finds its operating points by a power-up transient. Threshold and
+brownout were met at every crossing in every run.

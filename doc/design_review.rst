@@ -258,9 +258,10 @@ their extracted layouts.
      - bench blind spot
      - The clamp bench runs until the 20-cycle mean of VREC moves by less
        than 1 mV/us, and the measurement refuses a waveform that is still
-       rising or too short to judge. The run now costs 430 to 710 s of CPU
-       on the extracted cells, over the 3-minute budget, because most of
-       it lies before REFOK.
+       rising or too short to judge. A run now takes about 500 s
+       (ss_cold) to 1100 s (tt) on the extracted cells, over the 3-minute
+       budget, because the RF is simulated from onset and the loop lifts
+       VREC from the onset-clamp level at the OTA's slew.
      - clamp bench, row ``clamp``; measurement tests on the clamp slope
    * - R17
      - The pce bench held its delivered power to nothing, the wakeup bench

@@ -722,7 +722,8 @@ the loop then lifts it at the OTA's slew, so VREC crept from 1.748 to
 1.749 V over the last 0.75 us with a slope that fell by about a sixth every
 0.25 us. The two runs with PD high ended just under 1 mV/us and gave 1.754 V
 and 1.750 V. The bench now allows 15 us past REFOK and runs to 20 us at
-most. On the 8-core machine with every core busy, a clamp run at tt now
+most, and all four ff_hot runs then give 1.750 to 1.754 V, ending 13.1 to
+13.5 us after onset. On the 8-core machine with every core busy, a clamp run at tt now
 takes 1090 to 1130 s and one at ss_cold 500 to 520 s (427 s and 442 s of
 CPU before), because the climb from the lower onset level is slow.
 

@@ -39,7 +39,7 @@ the corners and cases is given.
 | PCE, -6 dBm delivered, 15 kohm parallel 10 pF | at least 30 % | 72.8 % | ss_cold | pce | extracted rectifier and limiter |
 | VREC, same load | at least 1.1 V | 1.646 V | ff_hot | pce | extracted rectifier and limiter |
 | PCE at typical after extraction (stretch) | at least 45 % | 75.6 % | tt | pce | extracted rectifier and limiter |
-| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | CLAMPWORST | clamp | extracted rectifier and limiter |
+| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.793 V | ss_cold, 10 pF | clamp | extracted rectifier and limiter |
 | Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 86.1 deg | tt, 100 pF, 500 uA | loop | extracted limiter |
 | Same, switch open (project row) | at least 45 deg | 77.2 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
 | Power-good rising threshold | 1.25 to 1.65 V | 1.488 V | ss_cold | threshold | extracted limiter, schematic comparator |
