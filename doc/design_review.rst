@@ -201,7 +201,8 @@ their extracted layouts.
        under the 1.65 V bound, and the boost comes in sooner after REFOK,
        which lifts VREC from the lower ff_hot level. PGOOD now comes at
        6.22 us (tt), 7.86 us (ss_cold) and 7.60 us (ff_hot), with VREC at
-       1.504, 1.633 and 1.484 V. The 5 us aim is missed at every corner,
+       1.504, 1.633 and 1.484 V (``signoff sim wakeup``, extracted
+       rectifier and limiter). The 5 us aim is missed at every corner,
        because REFOK waits for VREF to settle after the kick, and at
        ff_hot VREC then climbs from the onset level at the OTA's slew.
      - wakeup bench, rows ``wakeup_time``, ``function`` and
@@ -219,8 +220,9 @@ their extracted layouts.
        cell height and a tail boost that stepped in with REFOK. The trunks
        now run only between their own tracks, VREF sits beside VSS alone,
        and the boost ramps in, coming in about 0.7 us after REFOK. VREF
-       is now within 0.47 % at the REFOK edge on both ramps and within
-       0.44 % at the new PGOOD edge after a dip.
+       is now within 0.42 % at the REFOK edge on both ramps and within
+       0.22 % at the new PGOOD edge after a dip (``signoff sim startup``
+       and ``dip`` at the three corners, extracted limiter).
      - startup bench, row ``refok_settled``; dip bench, rows
        ``dip_single_edge``, ``dip_refok_restart`` and ``dip_vref_settled``
    * - R14

@@ -704,7 +704,8 @@ step moved to 2 us VREF was still 14 mV high when the field stepped. The
 limiter's level by about 0.2 V during the step. The bench now starts VREC
 from its settled value as well, and ``signoff sim clampstep`` at the three
 corners gives 1.887 V at tt (10 and 100 pF), 1.865 V at ss_cold and
-1.766 V at ff_hot (extracted rectifier and limiter).
+1.766 V at ff_hot (extracted rectifier and limiter). With the lower onset
+clamp described above, the same runs give 1.887 V, 1.864 V and 1.674 V.
 
 A 1 pF capacitor from VREF to VSS was tried first, before the start state
 was found to be the cause. It lowered the old tt figure from 1.952 V to
@@ -723,15 +724,18 @@ the loop then lifts it at the OTA's slew, so VREC crept from 1.748 to
 0.25 us. The two runs with PD high ended just under 1 mV/us and gave 1.754 V
 and 1.750 V. The bench now allows 15 us past REFOK and runs to 20 us at
 most, and all four ff_hot runs then give 1.750 to 1.754 V, ending 13.1 to
-13.5 us after onset. On the 8-core machine with every core busy, a clamp run at tt now
-takes 1090 to 1130 s and one at ss_cold 500 to 520 s (427 s and 442 s of
-CPU before), because the climb from the lower onset level is slow.
+13.5 us after onset (extracted rectifier and limiter). On the 8-core machine
+with every core busy, a clamp run at tt now takes 1090 to 1130 s and one at
+ss_cold 500 to 520 s (427 s and 442 s of CPU before), because the climb from
+the lower onset level is slow.
 
 The loop bench's power-up behind 100 kohm with 100 pF also stalled at
 ff_hot, at VREC 1.003 V with REFOK low, so the five switch-open points
 with 100 pF gave no figure. The bench's idle feed carried 1.5 uA for the
 macro's own current, and the lower onset clamp already draws 3.6 uA at
 1.0 V at ff_hot, under the reference's 1.04 V headroom level. The idle feed
-now carries 5 uA, and the five points give 89.4 to 98.9 deg. Note that the
+now carries 5 uA, and the five points give 89.4 to 98.9 deg (``signoff sim
+loop --corner ff_hot --at cstore=100p --at rout=100k``, extracted limiter).
+Note that the
 same stall would hold a macro whose field delivers only about 15 uA at
 ff_hot, which is far below the -6 dBm of the specification.

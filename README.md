@@ -27,12 +27,12 @@ power-down input with a static pull-down.
 
 All figures below come from `signoff sim signoff/ilmrect.toml BENCH --corner
 C`, run once for every bench at the tt, ss_cold and ff_hot corners on the
-design as committed, which gives the same rows and cases as `signoff run`. The rectifier and the limiter are simulated
-from their extracted layouts, and the reference, power-good cell and load
-switch from their schematics, so every row that runs RF or the limiter loop
-(the PCE rows among them) is an extracted figure. `signoff` labels the rows
-"on the schematic" because three cells are not drawn. The worst value over
-the corners and cases is given.
+design as committed, which gives the same rows and cases as `signoff run`.
+The rectifier and the limiter are simulated from their extracted layouts,
+and the reference, power-good cell and load switch from their schematics, so
+every row that runs RF or the limiter loop (the PCE rows among them) is an
+extracted figure. `signoff` labels the rows "on the schematic" because three
+cells are not drawn. The worst value over the corners and cases is given.
 
 | Row | Specification | Worst figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -152,11 +152,12 @@ cancels the tap pole. The OTA's mirror sits on a floor diode six times the
 shunt's width, which keeps the idle shunt current near 1/6 of the tail.
 Before REFOK, while VREF is not trusted, an onset clamp (a short PMOS diode
 from VREC to the shunt gate against a long pull-down) holds VREC under
-1.95 V from the first RF cycle. At -6 dBm it holds VREC near 1.63 V at
-ss_cold and 1.32 V at ff_hot, under the 1.65 V at which PGOOD may rise at
-the latest. REFOK releases it and the loop takes over. The OTA's tail sets
-how fast VREC then climbs from the onset level through the Miller
-capacitor, about 0.06 V/us at ff_hot. Once REFOK is high, a small copy of
+1.95 V from the first RF cycle. In the wakeup bench at -6 dBm it holds
+VREC near 1.63 V at ss_cold and 1.32 V at ff_hot (extracted limiter), under
+the 1.65 V at which PGOOD may rise at the latest. REFOK releases it and the
+loop takes over. The OTA's tail sets how fast VREC then climbs from the
+onset level through the Miller capacitor, about 0.06 V/us in the same
+ff_hot run. Once REFOK is high, a small copy of
 the shunt current is added to the OTA's tail, so the loop speeds up as the
 field rises. The copy is switched in by a gate that one bias unit charges,
 so it comes in about 0.7 us after REFOK, because a tail that stepped at the
