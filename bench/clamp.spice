@@ -41,9 +41,10 @@ option numdgt=7
 * REFOK. At ff_hot VREC climbs from the onset level at the OTA's slew and
 * was still rising at 1.06 mV/us 10 us past REFOK. A run that ends with VREC
 * still rising is refused by the post script.
-* The step is capped at 30 ps (36 points a cycle), as in the pce bench.
+* The step is capped at 100 ps (11 points a cycle). At tt on 10 pF a 30 ps cap
+* gave a peak 1 mV lower and 0.12 dB more delivered power, for twice the CPU.
 stop when v(xdut.refok) > 1.2
-tran 30p 20u 0 30p
+tran 30p 20u 0 100p
 let period = 1/915e6
 let settled = 0
 let chunk = 0

@@ -24,9 +24,8 @@ comparator and load switch from their schematics.
        with the step capped at 30 ps
    * - clamp
      - 4
-     - about 1100 s (tt) and 500 s (ss_cold), extracted, over the budget
-       (wall time with every core busy, not CPU time)
-     - RF from onset at a 30 ps step cap until VREC stops rising, at least
+     - 499 s (tt, 10 pF, PD low), extracted, over the budget
+     - RF from onset at a 100 ps step cap until VREC stops rising, at least
        0.75 us and at most 15 us after REFOK; at tt and ff_hot the loop
        lifts VREC from the onset-clamp level to its own at the OTA's slew
    * - loop
@@ -90,6 +89,13 @@ extraction that each ``signoff sim`` makes first.
 The rows of a whole ``signoff run signoff/ilmrect.toml`` took 1660 s on the
 8 cores, with the rectifier and limiter extracted, so the whole CI stays
 well inside its 120 minutes but over its 30-minute aim.
+
+The clamp bench caps its step at 100 ps. The same tt run (10 pF, PD low)
+with a 30 ps cap gave a peak of 1.7447 V against 1.7457 V and 0.72 dBm
+delivered against 0.60 dBm, for 1012 s of CPU against 499 s (``signoff sim
+clamp --corner tt -j 1``, extracted rectifier and limiter). Both runs end
+about 13 us after onset, 9 us of it after REFOK, because the loop lifts VREC
+from the onset-clamp level slowly.
 
 The wakeup bench caps its step at 1 ns. A scratch copy of the tt deck with
 a 30 ps cap, the pce bench's, gave PGOOD at 5.975 us against 6.151 us and
