@@ -36,27 +36,25 @@ comparator and load switch from their schematics.
        plus four storage time constants, and two AC sweeps
    * - threshold
      - 31
-     - 5.3 to 5.4 s
+     - 5.3 s
      - a slow VREC triangle with the RF idle; 30 mismatch samples and the
-       nominal run (165 to 169 s a corner)
+       nominal run (163 s a corner)
    * - startup
      - 2
-     - 7.7 to 10 s
+     - 9.3 to 10 s
      - a ramp and 25 us of settling with the RF idle
    * - idle
      - 1 or 2
-     - 23 s (tt), extracted
+     - 20 s (tt, two runs), extracted
      - 120 us with the RF idle; the enabled current is read from 60 to
        80 us, well after the shunt gate has settled (about 30 us in a scratch
        run at tt)
    * - wakeup
      - 1
-     - 220 s (tt), 301 s (ss_cold), 182 s (ff_hot), measured before the
-       onset clamp was lowered
+     - 217 s (tt), 275 s (ss_cold), 248 s (ff_hot), over the budget
      - RF from onset at a 1 ns step until 1.5 us after PGOOD rises; PGOOD
-       rises at 6.2 us (tt), 7.9 us (ss_cold) and 7.6 us (ff_hot, 4.8 us
-       when the CPU was measured); on the extracted rectifier and limiter
-       the tt and ss_cold runs are over the 3 minute budget
+       rises at 5.1 us (tt), 6.5 us (ss_cold) and 6.7 us (ff_hot); the RF
+       is simulated on the extracted rectifier and limiter
    * - clampstep
      - 2
      - 39 s (tt), 36 s (ss_cold), extracted
@@ -64,28 +62,32 @@ comparator and load switch from their schematics.
        0.6 us past the step
    * - pgstart
      - 1
-     - 9.0 s (tt)
+     - 6.6 to 6.9 s
      - VREC held between the thresholds with the RF idle
    * - brownout
      - 2
-     - 16 s (tt)
+     - 11 to 12 s
      - a Norton feed that stops, with the RF idle
    * - pdmodes
      - 2
-     - 12.5 s (tt)
+     - 13 s
      - a Norton feed with PD open or driven from VOUT
    * - dip
      - 2
-     - 12.5 s (tt)
+     - 12 to 13 s
      - VREC held, dipped to 0.45 V for 30 us and brought back, RF idle
    * - pgstep
      - 1
-     - 16 s (tt)
+     - 11.5 to 12.5 s
      - a slow ramp to find VRISE, then the two steps, in one deck
 
-The rows from threshold to pgstep were retaken on the extracted rectifier
-and limiter, with each ``signoff sim`` on one core (``-j 1``), and include the
-extraction that each ``signoff sim`` makes first.
+The rows of threshold, startup, idle, wakeup, pgstart, brownout, pdmodes,
+dip and pgstep were retaken at the three corners (idle at tt) after the
+reference was made faster, with each ``signoff sim`` on one core (``-j 1``)
+while other simulations shared the machine. They include the extraction
+that each ``signoff sim`` makes first. The wakeup runs end about 1.1 to
+1.4 us sooner than before, but their CPU time did not fall below the
+budget.
 
 The rows of a whole ``signoff run signoff/ilmrect.toml`` took 1660 s on the
 8 cores, with the rectifier and limiter extracted, so the whole CI stays

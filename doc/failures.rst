@@ -739,3 +739,119 @@ loop --corner ff_hot --at cstore=100p --at rout=100k``, extracted limiter).
 Note that the
 same stall would hold a macro whose field delivers only about 15 uA at
 ff_hot, which is far below the -6 dBm of the specification.
+
+Reference slow to settle after the start-up kick
+------------------------------------------------
+
+Every RF run spent most of its time waiting for REFOK, and REFOK was a
+timer of about 3.5 us from the end of the kick, sized for the worst
+settling. A scratch copy of the wakeup bench at -6 dBm with the reference's
+nodes saved showed three different starts (extracted rectifier and limiter):
+
+- At tt the kick ended at 2.76 us and VREF was within 1 % 1.1 us later,
+  but REFOK waited until 6.24 us.
+- At ss_cold the kick ended at 3.61 us with VN already 26 mV above its
+  final value, because MD ends the kick from VREF and VREF lags the core.
+  VREF peaked 8.1 % high and took another 3.2 us to settle.
+- At ff_hot the kick ended with VREF at 0.38 V and the core at about a
+  sixth of its final current. VREF came up from below with a time constant
+  near 1 us, and REFOK rose at 4.94 us with VREF 2.6 % low.
+
+The slow part is the core itself. At tt VN carries 0.78 pF (0.57 pF of it
+the MB bank) against 2.2 uS, and VP 0.37 pF against 0.97 uS, because the
+W 1 L 10 PMOS units sat in moderate inversion (gm/Id of 11 /V). With a
+positive loop gain of 0.33 the slow mode of the two nodes is about 0.86 us.
+VREF adds its own 0.34 us (1.7 Mohm and about 0.2 pF, half of which is the
+power-good kickback capacitor).
+
+The tries below were scratch runs at the three corners, each on two cases:
+the wakeup VREC replayed from the run above and held after REFOK, and the
+startup bench's 1 us ramp. The figure is the time from the end of the kick
+until VREF stays within 1 %.
+
+1. Twice the branch current (RC of 50 um) with the mirror outputs halved,
+   so that every bias current stays as it was. ss_cold went from 3.2 to
+   2.2 us and ff_hot from 3.4 to 1.6 us, but tt from 1.1 to 1.6 us, and
+   VREF rose by 2.2 %.
+2. PMOS units at W 2 L 5, same area, alone. ss_cold gave 2.7 us and ff_hot
+   3.4 us.
+3. Both together. The figure was 0.8 to 1.4 us at every corner and case.
+4. As 3 with the power-good kickback capacitor at 3.5 by 3.5 um or 2 by
+   2 um. VREF then tripped MD sooner, the kick ended earlier and the core
+   came up from below, so REFOK rose with VREF 1.8 % (hold) to 6.8 % low at
+   ff_hot. Not kept.
+5. As 3 with MS turned into a diode from SU into VN, so the kick no longer
+   pulls VP. The core started only 5 to 7 us after onset. Not kept.
+6. As 3 with MD twice as wide (on the first core). The kick's end moved by
+   under 0.05 us, because MD's current rises tenfold for about 90 mV of
+   VREF. Not kept.
+7. As 3 without MSC, the device that grounded VPC during the kick. When the
+   kick ended, VPC and XO had jumped by about 0.5 V, and VREF's charge went
+   into XO first. The ff_hot figure fell from 1.4 to 0.9 us.
+
+With 3 and 7, MS at W 0.5 L 2, RC of 52.5 um (VREF back within 0.2 % of
+its old value at every corner) and RT cut from 960 to 520 um, ``signoff
+sim wakeup`` raised PGOOD at 4.94 us (tt), 6.27 us (ss_cold) and 6.61 us
+(ff_hot). ``signoff sim startup`` then missed the 100 us ramp at ff_hot:
+VREF was 1.09 % off when REFOK rose. At L 5 the core mirror's output
+conductance doubled, and MPA, whose drain sits at VN, moved VREF by 1.1 %
+between VREC of 1.05 V and 1.75 V (0.5 % before). REFOK rises near 1.06 V
+on the slow ramp, and at ff_hot the limiter takes VREC to 1.75 V.
+
+8. A PMOS cascode on MPA gated from VPC brought the change back to 0.47 %.
+   Without MSC the cascode blocked MPA until MCS pulled VPC down, and on
+   the 1.1 V ramp at ss_cold the kick only ended at 6.0 us, past the 5 us
+   settling row. With MSC at L 1 the jump of VPC returned and REFOK rose
+   with VREF 1.3 % (hold) and 2.3 % (1 us ramp) low at ff_hot, and with
+   MSC at L 5 or L 20 the ss_cold start was slower still. Not kept.
+9. PMOS units at W 1.43 L 7 and W 1.67 L 6. L 7 gave 0.72 % over the same
+   span, but VREF overshot by 5.7 % on the 1 us ramp at ff_hot and was
+   1.28 % high at REFOK. L 6 gave 0.87 %, and 0.83 % on a scratch copy of
+   the 100 us ramp at ff_hot, with every other case under 0.4 %.
+10. CK at 3 by 3 um and 2 by 2 um, to soften the kick on fast ramps. The
+    kick then ended later at ss_cold and earlier at ff_hot, and REFOK rose
+    with VREF 1.0 % and 5.4 % low at ff_hot. CK stays at 4 by 4 um.
+
+The reference then had 9 at L 6, 3 and 7, MS at W 0.5 L 2 and RT at
+570 um, because at ff_hot, where RT CT is shortest, the 1 us ramp still
+leaves VREF 1 % high about 1.4 us after the kick.
+
+Threshold mismatch after the faster core
+----------------------------------------
+
+With that reference, ``signoff sim threshold`` missed two mismatch rows.
+At tt the falling threshold at 3 sigma was 1.1992 V against 1.2 V (1.2099 V
+before), and at ss_cold 10 of the 30 samples gave no PGOOD edge at all.
+In a rerun of ss_cold sample 6 with the reference's nodes saved, REFOK
+never rose: VT (0.77 VREF) sat at 0.443 V against VN at 0.445 V, so Q2
+stayed low. Twice the current in each MA unit lifts VN by about 23 mV at
+0 C, which took about half of Q2's margin of some 40 mV.
+
+1. Four output units and RA, RB halved, so that MPO has 40 um2 against
+   MPB's 20 um2 as before, with two more MG units. The tt falling
+   threshold at 3 sigma was 1.196 V and one ss_cold sample still gave no
+   edge. Not kept.
+2. RC as two 105 um devices in parallel instead of one of 52.5 um, which
+   gives it twice the area of the first cut's RC, and VT at 0.8 VREF. The
+   tt figure was 1.19996 V, and ss_cold sample 30 gave no edge. A
+   scratch rerun of that sample with more nodes saved did give both edges,
+   with VT only 18 mV above VN, so the sample sits on Q2's offset.
+3. As 2 with VT at 0.84 VREF and RC of two 104 um devices, which lifts
+   VREF by about 0.25 %. Every sample gave a figure, and every threshold
+   row was met at the three corners (the falling threshold at 3 sigma is
+   1.2064 V at tt and 1.2029 V at ss_cold, the rising one 1.633 V at
+   ss_cold).
+
+With 3, the VREF error when REFOK rises on the 100 us ramp at ff_hot is
+0.93 % against 1 %, because Q2 now passes sooner and REFOK rises at a
+lower VREC, where the L 6 mirror leaves VREF further from its value at
+1.75 V.
+
+On the reference as committed, ``signoff sim wakeup`` raises PGOOD at
+5.13 us (tt), 6.50 us (ss_cold) and 6.70 us (ff_hot), against 6.22, 7.86
+and 7.60 us before, and every wakeup row is met. The aim of 5 us at every
+corner (design review R12) is still missed at ss_cold and ff_hot, for
+reasons outside the reference's settling. At ss_cold VREC gives the core
+its headroom only near 3 us, and the kick ends at about 4.0 us. At ff_hot
+the onset clamp holds VREC at 1.32 V, under VRISE, and PGOOD waits for the
+limiter to lift VREC at the OTA's slew, about 2.7 us after REFOK.

@@ -26,8 +26,12 @@ power-down input with a static pull-down.
 ## Results
 
 All figures below come from `signoff sim signoff/ilmrect.toml BENCH --corner
-C`, run once for every bench at the tt, ss_cold and ff_hot corners on the
-design as committed, which gives the same rows and cases as `signoff run`.
+C`, run once for every bench at the tt, ss_cold and ff_hot corners, which
+gives the same rows and cases as `signoff run`. The rows of the threshold,
+startup, idle, wakeup, brownout, pdmodes, pgstart, dip and pgstep benches
+were taken again on the reference as committed. The pce, clamp, loop and
+clampstep figures were taken before the reference was made faster and have
+not been rerun since.
 The rectifier and the limiter are simulated from their extracted layouts,
 and the reference, power-good cell and load switch from their schematics, so
 every row that runs RF or the limiter loop (the PCE rows among them) is an
@@ -42,28 +46,28 @@ cells are not drawn. The worst value over the corners and cases is given.
 | VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.793 V | ss_cold, 10 pF | clamp | extracted rectifier and limiter |
 | Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 86.1 deg | tt, 100 pF, 500 uA | loop | extracted limiter |
 | Same, switch open (project row) | at least 45 deg | 77.2 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
-| Power-good rising threshold | 1.25 to 1.65 V | 1.488 V | ss_cold | threshold | extracted limiter, schematic comparator |
-| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.620 V | ss_cold | threshold | same |
+| Power-good rising threshold | 1.25 to 1.65 V | 1.489 V | ss_cold | threshold | extracted limiter, schematic comparator |
+| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.633 V | ss_cold | threshold | same |
 | Hysteresis | at least 50 mV | 146 mV | ff_hot | threshold | same |
-| Hysteresis, 3 sigma | at least 50 mV | 139 mV | ff_hot | threshold | same |
-| Falling threshold (project row) | at least 1.2 V | 1.320 V | tt | threshold | same |
-| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.208 V | ss_cold | threshold | same |
-| Reference settling to 1 % | at most 5 us | 4.49 us | ss_cold, 1 us ramp | startup | schematic reference, extracted limiter |
-| VREF error when REFOK rises (project row) | at most 1 % | 0.42 % | ff_hot, 100 us ramp | startup | same |
-| Enabled quiescent current at 1.5 V | at most 2 uA | 1.27 uA | tt | idle | extracted limiter |
-| Power-down current, 70 C (stretch) | at most 100 nA | 1495 nA, missed | ff_hot | idle | extracted limiter |
-| PGOOD after a -6 dBm onset, 100 pF, tt | at most 8 us | 6.22 us | tt | wakeup | extracted rectifier and limiter |
-| PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 7.86 us | ss_cold | wakeup | same |
-| VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.527 to 1.680 V | ff_hot, ss_cold | wakeup | same |
+| Hysteresis, 3 sigma | at least 50 mV | 138 mV | ff_hot | threshold | same |
+| Falling threshold (project row) | at least 1.2 V | 1.324 V | tt | threshold | same |
+| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.203 V | ss_cold | threshold | same |
+| Reference settling to 1 % | at most 5 us | 4.17 us | ss_cold, 1 us ramp | startup | schematic reference, extracted limiter |
+| VREF error when REFOK rises (project row) | at most 1 % | 0.93 % | ff_hot, 100 us ramp | startup | same |
+| Enabled quiescent current at 1.5 V | at most 2 uA | 1.46 uA | tt | idle | extracted limiter |
+| Power-down current, 70 C (stretch) | at most 100 nA | 1759 nA, missed | ff_hot | idle | extracted limiter |
+| PGOOD after a -6 dBm onset, 100 pF, tt | at most 8 us | 5.13 us | tt | wakeup | extracted rectifier and limiter |
+| PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 6.70 us | ff_hot | wakeup | same |
+| VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.535 to 1.679 V | ff_hot, ss_cold | wakeup | same |
 | VREC when PGOOD rises (project row) | 1.25 to 1.65 V | 1.633 V | ss_cold | wakeup | same |
 | PGOOD edges at wake-up (project row) | exactly 1 | 1 | every corner | wakeup | same |
-| VOUT when PGOOD falls (project row) | at least 1.1 V | 1.229 V | tt, 20 pF | brownout | extracted limiter |
+| VOUT when PGOOD falls (project row) | at least 1.1 V | 1.234 V | tt, 20 pF | brownout | extracted limiter |
 | PGOOD edges with PD open, PD from VOUT (project rows) | exactly 1, exactly 2 | 1, 2 | every corner | pdmodes | extracted limiter |
-| VREC with PD open or driven (project row) | at most 1.95 V | 1.757 V | ss_cold | pdmodes | extracted limiter |
+| VREC with PD open or driven (project row) | at most 1.95 V | 1.763 V | ss_cold | pdmodes | extracted limiter |
 | VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.887 V | tt, 100 pF | clampstep | extracted rectifier and limiter |
 | PGOOD edges between the thresholds (project row) | exactly 0 | 0 | every corner | pgstart | extracted limiter |
 | PGOOD edges after a dip to 0.45 V, REFOK restarts (project rows) | exactly 1 each | 1, 1 | every corner | dip | extracted limiter |
-| VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.22 % | ff_hot, 1 us recovery | dip | extracted limiter |
+| VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.21 % | ss_cold, 1 us recovery | dip | extracted limiter |
 | PGOOD edges after a step 30 mV under and over VRISE (project rows) | exactly 0, exactly 1 | 0, 1 | every corner | pgstep | extracted limiter |
 
 The model rows (wake-up time on the model at every corner, and model PCE
@@ -131,13 +135,17 @@ capacitance stays within 0.8 pF so that -6 dBm available from a 100 ohm
 source behind a Q = 30 inductor still reaches about 0.87 V at the pins.
 
 The reference is a beta-multiplier with K = 8 in weak inversion, about
-120 nA a branch, and its VREF of about 0.6 V is a gate-source voltage plus a
+180 nA a branch, and its VREF of about 0.6 V is a gate-source voltage plus a
 PTAT drop across a resistor network, cascoded so that it moves by about
-1 mV per volt of VREC. A start-up branch kicks the core and is ended from
+8 mV per volt of VREC (tt, 1.05 to 1.75 V). A start-up branch kicks the core and is ended from
 VREF. REFOK is the AND of three conditions: VREC above a headroom level of
-about 1.04 V, VREF caught up with the core current (0.77 VREF above the
+about 1.04 V, VREF caught up with the core current (0.84 VREF above the
 core's own node), and a timer capacitor charged through a resistor for about
-4.4 us once the kick has ended. The timer is emptied whenever VREC falls
+2.6 us once the kick has ended. The core's PMOS units are W 1.67 L 6, nearer
+weak inversion than the first cut's L 10, and with twice the branch current
+the core settles within about 1.5 us of the end of the kick at every corner,
+so the timer could be cut from about 3.5 us to about 2.1 us (tt) after the
+kick. The timer is emptied whenever VREC falls
 under the headroom level, so each recovery from a dip is a fresh start, and
 a weak feedback device latches the timer so that RF ripple on VREC cannot
 make REFOK chatter. The reference also supplies the limiter and comparator
