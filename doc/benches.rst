@@ -57,7 +57,7 @@ comparator and load switch from their schematics.
        is simulated on the extracted rectifier and limiter
    * - clampstep
      - 2
-     - 39 s (tt), 36 s (ss_cold), extracted
+     - 36 to 38 s, extracted
      - starts at 1.5 V from ``.ic`` values with REFOK high and runs 0.2 to
        0.6 us past the step
    * - pgstart
@@ -81,8 +81,8 @@ comparator and load switch from their schematics.
      - 11.5 to 12.5 s
      - a slow ramp to find VRISE, then the two steps, in one deck
 
-The rows of threshold, startup, idle, wakeup, pgstart, brownout, pdmodes,
-dip and pgstep were retaken at the three corners (idle at tt) after the
+The rows of threshold, startup, idle, wakeup, clampstep, pgstart, brownout,
+pdmodes, dip and pgstep were retaken at the three corners (idle at tt) after the
 reference was made faster, with each ``signoff sim`` on one core (``-j 1``)
 while other simulations shared the machine. They include the extraction
 that each ``signoff sim`` makes first. The wakeup runs end about 1.1 to

@@ -855,3 +855,20 @@ reasons outside the reference's settling. At ss_cold VREC gives the core
 its headroom only near 3 us, and the kick ends at about 4.0 us. At ff_hot
 the onset clamp holds VREC at 1.32 V, under VRISE, and PGOOD waits for the
 limiter to lift VREC at the OTA's slew, about 2.7 us after REFOK.
+
+The clampstep bench, which belongs to the limiter, was run once on the new
+reference as a check. It meets its row at every corner (1.881 V at tt,
+1.862 V at ss_cold and 1.915 V at ff_hot, extracted rectifier and
+limiter), but at ff_hot the peak rose from 1.674 V. In a scratch copy of the
+ff_hot run on 10 pF, VREF jumped from 0.606 V to 0.678 V within 40 ns of
+the 20 ns step of VREC from 1.43 V to 1.80 V, which lifts the limiter's
+setpoint while the step lasts. The same scratch deck with the earlier
+reference gave 1.668 V, and VREF jumped there too (0.605 V to 0.649 V on a
+step to 1.65 V). The larger difference is the shunt gate at the step: it
+sat at 0.408 V after the bench's 8 us settling with the earlier reference
+and at 0.201 V with the new one. The likely reason, which was not checked
+further, is that REFOK now rises sooner in that settling, so the gate has
+come further down from the onset-clamp level towards the floor, where it
+rests while VREC is under the limiter's level. If so, the earlier ff_hot
+figure relied on a gate that had not yet settled. The path of the VREF jump
+was not traced either.

@@ -29,9 +29,9 @@ All figures below come from `signoff sim signoff/ilmrect.toml BENCH --corner
 C`, run once for every bench at the tt, ss_cold and ff_hot corners, which
 gives the same rows and cases as `signoff run`. The rows of the threshold,
 startup, idle, wakeup, brownout, pdmodes, pgstart, dip and pgstep benches
-were taken again on the reference as committed. The pce, clamp, loop and
-clampstep figures were taken before the reference was made faster and have
-not been rerun since.
+were taken again on the reference as committed, and so was the clampstep
+bench. The pce, clamp, loop and crossing figures were taken before the
+reference was made faster and have not been rerun since.
 The rectifier and the limiter are simulated from their extracted layouts,
 and the reference, power-good cell and load switch from their schematics, so
 every row that runs RF or the limiter loop (the PCE rows among them) is an
@@ -64,7 +64,7 @@ cells are not drawn. The worst value over the corners and cases is given.
 | VOUT when PGOOD falls (project row) | at least 1.1 V | 1.234 V | tt, 20 pF | brownout | extracted limiter |
 | PGOOD edges with PD open, PD from VOUT (project rows) | exactly 1, exactly 2 | 1, 2 | every corner | pdmodes | extracted limiter |
 | VREC with PD open or driven (project row) | at most 1.95 V | 1.763 V | ss_cold | pdmodes | extracted limiter |
-| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.887 V | tt, 100 pF | clampstep | extracted rectifier and limiter |
+| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.915 V | ff_hot, 100 pF | clampstep | extracted rectifier and limiter |
 | PGOOD edges between the thresholds (project row) | exactly 0 | 0 | every corner | pgstart | extracted limiter |
 | PGOOD edges after a dip to 0.45 V, REFOK restarts (project rows) | exactly 1 each | 1, 1 | every corner | dip | extracted limiter |
 | VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.21 % | ss_cold, 1 us recovery | dip | extracted limiter |
