@@ -866,9 +866,10 @@ setpoint while the step lasts. The same scratch deck with the earlier
 reference gave 1.668 V, and VREF jumped there too (0.605 V to 0.649 V on a
 step to 1.65 V). The larger difference is the shunt gate at the step: it
 sat at 0.408 V after the bench's 8 us settling with the earlier reference
-and at 0.201 V with the new one. The likely reason, which was not checked
-further, is that REFOK now rises sooner in that settling, so the gate has
-come further down from the onset-clamp level towards the floor, where it
-rests while VREC is under the limiter's level. If so, the earlier ff_hot
-figure relied on a gate that had not yet settled. The path of the VREF jump
-was not traced either.
+and at 0.201 V with the new one, because REFOK now rises sooner in that
+settling and the gate has come further down from the onset-clamp level
+towards the floor. With the earlier reference and the settling lengthened
+from 8 us to 30 us, the same scratch deck gave 1.919 V, so the earlier
+ff_hot figure of 1.674 V relied on a gate that had not settled, and the
+clamp step at ff_hot has about 35 mV of margin whichever reference is used.
+The path of the VREF jump was not traced.
