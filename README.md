@@ -140,8 +140,8 @@ PTAT drop across a resistor network, cascoded so that it moves by about
 8 mV per volt of VREC (tt, 1.05 to 1.75 V). A start-up branch kicks the core and is ended from
 VREF. REFOK is the AND of three conditions: VREC above a headroom level of
 about 1.04 V, VREF caught up with the core current (0.84 VREF above the
-core's own node), and a timer capacitor charged through a resistor for about
-2.6 us once the kick has ended. The core's PMOS units are W 1.67 L 6, nearer
+core's own node), and a timer capacitor charged through a resistor (RT CT
+of about 3.3 us) once the kick has ended. The core's PMOS units are W 1.67 L 6, nearer
 weak inversion than the first cut's L 10, and with twice the branch current
 the core settles within about 1.5 us of the end of the kick at every corner,
 so the timer could be cut from about 3.5 us to about 2.1 us (tt) after the
