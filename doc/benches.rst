@@ -25,7 +25,8 @@ comparator and load switch from their schematics.
    * - clamp
      - 4
      - about 1100 s (tt) and 500 s (ss_cold), extracted, over the budget
-       (wall time with every core busy, not CPU time)
+       (wall time with every core busy, not CPU time); 384 s of CPU at
+       ss_cold on the faster reference, whose runs end at 4.2 to 4.4 us
      - RF from onset at a 30 ps step cap until VREC stops rising, at least
        0.75 us and at most 15 us after REFOK; at tt and ff_hot the loop
        lifts VREC from the onset-clamp level to its own at the OTA's slew

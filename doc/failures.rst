@@ -873,3 +873,8 @@ from 8 us to 30 us, the same scratch deck gave 1.919 V, so the earlier
 ff_hot figure of 1.674 V relied on a gate that had not settled, and the
 clamp step at ff_hot has about 35 mV of margin whichever reference is used.
 The path of the VREF jump was not traced.
+
+The clamp bench at ss_cold gives 1.792 V on 10 pF and 1.787 V on 100 pF
+(``signoff sim clamp --corner ss_cold``), against 1.793 V before. Its runs
+now end 4.2 to 4.4 us after onset and take about 384 s of CPU each, still
+over the 3 minute budget. The clamp bench was not rerun at tt and ff_hot.

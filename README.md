@@ -29,9 +29,10 @@ All figures below come from `signoff sim signoff/ilmrect.toml BENCH --corner
 C`, run once for every bench at the tt, ss_cold and ff_hot corners, which
 gives the same rows and cases as `signoff run`. The rows of the threshold,
 startup, idle, wakeup, brownout, pdmodes, pgstart, dip and pgstep benches
-were taken again on the reference as committed, and so was the clampstep
-bench. The pce, clamp, loop and crossing figures were taken before the
-reference was made faster and have not been rerun since.
+were taken again on the reference as committed, and so were the clampstep
+bench and the clamp bench at ss_cold. The pce and loop figures, the clamp
+figures at tt and ff_hot and the crossings were taken before the reference
+was made faster and have not been rerun since.
 The rectifier and the limiter are simulated from their extracted layouts,
 and the reference, power-good cell and load switch from their schematics, so
 every row that runs RF or the limiter loop (the PCE rows among them) is an
@@ -43,7 +44,7 @@ cells are not drawn. The worst value over the corners and cases is given.
 | PCE, -6 dBm delivered, 15 kohm parallel 10 pF | at least 30 % | 72.8 % | ss_cold | pce | extracted rectifier and limiter |
 | VREC, same load | at least 1.1 V | 1.646 V | ff_hot | pce | extracted rectifier and limiter |
 | PCE at typical after extraction (stretch) | at least 45 % | 75.6 % | tt | pce | extracted rectifier and limiter |
-| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.793 V | ss_cold, 10 pF | clamp | extracted rectifier and limiter |
+| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.792 V | ss_cold, 10 pF | clamp | extracted rectifier and limiter |
 | Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 86.1 deg | tt, 100 pF, 500 uA | loop | extracted limiter |
 | Same, switch open (project row) | at least 45 deg | 77.2 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
 | Power-good rising threshold | 1.25 to 1.65 V | 1.489 V | ss_cold | threshold | extracted limiter, schematic comparator |
