@@ -847,6 +847,9 @@ With 3, the VREF error when REFOK rises on the 100 us ramp at ff_hot is
 lower VREC, where the L 6 mirror leaves VREF further from its value at
 1.75 V.
 
+Wake-up and clamp benches on the faster reference
+-------------------------------------------------
+
 On the reference as committed, ``signoff sim wakeup`` raises PGOOD at
 5.13 us (tt), 6.50 us (ss_cold) and 6.70 us (ff_hot), against 6.22, 7.86
 and 7.60 us before, and every wakeup row is met. The aim of 5 us at every
