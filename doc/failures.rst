@@ -739,3 +739,50 @@ loop --corner ff_hot --at cstore=100p --at rout=100k``, extracted limiter).
 Note that the
 same stall would hold a macro whose field delivers only about 15 uA at
 ff_hot, which is far below the -6 dBm of the specification.
+
+Slow hand-over from the onset clamp to the loop
+-----------------------------------------------
+
+After REFOK the onset clamp lets go of the shunt gate, and the loop must lift
+VREC from the onset level to its own. The shunt carries milliamps at 0 dBm,
+so GATE hardly moves and VREC rises as a Miller integrator at the OTA's
+output current into CM1 and CM2. With the input pair in weak inversion the
+approach has a time constant of CM 2 n Ut / (beta I_tail), about 2.9 us at
+tt with the 180 nA that the tail carried. In a scratch copy of the clamp
+deck (tt, 10 pF, PD low, 100 ps step cap, extracted rectifier and limiter)
+REFOK rose at 4.15 us with the 20-cycle mean of VREC at 1.657 V, and the
+mean still rose at 8 mV/us 4.6 us later (287 s of CPU for 9 us of RF). The
+clamp bench waits for the mean to move by under 1 mV/us, so a clamp run at
+tt lasted 13.1 us of RF.
+
+The scratch runs below swapped a modified limiter netlist into that deck,
+with the rectifier still extracted. A limiter-alone loop deck (ideal VREF
+and IBIAS, the loop bench's ten points at each corner) screened each change
+in seconds first.
+
+1. A longer boost window with a fixed current. A 1.4 uA source from PBIAS was
+   added to the tail from the REFOK edge until RAMP turned it off, with the
+   mirror at W = 8 and L = 2. VREC reached 1.720 V 1.25 us after REFOK, but the
+   window ended there and the last 20 mV crept at the plain tail's rate
+   (8 mV/us at 2 us). With a window three times longer and 2.8 uA the mean
+   went flat 3.0 us after REFOK and then rose again at 4 mV/us once the window
+   closed, because the boosted loop settles about 10 mV lower. The boost
+   also stepped the tail at the REFOK edge, which drove VREF 9 % off at the
+   REFOK edge in a scratch startup run at ff_hot (1 us ramp). It was dropped.
+2. A larger shunt copy, bounded by MRL. MR at three and ten times its width,
+   with MRL doubled to about 3 uA, gave a boost of 2 to 3 uA at 0 dBm, but
+   the limiter-alone deck then read no negative feedback at 10 Hz at 1 to
+   10 uA behind 100 kohm and at 100 uA behind 15 kohm. A DC sweep showed the
+   cause. With the inputs held, 1 uA more in the tail moved the regulated
+   VREC by -18 mV, because M2's drain headroom grows with TAIL while M1's
+   stays near MIR, and a wider mirror only cut this to -5 to -8 mV. A
+   GATE-driven boost is therefore local positive feedback at GATE, which the
+   OTA's small output conductance cannot hold.
+3. The same copy with MRK, a W = 2, L = 20 PMOS that sends about 5 % of the
+   boost into MIR, so that a larger tail pulls GATE down a little. The
+   regulated VREC then rises with the shunt current by 5 to 15 mV from 10 uA
+   to 1 mA, and the limiter-alone deck gives a phase margin at every point of
+   every corner. With the mirror at W = 16 and L = 4 the tail stepped faster
+   than MIR could follow, GATE was kicked up, and the mean dipped by 12 mV/us
+   1 us after REFOK, where the clamp bench would have stopped. With the mirror
+   at W = 8 and L = 2 the rise is monotonic.

@@ -177,16 +177,16 @@ lassign [row $rowa n VSS {
     {nfet_01v8 0.5 4 1 VSS IBIAS PBIAS}
     {nfet_01v8 0.5 4 1 VSS IBIAS IBIAS}
     {nfet_01v8 0.5 4 1 VSS VSS VSS}
-    {nfet_01v8_lvt 1 4 1 VSS VSS VSS}
-    {nfet_01v8_lvt 1 4 1 FLOOR MIR MIR}
-    {nfet_01v8_lvt 1 4 1 FLOOR MIR GATE}
-    {nfet_01v8_lvt 1 4 1 FLOOR MIR GATE}
-    {nfet_01v8_lvt 1 4 1 FLOOR MIR MIR}
-    {nfet_01v8_lvt 1 4 1 VSS VSS VSS}
+    {nfet_01v8_lvt 4 2 1 VSS VSS VSS}
+    {nfet_01v8_lvt 4 2 1 FLOOR MIR MIR}
+    {nfet_01v8_lvt 4 2 1 FLOOR MIR GATE}
+    {nfet_01v8_lvt 4 2 1 FLOOR MIR GATE}
+    {nfet_01v8_lvt 4 2 1 FLOOR MIR MIR}
+    {nfet_01v8_lvt 4 2 1 VSS VSS VSS}
     {nfet_01v8_lvt 0.5 4 1 VSS REFOKB GATE}
     {nfet_01v8 0.42 0.15 1 VSS REFOK REFOKB}
-    {nfet_01v8 0.42 0.7 1 VSS GATE BOOSTL}
-    {nfet_01v8 5 4 2 BOOSTL IBIAS BOOSTN}
+    {nfet_01v8 4.2 0.7 1 VSS GATE BOOSTL}
+    {nfet_01v8 5 4 4 BOOSTL IBIAS BOOSTN}
     {nfet_01v8 0.42 0.15 1 BOOSTN RAMP BOOST}
     {nfet_01v8 0.42 0.15 1 VSS REFOKB RAMP}
     {nfet_01v8 5 2.5 1 VSS RAMP VSS}
@@ -206,9 +206,9 @@ lappend entries {nfet_01v8 50 0.35 1 VSS VSS VSS}
 lassign [row $rowb n VSS $entries 1.6 1] bottom_b top_b right_b
 
 # Bias, onset and boost PMOS in one well on VREC, MT split around MZ
-# The row sits 10 um up, so its nine source and drain tracks clear the
+# The row sits 11 um up, so its ten source and drain tracks clear the
 # shunt row's gate tracks.
-set rowc [expr {$top_b + 10.0}]
+set rowc [expr {$top_b + 11.0}]
 lassign [row $rowc p VREC {
     {pfet_01v8 1 2 1 VREC VREC VREC}
     {pfet_01v8 1 2 1 VREC PBIAS TAIL}
@@ -219,8 +219,9 @@ lassign [row $rowc p VREC {
     {pfet_01v8 4 0.15 1 VREC REFOK ONSET}
     {pfet_01v8 4 0.23 1 ONSET GATE GATE}
     {pfet_01v8 4 0.23 1 ONSET GATE GATE}
-    {pfet_01v8 2 2 1 VREC BOOST BOOST}
-    {pfet_01v8 2 2 1 VREC BOOST TAIL}
+    {pfet_01v8 2 2 2 VREC BOOST BOOST}
+    {pfet_01v8 2 2 2 VREC BOOST TAIL}
+    {pfet_01v8 2 20 1 VREC BOOST MIR}
     {pfet_01v8 1 2 1 VREC PBIAS RAMPS}
     {pfet_01v8 0.42 0.15 1 RAMPS REFOKB RAMP}
 }] bottom_c top_c right_c
@@ -228,12 +229,12 @@ lassign [row $rowc p VREC {
 # Input pair in its own well on TAIL, common-centroid between dummies
 set rowd [expr {$top_c + 8.0}]
 lassign [row $rowd p TAIL {
-    {pfet_01v8_lvt 2 2 1 TAIL TAIL TAIL}
-    {pfet_01v8_lvt 2 2 1 TAIL TAP MIR}
-    {pfet_01v8_lvt 2 2 1 TAIL VREF GATE}
-    {pfet_01v8_lvt 2 2 1 TAIL VREF GATE}
-    {pfet_01v8_lvt 2 2 1 TAIL TAP MIR}
-    {pfet_01v8_lvt 2 2 1 TAIL TAIL TAIL}
+    {pfet_01v8_lvt 4 2 1 TAIL TAIL TAIL}
+    {pfet_01v8_lvt 4 2 1 TAIL TAP MIR}
+    {pfet_01v8_lvt 4 2 1 TAIL VREF GATE}
+    {pfet_01v8_lvt 4 2 1 TAIL VREF GATE}
+    {pfet_01v8_lvt 4 2 1 TAIL TAP MIR}
+    {pfet_01v8_lvt 4 2 1 TAIL TAIL TAIL}
 }] bottom_d top_d right_d
 
 # Channel under the divider and the capacitors

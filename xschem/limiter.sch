@@ -90,7 +90,7 @@ T {tail, twice MZ: 100 nA} 60 -60 0 0 0.2 0.2 {}
 T {Five-transistor OTA} 280 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=M1
 L=2
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,10 +106,10 @@ C {devices/lab_pin.sym} 320 -130 0 1 {name=l17 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l18 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l19 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l20 sig_type=std_logic lab=TAP}
-T {lvt pair in its own well, so MT keeps headroom at 1.5 V} 260 -60 0 0 0.2 0.2 {}
+T {lvt pair in its own well, so MT keeps headroom at 1.5 V; W 8 keeps its gm/I up with 3 uA of boost in the tail} 260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -100 0 0 {name=M2
 L=2
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -127,8 +127,8 @@ C {devices/lab_pin.sym} 480 -100 0 1 {name=l23 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 440 -100 0 0 {name=l24 sig_type=std_logic lab=VREF}
 T {VREF side drives the shunt gate} 420 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 60 0 0 {name=M3
-L=4
-W=2
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,10 +144,10 @@ C {devices/lab_pin.sym} 320 30 0 1 {name=l25 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 320 90 0 1 {name=l26 sig_type=std_logic lab=FLOOR}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 60 0 0 {name=l28 sig_type=std_logic lab=MIR}
-T {long lvt mirror, sources on FLOOR} 260 100 0 0 0.2 0.2 {}
+T {lvt mirror, sources on FLOOR; W 8 keeps MIR low enough that M1 stays saturated with 3 uA in the tail} 260 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 60 0 0 {name=M4
-L=4
-W=2
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -555,7 +555,7 @@ C {devices/lab_pin.sym} 560 450 0 1 {name=l125 sig_type=std_logic lab=VSS}
 T {Tail boost, active once REFOK is high} 1160 600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 700 0 0 {name=MR
 L=0.7
-W=0.42
+W=4.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -571,7 +571,7 @@ C {devices/lab_pin.sym} 1200 670 0 1 {name=l128 sig_type=std_logic lab=BOOSTL}
 C {devices/lab_pin.sym} 1200 730 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 700 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 700 0 0 {name=l131 sig_type=std_logic lab=GATE}
-T {shunt copy, about 1/1000 of its current; a copy of 1/200 or more made the loop read as positive feedback at 100 uA} 1140 740 0 0 0.2 0.2 {}
+T {shunt copy, about 1/100 of its current, so the tail reaches the MRL limit during the hand-over at 0 dBm} 1140 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 700 0 0 {name=MRS
 L=0.15
 W=0.42
@@ -593,8 +593,8 @@ C {devices/lab_pin.sym} 1320 700 0 0 {name=l135 sig_type=std_logic lab=RAMP}
 T {off until REFOK, so the onset clamp sees the plain tail} 1300 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 700 0 0 {name=MRD
 L=2
-W=2
-nf=1
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -612,8 +612,8 @@ C {devices/lab_pin.sym} 1480 700 0 0 {name=l139 sig_type=std_logic lab=BOOST}
 T {boost diode} 1460 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 700 0 0 {name=MRT
 L=2
-W=2
-nf=1
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -628,14 +628,33 @@ C {devices/lab_pin.sym} 1680 670 0 1 {name=l140 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 1680 730 0 1 {name=l141 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1680 700 0 1 {name=l142 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 1640 700 0 0 {name=l143 sig_type=std_logic lab=BOOST}
-T {adds the shunt copy to the tail, so the loop speeds up as the field rises and hands over from the onset clamp within a microsecond} 1620 740 0 0 0.2 0.2 {}
+T {adds the shunt copy to the tail, so the loop speeds up as the field rises} 1620 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 700 0 0 {name=MRK
+L=20
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1840 670 0 1 {name=l220 sig_type=std_logic lab=VREC}
+C {devices/lab_pin.sym} 1840 730 0 1 {name=l221 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 1840 700 0 1 {name=l222 sig_type=std_logic lab=VREC}
+C {devices/lab_pin.sym} 1800 700 0 0 {name=l223 sig_type=std_logic lab=BOOST}
+T {about 5 % of the boost into MIR, so a larger tail pulls GATE down a little; without it the tail raised GATE, a larger copy fed GATE back into itself, and the loop gain no longer read as negative feedback at 10 Hz} 1780 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -100 0 0 {name=CM2 model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -130 0 1 {name=l144 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 1980 -70 0 1 {name=l145 sig_type=std_logic lab=VREC}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 880 0 0 {name=MRL
 L=4
-W=10
-nf=2
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -650,7 +669,7 @@ C {devices/lab_pin.sym} 1200 850 0 1 {name=l146 sig_type=std_logic lab=BOOSTN}
 C {devices/lab_pin.sym} 1200 910 0 1 {name=l147 sig_type=std_logic lab=BOOSTL}
 C {devices/lab_pin.sym} 1200 880 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 880 0 0 {name=l149 sig_type=std_logic lab=IBIAS}
-T {boost limit, ten times MB: at most 1 uA, because an unbounded boost latched GATE near 1.2 V with the input pair in triode (tens of uA in the tail)} 1140 920 0 0 0.2 0.2 {}
+T {boost limit, twenty times MB: at most 3 uA, because an unbounded boost latched GATE near 1.2 V with the input pair in triode (tens of uA in the tail)} 1140 920 0 0 0.2 0.2 {}
 T {Boost ramp, so the tail does not step at the REFOK edge} 1160 1000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 1100 0 0 {name=MCS
 L=2
