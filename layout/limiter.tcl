@@ -185,7 +185,7 @@ lassign [row $rowa n VSS {
     {nfet_01v8_lvt 4 2 1 VSS VSS VSS}
     {nfet_01v8_lvt 0.5 4 1 VSS REFOKB GATE}
     {nfet_01v8 0.42 0.15 1 VSS REFOK REFOKB}
-    {nfet_01v8 4.2 0.7 1 VSS GATE BOOSTL}
+    {nfet_01v8 0.84 0.7 1 VSS GATE BOOSTL}
     {nfet_01v8 5 4 4 BOOSTL IBIAS BOOSTN}
     {nfet_01v8 0.42 0.15 1 BOOSTN RAMP BOOST}
     {nfet_01v8 0.42 0.15 1 VSS REFOKB RAMP}

@@ -555,7 +555,7 @@ C {devices/lab_pin.sym} 560 450 0 1 {name=l125 sig_type=std_logic lab=VSS}
 T {Tail boost, active once REFOK is high} 1160 600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 700 0 0 {name=MR
 L=0.7
-W=4.2
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -571,7 +571,7 @@ C {devices/lab_pin.sym} 1200 670 0 1 {name=l128 sig_type=std_logic lab=BOOSTL}
 C {devices/lab_pin.sym} 1200 730 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 700 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 700 0 0 {name=l131 sig_type=std_logic lab=GATE}
-T {shunt copy, about 1/100 of its current, so the tail reaches the MRL limit during the hand-over at 0 dBm} 1140 740 0 0 0.2 0.2 {}
+T {shunt copy, about 1/500 of its current; at ten times this size the copy of the onset-level shunt current kicked VREF 1 % off when RAMP let it in, 1.5 us after REFOK} 1140 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 700 0 0 {name=MRS
 L=0.15
 W=0.42
