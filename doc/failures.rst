@@ -786,3 +786,34 @@ in seconds first.
    than MIR could follow, GATE was kicked up, and the mean dipped by 12 mV/us
    1 us after REFOK, where the clamp bench would have stopped. With the mirror
    at W = 8 and L = 2 the rise is monotonic.
+4. The copy of step 3 at ten times MR's old width, with the input pair at
+   W = 8. In the scratch clamp deck (schematic limiter, extracted rectifier)
+   the mean settled 2.25 us after REFOK at tt and 2.75 us at ff_hot (VREC
+   1.756 V and 1.771 V), against 13 us before. After extraction ``signoff sim
+   clamp`` at tt (10 pF, PD low, 100 ps cap) ended 3.25 us after REFOK at
+   1.7545 V for 277 s of CPU, because the extracted RAMP lets the boost in
+   about 1.2 us after REFOK. The loop bench gave 81.4 deg (limiter_stability)
+   and 75.6 deg (switch open) at tt, and 81.6 to 106 deg at the twelve
+   ss_cold and ten ff_hot points that ran, the wakeup bench gave PGOOD at
+   6.64 us and 1.506 V (ff_hot) and 7.78 us and 1.633 V (ss_cold), and the
+   quiescent current at tt stayed at 1.270 uA. But the startup bench on a
+   1 us ramp settled in 5.04 us at tt against 5 us (3.11 us before), and the
+   dip bench's VREF error at ff_hot grew from 0.22 % to 0.85 %. With no field
+   the onset clamp still holds the shunt gate up when RAMP lets the boost in,
+   1.5 us after REFOK, so a large copy steps the tail by several hundred nA
+   and kicks VREF 1.1 % high through the input pair. Scratch builds showed
+   that the pair width, MRK, the MRD and MRT size and the MRL limit do not
+   change this, and that MR alone does (W = 0.42: 3.17 us and 0.30 %; W = 1.68:
+   4.97 us and 0.55 %; a slower lvt boost switch MRS at L = 8: 5.27 us).
+
+The limiter now keeps steps 3 and 4 with MR at twice its old width
+(W = 0.84, L = 0.7). The startup bench then settles in 3.17 us (tt), 3.55 us
+(ss_cold) and 3.64 us (ff_hot) on a 1 us ramp, the dip bench's VREF error is
+at most 0.45 % (ff_hot), and ``signoff sim clamp`` (10 pF, PD low, 100 ps
+cap, extracted rectifier and limiter) ends 7.0 us after REFOK at tt
+(1.7601 V, 402 s of CPU) and 6.3 us after REFOK at ff_hot (1.7801 V, 348 s),
+against about 9 and 10 us before. The loop bench gives at least 84.0 deg
+(limiter_stability) and 76.4 deg (switch open) at every corner. That is still over the 3 minutes of the
+budget. A faster hand-over needs a boost that does not kick VREF, for
+example one that waits for the shunt gate to leave the onset level, or a
+reference whose output holds against the input pair's gate charge.

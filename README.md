@@ -40,30 +40,30 @@ cells are not drawn. The worst value over the corners and cases is given.
 | VREC, same load | at least 1.1 V | 1.646 V | ff_hot | pce | extracted rectifier and limiter |
 | PCE at typical after extraction (stretch) | at least 45 % | 75.6 % | tt | pce | extracted rectifier and limiter |
 | VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.793 V | ss_cold, 10 pF | clamp | extracted rectifier and limiter |
-| Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 86.1 deg | tt, 100 pF, 500 uA | loop | extracted limiter |
-| Same, switch open (project row) | at least 45 deg | 77.2 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
+| Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 84.0 deg | tt, 100 pF, 500 uA | loop | extracted limiter |
+| Same, switch open (project row) | at least 45 deg | 76.4 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
 | Power-good rising threshold | 1.25 to 1.65 V | 1.488 V | ss_cold | threshold | extracted limiter, schematic comparator |
 | Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.620 V | ss_cold | threshold | same |
 | Hysteresis | at least 50 mV | 146 mV | ff_hot | threshold | same |
 | Hysteresis, 3 sigma | at least 50 mV | 139 mV | ff_hot | threshold | same |
 | Falling threshold (project row) | at least 1.2 V | 1.320 V | tt | threshold | same |
 | Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.208 V | ss_cold | threshold | same |
-| Reference settling to 1 % | at most 5 us | 4.49 us | ss_cold, 1 us ramp | startup | schematic reference, extracted limiter |
-| VREF error when REFOK rises (project row) | at most 1 % | 0.42 % | ff_hot, 100 us ramp | startup | same |
+| Reference settling to 1 % | at most 5 us | 3.64 us | ff_hot, 1 us ramp | startup | schematic reference, extracted limiter |
+| VREF error when REFOK rises (project row) | at most 1 % | 0.53 % | tt, 1 us ramp | startup | same |
 | Enabled quiescent current at 1.5 V | at most 2 uA | 1.27 uA | tt | idle | extracted limiter |
 | Power-down current, 70 C (stretch) | at most 100 nA | 1495 nA, missed | ff_hot | idle | extracted limiter |
 | PGOOD after a -6 dBm onset, 100 pF, tt | at most 8 us | 6.22 us | tt | wakeup | extracted rectifier and limiter |
-| PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 7.86 us | ss_cold | wakeup | same |
+| PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 7.81 us | ss_cold | wakeup | same |
 | VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.527 to 1.680 V | ff_hot, ss_cold | wakeup | same |
 | VREC when PGOOD rises (project row) | 1.25 to 1.65 V | 1.633 V | ss_cold | wakeup | same |
 | PGOOD edges at wake-up (project row) | exactly 1 | 1 | every corner | wakeup | same |
 | VOUT when PGOOD falls (project row) | at least 1.1 V | 1.229 V | tt, 20 pF | brownout | extracted limiter |
 | PGOOD edges with PD open, PD from VOUT (project rows) | exactly 1, exactly 2 | 1, 2 | every corner | pdmodes | extracted limiter |
-| VREC with PD open or driven (project row) | at most 1.95 V | 1.757 V | ss_cold | pdmodes | extracted limiter |
-| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.887 V | tt, 100 pF | clampstep | extracted rectifier and limiter |
+| VREC with PD open or driven (project row) | at most 1.95 V | 1.777 V | ff_hot | pdmodes | extracted limiter |
+| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.893 V | tt, 100 pF | clampstep | extracted rectifier and limiter |
 | PGOOD edges between the thresholds (project row) | exactly 0 | 0 | every corner | pgstart | extracted limiter |
 | PGOOD edges after a dip to 0.45 V, REFOK restarts (project rows) | exactly 1 each | 1, 1 | every corner | dip | extracted limiter |
-| VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.22 % | ff_hot, 1 us recovery | dip | extracted limiter |
+| VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.45 % | ff_hot, 1 us recovery | dip | extracted limiter |
 | PGOOD edges after a step 30 mV under and over VRISE (project rows) | exactly 0, exactly 1 | 0, 1 | every corner | pgstep | extracted limiter |
 
 The model rows (wake-up time on the model at every corner, and model PCE
@@ -157,13 +157,16 @@ VREC near 1.63 V at ss_cold and 1.32 V at ff_hot (extracted limiter), under
 the 1.65 V at which PGOOD may rise at the latest. REFOK releases it and the
 loop takes over. The OTA's tail sets how fast VREC then climbs from the
 onset level through the Miller capacitor, about 0.06 V/us in the same
-ff_hot run. Once REFOK is high, a small copy of
-the shunt current is added to the OTA's tail, so the loop speeds up as the
-field rises. The copy is switched in by a gate that one bias unit charges,
-so it comes in about 0.7 us after REFOK, because a tail that stepped at the
-REFOK edge kicked VREF through the input pair. The copy passes a device
-biased from IBIAS, which caps it near 1 uA so that the input pair always
-keeps its gain.
+ff_hot run. Once REFOK is high, a copy of
+the shunt current (about 1/500) is added to the OTA's tail, so the loop
+speeds up as the field rises. The copy is switched in by a gate that one bias
+unit charges, so it comes in about 0.7 us after REFOK, because a tail that
+stepped at the REFOK edge kicked VREF through the input pair. The copy passes
+a device biased from IBIAS, which caps it near 3 uA so that the input pair
+always keeps its gain. A larger tail raises the OTA's output at fixed inputs,
+so a copy driven from the shunt gate would feed that gate back into itself.
+A small PMOS (MRK) therefore sends about 5 % of the boost into the mirror,
+which turns that local feedback negative.
 
 The power-good cell divides VREC with three long resistors into a rising
 tap (VRISE = 2.42 VREF, 1.46 V) and a falling tap (VFALL = 2.25 VREF,
