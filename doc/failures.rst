@@ -813,7 +813,12 @@ at most 0.45 % (ff_hot), and ``signoff sim clamp`` (10 pF, PD low, 100 ps
 cap, extracted rectifier and limiter) ends 7.0 us after REFOK at tt
 (1.7601 V, 402 s of CPU) and 6.3 us after REFOK at ff_hot (1.7801 V, 348 s),
 against about 9 and 10 us before. The loop bench gives at least 84.0 deg
-(limiter_stability) and 76.4 deg (switch open) at every corner. That is still over the 3 minutes of the
+(limiter_stability) and 76.4 deg (switch open) at every corner. The
+wakeup bench gives PGOOD at 6.19 us (tt), 7.81 us (ss_cold, VREC 1.633 V)
+and 7.13 us (ff_hot). At ss_cold the clamp run still ends 0.75 us after
+REFOK, because VREC falls from the onset level (1.7905 V on 10 pF). The boost
+comes in after that, and in a scratch run with the schematic limiter its VREF
+kick lifted the mean again by about 8 mV, to 1.780 V, under the onset peak. That is still over the 3 minutes of the
 budget. A faster hand-over needs a boost that does not kick VREF, for
 example one that waits for the shunt gate to leave the onset level, or a
 reference whose output holds against the input pair's gate charge.

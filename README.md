@@ -52,7 +52,7 @@ cells are not drawn. The worst value over the corners and cases is given.
 | VREF error when REFOK rises (project row) | at most 1 % | 0.53 % | tt, 1 us ramp | startup | same |
 | Enabled quiescent current at 1.5 V | at most 2 uA | 1.27 uA | tt | idle | extracted limiter |
 | Power-down current, 70 C (stretch) | at most 100 nA | 1495 nA, missed | ff_hot | idle | extracted limiter |
-| PGOOD after a -6 dBm onset, 100 pF, tt | at most 8 us | 6.22 us | tt | wakeup | extracted rectifier and limiter |
+| PGOOD after a -6 dBm onset, 100 pF, tt | at most 8 us | 6.19 us | tt | wakeup | extracted rectifier and limiter |
 | PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 7.81 us | ss_cold | wakeup | same |
 | VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.527 to 1.680 V | ff_hot, ss_cold | wakeup | same |
 | VREC when PGOOD rises (project row) | 1.25 to 1.65 V | 1.633 V | ss_cold | wakeup | same |
