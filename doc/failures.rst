@@ -817,8 +817,9 @@ against about 9 and 10 us before. The loop bench gives at least 84.0 deg
 wakeup bench gives PGOOD at 6.19 us (tt), 7.81 us (ss_cold, VREC 1.633 V)
 and 7.13 us (ff_hot). At ss_cold the clamp run still ends 0.75 us after
 REFOK, because VREC falls from the onset level (1.7905 V on 10 pF). The boost
-comes in after that, and in a scratch run with the schematic limiter its VREF
-kick lifted the mean again by about 8 mV, to 1.780 V, under the onset peak. That is still over the 3 minutes of the
+comes in after that, and in a scratch run with the ten-times copy (schematic
+limiter) its VREF kick lifted the mean again by about 8 mV, to 1.780 V,
+under the onset peak. This was not rerun with the final copy. That is still over the 3 minutes of the
 budget. A faster hand-over needs a boost that does not kick VREF, for
 example one that waits for the shunt gate to leave the onset level, or a
 reference whose output holds against the input pair's gate charge.
