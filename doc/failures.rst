@@ -881,3 +881,109 @@ The clamp bench at ss_cold gives 1.792 V on 10 pF and 1.787 V on 100 pF
 (``signoff sim clamp --corner ss_cold``), against 1.793 V before. Its runs
 now end 4.2 to 4.4 us after onset and take about 384 s of CPU each, still
 over the 3 minute budget. The clamp bench was not rerun at tt and ff_hot.
+Slow hand-over from the onset clamp to the loop
+-----------------------------------------------
+
+After REFOK the onset clamp lets go of the shunt gate, and the loop must lift
+VREC from the onset level to its own. The shunt carries milliamps at 0 dBm,
+so GATE hardly moves and VREC rises as a Miller integrator at the OTA's
+output current into CM1 and CM2. With the input pair in weak inversion the
+approach has a time constant of CM 2 n Ut / (beta I_tail), about 2.9 us at
+tt with the 180 nA that the tail carried. In a scratch copy of the clamp
+deck (tt, 10 pF, PD low, 100 ps step cap, extracted rectifier and limiter)
+REFOK rose at 4.15 us with the 20-cycle mean of VREC at 1.657 V, and the
+mean still rose at 8 mV/us 4.6 us later (287 s of CPU for 9 us of RF). The
+clamp bench waits for the mean to move by under 1 mV/us, so a clamp run at
+tt lasted 13.1 us of RF.
+
+The scratch runs below swapped a modified limiter netlist into that deck,
+with the rectifier still extracted. A limiter-alone loop deck (ideal VREF
+and IBIAS, the loop bench's ten points at each corner) screened each change
+in seconds first.
+
+1. A longer boost window with a fixed current. A 1.4 uA source from PBIAS was
+   added to the tail from the REFOK edge until RAMP turned it off, with the
+   mirror at W = 8 and L = 2. VREC reached 1.720 V 1.25 us after REFOK, but the
+   window ended there and the last 20 mV crept at the plain tail's rate
+   (8 mV/us at 2 us). With a window three times longer and 2.8 uA the mean
+   went flat 3.0 us after REFOK and then rose again at 4 mV/us once the window
+   closed, because the boosted loop settles about 10 mV lower. The boost
+   also stepped the tail at the REFOK edge, which drove VREF 9 % off at the
+   REFOK edge in a scratch startup run at ff_hot (1 us ramp). It was dropped.
+2. A larger shunt copy, bounded by MRL. MR at three and ten times its width,
+   with MRL doubled to about 3 uA, gave a boost of 2 to 3 uA at 0 dBm, but
+   the limiter-alone deck then read no negative feedback at 10 Hz at 1 to
+   10 uA behind 100 kohm and at 100 uA behind 15 kohm. A DC sweep showed the
+   cause. With the inputs held, 1 uA more in the tail moved the regulated
+   VREC by -18 mV, because M2's drain headroom grows with TAIL while M1's
+   stays near MIR, and a wider mirror only cut this to -5 to -8 mV. A
+   GATE-driven boost is therefore local positive feedback at GATE, which the
+   OTA's small output conductance cannot hold.
+3. The same copy with MRK, a W = 2, L = 20 PMOS that sends about 5 % of the
+   boost into MIR, so that a larger tail pulls GATE down a little. The
+   regulated VREC then rises with the shunt current by 5 to 15 mV from 10 uA
+   to 1 mA, and the limiter-alone deck gives a phase margin at every point of
+   every corner. With the mirror at W = 16 and L = 4 the tail stepped faster
+   than MIR could follow, GATE was kicked up, and the mean dipped by 12 mV/us
+   1 us after REFOK, where the clamp bench would have stopped. With the mirror
+   at W = 8 and L = 2 the rise is monotonic.
+4. The copy of step 3 at ten times MR's old width, with the input pair at
+   W = 8. In the scratch clamp deck (schematic limiter, extracted rectifier)
+   the mean settled 2.25 us after REFOK at tt and 2.75 us at ff_hot (VREC
+   1.756 V and 1.771 V), against 13 us before. After extraction ``signoff sim
+   clamp`` at tt (10 pF, PD low, 100 ps cap) ended 3.25 us after REFOK at
+   1.7545 V for 277 s of CPU, because the extracted RAMP lets the boost in
+   about 1.2 us after REFOK. The loop bench gave 81.4 deg (limiter_stability)
+   and 75.6 deg (switch open) at tt, and 81.6 to 106 deg at the twelve
+   ss_cold and ten ff_hot points that ran, the wakeup bench gave PGOOD at
+   6.64 us and 1.506 V (ff_hot) and 7.78 us and 1.633 V (ss_cold), and the
+   quiescent current at tt stayed at 1.270 uA. But the startup bench on a
+   1 us ramp settled in 5.04 us at tt against 5 us (3.11 us before), and the
+   dip bench's VREF error at ff_hot grew from 0.22 % to 0.85 %. With no field
+   the onset clamp still holds the shunt gate up when RAMP lets the boost in,
+   1.5 us after REFOK, so a large copy steps the tail by several hundred nA
+   and kicks VREF 1.1 % high through the input pair. Scratch builds showed
+   that the pair width, MRK, the MRD and MRT size and the MRL limit do not
+   change this, and that MR alone does (W = 0.42: 3.17 us and 0.30 %; W = 1.68:
+   4.97 us and 0.55 %; a slower lvt boost switch MRS at L = 8: 5.27 us).
+
+The limiter now keeps steps 3 and 4 with MR at twice its old width
+(W = 0.84, L = 0.7). The startup bench then settles in 3.17 us (tt), 3.55 us
+(ss_cold) and 3.64 us (ff_hot) on a 1 us ramp, the dip bench's VREF error is
+at most 0.45 % (ff_hot), and ``signoff sim clamp`` (10 pF, PD low, 100 ps
+cap, extracted rectifier and limiter) ends 7.0 us after REFOK at tt
+(1.7601 V, 402 s of CPU) and 6.3 us after REFOK at ff_hot (1.7801 V, 348 s),
+against about 9 and 10 us before. The loop bench gives at least 84.0 deg
+(limiter_stability) and 76.4 deg (switch open) at every corner. The
+wakeup bench gives PGOOD at 6.19 us (tt), 7.81 us (ss_cold, VREC 1.633 V)
+and 7.13 us (ff_hot). At ss_cold the clamp run still ends 0.75 us after
+REFOK, because VREC falls from the onset level (1.7905 V on 10 pF). The boost
+comes in after that, and in a scratch run with the ten-times copy (schematic
+limiter) its VREF kick lifted the mean again by about 8 mV, to 1.780 V,
+under the onset peak. This was not rerun with the final copy. That is still over the 3 minutes of the
+budget. A faster hand-over needs a boost that does not kick VREF, for
+example one that waits for the shunt gate to leave the onset level, or a
+reference whose output holds against the input pair's gate charge.
+
+Clamp and wakeup runs over their CPU budget
+-------------------------------------------
+
+A clamp run at tt (10 pF, PD low) took 1012 s of CPU on one core
+(``signoff sim clamp --corner tt -j 1``, extracted rectifier and limiter).
+REFOK rose 4.2 us after onset, and the loop then lifted the 20-cycle mean of
+VREC from 1.656 V to 1.741 V over the next 9 us. The shunt gate hardly moves
+during that climb, because the shunt still carries milliamps, so VREC rises
+as a Miller integrator at the OTA's net output current into CM1 and CM2.
+With the input pair in weak inversion the approach is exponential, with a
+time constant of about C_M 2 n U_T / (beta I_tail), or 2.4 to 2.9 us.
+
+A scratch copy of the same deck, run for its first 0.2 us, spent 11.9 s of
+CPU, 73 % of it loading the matrix. With every res_xhigh_po replaced by a
+linear resistor, which was done for this profile only, it took 6.5 s. The
+macro has 46 of these resistors, and 35 of them are the limiter divider's
+equal units, which its 23 to 12 ratio needs. KLU in place of the default
+solver saved 5 % over 1 us, and Gear integration cost 50 % more.
+
+The bench's step cap was raised from 30 ps to 100 ps. The tt run then gave a
+peak of 1.7457 V against 1.7447 V and 0.60 dBm delivered against 0.72 dBm,
+for 499 s of CPU, still over the budget.

@@ -166,13 +166,16 @@ VREC near 1.63 V at ss_cold and 1.32 V at ff_hot (extracted limiter), under
 the 1.65 V at which PGOOD may rise at the latest. REFOK releases it and the
 loop takes over. The OTA's tail sets how fast VREC then climbs from the
 onset level through the Miller capacitor, about 0.06 V/us in the same
-ff_hot run. Once REFOK is high, a small copy of
-the shunt current is added to the OTA's tail, so the loop speeds up as the
-field rises. The copy is switched in by a gate that one bias unit charges,
-so it comes in about 0.7 us after REFOK, because a tail that stepped at the
-REFOK edge kicked VREF through the input pair. The copy passes a device
-biased from IBIAS, which caps it near 1 uA so that the input pair always
-keeps its gain.
+ff_hot run. Once REFOK is high, a copy of
+the shunt current (about 1/500) is added to the OTA's tail, so the loop
+speeds up as the field rises. The copy is switched in by a gate that one bias
+unit charges, so it comes in about 0.7 us after REFOK, because a tail that
+stepped at the REFOK edge kicked VREF through the input pair. The copy passes
+a device biased from IBIAS, which caps it near 3 uA so that the input pair
+always keeps its gain. A larger tail raises the OTA's output at fixed inputs,
+so a copy driven from the shunt gate would feed that gate back into itself.
+A small PMOS (MRK) therefore sends about 5 % of the boost into the mirror,
+which turns that local feedback negative.
 
 The power-good cell divides VREC with three long resistors into a rising
 tap (VRISE = 2.42 VREF, 1.46 V) and a falling tap (VFALL = 2.25 VREF,
