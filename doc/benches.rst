@@ -24,10 +24,11 @@ comparator and load switch from their schematics.
        with the step capped at 30 ps
    * - clamp
      - 4
-     - 499 s (tt, 10 pF, PD low), extracted, over the budget
+     - 418 s (tt, 10 pF, PD low), extracted, over the budget
      - RF from onset at a 100 ps step cap until VREC stops rising, at least
-       0.75 us and at most 15 us after REFOK; at tt and ff_hot the loop
-       lifts VREC from the onset-clamp level to its own at the OTA's slew
+       0.75 us and at most 15 us after REFOK; at tt REFOK rises at 2.7 us
+       and the loop needs another 7.2 us to lift VREC from the onset-clamp
+       level to within 1 mV/us of its own
    * - loop
      - 20
      - 39 s (tt), 44 s (ss_cold), 46 s (ff_hot), extracted limiter
@@ -50,9 +51,10 @@ comparator and load switch from their schematics.
        run at tt)
    * - wakeup
      - 1
-     - 217 s (tt), 275 s (ss_cold), 248 s (ff_hot), over the budget
+     - 285 s (ss_cold); 217 s (tt) and 248 s (ff_hot) before the larger
+       tail boost; over the budget
      - RF from onset at a 1 ns step until 1.5 us after PGOOD rises; PGOOD
-       rises at 5.1 us (tt), 6.5 us (ss_cold) and 6.7 us (ff_hot); the RF
+       rises at 5.1 us (tt) and 6.4 us (ss_cold); the RF
        is simulated on the extracted rectifier and limiter
    * - clampstep
      - 2
@@ -97,7 +99,10 @@ with a 30 ps cap gave a peak of 1.7447 V against 1.7457 V and 0.72 dBm
 delivered against 0.60 dBm, for 1012 s of CPU against 499 s (``signoff sim
 clamp --corner tt -j 1``, extracted rectifier and limiter). Both runs end
 about 13 us after onset, 9 us of it after REFOK, because the loop lifts VREC
-from the onset-clamp level slowly.
+from the onset-clamp level slowly. On the present design, with the faster
+reference and the larger tail boost, the tt run takes 418 s and ends at
+10 us, 7.2 us after REFOK (``signoff sim clamp --corner tt -j 1``, beside
+other runs).
 
 The wakeup bench caps its step at 1 ns. A scratch copy of the tt deck with
 a 30 ps cap, the pce bench's, gave PGOOD at 5.975 us against 6.151 us and

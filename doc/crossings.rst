@@ -183,6 +183,42 @@ capacitors, the operating point is found (VREC 1.680 V, shunt 1.009 uA) but
 the loop gain stays under 0 dB, so there is no crossover to read a margin
 at. Neither case was traced further.
 
+Rerun on the faster reference and the larger tail boost
+-------------------------------------------------------
+
+After the reference was made faster and the limiter's tail boost larger,
+three benches were run again at the crossings where they had missed or
+where the old boost had latched, with ``signoff sim`` on the crossings
+configuration. The rest of ``make crossings`` was not rerun.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 60
+
+   * - Bench
+     - Crossings
+     - Result
+   * - loop
+     - ff_cold, ss_hot
+     - every point gives a margin, 84.5 to 108.8 deg at ff_cold (which had
+       no figure at 100 uA before) and 84.8 to 106.7 deg at ss_hot
+   * - loop
+     - ff_high_passives
+     - 87.2 to 120.9 deg, and no figure at 1 uA on either capacitor,
+       because the loop gain stays under 0 dB, as before
+   * - pce
+     - ff_cold, ss_hot, ff_high_passives
+     - 75.8 % at ff_cold (no figure before), 74.8 % at ss_hot, and no
+       figure at ff_high_passives, where trial 2 lands at -6.13 dBm
+   * - startup
+     - all six
+     - the passive crossings now hold (VREF 0.22 % and 0.09 % off at
+       REFOK on the 1 us ramp, settling in 4.03 and 4.16 us), but at
+       ff_cold REFOK rises with VREF 1.93 % off on the 1 us ramp, and
+       ss_cold_high gives 0.96 %
+
+The ff_cold miss of the reference is new and was not traced.
+
 Earlier runs
 ------------
 

@@ -198,13 +198,15 @@ their extracted layouts.
        enables it at once, and the REFOK timer charges through a resistor,
        so its delay no longer follows the core current. The onset clamp's
        diode is shorter, so at -6 dBm it holds VREC at 1.63 V at ss_cold,
-       under the 1.65 V bound, and the boost comes in sooner after REFOK,
-       which lifts VREC from the lower ff_hot level. PGOOD now comes at
-       6.22 us (tt), 7.86 us (ss_cold) and 7.60 us (ff_hot), with VREC at
-       1.504, 1.633 and 1.484 V (``signoff sim wakeup``, extracted
-       rectifier and limiter). The 5 us aim is missed at every corner,
-       because REFOK waits for VREF to settle after the kick, and at
-       ff_hot VREC then climbs from the onset level at the OTA's slew.
+       under the 1.65 V bound. The reference core runs at twice its first
+       current with shorter PMOS units, so it settles within about 1.5 us
+       of the end of its kick and the REFOK timer is shorter. PGOOD now
+       comes at 5.10 us (tt) and 6.44 us (ss_cold), and between the two
+       at ff_hot, with VREC at 1.497 to 1.633 V (``signoff run``, extracted
+       rectifier and limiter). The 5 us aim is missed at every corner. At
+       ss_cold the core has no headroom until VREC reaches about 1 V near
+       3 us, and at ff_hot the loop still lifts VREC from the onset level
+       after REFOK.
      - wakeup bench, rows ``wakeup_time``, ``function`` and
        ``wakeup_threshold``
    * - R13
@@ -220,9 +222,11 @@ their extracted layouts.
        cell height and a tail boost that stepped in with REFOK. The trunks
        now run only between their own tracks, VREF sits beside VSS alone,
        and the boost ramps in, coming in about 0.7 us after REFOK. VREF
-       is now within 0.42 % at the REFOK edge on both ramps and within
-       0.22 % at the new PGOOD edge after a dip (``signoff sim startup``
-       and ``dip`` at the three corners, extracted limiter).
+       is now within 0.91 % at the REFOK edge on both ramps (ff_hot,
+       100 us ramp, where the faster core's larger line sensitivity leaves
+       VREF 0.9 % under its final value) and within 0.47 % at the new PGOOD
+       edge after a dip (``signoff run`` and ``signoff sim dip`` at the
+       three corners, extracted limiter).
      - startup bench, row ``refok_settled``; dip bench, rows
        ``dip_single_edge``, ``dip_refok_restart`` and ``dip_vref_settled``
    * - R14
@@ -260,10 +264,11 @@ their extracted layouts.
      - bench blind spot
      - The clamp bench runs until the 20-cycle mean of VREC moves by less
        than 1 mV/us, and the measurement refuses a waveform that is still
-       rising or too short to judge. A run now takes about 500 s
-       (ss_cold) to 1100 s (tt) on the extracted cells, over the 3-minute
-       budget, because the RF is simulated from onset and the loop lifts
-       VREC from the onset-clamp level at the OTA's slew.
+       rising or too short to judge. The step cap is 100 ps, the
+       reference settles sooner and the loop's tail boost is larger, but a
+       run at tt still takes 418 s of CPU on the extracted cells, over the
+       3-minute budget, because the loop needs about 7 us after REFOK to
+       bring VREC within 1 mV/us of its level.
      - clamp bench, row ``clamp``; measurement tests on the clamp slope
    * - R17
      - The pce bench held its delivered power to nothing, the wakeup bench
@@ -290,6 +295,11 @@ only the mismatch term). The runs with every group on reproduce the sigma
 that ``signoff sim threshold`` prints. They were made with a smaller
 second-stage PMOS in the comparator, since put back, whose all-on sigma of
 VRISE differs from the final design's by 0.1 mV.
+The split was made on the first reference core, with PMOS units of W 1 L 10
+at half the present core current. The present core, with W 1.67 L 6 units,
+was not split again. Its all-on 3-sigma spread of VRISE is 122 mV at tt and
+131 mV at ss_cold (``signoff sim threshold``), against 95 and 103 mV in the
+table.
 
 .. list-table::
    :header-rows: 1

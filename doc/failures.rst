@@ -984,6 +984,40 @@ macro has 46 of these resistors, and 35 of them are the limiter divider's
 equal units, which its 23 to 12 ratio needs. KLU in place of the default
 solver saved 5 % over 1 us, and Gear integration cost 50 % more.
 
-The bench's step cap was raised from 30 ps to 100 ps. The tt run then gave a
-peak of 1.7457 V against 1.7447 V and 0.60 dBm delivered against 0.72 dBm,
-for 499 s of CPU, still over the budget.
+Three changes were made against the budget, and the run is still over it.
+
+1. The bench's step cap was raised from 30 ps to 100 ps. The tt run then
+   gave a peak of 1.7457 V against 1.7447 V and 0.60 dBm delivered against
+   0.72 dBm, for 499 s of CPU.
+2. The limiter's tail boost was made larger, as the entry "Slow hand-over
+   from the onset clamp to the loop" describes.
+   The loop then settled about 6.5 us after REFOK instead of 9 us.
+3. The reference was made faster, as the entry "Reference slow to settle
+   after the start-up kick" describes, so REFOK rises at 2.7 us at tt
+   instead of 4.2 us.
+
+With all three, the tt run (10 pF, PD low) ends 10 us after onset and takes
+418 s of CPU (``signoff sim clamp --corner tt -j 1``, beside other runs), and
+a wakeup run at ss_cold takes 285 s. The run at tt is still set by the
+loop's climb after REFOK (7.2 us). A boost that does not step VREF, so that
+the ten-times shunt copy becomes usable, has not been tried.
+
+Falling threshold under 1.2 V at 3 sigma
+----------------------------------------
+
+The whole sign-off run on the faster reference and the larger tail boost
+gave 1.1959 V for the falling threshold at 3 sigma at ss_cold (30 samples),
+against at least 1.2 V. The same row had given 1.2029 V with the faster
+reference alone. The limiter's new devices change the order of the mismatch
+draws, so the 30 samples were a different draw, and a margin of 3 mV was
+within the scatter of a 30-sample sigma. The nominal VFALL was 1.324 V
+(tt) against a 3-sigma spread of about 125 mV, which the faster core's
+smaller PMOS units had widened.
+
+The divider's hysteresis step RDM is now 70 um (was 100) and the top leg
+RDT 1780 um (was 1750), so VRISE keeps its ratio of 2.42 VREF and VFALL
+rises to 2.30 VREF. CM and CF were scaled with their legs. ``signoff sim
+threshold`` then gives 1.2233 V at 3 sigma at ss_cold and 1.2267 V at tt,
+with the hysteresis at 116 mV (111 mV at 3 sigma, ff_hot) and the rising
+threshold at 3 sigma unchanged at 1.612 V. A step of 85 um was tried first
+and gave 1.2093 V.

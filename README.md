@@ -25,14 +25,12 @@ power-down input with a static pull-down.
 
 ## Results
 
-All figures below come from `signoff sim signoff/ilmrect.toml BENCH --corner
-C`, run once for every bench at the tt, ss_cold and ff_hot corners, which
-gives the same rows and cases as `signoff run`. The rows of the threshold,
-startup, idle, wakeup, brownout, pdmodes, pgstart, dip and pgstep benches
-were taken again on the reference as committed, and so were the clampstep
-bench and the clamp bench at ss_cold. The pce and loop figures, the clamp
-figures at tt and ff_hot and the crossings were taken before the reference
-was made faster and have not been rerun since.
+The figures below come from one `signoff run signoff/ilmrect.toml` (the
+CI sign-off step, run on a fresh clone), except the threshold, brownout,
+pdmodes, pgstep, pgstart and dip rows. Those were taken again with
+`signoff sim signoff/ilmrect.toml BENCH` at the tt, ss_cold and ff_hot
+corners after the power-good divider's hysteresis step was shortened, and
+that change touches no other bench.
 The rectifier and the limiter are simulated from their extracted layouts,
 and the reference, power-good cell and load switch from their schematics, so
 every row that runs RF or the limiter loop (the PCE rows among them) is an
@@ -41,34 +39,34 @@ cells are not drawn. The worst value over the corners and cases is given.
 
 | Row | Specification | Worst figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| PCE, -6 dBm delivered, 15 kohm parallel 10 pF | at least 30 % | 72.8 % | ss_cold | pce | extracted rectifier and limiter |
-| VREC, same load | at least 1.1 V | 1.646 V | ff_hot | pce | extracted rectifier and limiter |
-| PCE at typical after extraction (stretch) | at least 45 % | 75.6 % | tt | pce | extracted rectifier and limiter |
-| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.792 V | ss_cold, 10 pF | clamp | extracted rectifier and limiter |
-| Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 86.1 deg | tt, 100 pF, 500 uA | loop | extracted limiter |
-| Same, switch open (project row) | at least 45 deg | 77.2 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
-| Power-good rising threshold | 1.25 to 1.65 V | 1.489 V | ss_cold | threshold | extracted limiter, schematic comparator |
-| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.633 V | ss_cold | threshold | same |
-| Hysteresis | at least 50 mV | 146 mV | ff_hot | threshold | same |
-| Hysteresis, 3 sigma | at least 50 mV | 138 mV | ff_hot | threshold | same |
-| Falling threshold (project row) | at least 1.2 V | 1.324 V | tt | threshold | same |
-| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.203 V | ss_cold | threshold | same |
-| Reference settling to 1 % | at most 5 us | 4.17 us | ss_cold, 1 us ramp | startup | schematic reference, extracted limiter |
-| VREF error when REFOK rises (project row) | at most 1 % | 0.93 % | ff_hot, 100 us ramp | startup | same |
+| PCE, -6 dBm delivered, 15 kohm parallel 10 pF | at least 30 % | 72.7 % | ss_cold | pce | extracted rectifier and limiter |
+| VREC, same load | at least 1.1 V | 1.644 V | ff_hot | pce | extracted rectifier and limiter |
+| PCE at typical after extraction (stretch) | at least 45 % | 75.5 % | tt | pce | extracted rectifier and limiter |
+| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.789 V | ff_hot, 10 pF | clamp | extracted rectifier and limiter |
+| Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 84.6 deg | tt, 100 pF, 500 uA | loop | extracted limiter |
+| Same, switch open (project row) | at least 45 deg | 76.4 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
+| Power-good rising threshold | 1.25 to 1.65 V | 1.490 V | ss_cold | threshold | extracted limiter, schematic comparator |
+| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.612 V | ss_cold | threshold | same |
+| Hysteresis | at least 50 mV | 116 mV | ff_hot | threshold | same |
+| Hysteresis, 3 sigma | at least 50 mV | 111 mV | ff_hot | threshold | same |
+| Falling threshold (project row) | at least 1.2 V | 1.354 V | tt | threshold | same |
+| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.223 V | ss_cold | threshold | same |
+| Reference settling to 1 % | at most 5 us | 4.03 us | ss_cold, 1 us ramp | startup | schematic reference, extracted limiter |
+| VREF error when REFOK rises (project row) | at most 1 % | 0.91 % | ff_hot, 100 us ramp | startup | same |
 | Enabled quiescent current at 1.5 V | at most 2 uA | 1.46 uA | tt | idle | extracted limiter |
-| Power-down current, 70 C (stretch) | at most 100 nA | 1759 nA, missed | ff_hot | idle | extracted limiter |
-| PGOOD after a -6 dBm onset, 100 pF, tt | at most 8 us | 5.13 us | tt | wakeup | extracted rectifier and limiter |
-| PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 6.70 us | ff_hot | wakeup | same |
-| VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.535 to 1.679 V | ff_hot, ss_cold | wakeup | same |
+| Power-down current, 70 C (stretch) | at most 100 nA | 1754 nA, missed | ff_hot | idle | extracted limiter |
+| PGOOD after a -6 dBm onset, 100 pF, tt | at most 8 us | 5.10 us | tt | wakeup | extracted rectifier and limiter |
+| PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 6.44 us | ss_cold | wakeup | same |
+| VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.547 to 1.678 V | every corner | wakeup | same |
 | VREC when PGOOD rises (project row) | 1.25 to 1.65 V | 1.633 V | ss_cold | wakeup | same |
 | PGOOD edges at wake-up (project row) | exactly 1 | 1 | every corner | wakeup | same |
-| VOUT when PGOOD falls (project row) | at least 1.1 V | 1.234 V | tt, 20 pF | brownout | extracted limiter |
+| VOUT when PGOOD falls (project row) | at least 1.1 V | 1.260 V | tt, 20 pF | brownout | extracted limiter |
 | PGOOD edges with PD open, PD from VOUT (project rows) | exactly 1, exactly 2 | 1, 2 | every corner | pdmodes | extracted limiter |
-| VREC with PD open or driven (project row) | at most 1.95 V | 1.763 V | ss_cold | pdmodes | extracted limiter |
-| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.915 V | ff_hot, 100 pF | clampstep | extracted rectifier and limiter |
+| VREC with PD open or driven (project row) | at most 1.95 V | 1.786 V | ff_hot | pdmodes | extracted limiter |
+| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.924 V | ff_hot, 100 pF | clampstep | extracted rectifier and limiter |
 | PGOOD edges between the thresholds (project row) | exactly 0 | 0 | every corner | pgstart | extracted limiter |
 | PGOOD edges after a dip to 0.45 V, REFOK restarts (project rows) | exactly 1 each | 1, 1 | every corner | dip | extracted limiter |
-| VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.21 % | ss_cold, 1 us recovery | dip | extracted limiter |
+| VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.47 % | ss_cold, 1 us recovery | dip | extracted limiter |
 | PGOOD edges after a step 30 mV under and over VRISE (project rows) | exactly 0, exactly 1 | 0, 1 | every corner | pgstep | extracted limiter |
 
 The model rows (wake-up time on the model at every corner, and model PCE
@@ -178,8 +176,8 @@ A small PMOS (MRK) therefore sends about 5 % of the boost into the mirror,
 which turns that local feedback negative.
 
 The power-good cell divides VREC with three long resistors into a rising
-tap (VRISE = 2.42 VREF, 1.46 V) and a falling tap (VFALL = 2.25 VREF,
-1.36 V), and PGOOD selects the tap, so the hysteresis is a resistor ratio.
+tap (VRISE = 2.42 VREF, 1.46 V) and a falling tap (VFALL = 2.30 VREF,
+1.39 V), and PGOOD selects the tap, so the hysteresis is a resistor ratio.
 The comparator's output is forced low, and the rising tap selected, while
 REFOK is low or PD is high. PGOOD is enabled by REFOK and by a delay of
 about 0.7 us that runs from PD release, so at power-on the comparator has
