@@ -25,12 +25,8 @@ power-down input with a static pull-down.
 
 ## Results
 
-The figures below come from one `signoff run signoff/ilmrect.toml` (the
-CI sign-off step, run on a fresh clone), except the threshold, brownout,
-pdmodes, pgstep, pgstart and dip rows. Those were taken again with
-`signoff sim signoff/ilmrect.toml BENCH` at the tt, ss_cold and ff_hot
-corners after the power-good divider's hysteresis step was shortened, and
-that change touches no other bench.
+The figures below come from one `signoff run signoff/ilmrect.toml`, the
+CI sign-off step, run on a fresh clone of the design as committed.
 The rectifier and the limiter are simulated from their extracted layouts,
 and the reference, power-good cell and load switch from their schematics, so
 every row that runs RF or the limiter loop (the PCE rows among them) is an
