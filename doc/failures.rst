@@ -960,8 +960,8 @@ and 7.13 us (ff_hot). At ss_cold the clamp run still ends 0.75 us after
 REFOK, because VREC falls from the onset level (1.7905 V on 10 pF). The boost
 comes in after that, and in a scratch run with the ten-times copy (schematic
 limiter) its VREF kick lifted the mean again by about 8 mV, to 1.780 V,
-under the onset peak. This was not rerun with the final copy. That is still over the 3 minutes of the
-budget. A faster hand-over needs a boost that does not kick VREF, for
+under the onset peak. This was not rerun with the final copy. The clamp
+runs above are still over the 3 minutes of the budget. A faster hand-over needs a boost that does not kick VREF, for
 example one that waits for the shunt gate to leave the onset level, or a
 reference whose output holds against the input pair's gate charge.
 
