@@ -132,15 +132,17 @@ source behind a Q = 30 inductor still reaches about 0.87 V at the pins.
 The reference is a beta-multiplier with K = 8 in weak inversion, about
 180 nA a branch, and its VREF of about 0.6 V is a gate-source voltage plus a
 PTAT drop across a resistor network, cascoded so that it moves by about
-8 mV per volt of VREC (tt, 1.05 to 1.75 V). A start-up branch kicks the core and is ended from
+8 mV per volt of VREC between 1.05 and 1.75 V (tt, scratch sweep of the
+schematic reference). A start-up branch kicks the core and is ended from
 VREF. REFOK is the AND of three conditions: VREC above a headroom level of
 about 1.04 V, VREF caught up with the core current (0.84 VREF above the
 core's own node), and a timer capacitor charged through a resistor (RT CT
-of about 3.3 us) once the kick has ended. The core's PMOS units are W 1.67 L 6, nearer
-weak inversion than the first cut's L 10, and with twice the branch current
-the core settles within about 1.5 us of the end of the kick at every corner,
-so the timer could be cut from about 3.5 us to about 2.1 us (tt) after the
-kick. The timer is emptied whenever VREC falls
+of about 3.3 us) once the kick has ended. The core's PMOS units are
+W 1.67 L 6, nearer weak inversion than the first cut's L 10. With twice the
+branch current the core settles within about 1.5 us of the end of the kick
+at every corner, in scratch runs of the schematic reference that the design
+failure notes record, so the timer could be cut from about 3.5 us to about
+2.1 us (tt) after the kick. The timer is emptied whenever VREC falls
 under the headroom level, so each recovery from a dip is a fresh start, and
 a weak feedback device latches the timer so that RF ripple on VREC cannot
 make REFOK chatter. The reference also supplies the limiter and comparator
