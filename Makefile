@@ -12,10 +12,12 @@ GDS := $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 CROSSINGS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ss_low_passives,ff_high_passives
 CROSSING_BENCHES := pce loop startup threshold brownout
 CROSSING_CORES ?= $(shell nproc)
+MODULES := rectifier limiter reference pgood loadswitch
+OSDI := $(MODULES:%=build/model/%.osdi)
 
-.PHONY: all netlists layout pictures symbols signoff crossings test clean
+.PHONY: all netlists layout model pictures symbols signoff crossings test clean
 
-all: netlists layout
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -27,6 +29,13 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
 layout: $(GDS)
+
+model: $(OSDI)
+
+# compile one Verilog-A leaf for ngspice
+build/model/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # draw one cell from its Magic script, which writes CELL.gds in the build folder
 build/layout/%.gds: layout/%.tcl

@@ -1,0 +1,1 @@
+"""Verilog-A model fit"""
