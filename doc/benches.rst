@@ -81,6 +81,10 @@ comparator and load switch from their schematics.
      - 1
      - 11.5 to 12.5 s
      - a slow ramp to find VRISE, then the two steps, in one deck
+   * - weakfeed
+     - 1
+     - about 76 s
+     - 400 us of a swept Norton feed with the RF idle, at a 10 ns step cap
 
 The rows of threshold, startup, idle, wakeup, clampstep, pgstart, brownout,
 pdmodes, dip and pgstep were retaken at the three corners (idle at tt) after the

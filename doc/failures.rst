@@ -1021,3 +1021,58 @@ threshold`` then gives 1.2233 V at 3 sigma at ss_cold and 1.2267 V at tt,
 with the hysteresis at 116 mV (111 mV at 3 sigma, ff_hot) and the rising
 threshold at 3 sigma unchanged at 1.612 V. A step of 85 um was tried first
 and gave 1.2093 V.
+
+PGOOD duty-cycles in a weak field
+---------------------------------
+
+With the field just too weak for the sensor, VREC reaches VRISE with the
+switch open, the sensor's 2.7 uA then pulls it down through the rectifier's
+output resistance of about 100 kohm, and PGOOD falls at VFALL. The weakfeed
+bench sweeps the open-circuit level of a Norton feed behind 100 kohm from
+1.45 to 2.05 V at 2 mV/us (100 pF, sensor load, RF idle). With the divider
+of 1300, 70 and 1780 um, PGOOD rose and fell again over this span of the
+open-circuit level (``signoff sim weakfeed``, extracted rectifier and
+limiter, schematic power-good cell):
+
+========  ==================  ======
+Corner    Open-circuit level  Width
+========  ==================  ======
+tt        1.625 to 1.767 V    142 mV
+ss_cold   1.608 to 1.758 V    151 mV
+ff_hot    1.707 to 1.843 V    135 mV
+========  ==================  ======
+
+Removing the band needs a hysteresis of about 0.27 V, which the 3-sigma
+rows do not allow: VRISE at 3 sigma was 1.612 V against at most 1.65 V and
+VFALL 1.223 V against at least 1.2 V, both at ss_cold. The step RDM is now
+98 um and the top leg RDT 1796 um, which spends about 24 mV of the rising
+margin and 9 mV of the falling one and leaves about 14 mV inside each row.
+CM and CF were scaled with their legs. ``signoff sim threshold`` at the
+three corners with 30 samples gives VRISE at 3 sigma of 1.636 V and VFALL
+at 3 sigma of 1.214 V (ss_cold), and a hysteresis of 147 to 160 mV (139 mV
+at 3 sigma, ff_hot), where it was 116 mV. The band narrowed to 102 mV at tt
+(1.645 to 1.747 V), 106 mV at ss_cold and 98 mV at ff_hot, with the same
+bench. A wider step needs a tighter VREF spread, which is set by the
+reference's PMOS mirrors (see the threshold mismatch budget in the design
+review), and that was not attempted.
+
+PGOOD pulse on a slow crossing of VRISE
+---------------------------------------
+
+The first weakfeed runs on the wider divider showed PGOOD rising, dipping
+and rising again within 25 ns where VREC crossed VRISE at a fraction of a
+millivolt a microsecond (tt). A 2 ns step cap and a run with Gear
+integration gave the same dip, to 0.32 V for about 5 ns, so it is the
+circuit's. PGN drove the rising tap switch MSB and PGOOD the falling tap
+switch MSA, so MSB opened one gate before MSA closed, and the charge of MSB
+turning off pulled the comparator input back under VREF while its overdrive
+was still a few microvolts. MSB now takes its gate from PGOOD through an
+inverter (MTP, MTN), so the falling tap is connected before the rising one
+is released, and on a falling edge the input floats at the falling tap
+while it moves the way of the decision. The weakfeed bench at the three
+corners shows no such pulse since, and the threshold figures moved by at
+most 1.5 mV.
+
+A 20 ns step cap also gave a false pulse of its own in a scratch run of the
+same bench that 10, 5 and 2 ns caps did not, so the bench caps its step at
+10 ns.

@@ -30,6 +30,7 @@ COLUMNS = {
     "brownout": ["time", "v(vrec)", "v(vout)", "v(pgood)"],
     "dip": ["time", "v(vrec)", "v(vref)", "v(refok)", "v(pgood)"],
     "pgstep": ["time", "v(source)", "v(vrec)", "v(pgood)"],
+    "weakfeed": ["time", "v(open)", "v(vrec)", "v(vout)", "v(pgood)"],
 }
 STEP_OFFSET_V = 0.03
 STEP_LEVEL_TOLERANCE_V = 0.002
@@ -339,6 +340,32 @@ def pgstep(ramp, steps, base=1.15):
     return figures
 
 
+def weakfeed(wave, stop):
+    """PGOOD bursts while the feed's open-circuit level climbs, and VOUT at every PGOOD fall."""
+    time, level = wave["time"], wave["v(open)"]
+    rises, falls = logic_edges(time, wave["v(pgood)"], wave["v(vrec)"])
+    if not rises:
+        raise MeasureError("PGOOD never rose while the feed was swept")
+    if not falls or falls[-1] < rises[-1]:
+        raise MeasureError("PGOOD did not fall after its last rise: the sweep must end under VFALL")
+    if stop <= rises[0]:
+        raise MeasureError("the feed stopped climbing before PGOOD first rose")
+
+    # Take the band from the climb alone: from the first rise to the last fall
+    # that another rise follows before the feed turns back.
+    bursts = [fall for fall in falls if fall < stop and any(fall < rise < stop for rise in rises)]
+    band_low = float(np.interp(rises[0], time, level))
+    band_high = float(np.interp(bursts[-1], time, level)) if bursts else band_low
+    vout = [float(np.interp(moment, time, wave["v(vout)"])) for moment in falls]
+    return {
+        "pgood_rises": len(rises),
+        "vout_at_fall_min_v": min(vout),
+        "band_low_v": band_low,
+        "band_high_v": band_high,
+        "band_mv": 1e3 * (band_high - band_low),
+    }
+
+
 def measure(kind, path, onset=0.0, stop=0.0, start=0.0, ramp=None):
     wave = read_waveform(path, COLUMNS[kind])
     if kind == "pce":
@@ -359,6 +386,8 @@ def measure(kind, path, onset=0.0, stop=0.0, start=0.0, ramp=None):
         if ramp is None:
             raise MeasureError("pgstep needs the ramp file (--ramp)")
         return pgstep(read_waveform(ramp, COLUMNS[kind]), wave)
+    if kind == "weakfeed":
+        return weakfeed(wave, stop)
     return brownout(wave, stop)
 
 
@@ -367,7 +396,7 @@ def main(argv=None):
     parser.add_argument("kind", choices=sorted(COLUMNS))
     parser.add_argument("file", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("--onset", type=float, default=0.0, help="RF onset time in s (wakeup)")
-    parser.add_argument("--stop", type=float, default=0.0, help="time the feed stops in s (brownout)")
+    parser.add_argument("--stop", type=float, default=0.0, help="time the feed stops, or stops climbing, in s (brownout, weakfeed)")
     parser.add_argument("--start", type=float, default=0.0, help="time VREC starts to dip in s (dip)")
     parser.add_argument("--ramp", help="wrdata file of the slow ramp (pgstep)")
     args = parser.parse_args(argv)

@@ -372,3 +372,58 @@ def test_clamp_slope_of_known_ramp(tmp_path):
 def test_clamp_refuses_run_too_short_to_judge(tmp_path):
     with pytest.raises(measure.MeasureError, match="too short"):
         measure.clamp(read(clamp_wave(tmp_path, [0.0, 1.75], cycles=400), "clamp"))
+
+
+# weak-field band
+
+def burst_wave(tmp_path, bursts, vout_drop=0.0):
+    """A feed level that climbs by 10 mV/us to 30 us, then falls; PGOOD is high in the given windows."""
+    time = np.linspace(0, 40e-6, 40001)
+    level = np.where(time < 30e-6, 1.5 + 0.01e6 * time, 1.8 - 0.05e6 * (time - 30e-6))
+    vrec = np.full_like(time, 1.45)
+    pgood = np.zeros_like(time)
+    for start, stop in bursts:
+        pgood[(time >= start) & (time < stop)] = 1.45
+    vout = np.where(pgood > 0, vrec, 0.0) - vout_drop * (time > 35e-6)
+    return write_wave(tmp_path / "weakfeed.dat", measure.COLUMNS["weakfeed"], [time, level, vrec, vout, pgood])
+
+
+def test_weakfeed_band_of_known_bursts(tmp_path):
+    path = burst_wave(tmp_path, [(5e-6, 8e-6), (12e-6, 15e-6), (20e-6, 36e-6)])
+    figures = measure.weakfeed(read(path, "weakfeed"), stop=30e-6)
+    assert figures["pgood_rises"] == 3
+    assert figures["band_low_v"] == pytest.approx(1.55, abs=2e-3)
+    assert figures["band_high_v"] == pytest.approx(1.65, abs=2e-3)
+    assert figures["band_mv"] == pytest.approx(100, abs=2)
+
+
+def test_weakfeed_without_bursts_has_no_band(tmp_path):
+    path = burst_wave(tmp_path, [(20e-6, 36e-6)])
+    figures = measure.weakfeed(read(path, "weakfeed"), stop=30e-6)
+    assert figures["pgood_rises"] == 1
+    assert figures["band_mv"] == 0
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_weakfeed_takes_least_vout_in_either_order(tmp_path, late):
+    time = np.linspace(0, 40e-6, 40001)
+    level = np.where(time < 30e-6, 1.5 + 0.01e6 * time, 1.8 - 0.05e6 * (time - 30e-6))
+    vrec = np.full_like(time, 1.45)
+    pgood = np.where(((time >= 5e-6) & (time < 8e-6)) | ((time >= 20e-6) & (time < 36e-6)), 1.45, 0.0)
+    low_fall = 36e-6 if late else 8e-6
+    vout = np.where(np.abs(time - low_fall) < 0.5e-6, 1.05, 1.4)
+    path = write_wave(tmp_path / "weakfeed.dat", measure.COLUMNS["weakfeed"], [time, level, vrec, vout, pgood])
+    figures = measure.weakfeed(read(path, "weakfeed"), stop=30e-6)
+    assert figures["vout_at_fall_min_v"] == pytest.approx(1.05, abs=1e-3)
+
+
+def test_weakfeed_needs_a_last_fall(tmp_path):
+    path = burst_wave(tmp_path, [(20e-6, 41e-6)])
+    with pytest.raises(measure.MeasureError, match="did not fall"):
+        measure.weakfeed(read(path, "weakfeed"), stop=30e-6)
+
+
+def test_weakfeed_needs_a_rise(tmp_path):
+    path = burst_wave(tmp_path, [])
+    with pytest.raises(measure.MeasureError, match="never rose"):
+        measure.weakfeed(read(path, "weakfeed"), stop=30e-6)

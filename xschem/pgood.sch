@@ -15,12 +15,12 @@ C {devices/ipin.sym} 0 -20 0 0 {name=p5 lab=PD}
 C {devices/iopin.sym} 0 0 0 0 {name=p6 lab=VSS}
 C {devices/opin.sym} 0 20 0 0 {name=p7 lab=PGOOD}
 C {devices/opin.sym} 0 40 0 0 {name=p8 lab=SW_N}
-T {Divider: three 0.35 um wide devices of 1300, 70 and 1780 um (18 Mohm, 83 nA at 1.5 V). Rising tap TB = 1300/3150, falling tap TA = 1370/3150,} 300 -200 0 0 0.25 0.25 {}
-T {so VRISE = 2.42 VREF (1.46 V) and VFALL = 2.30 VREF (1.39 V), which keeps VFALL over 1.2 V at 3 sigma at ss_cold. The end resistance of a device is 0.6 kohm, so the ratios hold to 0.01 %.} 300 -170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1290 0 0 {name=CF model=cap_mim_m3_1 W=6.33 L=6.33 MF=1 spiceprefix=X}
+T {Divider: three 0.35 um wide devices of 1300, 98 and 1796 um (18 Mohm, 82 nA at 1.5 V). Rising tap TB = 1300/3194, falling tap TA = 1398/3194,} 300 -200 0 0 0.25 0.25 {}
+T {so VRISE = 2.457 VREF (1.48 V) and VFALL = 2.285 VREF (1.38 V). The step is as wide as the 3-sigma rows allow: VRISE under 1.65 V and VFALL over 1.2 V at ss_cold, about 15 mV inside each. The end resistance of a device is 0.6 kohm, so the ratios hold to 0.01 %.} 300 -170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1290 0 0 {name=CF model=cap_mim_m3_1 W=6.30 L=6.30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1260 0 1 {name=l190 lab=VREC}
 C {devices/lab_pin.sym} 300 1320 0 1 {name=l191 lab=TA}
-T {top leg, 6.33 x 6.33 (80 fF)} 240 1330 0 0 0.15 0.15 {}
+T {top leg, 6.30 x 6.30 (79 fF)} 240 1330 0 0 0.15 0.15 {}
 T {Tap select: PGOOD picks the falling tap, so the hysteresis is a resistor ratio. PGOOD is forced low until the} 300 100 0 0 0.25 0.25 {}
 T {comparator has settled, so the rising tap is in use whenever REFOK is low or PD is high.} 300 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1520 0 0 {name=MSA
@@ -59,7 +59,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 580 1490 0 1 {name=l196 lab=TB}
 C {devices/lab_pin.sym} 580 1550 0 1 {name=l197 lab=INP}
 C {devices/lab_pin.sym} 580 1520 0 1 {name=l198 lab=VSS}
-C {devices/lab_pin.sym} 540 1520 0 0 {name=l199 lab=PGN}
+C {devices/lab_pin.sym} 540 1520 0 0 {name=l199 lab=PGNL}
 T {rising tap switch} 500 1560 0 0 0.15 0.15 {}
 T {Bias: IBIAS (100 nA from the reference) into MNB. Mirrors share L = 4.} 300 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1750 0 0 {name=MNB
@@ -697,23 +697,23 @@ C {devices/lab_pin.sym} 820 3040 0 1 {name=l342 lab=INP}
 C {devices/lab_pin.sym} 820 3100 0 1 {name=l343 lab=VSS}
 T {wire estimate, divider taps to the pair} 760 3110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 100 0 0 {name=RDT
-L=1780
+L=1796
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 70 0 1 {name=l3000 lab=VREC}
 C {devices/lab_pin.sym} 300 130 0 1 {name=l3001 lab=TA}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l3002 lab=VSS}
-T {divider top, 1780 um} 240 140 0 0 0.15 0.15 {}
+T {divider top, 1796 um} 240 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 100 0 0 {name=RDM
-L=70
+L=98
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 560 70 0 1 {name=l3010 lab=TA}
 C {devices/lab_pin.sym} 560 130 0 1 {name=l3011 lab=TB}
 C {devices/lab_pin.sym} 540 100 0 0 {name=l3012 lab=VSS}
-T {hysteresis step, 70 um} 500 140 0 0 0.15 0.15 {}
+T {hysteresis step, 98 um} 500 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 100 0 0 {name=RDB
 L=1300
 model=res_xhigh_po_0p35
@@ -732,13 +732,51 @@ C {devices/lab_pin.sym} 300 2180 0 1 {name=l3030 lab=VREF}
 C {devices/lab_pin.sym} 300 2240 0 1 {name=l3031 lab=VRF}
 C {devices/lab_pin.sym} 280 2210 0 0 {name=l3032 lab=VSS}
 T {kickback filter, 0.57 Mohm} 240 2250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1290 0 0 {name=CM model=cap_mim_m3_1 W=26.29 L=26.29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1290 0 0 {name=CM model=cap_mim_m3_1 W=22.22 L=22.22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1260 0 1 {name=l3033 lab=TA}
 C {devices/lab_pin.sym} 1080 1320 0 1 {name=l3034 lab=TB}
-T {hysteresis leg, 26.29 x 26.29 (1.38 pF), scaled with RDM} 1020 1330 0 0 0.15 0.15 {}
+T {hysteresis leg, 22.22 x 22.22 (0.99 pF), scaled with RDM} 1020 1330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 1290 0 0 {name=CB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1260 0 1 {name=l3035 lab=TB}
 C {devices/lab_pin.sym} 1340 1320 0 1 {name=l3036 lab=VSS}
 T {bottom leg, 4 x 4, the pair and tap switches make up the rest} 1280 1330 0 0 0.15 0.15 {}
 T {Each leg carries a MIM capacitor so that C/R is the same in all three, counting the resistor ends, the tap switches and the pair on the rising tap.} 300 -140 0 0 0.25 0.25 {}
 T {VREC to the rising tap is flat to 0.5 % up to 100 MHz in an AC run at tt. With PGOOD high the pair moves to TA, which then leads by 6 % above 3 MHz, so the falling threshold errs early.} 300 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 2840 0 0 {name=MTP
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2660 2810 0 1 {name=l4000 lab=VREC}
+C {devices/lab_pin.sym} 2660 2870 0 1 {name=l4001 lab=PGNL}
+C {devices/lab_pin.sym} 2660 2840 0 1 {name=l4002 lab=VREC}
+C {devices/lab_pin.sym} 2620 2840 0 0 {name=l4003 lab=PGOOD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 2840 0 0 {name=MTN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 2810 0 1 {name=l4004 lab=PGNL}
+C {devices/lab_pin.sym} 2920 2870 0 1 {name=l4005 lab=VSS}
+C {devices/lab_pin.sym} 2920 2840 0 1 {name=l4006 lab=VSS}
+C {devices/lab_pin.sym} 2880 2840 0 0 {name=l4007 lab=PGOOD}
+T {rising tap drive, one gate after PGOOD} 2580 2880 0 0 0.15 0.15 {}
+T {The rising tap switch takes its gate from PGOOD through MTP and MTN, not from PGN, so the falling tap is connected before the rising one is released. With both taps open for a moment, the charge of MSB turning off reversed a slow crossing of VRISE and PGOOD dipped to 0.3 V for 5 ns.} 300 -230 0 0 0.25 0.25 {}
