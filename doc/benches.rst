@@ -83,7 +83,7 @@ comparator and load switch from their schematics.
      - a slow ramp to find VRISE, then the two steps, in one deck
    * - weakfeed
      - 1
-     - about 76 s
+     - 65 s (tt), extracted
      - 400 us of a swept Norton feed with the RF idle, at a 10 ns step cap
 
 The rows of threshold, startup, idle, wakeup, clampstep, pgstart, brownout,
