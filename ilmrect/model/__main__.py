@@ -1,0 +1,80 @@
+"""Model fit and comparison"""
+
+import importlib
+import resource
+import sys
+
+from ilmrect.model import cards, pce, rectifier
+from ilmrect.model.sim import Corner, SimulationError
+
+PCE_AGREEMENT = "pce_err_pp"
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def print_parameters(parameters):
+    for module, values in parameters.items():
+        for name, value in values.items():
+            print(f"{module}_{name} = {value:.6g}", flush=True)
+
+
+def comparison(corner, card_path, alone=False):
+    """Transistor and model PCE at -6 dBm delivered, and the model's curve."""
+    suffix = "_alone" if alone else ""
+    tran = pce.run(corner, f"pce_tran{suffix}", alone=alone)
+    figures = {"pce_tran_pct": tran["pce_pct"], "pce_tran_vrec_v": tran["vrec_v"]}
+    for dbm in pce.CURVE_DBM:
+        result = pce.run(corner, f"pce_model{suffix}_{pce.figure_name(dbm)[:-4]}", dbm=dbm, cards=card_path, alone=alone)
+        figures[pce.figure_name(dbm)] = result["pce_pct"]
+        if dbm == pce.COMPARISON_DBM:
+            figures["pce_model_pct"] = result["pce_pct"]
+            figures["pce_model_vrec_v"] = result["vrec_v"]
+    figures[PCE_AGREEMENT] = abs(figures["pce_model_pct"] - figures["pce_tran_pct"])
+    return figures
+
+
+def run(corner):
+    parameters, figures = rectifier.fit(corner)
+    try:
+        blocks = importlib.import_module("ilmrect.model.blocks")
+    except ImportError:
+        blocks = None
+
+    # Without the block modules, compare the rectifier alone, and fail.
+    if blocks is None:
+        card_path = cards.write_cards(corner.directory / "rectifier_cards.spice", parameters, corner.name,
+                                      modules=["rectifier"])
+        figures.update({f"{name}_alone": value for name, value in comparison(corner, card_path, alone=True).items()})
+        print_figures(figures)
+        print_parameters(parameters)
+        raise SimulationError("the block modules (ilmrect.model.blocks) are missing, so the macro model cannot run")
+
+    block_parameters, block_figures = blocks.fit(corner)
+    parameters.update(block_parameters)
+    figures.update(block_figures)
+    card_path = cards.write_cards(corner.directory / "ilmrect_model_cards.spice", parameters, corner.name)
+    figures.update(comparison(corner, card_path))
+    figures.update(blocks.wakeup(corner, card_path))
+    print_figures(figures)
+    print_parameters(parameters)
+
+
+def main():
+    try:
+        corner = Corner.from_environment()
+        run(corner)
+    except (SimulationError, rectifier.FitError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    finally:
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        print(f"model: {own.ru_utime + own.ru_stime:.1f} s of CPU in Python", file=sys.stderr)
+    print(f"model: {corner.cpu_seconds:.1f} s of CPU in ngspice over {len(corner.runs)} runs", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+"""PCE runs of the pce bench's own deck"""
+
+import math
+
+from ilmrect import measure
+from ilmrect.model.sim import SimulationError
+
+LOAD_OHMS = 15e3
+COMPARISON_DBM = -6.0
+CURVE_DBM = (-15, -12, -9, -6, -3, 0)
+
+# The pce bench's first trial drives 0.76 V open-circuit for -6 dBm and starts
+# VREC at 1.70 V. Other powers scale the amplitude with the square root of
+# power and start VREC on the load at a typical efficiency, under the limiter.
+BENCH_AMPLITUDE = 0.76
+EFFICIENCY_GUESS = 0.7
+VREC_CEILING = 1.75
+
+
+def figure_name(dbm):
+    return "pce_0_pct" if dbm == 0 else f"pce_m{abs(dbm):g}_pct"
+
+
+def replace_once(text, old, new, deck):
+    count = text.count(old)
+    if count != 1:
+        raise SimulationError(f"{deck}: expected one '{old}', found {count}; the bench deck has changed")
+    return text.replace(old, new)
+
+
+def starting_point(dbm):
+    amplitude = BENCH_AMPLITUDE * 10 ** ((dbm - COMPARISON_DBM) / 20)
+    vrec = min(math.sqrt(EFFICIENCY_GUESS * 1e-3 * 10 ** (dbm / 10) * LOAD_OHMS), VREC_CEILING)
+    return amplitude, vrec
+
+
+def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", alone=False):
+    """The pce bench's deck at a delivered power, on the transistors or, with cards, on the model.
+
+    alone takes bench/rectpce.spice, the rectifier by itself, in place of the
+    whole macro.
+    """
+    name = "rectpce.spice" if alone else "pce.spice"
+    text = (corner.root / "bench" / name).read_text()
+
+    # includes
+    top = "" if alone else ".include ../spice/ilmrect.spice\n"
+    head = corner.model_head(cards, top=not alone) if cards else corner.transistor_head(top=not alone)
+    if alone:
+        text = replace_once(text, ".include rfsource.spice\n",
+                            f"{head}\n.include {corner.root / 'bench' / 'rfsource.spice'}\n", name)
+    else:
+        text = replace_once(text, top, head + "\n", name)
+        text = replace_once(text, ".include rfsource.spice\n",
+                            f".include {corner.root / 'bench' / 'rfsource.spice'}\n", name)
+
+    # the model in place of the transistors
+    if cards:
+        if alone:
+            text = replace_once(text, "xdut rfp rfn vrec 0 rectifier\n", "ndut rfp rfn vrec 0 rectifier_fit\n", name)
+            middle = "xdut.mid"
+        else:
+            text = replace_once(text, "xdut rfp rfn vrec vout pgood pd 0 ilmrect\n",
+                                "xdut rfp rfn vrec vout pgood pd 0 ilmrect_model\n", name)
+            middle = "xdut.xrectifier.mid"
+        # The model has no stage node. A spare node carries the bench's start
+        # value of MID through both trials and loads nothing.
+        text = text.replace(middle, "spare")
+        text = replace_once(text, ".save ", "rspare spare 0 1meg\n.save ", name)
+        modules = ["rectifier"] if alone else None
+        osdi = corner.osdi_lines(modules) if modules else corner.osdi_lines()
+        text = replace_once(text, ".control\n", ".control\n" + osdi + "\n", name)
+
+    # delivered power and the first trial
+    if dbm != COMPARISON_DBM:
+        amplitude, vrec = starting_point(dbm)
+        text = replace_once(text, "let ptarget = 10^(-6/10)*1e-3", f"let ptarget = 10^({dbm:g}/10)*1e-3", name)
+        text = replace_once(text, ".param amp=0.76 vrec0=1.70", f".param amp={amplitude:.4f} vrec0={vrec:.3f}", name)
+        text = replace_once(text, "set amplitude = 0.76\n", f"set amplitude = {amplitude:.4f}\n", name)
+    text = replace_once(text, "wrdata pce.dat ", f"wrdata {filename} ", name)
+    return text
+
+
+def run(corner, label, dbm=COMPARISON_DBM, cards=None, alone=False):
+    """Run the pce deck and measure it as the pce bench does."""
+    filename = f"{label}.dat"
+    corner.run(label, deck(corner, dbm, cards, filename, alone))
+    wave = corner.read(filename, measure.COLUMNS["pce"])
+    try:
+        return measure.pce(wave, target_dbm=dbm)
+    except measure.MeasureError as error:
+        raise SimulationError(f"{label}: {error}") from error
