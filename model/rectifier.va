@@ -7,24 +7,22 @@ module rectifier(RFP, RFN, VREC, VSS);
     inout RFP, RFN, VREC, VSS;
     electrical RFP, RFN, VREC, VSS;
 
-    // quadrature of the pin voltage, v'/w
+    // quadrature of the pin voltage
     electrical quad;
 
     // carrier
     parameter real frequency = 915e6 from (0:inf);
     parameter real amplitude_floor = 1e-3 from (0:inf);
+    parameter real quadrature_cycles = 5 from (0:inf);
 
-    // open-circuit voltage
-    parameter real voc_slope = 2.0 from (0:inf);
-    parameter real voc_onset = 0.5 from [0:inf);
-    parameter real voc_knee = 0.1 from (0:inf);
+    // forward current
+    parameter real k_forward = 1e-3 from (0:inf);
+    parameter real onset_0 = 0.65;
+    parameter real onset_1 = 0.0;
+    parameter real onset_2 = 0.1;
+    parameter real overdrive_knee = 0.03 from (0:inf);
 
-    // output resistance
-    parameter real rout_1v = 5e3 from (0:inf);
-    parameter real rout_power = 1.0 from [0:inf);
-
-    // forward knee, reverse leakage
-    parameter real knee_voltage = 0.03 from (0:inf);
+    // reverse leakage
     parameter real leak_1v5 = 1e-7 from [0:inf);
     parameter real leak_slope = 0.2 from (0:inf);
 
@@ -35,8 +33,9 @@ module rectifier(RFP, RFN, VREC, VSS);
     parameter real cin_0 = 1e-13 from [0:inf);
     parameter real cin_current = 0.0;
     parameter real cin_amplitude = 0.0;
+    parameter real cin_vrec = 0.0;
 
-    real w, v, a, voc, rout, i_f, i_leak, v_pump, p_in, g_in, c_in;
+    real w, v, a, onset, overdrive, i_f, i_leak, v_pump, p_in, g_in, c_in;
 
     analog function real softplus;
         input x;
@@ -50,24 +49,24 @@ module rectifier(RFP, RFN, VREC, VSS);
         w = `M_TWO_PI * frequency;
         v = V(RFP, RFN);
 
-        // The quadrature node is a differentiator with a 1 mS scale, so its
-        // residual tolerance stays near the pins' own.
-        I(quad) <+ 1e-3 * V(quad);
-        I(quad) <+ -1e-3 * ddt(v) / w;
+        // The quadrature is a leaky integral of v, scaled by w, which is -v'/w
+        // for a steady carrier. A node set to v'/w by ddt rang from step to
+        // step under trapezoidal integration and read A several times too
+        // high. The leak empties the integral's offset in a few cycles and
+        // shifts its phase by 1/(2 pi quadrature_cycles).
+        I(quad) <+ 1e-3 * (ddt(V(quad)) / w + V(quad) / (w * quadrature_cycles / frequency) + v);
 
         // amplitude, floored so that 1/A^2 stays finite with no carrier
         a = sqrt(v * v + V(quad) * V(quad) + amplitude_floor * amplitude_floor);
 
-        // Voc rises linearly once the bridges conduct and dies out below their
-        // threshold, so it is a softplus of A.
-        voc = voc_slope * voc_knee * softplus((a - voc_onset) / voc_knee);
-
-        // Rout falls as the gate drive and conduction angle grow with A, as a
-        // power law, which also keeps it large and finite at the floor.
-        rout = rout_1v * pow(1.0 / a, rout_power);
-
-        // forward current, zero above Voc
-        i_f = knee_voltage / rout * softplus((voc - V(VREC, VSS)) / knee_voltage);
+        // The bridges act as square-law switches. At each held VREC the
+        // transistor runs give sqrt(I_f) linear in A with one slope, so I_f is
+        // K u^2, where u is the swing above an onset that rises with VREC.
+        // Voc(A) is the VREC at which the onset meets A, and Rout is
+        // (Voc - VREC) / I_f. The softplus gives the subthreshold tail.
+        onset = onset_0 + onset_1 * V(VREC, VSS) + onset_2 * V(VREC, VSS) * V(VREC, VSS);
+        overdrive = overdrive_knee * softplus((a - onset) / overdrive_knee);
+        i_f = k_forward * overdrive * overdrive;
 
         // reverse leakage, zero at VREC = 0
         i_leak = leak_1v5 * (exp((V(VREC, VSS) - 1.5) / leak_slope) - exp(-1.5 / leak_slope));
@@ -83,11 +82,11 @@ module rectifier(RFP, RFN, VREC, VSS);
         p_in = i_f * v_pump + g_0 * a * a / 2.0;
         g_in = 2.0 * p_in / (a * a);
 
-        // Input capacitance grows with conduction and swing.
-        c_in = cin_0 + cin_current * i_f + cin_amplitude * a * a;
+        // input capacitance, growing with conduction and swing
+        c_in = cin_0 + cin_current * i_f + cin_amplitude * a * a + cin_vrec * V(VREC, VSS);
 
         // pins
-        I(RFP, RFN) <+ g_in * v + c_in * w * V(quad);
+        I(RFP, RFN) <+ g_in * v + ddt(c_in * v);
 
         // output
         I(VREC, VSS) <+ -i_f + i_leak;

@@ -27,7 +27,9 @@ def comparison(corner, card_path, alone=False):
     tran = pce.run(corner, f"pce_tran{suffix}", alone=alone)
     figures = {"pce_tran_pct": tran["pce_pct"], "pce_tran_vrec_v": tran["vrec_v"]}
     for dbm in pce.CURVE_DBM:
-        result = pce.run(corner, f"pce_model{suffix}_{pce.figure_name(dbm)[:-4]}", dbm=dbm, cards=card_path, alone=alone)
+        # The comparison point keeps the bench's own two trials.
+        result = pce.run(corner, f"pce_model{suffix}_{pce.figure_name(dbm)[:-4]}", dbm=dbm, cards=card_path,
+                         alone=alone, retry=dbm != pce.COMPARISON_DBM)
         figures[pce.figure_name(dbm)] = result["pce_pct"]
         if dbm == pce.COMPARISON_DBM:
             figures["pce_model_pct"] = result["pce_pct"]

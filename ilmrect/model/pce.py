@@ -34,7 +34,7 @@ def starting_point(dbm):
     return amplitude, vrec
 
 
-def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", alone=False):
+def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", alone=False, start=None):
     """The pce bench's deck at a delivered power, on the transistors or, with cards, on the model.
 
     alone takes bench/rectpce.spice, the rectifier by itself, in place of the
@@ -72,21 +72,46 @@ def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", alone=False
         text = replace_once(text, ".control\n", ".control\n" + osdi + "\n", name)
 
     # delivered power and the first trial
-    if dbm != COMPARISON_DBM:
-        amplitude, vrec = starting_point(dbm)
-        text = replace_once(text, "let ptarget = 10^(-6/10)*1e-3", f"let ptarget = 10^({dbm:g}/10)*1e-3", name)
+    if dbm != COMPARISON_DBM or start:
+        amplitude, vrec = start or starting_point(dbm)
+        if dbm != COMPARISON_DBM:
+            text = replace_once(text, "let ptarget = 10^(-6/10)*1e-3", f"let ptarget = 10^({dbm:g}/10)*1e-3", name)
         text = replace_once(text, ".param amp=0.76 vrec0=1.70", f".param amp={amplitude:.4f} vrec0={vrec:.3f}", name)
         text = replace_once(text, "set amplitude = 0.76\n", f"set amplitude = {amplitude:.4f}\n", name)
     text = replace_once(text, "wrdata pce.dat ", f"wrdata {filename} ", name)
     return text
 
 
-def run(corner, label, dbm=COMPARISON_DBM, cards=None, alone=False):
-    """Run the pce deck and measure it as the pce bench does."""
+def run(corner, label, dbm=COMPARISON_DBM, cards=None, alone=False, retry=False):
+    """Run the pce deck and measure it as the pce bench does.
+
+    With retry, a run that misses its delivered power by more than the
+    measurement allows is run once more from its own second trial, with the
+    amplitude scaled by the square root of the power ratio.
+    """
     filename = f"{label}.dat"
     corner.run(label, deck(corner, dbm, cards, filename, alone))
     wave = corner.read(filename, measure.COLUMNS["pce"])
+    if retry:
+        amplitude = second_amplitude(corner.directory / f"{label}.log")
+        start, stop = measure.last_cycles(wave["time"], measure.RF_HZ, measure.AVERAGE_CYCLES)
+        delivered = measure.dbm(measure.delivered_power(wave, start, stop))
+        if abs(delivered - dbm) > measure.PIN_TOLERANCE_DB:
+            vrec = measure.window_mean(wave["time"], wave["v(vrec)"], start, stop)
+            amplitude *= 10 ** ((dbm - delivered) / 20)
+            print(f"model: {label} delivered {delivered:.2f} dBm, running it again from {amplitude:.4f} V", flush=True)
+            filename = f"{label}_again.dat"
+            corner.run(f"{label}_again", deck(corner, dbm, cards, filename, alone, start=(amplitude, min(vrec, VREC_CEILING))))
+            wave = corner.read(filename, measure.COLUMNS["pce"])
     try:
         return measure.pce(wave, target_dbm=dbm)
     except measure.MeasureError as error:
         raise SimulationError(f"{label}: {error}") from error
+
+
+def second_amplitude(log):
+    """The second trial's amplitude, as the deck prints it."""
+    for line in log.read_text(errors="replace").splitlines():
+        if line.strip().startswith("trial2_amp_v"):
+            return float(line.split("=")[1])
+    raise SimulationError(f"{log} prints no second-trial amplitude")

@@ -34,21 +34,22 @@ OMEGA = 2 * math.pi * RF_HZ
 
 # fitted parameters, in the order of the model's own
 NAMES = (
-    "voc_slope", "voc_onset", "voc_knee", "rout_1v", "rout_power", "knee_voltage",
-    "leak_1v5", "leak_slope", "pump_0", "pump_1", "g_0", "cin_0", "cin_current", "cin_amplitude",
+    "k_forward", "onset_0", "onset_1", "onset_2", "overdrive_knee",
+    "leak_1v5", "leak_slope", "pump_0", "pump_1", "g_0", "cin_0", "cin_current", "cin_amplitude", "cin_vrec",
 )
 # Bounds keep the search among physical values: (low, high, logarithmic).
 BOUNDS = {
-    "voc_slope": (0.5, 8.0, False), "voc_onset": (0.0, 1.5, False), "voc_knee": (0.01, 1.0, True),
-    "rout_1v": (100.0, 1e6, True), "rout_power": (0.0, 8.0, False), "knee_voltage": (0.005, 0.3, True),
-    "leak_1v5": (1e-12, 1e-4, True), "leak_slope": (0.03, 1.0, True), "g_0": (0.0, 1e-3, False),
+    "k_forward": (1e-5, 1e-1, True), "overdrive_knee": (0.005, 0.2, True),
+    "leak_1v5": (1e-12, 1e-6, True), "leak_slope": (0.05, 0.3, True), "g_0": (0.0, 1e-3, False),
 }
 START = {
-    "voc_slope": 2.5, "voc_onset": 0.5, "voc_knee": 0.1, "rout_1v": 5e3, "rout_power": 2.0,
-    "knee_voltage": 0.03, "leak_1v5": 1e-7, "leak_slope": 0.2, "pump_0": 0.0, "pump_1": 1.5,
-    "g_0": 1e-5, "cin_0": 1e-13, "cin_current": 0.0, "cin_amplitude": 0.0,
+    "k_forward": 1e-3, "onset_0": 0.65, "onset_1": 0.0, "onset_2": 0.1, "overdrive_knee": 0.03,
+    "leak_1v5": 1e-8, "leak_slope": 0.2, "pump_0": 0.0, "pump_1": 1.5,
+    "g_0": 1e-5, "cin_0": 1e-13, "cin_current": 0.0, "cin_amplitude": 0.0, "cin_vrec": 0.0,
 }
-CURRENT_NAMES = NAMES[:8]
+# The search steps the capacitance terms in these units.
+SCALES = {"cin_0": 1e-13, "cin_current": 1e-10, "cin_amplitude": 1e-14, "cin_vrec": 1e-14}
+CURRENT_NAMES = NAMES[:7]
 
 
 class FitError(Exception):
@@ -74,15 +75,14 @@ def model_terms(parameters, amplitude, vrec):
     p = parameters
     a = np.asarray(amplitude, float)
     v = np.asarray(vrec, float)
-    voc = p["voc_slope"] * p["voc_knee"] * softplus((a - p["voc_onset"]) / p["voc_knee"])
-    rout = p["rout_1v"] * a ** (-p["rout_power"])
-    forward = p["knee_voltage"] / rout * softplus((voc - v) / p["knee_voltage"])
+    onset = p["onset_0"] + p["onset_1"] * v + p["onset_2"] * v * v
+    overdrive = p["overdrive_knee"] * softplus((a - onset) / p["overdrive_knee"])
+    forward = p["k_forward"] * overdrive ** 2
     leak = p["leak_1v5"] * (np.exp((v - 1.5) / p["leak_slope"]) - math.exp(-1.5 / p["leak_slope"]))
-    power_volts = 0.01 * softplus((p["pump_0"] + p["pump_1"] * a) / 0.01)
-    power = forward * power_volts + p["g_0"] * a * a / 2
-    capacitance = p["cin_0"] + p["cin_current"] * forward + p["cin_amplitude"] * a * a
-    return {"forward": forward, "current": forward - leak, "power": power, "capacitance": capacitance,
-            "voc": voc, "rout": rout}
+    pump = 0.01 * softplus((p["pump_0"] + p["pump_1"] * a) / 0.01)
+    power = forward * pump + p["g_0"] * a * a / 2
+    capacitance = p["cin_0"] + p["cin_current"] * forward + p["cin_amplitude"] * a * a + p["cin_vrec"] * v
+    return {"forward": forward, "current": forward - leak, "power": power, "capacitance": capacitance}
 
 
 def source_impedance():
@@ -157,7 +157,7 @@ def pack(parameters, names):
                 value, low, high = math.log(value), math.log(low), math.log(high)
             fraction = min(max((value - low) / (high - low), 1e-6), 1 - 1e-6)
             value = math.log(fraction / (1 - fraction))
-        vector.append(value)
+        vector.append(value / SCALES.get(name, 1.0))
     return np.array(vector)
 
 
@@ -171,7 +171,7 @@ def unpack(vector, names, base):
                 value = math.exp(math.log(low) + fraction * (math.log(high) - math.log(low)))
             else:
                 value = low + fraction * (high - low)
-        parameters[name] = float(value)
+        parameters[name] = float(value) * SCALES.get(name, 1.0)
     return parameters
 
 
@@ -233,21 +233,24 @@ def fit_parameters(points):
     power = np.array([p["power"] for p in points])
     capacitance = np.array([p["capacitance"] for p in points])
 
+    # Start from the square-law line: sqrt(I) is linear in A and in the onset's terms.
+    root = np.sqrt(np.maximum(current, 1e-9))
+    matrix = np.column_stack([amplitude, np.ones_like(amplitude), vrec, vrec ** 2]) / root[:, None]
+    line = np.linalg.lstsq(matrix, np.ones_like(root), rcond=None)[0]
+    if line[0] <= 0:
+        raise FitError("the output current does not rise with the pin amplitude")
+    start = dict(START, k_forward=float(line[0] ** 2), onset_0=float(-line[1] / line[0]),
+                 onset_1=float(-line[2] / line[0]), onset_2=float(-line[3] / line[0]))
+
     # output current at the measured pin amplitude
     scale = 0.01 * np.abs(current) + 0.2e-6
 
     def current_error(x):
-        terms = model_terms(unpack(x, CURRENT_NAMES, START), amplitude, vrec)
+        terms = model_terms(unpack(x, CURRENT_NAMES, start), amplitude, vrec)
         return (terms["current"] - current) / scale
 
-    best = None
-    for onset in (0.3, 0.5, 0.7):
-        for slope in (2.0, 3.0, 4.0):
-            start = dict(START, voc_onset=onset, voc_slope=slope)
-            x, cost = levenberg_marquardt(current_error, pack(start, CURRENT_NAMES))
-            if best is None or cost < best[1]:
-                best = (x, cost)
-    parameters = unpack(best[0], CURRENT_NAMES, START)
+    x, _ = levenberg_marquardt(current_error, pack(start, CURRENT_NAMES))
+    parameters = unpack(x, CURRENT_NAMES, start)
 
     # input power, linear in pump_0, pump_1 and g_0 given the forward current
     forward = model_terms(parameters, amplitude, vrec)["forward"]
@@ -255,10 +258,11 @@ def fit_parameters(points):
     solution = np.linalg.lstsq(matrix, np.ones_like(power), rcond=None)[0]
     parameters.update(pump_0=float(solution[0]), pump_1=float(solution[1]), g_0=float(max(solution[2], 0.0)))
 
-    # input capacitance, linear in its three terms
-    matrix = np.column_stack([np.ones_like(amplitude), forward, amplitude ** 2])
+    # input capacitance, linear in its four terms
+    matrix = np.column_stack([np.ones_like(amplitude), forward, amplitude ** 2, vrec])
     solution = np.linalg.lstsq(matrix, capacitance, rcond=None)[0]
-    parameters.update(cin_0=float(solution[0]), cin_current=float(solution[1]), cin_amplitude=float(solution[2]))
+    parameters.update(cin_0=float(solution[0]), cin_current=float(solution[1]), cin_amplitude=float(solution[2]),
+                      cin_vrec=float(solution[3]))
 
     # all together, behind the source as the points were run
     def loop_error(x):
