@@ -26,7 +26,8 @@ def comparison(corner, card_path, alone=False):
     suffix = "_alone" if alone else ""
     tran = pce.run(corner, f"pce_tran{suffix}", alone=alone)
     figures = {"pce_tran_pct": tran["pce_pct"], "pce_tran_vrec_v": tran["vrec_v"]}
-    for dbm in pce.CURVE_DBM:
+    # Without the limiter, VREC at -3 and 0 dBm would lie far above the fit range.
+    for dbm in [d for d in pce.CURVE_DBM if not alone or d <= pce.COMPARISON_DBM]:
         # The comparison point keeps the bench's own two trials.
         result = pce.run(corner, f"pce_model{suffix}_{pce.figure_name(dbm)[:-4]}", dbm=dbm, cards=card_path,
                          alone=alone, retry=dbm != pce.COMPARISON_DBM)
@@ -40,6 +41,8 @@ def comparison(corner, card_path, alone=False):
 
 def run(corner):
     parameters, figures = rectifier.fit(corner)
+    print_figures(figures)
+    print_parameters(parameters)
     try:
         blocks = importlib.import_module("ilmrect.model.blocks")
     except ImportError:
@@ -49,19 +52,17 @@ def run(corner):
     if blocks is None:
         card_path = cards.write_cards(corner.directory / "rectifier_cards.spice", parameters, corner.name,
                                       modules=["rectifier"])
-        figures.update({f"{name}_alone": value for name, value in comparison(corner, card_path, alone=True).items()})
-        print_figures(figures)
-        print_parameters(parameters)
+        alone = comparison(corner, card_path, alone=True)
+        print_figures({f"{name}_alone": value for name, value in alone.items()})
         raise SimulationError("the block modules (ilmrect.model.blocks) are missing, so the macro model cannot run")
 
     block_parameters, block_figures = blocks.fit(corner)
+    print_figures(block_figures)
+    print_parameters(block_parameters)
     parameters.update(block_parameters)
-    figures.update(block_figures)
     card_path = cards.write_cards(corner.directory / "ilmrect_model_cards.spice", parameters, corner.name)
-    figures.update(comparison(corner, card_path))
-    figures.update(blocks.wakeup(corner, card_path))
-    print_figures(figures)
-    print_parameters(parameters)
+    print_figures(comparison(corner, card_path))
+    print_figures(blocks.wakeup(corner, card_path))
 
 
 def main():

@@ -85,9 +85,9 @@ def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", alone=False
 def run(corner, label, dbm=COMPARISON_DBM, cards=None, alone=False, retry=False):
     """Run the pce deck and measure it as the pce bench does.
 
-    With retry, a run that misses its delivered power by more than the
-    measurement allows is run once more from its own second trial, with the
-    amplitude scaled by the square root of the power ratio.
+    With retry, a run that misses its delivered power or has not settled is
+    run once more from its own second trial, with the amplitude scaled by the
+    square root of the power ratio.
     """
     filename = f"{label}.dat"
     corner.run(label, deck(corner, dbm, cards, filename, alone))
@@ -96,12 +96,16 @@ def run(corner, label, dbm=COMPARISON_DBM, cards=None, alone=False, retry=False)
         amplitude = second_amplitude(corner.directory / f"{label}.log")
         start, stop = measure.last_cycles(wave["time"], measure.RF_HZ, measure.AVERAGE_CYCLES)
         delivered = measure.dbm(measure.delivered_power(wave, start, stop))
-        if abs(delivered - dbm) > measure.PIN_TOLERANCE_DB:
-            vrec = measure.window_mean(wave["time"], wave["v(vrec)"], start, stop)
+        load = measure.window_mean(wave["time"], wave["i(vload)"], start, stop)
+        store = measure.window_mean(wave["time"], wave["i(vstore)"], start, stop)
+        if abs(delivered - dbm) > measure.PIN_TOLERANCE_DB or abs(store) > measure.SETTLED_RATIO * abs(load):
+            # Start VREC where the whole output current would hold it on the load.
+            vrec = min(LOAD_OHMS * (load + store), VREC_CEILING)
             amplitude *= 10 ** ((dbm - delivered) / 20)
-            print(f"model: {label} delivered {delivered:.2f} dBm, running it again from {amplitude:.4f} V", flush=True)
+            print(f"model: {label} delivered {delivered:.2f} dBm with {100 * store / load:.2g} % in storage, "
+                  f"running it again from {amplitude:.4f} V and VREC {vrec:.3f} V", flush=True)
             filename = f"{label}_again.dat"
-            corner.run(f"{label}_again", deck(corner, dbm, cards, filename, alone, start=(amplitude, min(vrec, VREC_CEILING))))
+            corner.run(f"{label}_again", deck(corner, dbm, cards, filename, alone, start=(amplitude, vrec)))
             wave = corner.read(filename, measure.COLUMNS["pce"])
     try:
         return measure.pce(wave, target_dbm=dbm)
