@@ -25,6 +25,7 @@ module rectifier(RFP, RFN, VREC, VSS);
     // reverse leakage
     parameter real leak_1v5 = 1e-7 from [0:inf);
     parameter real leak_slope = 0.2 from (0:inf);
+    parameter real leak_amplitude = 0.3 from (0:inf);
 
     // input power and capacitance
     parameter real pump_0 = 0.0;
@@ -35,7 +36,7 @@ module rectifier(RFP, RFN, VREC, VSS);
     parameter real cin_amplitude = 0.0;
     parameter real cin_vrec = 0.0;
 
-    real w, v, a, onset, overdrive, i_f, i_leak, v_pump, p_in, g_in, c_in;
+    real w, v, leak, quadrature, a, onset, overdrive, i_f, i_leak, v_pump, p_in, g_in, c_in;
 
     analog function real softplus;
         input x;
@@ -52,12 +53,15 @@ module rectifier(RFP, RFN, VREC, VSS);
         // The quadrature is a leaky integral of v, scaled by w, which is -v'/w
         // for a steady carrier. A node set to v'/w by ddt rang from step to
         // step under trapezoidal integration and read A several times too
-        // high. The leak empties the integral's offset in a few cycles and
-        // shifts its phase by 1/(2 pi quadrature_cycles).
-        I(quad) <+ 1e-3 * (ddt(V(quad)) / w + V(quad) / (w * quadrature_cycles / frequency) + v);
+        // high. The leak empties the integral's offset in a few cycles. Its
+        // phase and gain error, to first order a share leak of v, is added
+        // back, which leaves an error of leak^3.
+        leak = 1.0 / (`M_TWO_PI * quadrature_cycles);
+        I(quad) <+ 1e-3 * (ddt(V(quad)) / w + leak * V(quad) + v);
+        quadrature = (1.0 + leak * leak) * (V(quad) + leak * v);
 
         // amplitude, floored so that 1/A^2 stays finite with no carrier
-        a = sqrt(v * v + V(quad) * V(quad) + amplitude_floor * amplitude_floor);
+        a = sqrt(v * v + quadrature * quadrature + amplitude_floor * amplitude_floor);
 
         // The bridges act as square-law switches. At each held VREC the
         // transistor runs give sqrt(I_f) linear in A with one slope, so I_f is
@@ -68,8 +72,12 @@ module rectifier(RFP, RFN, VREC, VSS);
         overdrive = overdrive_knee * softplus((a - onset) / overdrive_knee);
         i_f = k_forward * overdrive * overdrive;
 
-        // reverse leakage, zero at VREC = 0
-        i_leak = leak_1v5 * (exp((V(VREC, VSS) - 1.5) / leak_slope) - exp(-1.5 / leak_slope));
+        // Reverse leakage, zero at VREC = 0. It flows while the carrier swings
+        // the bridges through their switching points, and fades below
+        // leak_amplitude, because with no carrier the bridges latch and only
+        // their off devices leak.
+        i_leak = leak_1v5 * (exp((V(VREC, VSS) - 1.5) / leak_slope) - exp(-1.5 / leak_slope))
+            * a * a / (a * a + leak_amplitude * leak_amplitude);
 
         // The bridges draw each unit of output charge from the source at a
         // voltage set by the swing, not by VREC: in the transistor runs, input

@@ -89,8 +89,8 @@ def test_rf_off_pins_stay_quiet(tmp_path):
     ]), "tran 1n 2u 0 1n\nlet pins = abs(v(srcp) - v(srcn))\n"
         "meas tran pinmax max pins from=1.5u to=2u\nmeas tran leak avg i(vrec) from=1.5u to=2u")
     assert value(log, "pinmax") < 1e-3
-    # the reverse leakage draws from VREC, so the source delivers current
-    assert value(log, "leak") < 0
+    # the reverse leakage fades with the carrier
+    assert abs(value(log, "leak")) < 1e-9
 
 
 # Fit on a synthetic rectifier
@@ -101,7 +101,7 @@ def synthetic_points(parameters):
     for label, amplitude, levels in rectifier.POINTS:
         for level in levels:
             a = rectifier.pin_amplitude(parameters, amplitude, level)
-            terms = rectifier.model_terms(parameters, a, level)
+            terms = rectifier.at_pins(parameters, a, level)
             points.append({
                 "name": f"{label}_{level}", "label": label, "source_amplitude": amplitude, "level": level,
                 "vrec": level, "current": float(terms["current"]), "power": float(terms["power"]),

@@ -31,6 +31,7 @@ SERIES_Q = 30.0
 ONSET = "-10.92896n"
 
 OMEGA = 2 * math.pi * RF_HZ
+STEP = 30e-12
 
 # fitted parameters, in the order of the model's own
 NAMES = (
@@ -39,17 +40,30 @@ NAMES = (
 )
 # Bounds keep the search among physical values: (low, high, logarithmic).
 BOUNDS = {
-    "k_forward": (1e-5, 1e-1, True), "overdrive_knee": (0.005, 0.2, True),
-    "leak_1v5": (1e-12, 1e-6, True), "leak_slope": (0.05, 0.3, True), "g_0": (0.0, 1e-3, False),
+    "k_forward": (3e-4, 1e-2, True), "overdrive_knee": (0.05, 0.2, True), "onset_0": (0.3, 1.0, False),
+    "leak_1v5": (1e-12, 1e-4, True), "leak_slope": (0.03, 0.5, True), "g_0": (0.0, 1e-3, False),
+    "cin_0": (1e-14, 3e-13, False), "cin_current": (0.0, 1e-9, False), "cin_amplitude": (0.0, 1e-13, False),
+    "cin_vrec": (-5e-14, 5e-14, False),
 }
 START = {
     "k_forward": 1e-3, "onset_0": 0.65, "onset_1": 0.0, "onset_2": 0.1, "overdrive_knee": 0.03,
     "leak_1v5": 1e-8, "leak_slope": 0.2, "pump_0": 0.0, "pump_1": 1.5,
     "g_0": 1e-5, "cin_0": 1e-13, "cin_current": 0.0, "cin_amplitude": 0.0, "cin_vrec": 0.0,
 }
-# The search steps the capacitance terms in these units.
-SCALES = {"cin_0": 1e-13, "cin_current": 1e-10, "cin_amplitude": 1e-14, "cin_vrec": 1e-14}
+
 CURRENT_NAMES = NAMES[:7]
+
+
+# the model's own, not fitted: swing at which the reverse leakage is half on
+LEAK_AMPLITUDE = 0.3
+
+# weights of the closed-loop fit: points of PCE, mV of VREC, share of the pin amplitude
+LOOP_PP = 0.5
+LOOP_MV = 3.0
+LOOP_AMPLITUDE = 0.05
+LOOP_ITERATIONS = 100
+LOOP_KNEES = (0.1,)
+CORRECTIONS = 2
 
 
 class FitError(Exception):
@@ -78,11 +92,24 @@ def model_terms(parameters, amplitude, vrec):
     onset = p["onset_0"] + p["onset_1"] * v + p["onset_2"] * v * v
     overdrive = p["overdrive_knee"] * softplus((a - onset) / p["overdrive_knee"])
     forward = p["k_forward"] * overdrive ** 2
-    leak = p["leak_1v5"] * (np.exp((v - 1.5) / p["leak_slope"]) - math.exp(-1.5 / p["leak_slope"]))
+    carrier = a * a / (a * a + LEAK_AMPLITUDE ** 2)
+    leak = p["leak_1v5"] * (np.exp((v - 1.5) / p["leak_slope"]) - math.exp(-1.5 / p["leak_slope"])) * carrier
     pump = 0.01 * softplus((p["pump_0"] + p["pump_1"] * a) / 0.01)
     power = forward * pump + p["g_0"] * a * a / 2
     capacitance = p["cin_0"] + p["cin_current"] * forward + p["cin_amplitude"] * a * a + p["cin_vrec"] * v
     return {"forward": forward, "current": forward - leak, "power": power, "capacitance": capacitance}
+
+
+def at_pins(parameters, amplitude, vrec):
+    """Model figures at a pin amplitude, as a transient run at the decks' step cap gives them.
+
+    The module's trapezoidal integral reads A low by (w h)^2 / 24 on average
+    at a step h, which at 30 ps moves the forward current by about 1 %.
+    """
+    inside = amplitude * (1 - (OMEGA * STEP) ** 2 / 24)
+    terms = model_terms(parameters, inside, vrec)
+    return {"current": terms["current"], "power": terms["power"] * (amplitude / inside) ** 2,
+            "capacitance": terms["capacitance"]}
 
 
 def source_impedance():
@@ -90,14 +117,17 @@ def source_impedance():
     return SOURCE_OHMS + 2 * loss + 1j * OMEGA * 2 * SERIES_HENRY
 
 
-def pin_amplitude(parameters, source_amplitude, vrec, steps=60):
-    """Pin amplitude of the model behind the source at one held VREC, by bisection."""
+def pin_amplitude(parameters, source_amplitude, vrec, gain=1.0, steps=60):
+    """Pin amplitude of the model behind the source at one held VREC, by bisection.
+
+    gain scales the phasor solution to what a transient run of the model gives.
+    """
     source = source_impedance()
 
     def excess(a):
-        terms = model_terms(parameters, a, vrec)
+        terms = at_pins(parameters, a, vrec)
         admittance = 2 * terms["power"] / a ** 2 + 1j * OMEGA * terms["capacitance"]
-        return abs(source_amplitude / (1 + source * admittance)) - a
+        return gain * abs(source_amplitude / (1 + source * admittance)) - a
 
     low, high = 1e-3, 2 * source_amplitude + 1.0
     if excess(low) < 0 or excess(high) > 0:
@@ -157,7 +187,7 @@ def pack(parameters, names):
                 value, low, high = math.log(value), math.log(low), math.log(high)
             fraction = min(max((value - low) / (high - low), 1e-6), 1 - 1e-6)
             value = math.log(fraction / (1 - fraction))
-        vector.append(value / SCALES.get(name, 1.0))
+        vector.append(value)
     return np.array(vector)
 
 
@@ -171,7 +201,7 @@ def unpack(vector, names, base):
                 value = math.exp(math.log(low) + fraction * (math.log(high) - math.log(low)))
             else:
                 value = low + fraction * (high - low)
-        parameters[name] = float(value) * SCALES.get(name, 1.0)
+        parameters[name] = float(value)
     return parameters
 
 
@@ -223,10 +253,15 @@ def worst(values):
     return max(values, key=abs)
 
 
-def fit_parameters(points):
-    """Fit the model's parameters to measured points by least squares, numpy only."""
+def fit_parameters(points, start=None):
+    """Fit the model's parameters to measured points by least squares, numpy only.
+
+    With start, only the closed-loop step runs, from those parameters.
+    """
     if len(points) < 6:
         raise FitError(f"{len(points)} points are too few to fit the rectifier")
+    if start:
+        return loop_fit(points, start)
     amplitude = np.array([p["amplitude"] for p in points])
     vrec = np.array([p["vrec"] for p in points])
     current = np.array([p["current"] for p in points])
@@ -263,31 +298,41 @@ def fit_parameters(points):
     solution = np.linalg.lstsq(matrix, capacitance, rcond=None)[0]
     parameters.update(cin_0=float(solution[0]), cin_current=float(solution[1]), cin_amplitude=float(solution[2]),
                       cin_vrec=float(solution[3]))
+    return loop_fit(points, parameters)
 
-    # all together, behind the source as the points were run
-    def loop_error(x):
-        trial = unpack(x, NAMES, parameters)
-        try:
-            estimates = loop_estimates(points, trial)
-        except FitError:
-            return np.full(3 * len(points), 1e6)
-        errors = []
-        for point, estimate in zip(points, estimates):
-            errors.append((estimate["current"] - point["current"]) / (0.005 * abs(point["current"]) + 0.1e-6))
-            errors.append((estimate["power"] - point["power"]) / (0.005 * point["power"]))
-            errors.append((estimate["amplitude"] - point["amplitude"]) / (0.005 * point["amplitude"]))
-        return np.array(errors)
 
-    x, _ = levenberg_marquardt(loop_error, pack(parameters, NAMES), iterations=60)
-    return unpack(x, NAMES, parameters)
+def loop_fit(points, parameters):
+    """Fit all parameters behind the source, from each starting knee, and keep the best."""
+    best = None
+    for knee in LOOP_KNEES:
+        start = dict(parameters, overdrive_knee=knee)
+        x, cost = levenberg_marquardt(lambda x: loop_error(points, unpack(x, NAMES, start)), pack(start, NAMES),
+                                      iterations=LOOP_ITERATIONS)
+        if best is None or cost < best[1]:
+            best = (unpack(x, NAMES, start), cost)
+    return best[0]
+
+
+def loop_error(points, parameters):
+    """Residuals of the closed-loop fit: the figures that judge it, and the pin amplitude."""
+    try:
+        estimates = loop_estimates(points, parameters)
+    except FitError:
+        return np.full(3 * len(points), 1e6)
+    errors = []
+    for point, estimate, error in zip(points, estimates, residuals(points, estimates)):
+        errors.append(error["pp"] / LOOP_PP)
+        errors.append(error["mv"] / LOOP_MV)
+        errors.append((estimate["amplitude"] - point["amplitude"]) / (LOOP_AMPLITUDE * point["amplitude"]))
+    return np.array(errors)
 
 
 def loop_estimates(points, parameters):
     """Model figures at each point, behind the same source and at the same held VREC."""
     out = []
     for point in points:
-        a = pin_amplitude(parameters, point["source_amplitude"], point["vrec"])
-        terms = model_terms(parameters, a, point["vrec"])
+        a = pin_amplitude(parameters, point["source_amplitude"], point["vrec"], point.get("gain", 1.0))
+        terms = at_pins(parameters, a, point["vrec"])
         out.append({"amplitude": a, "vrec": point["vrec"], "current": float(terms["current"]),
                     "power": float(terms["power"])})
     return out
@@ -328,7 +373,7 @@ def points_deck(head, body_line, control_head, filename, ic=True):
         ".control",
         control_head,
         "set num_threads=1",
-        f"tran 30p {stop * 1e9:.5f}n 0 30p",
+        f"tran {STEP * 1e12:g}p {stop * 1e9:.5f}n 0 {STEP * 1e12:g}p",
         wrdata(filename, columns[1:]),
         ".endc",
         ".end",
@@ -407,15 +452,31 @@ def fit(corner):
               f"{1e15 * point['capacitance']:.1f} fF", flush=True)
     parameters = fit_parameters(points)
 
+    # The phasor solution of the source misses the transient's own pin
+    # amplitude by up to 1 % near resonance, so each point's gain is taken
+    # from a run of the fitted model and the closed-loop step is repeated.
+    corrected = points
+    for attempt in range(CORRECTIONS):
+        model_points = model_run(corner, parameters, f"rectifier_model_{attempt + 1}")
+        estimates = loop_estimates(corrected, parameters)
+        corrected = [dict(point, gain=point.get("gain", 1.0) * run["amplitude"] / estimate["amplitude"])
+                     for point, run, estimate in zip(corrected, model_points, estimates)]
+        parameters = fit_parameters(corrected, start=parameters)
+
     # the fitted model at the same points, behind the same sources
-    cards = corner.directory / "rectifier_fit_cards.spice"
+    model_points = model_run(corner, parameters, "rectifier_model_points")
+    return {"rectifier": parameters}, figures(points, model_points)
+
+
+def model_run(corner, parameters, name):
+    """The model with these parameters at every fit point."""
+    cards = corner.directory / f"{name}_card.spice"
     write_card(cards, parameters, corner.name)
     deck, columns = points_deck(corner.model_head(cards, top=False),
                                 "ndut{index} rfp{index} rfn{index} vrec{index} 0 rectifier_fit",
-                                corner.osdi_lines(["rectifier"]), "rectifier_model_points.dat", ic=False)
-    corner.run("rectifier_model_points", deck.replace("{root}", str(corner.root)))
-    model_points = measure_points(corner.read("rectifier_model_points.dat", columns))
-    return {"rectifier": parameters}, figures(points, model_points)
+                                corner.osdi_lines(["rectifier"]), f"{name}.dat", ic=False)
+    corner.run(name, deck.replace("{root}", str(corner.root)))
+    return measure_points(corner.read(f"{name}.dat", columns))
 
 
 def write_card(path, parameters, corner_name):
