@@ -15,6 +15,7 @@ CURVE_DBM = (-15, -12, -9, -6, -3, 0)
 BENCH_AMPLITUDE = 0.76
 EFFICIENCY_GUESS = 0.7
 VREC_CEILING = 1.75
+RETRIES = 3
 
 
 def figure_name(dbm):
@@ -78,6 +79,11 @@ def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", alone=False
             text = replace_once(text, "let ptarget = 10^(-6/10)*1e-3", f"let ptarget = 10^({dbm:g}/10)*1e-3", name)
         text = replace_once(text, ".param amp=0.76 vrec0=1.70", f".param amp={amplitude:.4f} vrec0={vrec:.3f}", name)
         text = replace_once(text, "set amplitude = 0.76\n", f"set amplitude = {amplitude:.4f}\n", name)
+        # Keep the second trial's start under the limiter's level, because a
+        # clamped first trial makes the secant's VREC several hundred mV high.
+        text = replace_once(text, "let vrecfinal = 15e3*(trial_iload + trial_istore)*ratio\n",
+                            "let vrecfinal = 15e3*(trial_iload + trial_istore)*ratio\n"
+                            f"if vrecfinal > {VREC_CEILING}\nlet vrecfinal = {VREC_CEILING}\nend\n", name)
     text = replace_once(text, "wrdata pce.dat ", f"wrdata {filename} ", name)
     return text
 
@@ -86,27 +92,30 @@ def run(corner, label, dbm=COMPARISON_DBM, cards=None, alone=False, retry=False)
     """Run the pce deck and measure it as the pce bench does.
 
     With retry, a run that misses its delivered power or has not settled is
-    run once more from its own second trial, with the amplitude scaled by the
-    square root of the power ratio.
+    run again from its own second trial, with the amplitude scaled by the
+    square root of the power ratio, up to RETRIES times.
     """
     filename = f"{label}.dat"
     corner.run(label, deck(corner, dbm, cards, filename, alone))
     wave = corner.read(filename, measure.COLUMNS["pce"])
-    if retry:
+    for attempt in range(RETRIES if retry else 0):
         amplitude = second_amplitude(corner.directory / f"{label}.log")
         start, stop = measure.last_cycles(wave["time"], measure.RF_HZ, measure.AVERAGE_CYCLES)
         delivered = measure.dbm(measure.delivered_power(wave, start, stop))
         load = measure.window_mean(wave["time"], wave["i(vload)"], start, stop)
         store = measure.window_mean(wave["time"], wave["i(vstore)"], start, stop)
-        if abs(delivered - dbm) > measure.PIN_TOLERANCE_DB or abs(store) > measure.SETTLED_RATIO * abs(load):
-            # Start VREC where the whole output current would hold it on the load.
-            vrec = min(LOAD_OHMS * (load + store), VREC_CEILING)
-            amplitude *= 10 ** ((dbm - delivered) / 20)
-            print(f"model: {label} delivered {delivered:.2f} dBm with {100 * store / load:.2g} % in storage, "
-                  f"running it again from {amplitude:.4f} V and VREC {vrec:.3f} V", flush=True)
-            filename = f"{label}_again.dat"
-            corner.run(f"{label}_again", deck(corner, dbm, cards, filename, alone, start=(amplitude, vrec)))
-            wave = corner.read(filename, measure.COLUMNS["pce"])
+        if abs(delivered - dbm) <= measure.PIN_TOLERANCE_DB and abs(store) <= measure.SETTLED_RATIO * abs(load):
+            break
+
+        # Start VREC where the whole output current would hold it on the load.
+        vrec = min(LOAD_OHMS * (load + store), VREC_CEILING)
+        amplitude *= 10 ** ((dbm - delivered) / 20)
+        print(f"model: {label} delivered {delivered:.2f} dBm with {100 * store / load:.2g} % in storage, "
+              f"running it again from {amplitude:.4f} V and VREC {vrec:.3f} V", flush=True)
+        label = f"{label}_again"
+        filename = f"{label}.dat"
+        corner.run(label, deck(corner, dbm, cards, filename, alone, start=(amplitude, vrec)))
+        wave = corner.read(filename, measure.COLUMNS["pce"])
     try:
         return measure.pce(wave, target_dbm=dbm)
     except measure.MeasureError as error:
