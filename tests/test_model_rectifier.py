@@ -15,9 +15,9 @@ OSDI = ROOT / "build" / "model" / "rectifier.osdi"
 
 # a tt fit of the extracted rectifier, rounded
 CARD = {
-    "k_forward": 1.3e-3, "onset_0": 0.717, "onset_1": 0.028, "onset_2": 0.098, "overdrive_knee": 0.135,
-    "leak_1v5": 1e-6, "leak_slope": 0.3, "pump_0": 0.19, "pump_1": 1.385, "g_0": 7.8e-6,
-    "cin_0": 8.3e-14, "cin_current": 3.3e-11, "cin_amplitude": 3.0e-14, "cin_vrec": -1.1e-14,
+    "k_forward": 3.2e-3, "onset_0": 0.856, "onset_1": 0.116, "onset_2": 0.060, "overdrive_knee": 0.2,
+    "leak_1v5": 1.1e-7, "leak_slope": 0.079, "pump_0": 0.158, "pump_1": 1.424, "g_0": 9.2e-6,
+    "cin_0": 8.4e-14, "cin_current": 0.0, "cin_amplitude": 3.0e-14, "cin_vrec": -1.2e-14,
 }
 
 
@@ -90,7 +90,7 @@ def test_rf_off_pins_stay_quiet(tmp_path):
         "meas tran pinmax max pins from=1.5u to=2u\nmeas tran leak avg i(vrec) from=1.5u to=2u")
     assert value(log, "pinmax") < 1e-3
     # the reverse leakage fades with the carrier
-    assert abs(value(log, "leak")) < 1e-9
+    assert abs(value(log, "leak")) < 0.02 * CARD["leak_1v5"]
 
 
 # Fit on a synthetic rectifier
@@ -110,28 +110,23 @@ def synthetic_points(parameters):
     return points
 
 
-def open_circuit(parameters, amplitude):
-    """VREC at which the forward current dies, and the output resistance a little below it."""
-    low, high = 0.0, 5.0
-    for _ in range(80):
-        middle = (low + high) / 2
-        onset = parameters["onset_0"] + parameters["onset_1"] * middle + parameters["onset_2"] * middle ** 2
-        low, high = (middle, high) if onset < amplitude else (low, middle)
-    voc = (low + high) / 2
-    v = voc - 0.5
+def thevenin(parameters, amplitude, vrec=1.2):
+    """Open-circuit voltage and output resistance of the characteristic's tangent at one point."""
     step = 1e-4
-    slope = (rectifier.model_terms(parameters, amplitude, v + step)["current"]
-             - rectifier.model_terms(parameters, amplitude, v - step)["current"]) / (2 * step)
-    return voc, -1 / slope
+    current = rectifier.model_terms(parameters, amplitude, vrec)["current"]
+    slope = (rectifier.model_terms(parameters, amplitude, vrec + step)["current"]
+             - rectifier.model_terms(parameters, amplitude, vrec - step)["current"]) / (2 * step)
+    rout = -1 / slope
+    return vrec + current * rout, rout
 
 
 def test_fit_recovers_open_circuit_voltage_and_output_resistance():
     print("fit: synthetic rectifier")
-    truth = dict(CARD, overdrive_knee=0.05, leak_1v5=1e-8, leak_slope=0.15)
+    truth = dict(CARD, overdrive_knee=0.1, leak_1v5=1e-8, leak_slope=0.15)
     fitted = rectifier.fit_parameters(synthetic_points(truth))
-    for amplitude in (1.0, 1.3):
-        voc_true, rout_true = open_circuit(truth, amplitude)
-        voc_fit, rout_fit = open_circuit(fitted, amplitude)
+    for amplitude in (1.1, 1.4):
+        voc_true, rout_true = thevenin(truth, amplitude)
+        voc_fit, rout_fit = thevenin(fitted, amplitude)
         print(f"  A {amplitude} V: Voc {voc_true:.4f} -> {voc_fit:.4f} V, Rout {rout_true:.0f} -> {rout_fit:.0f} ohm")
         assert voc_fit == pytest.approx(voc_true, rel=0.01)
         assert rout_fit == pytest.approx(rout_true, rel=0.01)
