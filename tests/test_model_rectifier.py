@@ -105,7 +105,7 @@ def synthetic_points(parameters):
             points.append({
                 "name": f"{label}_{level}", "label": label, "source_amplitude": amplitude, "level": level,
                 "vrec": level, "current": float(terms["current"]), "power": float(terms["power"]),
-                "amplitude": a, "capacitance": float(terms["capacitance"]), "settled": True,
+                "amplitude": a, "capacitance": float(terms["capacitance"]),
             })
     return points
 
@@ -185,7 +185,7 @@ def test_missing_point_fails():
 
 def test_garbled_run_fails(tmp_path):
     corner = Corner("tt", tmp_path, tmp_path / "h", tmp_path / "n", ROOT)
-    deck, columns = rectifier.points_deck("* head", "xdut{index} rfp{index} rfn{index} vrec{index} 0 rectifier",
+    deck, columns = rectifier.points_deck(ROOT, "* head", "xdut{index} rfp{index} rfn{index} vrec{index} 0 rectifier",
                                           "", "points.dat")
     (tmp_path / "points.dat").write_text(" ".join(columns) + "\n" + " ".join(["1"] * (len(columns) - 1)) + " x\n")
     with pytest.raises(SimulationError):

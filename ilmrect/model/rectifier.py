@@ -2,6 +2,7 @@
 
 import math
 import re
+import time
 
 import numpy as np
 
@@ -46,13 +47,11 @@ BOUNDS = {
     "cin_vrec": (-5e-14, 5e-14, False),
 }
 START = {
-    "k_forward": 1e-3, "onset_0": 0.65, "onset_1": 0.0, "onset_2": 0.1, "overdrive_knee": 0.03,
+    "k_forward": 1e-3, "onset_0": 0.65, "onset_1": 0.0, "onset_2": 0.1, "overdrive_knee": 0.1,
     "leak_1v5": 1e-8, "leak_slope": 0.2, "pump_0": 0.0, "pump_1": 1.5,
     "g_0": 1e-5, "cin_0": 1e-13, "cin_current": 0.0, "cin_amplitude": 0.0, "cin_vrec": 0.0,
 }
-
 CURRENT_NAMES = NAMES[:7]
-
 
 # the model's own, not fitted: swing at which the reverse leakage is half on
 LEAK_AMPLITUDE = 0.3
@@ -62,7 +61,7 @@ LOOP_PP = 0.5
 LOOP_MV = 3.0
 LOOP_AMPLITUDE = 0.05
 LOOP_ITERATIONS = 100
-LOOP_KNEES = (0.1,)
+LOOP_KNEES = (0.1, 0.15)
 CORRECTIONS = 3
 
 
@@ -208,7 +207,7 @@ def unpack(vector, names, base):
 def closed_loop_resistance(points):
     """Output resistance of the transistors behind the source, from the neighbouring held levels."""
     result = []
-    for index, point in enumerate(points):
+    for point in points:
         same = [p for p in points if p["label"] == point["label"]]
         order = sorted(same, key=lambda p: p["vrec"])
         position = order.index(point)
@@ -261,7 +260,7 @@ def fit_parameters(points, start=None):
     if len(points) < 6:
         raise FitError(f"{len(points)} points are too few to fit the rectifier")
     if start:
-        return loop_fit(points, start)
+        return loop_fit(points, start)[0]
     amplitude = np.array([p["amplitude"] for p in points])
     vrec = np.array([p["vrec"] for p in points])
     current = np.array([p["current"] for p in points])
@@ -298,19 +297,19 @@ def fit_parameters(points, start=None):
     solution = np.linalg.lstsq(matrix, capacitance, rcond=None)[0]
     parameters.update(cin_0=float(solution[0]), cin_current=float(solution[1]), cin_amplitude=float(solution[2]),
                       cin_vrec=float(solution[3]))
-    return loop_fit(points, parameters)
+
+    # The closed-loop search has more than one valley, so it starts from the
+    # knee just fitted and from fixed ones, and keeps the best.
+    fits = [loop_fit(points, dict(parameters, overdrive_knee=knee))
+            for knee in (parameters["overdrive_knee"],) + LOOP_KNEES]
+    return min(fits, key=lambda fitted: fitted[1])[0]
 
 
 def loop_fit(points, parameters):
-    """Fit all parameters behind the source, from each starting knee, and keep the best."""
-    best = None
-    for knee in LOOP_KNEES:
-        start = dict(parameters, overdrive_knee=knee)
-        x, cost = levenberg_marquardt(lambda x: loop_error(points, unpack(x, NAMES, start)), pack(start, NAMES),
-                                      iterations=LOOP_ITERATIONS)
-        if best is None or cost < best[1]:
-            best = (unpack(x, NAMES, start), cost)
-    return best[0]
+    """Fit all parameters behind the source, as the points were run, and give the cost."""
+    x, cost = levenberg_marquardt(lambda x: loop_error(points, unpack(x, NAMES, parameters)), pack(parameters, NAMES),
+                                  iterations=LOOP_ITERATIONS)
+    return unpack(x, NAMES, parameters), cost
 
 
 def loop_error(points, parameters):
@@ -341,9 +340,9 @@ def loop_estimates(points, parameters):
 # Runs
 
 
-def points_deck(head, body_line, control_head, filename, ic=True):
+def points_deck(root, head, body_line, control_head, filename, ic=True):
     """Deck of every fit point at once, each behind its own source, with VREC held."""
-    lines = ["ilmrect rectifier fit points", head, f".include {{root}}/bench/rfsource.spice"]
+    lines = ["ilmrect rectifier fit points", head, f".include {root / 'bench' / 'rfsource.spice'}"]
     initial = []
     columns = ["time"]
     for index, (label, amplitude, level) in enumerate(point_list()):
@@ -387,7 +386,7 @@ def fundamental(time, values, start, stop):
     return 2 * complex(sine, cosine)
 
 
-def measure_points(wave, require_settled=True):
+def measure_points(wave):
     """Cycle means of every point over the last window, after checking it has settled."""
     time = wave["time"]
     stop = time[-1]
@@ -414,7 +413,7 @@ def measure_points(wave, require_settled=True):
             raise FitError(f"point {name}: {error}") from error
         (v_first, i_first), (v_last, i_last) = means
         settled = abs(v_last - v_first) <= SETTLED_VOLTS and abs(i_last - i_first) <= SETTLED_RATIO * abs(i_last)
-        if require_settled and not settled:
+        if not settled:
             raise FitError(f"point {name} has not settled: VREC moved {1e3 * (v_last - v_first):+.2f} mV and the "
                            f"current {100 * (i_last - i_first) / abs(i_last):+.2f} % between its last two windows")
         if power <= 0 or i_last <= 0:
@@ -424,7 +423,7 @@ def measure_points(wave, require_settled=True):
         points.append({
             "name": name, "label": label, "source_amplitude": amplitude, "level": level,
             "vrec": v_last, "current": i_last, "power": power, "amplitude": abs(voltage),
-            "capacitance": admittance.imag / OMEGA, "settled": settled,
+            "capacitance": admittance.imag / OMEGA,
         })
     return points
 
@@ -442,14 +441,15 @@ def fit(corner):
     check_source(corner.root)
 
     # transistor points
-    deck, columns = points_deck(corner.transistor_head(top=False),
+    deck, columns = points_deck(corner.root, corner.transistor_head(top=False),
                                 "xdut{index} rfp{index} rfn{index} vrec{index} 0 rectifier", "", "rectifier_points.dat")
-    corner.run("rectifier_points", deck.replace("{root}", str(corner.root)))
+    corner.run("rectifier_points", deck)
     points = measure_points(corner.read("rectifier_points.dat", columns))
     for point in points:
         print(f"model: rectifier point {point['name']}: A {point['amplitude']:.4f} V, VREC {point['vrec']:.4f} V, "
               f"{1e6 * point['current']:.2f} uA, {1e6 * point['power']:.2f} uW, "
               f"{1e15 * point['capacitance']:.1f} fF", flush=True)
+    started = time.process_time()
     parameters = fit_parameters(points)
 
     # The phasor solution of the source misses the transient's own pin
@@ -465,6 +465,7 @@ def fit(corner):
 
     # the fitted model at the same points, behind the same sources
     model_points = model_run(corner, parameters, "rectifier_model_points")
+    print(f"model: rectifier fit took {time.process_time() - started:.1f} s of CPU in Python", flush=True)
     return {"rectifier": parameters}, figures(points, model_points)
 
 
@@ -472,10 +473,10 @@ def model_run(corner, parameters, name):
     """The model with these parameters at every fit point."""
     cards = corner.directory / f"{name}_card.spice"
     write_card(cards, parameters, corner.name)
-    deck, columns = points_deck(corner.model_head(cards, top=False),
+    deck, columns = points_deck(corner.root, corner.model_head(cards, top=False),
                                 "ndut{index} rfp{index} rfn{index} vrec{index} 0 rectifier_fit",
                                 corner.osdi_lines(["rectifier"]), f"{name}.dat", ic=False)
-    corner.run(name, deck.replace("{root}", str(corner.root)))
+    corner.run(name, deck)
     return measure_points(corner.read(f"{name}.dat", columns))
 
 
