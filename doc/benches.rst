@@ -81,6 +81,12 @@ comparator and load switch from their schematics.
      - 1
      - 11.5 to 12.5 s
      - a slow ramp to find VRISE, then the two steps, in one deck
+   * - model
+     - 1 command of about 30 runs
+     - 138 to 178 s a corner in all, extracted, as the model bench below gives
+     - the transistor PCE run of the whole macro (36 to 42 s), the block
+       runs, the rectifier's fit (19 to 54 s of Python) and the wake-up
+       runs
 
 The rows of threshold, startup, idle, wakeup, clampstep, pgstart, brownout,
 pdmodes, dip and pgstep were retaken at the three corners (idle at tt) after the
@@ -116,3 +122,187 @@ the clamp run starts from onset for the same reason. The pce bench needs
 no search beyond its second trial, because the first trial's delivered
 power sets the second trial's amplitude by a secant on amplitude squared.
 At two of the crossings that is not enough, as the crossings page records.
+
+Model bench
+-----------
+
+The model bench is one command, ``python3 -m ilmrect.model``, which
+signoff runs once a corner. It fits the five Verilog-A leaves from runs of
+the transistor cells at that corner, writes their ``.model`` cards into the
+run folder, and then runs the model top level ``ilmrect_model``. It prints
+every figure and every fitted parameter as ``name = number`` and exits
+non-zero when a run, a settling test or a fit fails. This section covers the
+rectifier's fit, the PCE comparison and the PCE curve. The block fits and
+the wake-up runs are described with the block modules.
+
+The rectifier is fitted from the extracted rectifier alone, behind the
+shared RF source (100 ohm differential, 140 nH a side with Q = 30), at four
+fixed open-circuit amplitudes. VREC is held at each point by a source
+through 100 ohm. All twelve points run in one deck of 120 RF cycles, started
+from ``.ic`` values near the stage nodes' cycle means.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 30 36
+
+   * - Points
+     - Source amplitude
+     - Delivered at tt (transistor points)
+     - VREC held
+   * - m15
+     - 0.215 V
+     - -15.2 to -15.0 dBm
+     - 0.5, 1.0 and 1.5 V
+   * - m10
+     - 0.43 V
+     - -10.0 to -9.2 dBm
+     - 0.5, 1.15 and 1.8 V
+   * - m3
+     - 1.28 V
+     - -3.9 to -3.0 dBm
+     - 0.5, 1.15 and 1.8 V
+   * - 0
+     - 2.03 V
+     - -1.3 to -0.5 dBm
+     - 0.5, 1.15 and 1.8 V
+
+The weakest drive stops at 1.5 V, because in a scratch run of the extracted
+rectifier at ff_hot its net current at 1.8 V was negative (-5.7 uA) and
+still moving by 5 % between the last two windows of 100 cycles. A point counts only when its last two 20-cycle windows agree to
+1 mV of VREC and 1 % of the output current, and a point that has not settled
+or delivers no current fails the command. The comparison point (-6 dBm
+delivered into 15 kohm parallel 10 pF) is not among the fit points.
+
+The fit is a least-squares fit in NumPy. It starts from the current at the
+measured pin amplitude, then fits every parameter behind the same source at
+the same held VREC, on the two residuals below and on the pin amplitude
+within 5 %. The phasor solution of the source in that step misses a
+transient run by up to 1 % of pin amplitude, so the fitted model is run at
+the twelve points, each point's gain is corrected from that run, and the
+step is repeated three times. The residuals that the bench prints come from
+the last run of the fitted module, not from the fit's own equations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - ``fit_NAME_pp``
+     - model PCE minus transistor PCE at point NAME, each taken as VREC
+       times the output current over the delivered power, with the same
+       source amplitude and the same held VREC
+   * - ``fit_NAME_mv``
+     - the VREC error the model would make at point NAME if the hold were
+       replaced by the load R_L that gives the point (VREC over the
+       transistors' current): the model's output current minus the
+       transistors' at the held VREC, times R_L in parallel with R_cl, where
+       R_cl is the transistors' output resistance behind the source, taken
+       from the slope of current against VREC between the neighbouring
+       levels of the same amplitude
+   * - ``fit_residual_pp``, ``fit_residual_mv``
+     - the largest magnitude of the two figures above over the twelve
+       points, which the project rows hold to 2 points and 20 mV at every
+       corner
+
+The comparison point runs ``bench/pce.spice`` itself, with its includes
+replaced by the corner's header and cells, so the transistor figure
+``pce_tran_pct`` is the whole macro with the extracted rectifier and
+limiter, and ``pce_model_pct`` is ``ilmrect_model`` with the fitted cards.
+Both keep the bench's two trials and its sensor load on VOUT with PD held
+low through 10 kohm, so each closes its own switch onto the same load, and
+both are measured by ``ilmrect.measure``'s ``pce``, with its 0.1 dB and
+1 % settling rules. ``pce_err_pp`` is the magnitude of their difference.
+The curve ``pce_m15_pct`` to ``pce_0_pct`` runs the same deck on the model
+at -15 to 0 dBm delivered. The first trial's amplitude is scaled from
+0.76 V by the square root of the power, and the second trial starts VREC at
+most at 1.75 V, so that a first trial held by the limiter does not start
+the second one above the limiter's level. A curve point that misses its
+delivered power or has not settled is run again from its own second trial,
+up to three times. The comparison point is never run again.
+
+The table gives the figures of the model bench of the present design, from
+``signoff sim signoff/ilmrect.toml model --corner C --out
+build/runs/model_C``, with the rectifier and limiter extracted and the other
+cells from their schematics. The PCE figures marked model come from the
+module fitted in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``pce_tran_pct`` (transistors)
+     - 75.48
+     - 72.68
+     - 73.13
+   * - ``pce_model_pct`` (model)
+     - 75.75
+     - 72.32
+     - 72.50
+   * - ``pce_err_pp``
+     - 0.27
+     - 0.36
+     - 0.63
+   * - ``pce_m15_pct`` to ``pce_0_pct`` (model)
+     - 22.5, 38.3, 58.6, 75.8, 44.0, 23.2
+     - 18.8, 32.3, 47.9, 72.3, 47.5, 25.0
+     - 27.9, 47.3, 67.9, 72.5, 47.8, 26.2
+   * - ``fit_residual_pp``
+     - 0.44
+     - 0.84
+     - 1.79
+   * - ``fit_residual_mv``
+     - 8.0
+     - 9.0
+     - 15.1
+
+At -3 and 0 dBm the limiter holds VREC near 1.8 V and sinks the rest of the
+output current, so the PCE into 15 kohm falls.
+
+CPU time of the rectifier's part of the same runs, which ran two at a time:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part
+     - tt
+     - ss_cold
+     - ff_hot
+   * - fit points, 12 in one deck (ngspice)
+     - 10.9 s
+     - 11.3 s
+     - 10.4 s
+   * - fitted module at the points, 4 runs (ngspice)
+     - 1.4 s
+     - 1.3 s
+     - 1.1 s
+   * - fit (Python)
+     - 48.3 s
+     - 54.2 s
+     - 19.0 s
+   * - transistor PCE, whole macro (ngspice)
+     - 36.2 s
+     - 37.4 s
+     - 41.9 s
+   * - model PCE, comparison point and curve (ngspice)
+     - 6.2 s
+     - 6.4 s
+     - 6.6 s
+   * - rectifier's part
+     - 103 s
+     - 111 s
+     - 79 s
+   * - whole command, both parts
+     - 170 s
+     - 178 s
+     - 138 s
+
+The rectifier's part stays within its 150 s, and the whole command within
+its 5 minutes. The fit's Python time is set by the closed-loop step, which
+solves the source at every point for every trial of the search and starts
+from three values of the knee.

@@ -1021,3 +1021,96 @@ threshold`` then gives 1.2233 V at 3 sigma at ss_cold and 1.2267 V at tt,
 with the hysteresis at 116 mV (111 mV at 3 sigma, ff_hot) and the rising
 threshold at 3 sigma unchanged at 1.612 V. A step of 85 um was tried first
 and gave 1.2093 V.
+
+Rectifier model equations that did not fit
+------------------------------------------
+
+The first rectifier module took Voc(A) as a line above a softplus onset,
+Rout(A) as a power law and the input power as I_f (VREC + V_loss(A)). At tt
+its worst fit point was 90 points of PCE and 1.4 V off in the fit's own
+equations, and with the input power drawn at a pump voltage linear in A it
+was still 28 points and 167 mV off (``python3 -m ilmrect.model`` on the tt
+header and cells, fitted module run at the fit points). Two things in the transistor points disagree with those equations.
+At each held VREC, sqrt(I) is linear in A with one slope for every level
+(about 31 sqrt(uA) per volt at tt), so the bridges follow a square law above
+an onset that rises with VREC. And input power over output current hardly
+moves with VREC at fixed A (a linear fit gives it -0.94 V per volt of
+VREC), so the loss voltage is not a function of A alone. The module now
+takes I_f = K u^2, with u the swing above an onset quadratic in VREC, and
+draws each unit of output charge at a pump voltage linear in A. The same tt
+points then gave at most 2.5 points and 30 mV in the run, before the fit's
+run-based correction.
+
+Quadrature from ddt rang under trapezoidal integration
+------------------------------------------------------
+
+The fitted module stopped the fit-point deck at tt with "timestep too
+small" within the first RF cycle. A run of one point (0.215 V
+source amplitude, 0.5 V held, tt card) showed why: the node that held
+v'/w, set through ``ddt``, alternated by about 2.4 V from one step to the
+next while the pins swung 0.19 V, so A read 1.18 V and the pins rang up.
+Taking the capacitance as a charge and the input conductance from a
+cycle-averaged amplitude did not cure it. The quadrature is now a leaky
+integral of v, scaled by w, whose phase and gain error is added back to
+first order, and the deck runs at every corner.
+
+Rectifier fit point not settled
+-------------------------------
+
+With 80 RF cycles the weakest fit point (0.215 V, VREC 0.5 V) moved by
++1.58 % of its current between its last two windows at ss_cold and by
+-1.35 % at ff_hot (``signoff sim model``), so the command failed at both
+corners. The ``.ic`` values of the stage nodes are tt cycle means, and the
+coupling capacitors of that weak drive charge slowly through the bridges.
+The deck now runs 120 cycles, and every point settles at the three corners.
+
+Model reads the swing low at the 30 ps step
+-------------------------------------------
+
+The fitted module's currents at the fit points ran 0.8 to 1.2 % below the
+fit's own equations at the same measured pin amplitude, and 0.1 % below
+with a 10 ps step (scratch rerun of the tt fit-point deck). The trapezoidal
+integral that gives the quadrature reads A low by about (w h)^2 / 24, and
+the square law turns that into about 1 % of current. The phasor solution of
+the source also missed the runs' pin amplitude by up to 1 %. Together they
+left the worst tt fit point 30 mV off in the run where the fit's own
+equations gave 3 mV.
+The fit now takes the step's error into its equations, and corrects each
+point's source gain from runs of the fitted module, three times. The tt run
+then gives 8.0 mV.
+
+Model's reverse leakage at RF off
+---------------------------------
+
+With its reverse leakage a function of VREC alone, the fit at tt put 1 uA at
+1.5 V into it, the bound of the search, to explain the current lost at
+1.8 V with the carrier on. With the carrier off that current would have
+stayed, against 0.6 nA for the transistor rectifier in the idle run of the
+block fit and about 1.5 uA for the whole macro. The leakage now fades with
+the carrier below 0.3 V of swing, because the bridges conduct from VREC only
+while the carrier swings them through their switching points, and the
+start-up test checks that it is under 2 % of its fitted value with RF off.
+
+Model PCE curve missed its delivered power under the limiter
+------------------------------------------------------------
+
+At -3 dBm the model's curve point ended at -3.92 dBm with 20 % of the load
+current still in the storage capacitor (``signoff sim model --corner tt``).
+The first trial was held by the limiter near 1.78 V, so the pce deck's
+secant started the second trial at 2.0 V, and the limiter model pulled VREC
+down to 0.71 V, from where it recovered over hundreds of cycles. The curve
+points now start the second trial at 1.75 V at most, and a point that
+misses its power or has not settled is run again from its own second trial,
+up to three times. The comparison point keeps the bench's two trials.
+
+Fit residual over 20 mV at ss_cold
+----------------------------------
+
+With two passes of the run-based correction the worst fit point at ss_cold
+was 20.3 mV (0.215 V, VREC 1.5 V) against at most 20 mV, and the model's
+PCE at the comparison point was 2.21 points under the transistors'
+(``signoff sim model --corner ss_cold``). The closed-loop fit had settled in
+a valley where the module's pin amplitude runs about 1.4 % above the
+transistors' near the comparison point, and the efficiency falls with A. A
+third pass gave 19.7 mV, and starting the closed-loop search from three
+values of the knee and keeping the best gives 9.0 mV and 0.36 points.
