@@ -71,9 +71,9 @@ analog begin
     // shunt law, exponential below threshold and square-law above
     begin : shunt i_shunt = i_k*pow(softplus((vg - v_th)/v_k), 2); end
 
-    // boost: a lagged share of the shunt current, in uA on its own node, switched in by REFOK
-    begin : boost_lag I(boost) <+ ddt(tau_b*V(boost)) + V(boost) - 1e6*ref_ok*share*i_shunt; end
-    begin : boost_cap i_boost = i_cap*tanh(1e-6*max(V(boost), 0)/i_cap); end
+    // boost: a capped share of the shunt current, switched in once a lagged REFOK passes half way
+    begin : boost_lag I(boost) <+ ddt(tau_b*V(boost)) + V(boost) - ref_ok; end
+    begin : boost_cap i_boost = i_cap*tanh(share*i_shunt*sigmoid((V(boost) - 0.5)/0.1)/i_cap); end
     begin : ota_tail i_ota = tail_ratio*i_bias + i_boost; end
 
     // The OTA's finite gain is written as an input offset that follows the

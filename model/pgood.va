@@ -4,7 +4,7 @@
 module pgood(VREC, VREF, IBIAS, REFOK, PD, VSS, PGOOD, SW_N);
 inout VREC, VREF, IBIAS, REFOK, PD, VSS, PGOOD, SW_N;
 electrical VREC, VREF, IBIAS, REFOK, PD, VSS, PGOOD, SW_N;
-electrical y;
+electrical high;
 
 // thresholds as ratios to VREF, so that they track the reference
 parameter real k_rise = 2.42;
@@ -15,7 +15,7 @@ parameter real ib_nom = 1e-7;
 parameter real r_bias = 1e6;
 parameter real i_q = 0.4e-6;
 
-real vrec, v_mid, v_hys, i_bias, speed, enable, good;
+real vrec, v_mid, v_hys, i_bias, speed, y, enable, good;
 
 analog function real sigmoid;
     input z;
@@ -25,20 +25,21 @@ endfunction
 
 analog begin
     vrec = V(VREC, VSS);
-    v_mid = 0.5*(k_rise + k_fall)*V(VREF, VSS);
-    v_hys = (k_rise - k_fall)*V(VREF, VSS);
+    begin : midpoint v_mid = 0.5*(k_rise + k_fall)*V(VREF, VSS); end
+    begin : hysteresis v_hys = (k_rise - k_fall)*V(VREF, VSS); end
 
     // bias sink; the comparator moves only as fast as its bias allows
     i_bias = V(IBIAS, VSS)/r_bias;
     I(IBIAS, VSS) <+ i_bias;
     speed = max(i_bias, 0)/ib_nom;
 
-    // comparator state, hysteresis from the feedback term
-    begin : comparator I(y) <+ ddt(tau_c*V(y)) - speed*(tanh(gain*(vrec - v_mid + V(y)*v_hys/2)) - V(y)); end
+    // The state is stored as (1 + y)/2, so that a start from zero is the low state.
+    y = 2*V(high) - 1;
+    begin : comparator I(high) <+ ddt(tau_c*V(high)) - speed*0.5*(tanh(gain*(vrec - v_mid + y*v_hys/2)) - y); end
 
     // PGOOD needs REFOK high and PD low
-    enable = sigmoid((V(REFOK, VSS) - 0.5*vrec)/0.025)*(1 - sigmoid((V(PD, VSS) - 0.5*vrec)/0.025));
-    begin : pgood_out good = enable*0.5*(1 + V(y)); end
+    begin : enable_gate enable = sigmoid((V(REFOK, VSS) - 0.5*vrec)/0.025)*(1 - sigmoid((V(PD, VSS) - 0.5*vrec)/0.025)); end
+    begin : pgood_level good = enable*0.5*(1 + y); end
     I(PGOOD, VSS) <+ (V(PGOOD, VSS) - vrec*good)/1e3;
     I(SW_N, VSS) <+ (V(SW_N, VSS) - vrec*(1 - good))/1e3;
 

@@ -1,7 +1,6 @@
 """Limiter, reference, power-good and load-switch fits"""
 
 import math
-import re
 
 import numpy as np
 
@@ -46,6 +45,8 @@ CLAMP_CURRENT = 1e-6
 CLAMP_SLOPE = 0.04
 PULLDOWN_RAMP = 2e-6
 PULLDOWN_V = 1.0
+BOOST_EDGE = 0.1
+BOOST_CAPS = (0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 1.0)
 HEAD_WIDTH = 0.02
 COMPARATOR_GAIN = 1000.0
 
@@ -434,41 +435,48 @@ def ota_current(wave, capacitance, gate_capacitance, start, stop, step=50e-9):
     return grid, signals, current
 
 
+def boost_enable(since, delay):
+    """The boost's switch-in after REFOK: a lagged REFOK through a smooth threshold."""
+    state = np.where(since >= 0, 1 - np.exp(-np.maximum(since, 0) / delay), 0.0)
+    return sigmoid((state - 0.5) / BOOST_EDGE)
+
+
 def fit_climb(climbs, setpoint, shunt, ratio):
-    """Tail, boost share, lag and cap, and the OTA's input range, from the REFOK steps.
+    """Tail, boost share, delay and cap, and the OTA's input range, from the REFOK steps.
 
     Each climb holds the grid, the signals, the measured OTA current and the step time."""
-    prepared = []
+    balances, shunts, measured, since = [], [], [], []
     for climb in climbs:
         gate = climb["signals"]["v(xlimiter.gate)"]
-        balance = (ratio * climb["signals"]["v(vrec)"] - climb["signals"]["v(vref)"] - setpoint["v_os"]
-                   - setpoint["a_g"] * gate)
-        step = climb["grid"][1] - climb["grid"][0]
-        prepared.append((balance, shunt_current(shunt, gate), climb["current"], step, climb["grid"] - climb["at"]))
-    scale = max(np.max(np.abs(current)) for _, _, current, _, _ in prepared)
+        balances.append(ratio * climb["signals"]["v(vrec)"] - climb["signals"]["v(vref)"] - setpoint["v_os"]
+                        - setpoint["a_g"] * gate)
+        shunts.append(shunt_current(shunt, gate))
+        measured.append(climb["current"])
+        since.append(climb["grid"] - climb["at"])
+    balance, current, measured, since = (np.concatenate(item) for item in (balances, shunts, measured, since))
+    scale = np.max(np.abs(measured))
     if not scale > 0:
         raise FitError("the OTA drives no current into the gate after REFOK")
 
+    # grid over delay, input range and cap; the share is a vector, the tail by least squares
+    shares = np.geomspace(1e-4, 0.1, 40)[:, None]
     best = None
-    for lag_time in np.geomspace(0.1e-6, 5e-6, 14):
-        lagged = [lag(np.where(since >= 0, current, 0.0), step, lag_time) for _, current, _, step, since in prepared]
-        for input_range in np.arange(0.03, 0.16, 0.01):
-            shapes = [np.tanh(balance / input_range) for balance, *_ in prepared]
-            for cap in (0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 1.0):
-                for share in np.geomspace(1e-4, 0.05, 30):
-                    boosts = [cap * np.tanh(share * held / cap) for held in lagged]
-                    numerator = sum(np.sum(shape * (measured - boost * shape)) for shape, boost, (_, _, measured, _, _)
-                                    in zip(shapes, boosts, prepared))
-                    denominator = sum(np.sum(shape ** 2) for shape in shapes)
-                    tail = max(numerator / denominator, 0.0)
-                    error = sum(np.sum(((tail + boost) * shape - measured) ** 2) for shape, boost, (_, _, measured, _, _)
-                                in zip(shapes, boosts, prepared))
-                    if best is None or error < best[0] - 1e-9 * abs(best[0]):
-                        best = (error, tail, share, lag_time, cap, input_range)
-    error, tail, share, lag_time, cap, input_range = best
-    count = sum(len(item[2]) for item in prepared)
-    residual_pct = 100 * math.sqrt(error / count) / scale
-    return {"i_tail": tail, "share": share, "tau_b": lag_time, "i_cap": cap, "v_ota": input_range}, residual_pct
+    for delay in np.geomspace(0.05e-6, 10e-6, 30):
+        enabled = current * boost_enable(since, delay)
+        for input_range in np.arange(0.03, 0.3, 0.01):
+            shape = np.tanh(balance / input_range)
+            for cap in BOOST_CAPS:
+                boost = cap * np.tanh(shares * enabled[None, :] / cap)
+                tail = np.sum(shape * (measured - boost * shape), axis=1) / np.sum(shape ** 2)
+                tail = np.maximum(tail, 0.0)
+                error = np.sum(((tail[:, None] + boost) * shape - measured) ** 2, axis=1)
+                index = int(np.argmin(error))
+                if best is None or error[index] < best[0] * (1 - 1e-9):
+                    best = (error[index], float(tail[index]), float(shares[index, 0]), float(delay), cap,
+                            float(input_range))
+    error, tail, share, delay, cap, input_range = best
+    residual_pct = 100 * math.sqrt(error / len(measured)) / scale
+    return {"i_tail": tail, "share": share, "tau_b": delay, "i_cap": cap, "v_ota": input_range}, residual_pct
 
 
 def fit_onset(points, ratio, setpoint, climb, pulldown):
@@ -874,6 +882,13 @@ def fit_switch(corner, fall, idle):
 
 def fit(corner):
     """Block runs and fits at the corner: (parameters, figures)."""
+    try:
+        return fit_blocks(corner)
+    except MeasureError as error:
+        raise FitError(str(error)) from error
+
+
+def fit_blocks(corner):
     reference, figures, idle = fit_reference(corner)
     limiter, more = fit_limiter(corner, idle)
     figures.update(more)
@@ -890,7 +905,7 @@ def fit(corner):
 
 
 def wakeup_deck(head, top, osdi, source, title):
-    vectors = ["v(vrec)", "v(vout)", "v(pgood)"]
+    vectors = ["v(vrec)", "v(vout)", "v(pgood)", "v(xmacro.refok)", "v(xmacro.vref)"]
     return f"""{title}
 {head}
 {source}
@@ -924,16 +939,27 @@ end
 
 
 def pgood_time(corner, name, columns):
+    """PGOOD's first rise after onset, with REFOK's rise and VREC there, in us and V."""
     wave = corner.read(f"{name}.dat", columns)
     rises, _ = logic_edges(wave["time"], wave["v(pgood)"], wave["v(vrec)"])
     rises = [moment for moment in rises if moment >= WAKE_ONSET]
     if not rises:
         raise FitError(f"{name}: PGOOD never rose within {WAKE_LIMIT * 1e6:g} us")
-    return 1e6 * (rises[0] - WAKE_ONSET)
+    refok = first_rise({"time": wave["time"], "v(refok)": wave["v(xmacro.refok)"], "v(vrec)": wave["v(vrec)"]},
+                       "v(refok)")
+    return (1e6 * (rises[0] - WAKE_ONSET), 1e6 * (refok - WAKE_ONSET),
+            float(np.interp(refok, wave["time"], wave["v(vrec)"])))
 
 
 def wakeup(corner, cards):
     """Model wake-up from a -6 dBm onset, and the Norton-fed wake-up on the transistors and on the model."""
+    try:
+        return wakeup_runs(corner, cards)
+    except MeasureError as error:
+        raise FitError(str(error)) from error
+
+
+def wakeup_runs(corner, cards):
     norton = f"""* Norton feed with no RF, RF pins idle
 ifeed 0 vrec pwl(0 0 {WAKE_ONSET:g} 0 {WAKE_ONSET + 1e-9:g} {WAKE_NORTON_A:g})
 rnorton vrec 0 {WAKE_NORTON_OHMS:g}
@@ -950,18 +976,20 @@ vin srcn rfn 0"""
     deck, columns = wakeup_deck(corner.transistor_head(top=True), "ilmrect", "", norton,
                                 "norton_tran Norton-fed wake-up, transistors")
     corner.run("norton_tran", deck.replace("{step}", "20n"))
-    figures["t_pgood_tran_us"] = pgood_time(corner, "norton_tran", columns)
+    (figures["t_pgood_tran_us"], figures["t_refok_tran_us"],
+     figures["vrec_at_refok_tran_v"]) = pgood_time(corner, "norton_tran", columns)
 
     print("model: Norton-fed wake-up on the model", flush=True)
     deck, columns = wakeup_deck(corner.model_head(cards, top=True), "ilmrect_model", corner.osdi_lines(), norton,
                                 "norton_model Norton-fed wake-up, model")
     corner.run("norton_model", deck.replace("{step}", "20n"))
-    figures["t_pgood_norton_model_us"] = pgood_time(corner, "norton_model", columns)
+    (figures["t_pgood_norton_model_us"], figures["t_refok_norton_model_us"],
+     figures["vrec_at_refok_norton_model_v"]) = pgood_time(corner, "norton_model", columns)
     figures["t_pgood_err_us"] = figures["t_pgood_norton_model_us"] - figures["t_pgood_tran_us"]
 
     print("model: wake-up from a -6 dBm onset on the model", flush=True)
     deck, columns = wakeup_deck(corner.model_head(cards, top=True), "ilmrect_model", corner.osdi_lines(), rf,
                                 "rf_model wake-up from a -6 dBm onset, model")
     corner.run("rf_model", deck.replace("{step}", "1n"))
-    figures["t_pgood_us"] = pgood_time(corner, "rf_model", columns)
+    figures["t_pgood_us"], figures["t_refok_us"], _ = pgood_time(corner, "rf_model", columns)
     return figures
