@@ -13,15 +13,17 @@ DC_SETTLED_V = 1e-3
 DC_SETTLED_RATIO = 0.01
 DC_SETTLED_FLOOR_A = 20e-9
 LOW_LEVELS = [40e-6, 60e-6, 150e-6, 350e-6, 650e-6]
-LOW_HOLDS = [12e-6] * 5
+LOW_HOLDS = [30e-6] + [12e-6] * 4
 HIGH_LEVELS = [24e-6, 60e-6, 200e-6, 620e-6]
 
-# The knee level comes first and holds longest, because the loop climbs to
-# it from the onset level on the tail current alone (time constant near 8 us at tt).
+# The first level of each staircase holds longest, because it takes in the
+# power-up and REFOK. The knee level comes first on the REFOK-high staircase,
+# because the loop climbs to it from the onset level on the tail current
+# alone (time constant near 8 us at tt).
 HIGH_HOLDS = [90e-6, 30e-6, 30e-6, 30e-6]
 STEP_LEVELS = {"plateau": 55e-6, "0dbm": 520e-6}
-STEP_AT = 10e-6
-STEP_END = 26e-6
+STEP_AT = 20e-6
+STEP_END = 36e-6
 SLOW_RAMP = 100e-6
 IDLE_VREC = 1.5
 IDLE_END = 158e-6
@@ -30,7 +32,7 @@ PD_HIGH = 152e-6
 WAKE_RAMP_V = 1.6
 WAKE_RAMP = 3e-6
 WAKE_RAMP_TAU = 1e-6
-WAKE_RAMP_END = 15e-6
+WAKE_RAMP_END = 25e-6
 
 # wake-up from a Norton feed, shaped like the -6 dBm onset
 WAKE_NORTON_A = 140e-6
@@ -308,8 +310,8 @@ def wake_ramp():
 
 
 PGOOD_VECTORS = ["v(vrec)", "v(vref)", "v(pgood)", "v(sw_n)", "v(vout)"]
-TRIANGLE = [(0, 0), (1e-6, 1.15), (8e-6, 1.15), (30e-6, 1.7), (52e-6, 1.15),
-            (54.2e-6, 1.7), (57e-6, 1.7), (59.2e-6, 1.15), (62e-6, 1.15)]
+TRIANGLE = [(0, 0), (1e-6, 1.15), (14e-6, 1.15), (36e-6, 1.7), (58e-6, 1.15),
+            (60.2e-6, 1.7), (63e-6, 1.7), (65.2e-6, 1.15), (68e-6, 1.15)]
 
 
 def pgood_deck(corner):
@@ -338,7 +340,7 @@ esw sw_n 0 xmacro.sw_n 0 1
 
 .save {" ".join(PGOOD_VECTORS)}
 .control
-tran 10n 62u 0 20n uic
+tran 10n {TRIANGLE[-1][0]:.6g} 0 20n uic
 {wrdata("triangle.dat", PGOOD_VECTORS)}
 .endc
 .end
@@ -559,7 +561,7 @@ def fit_limiter(corner, idle):
     print("model: limiter REFOK steps", flush=True)
     climbs = []
     for name, level in STEP_LEVELS.items():
-        refok = f"brefokl refok_l 0 v=v(refok)*(time > {STEP_AT:g} ? 1 : 0)"
+        refok = f"brefokl refok_l 0 v=v(vrec)*(time > {STEP_AT:g} ? 1 : 0)"
         title = f"step_{name} REFOK step of the limiter at {level * 1e6:.0f} uA"
         corner.run(f"step_{name}", limiter_deck(corner, title, f"dc {level:g}", refok, STEP_END, WAKE_STORE, "10n"))
         wave = corner.read(f"step_{name}.dat", ["time"] + LIMITER_VECTORS)
@@ -791,7 +793,7 @@ def fit_thresholds(wave):
     if delay < 0:
         raise FitError(f"the comparator delay comes out negative ({delay * 1e9:.0f} ns)")
     residual = 1e3 * (np.array(rows) @ np.array([rise, fall, delay]) - np.array(levels))
-    vref = window_mean(time, wave["v(vref)"], 8e-6, time[-1])
+    vref = window_mean(time, wave["v(vref)"], TRIANGLE[2][0], time[-1])
     return {"rise": float(rise), "fall": float(fall), "delay": float(delay), "vref": vref,
             "edges": rises + falls}, residual
 
