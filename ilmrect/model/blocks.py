@@ -67,6 +67,62 @@ def worst(residuals):
     return max(values, key=abs)
 
 
+def refine(function, start, steps, iterations=300):
+    """Nelder-Mead search for a local minimum near start, with the given initial steps."""
+    simplex = [np.asarray(start, float)]
+    for index, step in enumerate(steps):
+        point = np.array(start, float)
+        point[index] += step
+        simplex.append(point)
+    values = [function(point) for point in simplex]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        simplex = [simplex[index] for index in order]
+        values = [values[index] for index in order]
+        if abs(values[-1] - values[0]) <= 1e-12 * (abs(values[0]) + 1e-30):
+            break
+        centre = np.mean(simplex[:-1], axis=0)
+        reflected = centre + (centre - simplex[-1])
+        value = function(reflected)
+        if value < values[0]:
+            expanded = centre + 2 * (centre - simplex[-1])
+            other = function(expanded)
+            simplex[-1], values[-1] = (expanded, other) if other < value else (reflected, value)
+        elif value < values[-2]:
+            simplex[-1], values[-1] = reflected, value
+        else:
+            contracted = centre + 0.5 * (simplex[-1] - centre)
+            other = function(contracted)
+            if other < values[-1]:
+                simplex[-1], values[-1] = contracted, other
+            else:
+                for index in range(1, len(simplex)):
+                    simplex[index] = simplex[0] + 0.5 * (simplex[index] - simplex[0])
+                    values[index] = function(simplex[index])
+    best = int(np.argmin(values))
+    return simplex[best], values[best]
+
+
+def fit_softplus(drive, values, power, thresholds, widths):
+    """Fit values = scale softplus((drive - threshold)/width)^power by least squares on their logarithm."""
+    drive, logs = np.asarray(drive, float), np.log(np.asarray(values, float))
+
+    def error(threshold, width):
+        shape = power * np.log(softplus((drive - threshold) / width))
+        scale = np.mean(logs - shape)
+        return float(np.sum((logs - shape - scale) ** 2)), scale
+
+    best = None
+    for width in widths:
+        for threshold in thresholds:
+            value, _ = error(threshold, width)
+            if best is None or value < best[0]:
+                best = (value, threshold, width)
+    point, _ = refine(lambda x: error(x[0], math.exp(x[1]))[0], [best[1], math.log(best[2])], [0.01, 0.1])
+    threshold, width = float(point[0]), float(math.exp(point[1]))
+    return threshold, width, float(math.exp(error(threshold, width)[1]))
+
+
 def softplus(z):
     z = np.asarray(z, dtype=float)
     return np.maximum(z, 0) + np.log1p(np.exp(-np.abs(z)))
@@ -234,15 +290,15 @@ def gate_model(time, vrec, miller, gate_capacitance, current, level, width, step
 
 def fit_pulldown(wave, miller, gate_capacitance, current):
     """Level at which the pre-REFOK pull-down gets drive, from the gate on a rising VREC."""
-    best = None
-    for width in (0.02, 0.04, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2):
-        for level in np.arange(0.3, PULLDOWN_V, 0.02):
-            grid, gate = gate_model(wave["time"], wave["v(vrec)"], miller, gate_capacitance, current, level, width,
-                                    step=10e-9)
-            error = np.sqrt(np.mean((gate - np.interp(grid, wave["time"], wave["v(xlimiter.gate)"])) ** 2))
-            if best is None or error < best[0]:
-                best = (error, float(level), width)
-    return best[1], best[2], 1e3 * best[0]
+    def error(level, width, step=10e-9):
+        grid, gate = gate_model(wave["time"], wave["v(vrec)"], miller, gate_capacitance, current, level, width, step)
+        return float(np.sqrt(np.mean((gate - np.interp(grid, wave["time"], wave["v(xlimiter.gate)"])) ** 2)))
+
+    best = min((error(level, width, 20e-9), level, width) for width in (0.03, 0.06, 0.1, 0.15)
+               for level in np.arange(0.3, PULLDOWN_V, 0.04))
+    point, value = refine(lambda x: error(x[0], math.exp(x[1])), [best[1], math.log(best[2])], [0.02, 0.2],
+                          iterations=60)
+    return float(point[0]), float(math.exp(point[1])), 1e3 * value
 
 
 def miller_capacitors(netlist_text):
@@ -397,16 +453,8 @@ def fit_shunt(gates, currents):
     gates, currents = np.asarray(gates, float), np.asarray(currents, float)
     if len(gates) < 3 or np.any(currents <= 0):
         raise FitError("the shunt law needs three or more points of positive shunt current")
-    best = None
-    for slope in np.arange(0.02, 0.20, 0.001):
-        thresholds = np.arange(0.1, 1.0, 0.002)[:, None]
-        shape = 2 * np.log(softplus((gates[None, :] - thresholds) / slope))
-        scale = np.mean(np.log(currents)[None, :] - shape, axis=1)
-        error = np.sum((np.log(currents)[None, :] - shape - scale[:, None]) ** 2, axis=1)
-        index = int(np.argmin(error))
-        if best is None or error[index] < best[0]:
-            best = (error[index], float(thresholds[index, 0]), float(slope), float(math.exp(scale[index])))
-    _, threshold, slope, scale = best
+    threshold, slope, scale = fit_softplus(gates, currents, 2, np.arange(0.1, 1.0, 0.005),
+                                           np.arange(0.02, 0.2, 0.005))
     model = scale * softplus((gates - threshold) / slope) ** 2
     residuals = 100 * (model - currents) / currents
     return {"i_k": scale, "v_th": threshold, "v_k": slope}, residuals
@@ -476,8 +524,21 @@ def fit_climb(climbs, setpoint, shunt, ratio):
                 if best is None or error[index] < best[0] * (1 - 1e-9):
                     best = (error[index], float(tail[index]), float(shares[index, 0]), float(delay), cap,
                             float(input_range))
-    error, tail, share, delay, cap, input_range = best
-    residual_pct = 100 * math.sqrt(error / len(measured)) / scale
+    _, tail, share, delay, cap, input_range = best
+
+    # refine delay, input range and share around the grid's best, the cap held
+    def error(x):
+        enabled = current * boost_enable(since, math.exp(x[0]))
+        shape = np.tanh(balance / x[1])
+        boost = cap * np.tanh(math.exp(x[2]) * enabled / cap)
+        tail = max(float(np.sum(shape * (measured - boost * shape)) / np.sum(shape ** 2)), 0.0)
+        return float(np.sum(((tail + boost) * shape - measured) ** 2)), tail
+
+    point, _ = refine(lambda x: error(x)[0] if x[1] > 0.005 else math.inf,
+                      [math.log(delay), input_range, math.log(share)], [0.1, 0.005, 0.1])
+    value, tail = error(point)
+    delay, input_range, share = float(math.exp(point[0])), float(point[1]), float(math.exp(point[2]))
+    residual_pct = 100 * math.sqrt(value / len(measured)) / scale
     return {"i_tail": tail, "share": share, "tau_b": delay, "i_cap": cap, "v_ota": input_range}, residual_pct
 
 
@@ -697,13 +758,13 @@ def vref_model(time, vrec, head, final, tau, step=10e-9):
 
 def fit_vref_lag(time, vrec, vref, head, final):
     """Time constant of VREF's lag on the wake-up-shaped ramp."""
-    best = None
-    for tau in np.geomspace(20e-9, 20e-6, 120):
+    def error(tau):
         grid, model = vref_model(time, vrec, head, final, tau)
-        error = np.sqrt(np.mean((model - np.interp(grid, time, vref)) ** 2))
-        if best is None or error < best[0]:
-            best = (error, tau)
-    return best[1], 1e3 * best[0]
+        return float(np.sqrt(np.mean((model - np.interp(grid, time, vref)) ** 2)))
+
+    best = min((error(tau), tau) for tau in np.geomspace(20e-9, 20e-6, 40))
+    point, value = refine(lambda x: error(math.exp(x[0])), [math.log(best[1])], [0.1])
+    return float(math.exp(point[0])), 1e3 * value
 
 
 def idle_point(wave):
@@ -852,30 +913,29 @@ def fit_pgood(corner, idle):
     return parameters, figures, fall
 
 
+def fit_conductance(drive, conductance):
+    """Switch conductance g_k softplus((drive - v_t)/v_w) over the points above 5 % of its greatest value."""
+    drive, conductance = np.asarray(drive, float), np.asarray(conductance, float)
+    strong = conductance > 0.05 * np.max(conductance)
+    if np.count_nonzero(strong) < 5:
+        raise FitError("the switch conducts at too few points of the sweep")
+    threshold, width, scale = fit_softplus(drive[strong], conductance[strong], 1, np.arange(0.1, 1.2, 0.01),
+                                           np.arange(0.01, 0.2, 0.005))
+    model = scale * softplus((drive[strong] - threshold) / width)
+    residual = 100 * (model - conductance[strong]) / conductance[strong]
+    return {"g_k": scale, "v_t": threshold, "v_w": width}, residual
+
+
 def fit_switch(corner, fall, idle):
     """Switch conductance against gate drive, and its gate's ramp time."""
     corner.run("switch", switch_deck(corner))
     wave = corner.read("switch.dat", ["v-sweep", "v(sw_n)", "i(vload)"])
     drive = IDLE_VREC - wave["v(sw_n)"]
     conductance = np.abs(wave["i(vload)"]) / 0.01
-    strong = conductance > 0.05 * np.max(conductance)
-    if np.count_nonzero(strong) < 5:
-        raise FitError("the switch conducts at too few points of the sweep")
-    best = None
-    for width in np.arange(0.01, 0.2, 0.002):
-        thresholds = np.arange(0.1, 1.2, 0.002)[:, None]
-        shape = np.log(softplus((drive[strong][None, :] - thresholds) / width))
-        scale = np.mean(np.log(conductance[strong])[None, :] - shape, axis=1)
-        error = np.sum((np.log(conductance[strong])[None, :] - shape - scale[:, None]) ** 2, axis=1)
-        index = int(np.argmin(error))
-        if best is None or error[index] < best[0]:
-            best = (error[index], float(thresholds[index, 0]), float(width), float(math.exp(scale[index])))
-    _, threshold, width, scale = best
-    model = scale * softplus((drive[strong] - threshold) / width)
-    residual = 100 * (model - conductance[strong]) / conductance[strong]
-    parameters = {"g_k": scale, "v_t": threshold, "v_w": width, "tau_g": fall / math.log(9),
-                  "i_q": max(idle["loadswitch"], 0.0)}
-    figures = {"loadswitch_ron_ohm": 1 / conductance[-1] if drive[-1] > 1.4 else 1 / np.max(conductance),
+    parameters, residual = fit_conductance(drive, conductance)
+    parameters["tau_g"] = fall / math.log(9)
+    parameters["i_q"] = max(idle["loadswitch"], 0.0)
+    figures = {"loadswitch_ron_ohm": 1 / conductance[np.argmax(drive)],
                "loadswitch_residual_pct": worst(residual), "loadswitch_gate_fall_us": 1e6 * fall}
     return parameters, figures
 
