@@ -116,3 +116,61 @@ the clamp run starts from onset for the same reason. The pce bench needs
 no search beyond its second trial, because the first trial's delivered
 power sets the second trial's amplitude by a secant on amplitude squared.
 At two of the crossings that is not enough, as the crossings page records.
+
+Model command, block runs and wake-ups
+--------------------------------------
+
+The block part of the model command runs thirteen ngspice decks a corner,
+one at a time on one thread. The table gives their CPU time from one run of
+the block fit and the wake-ups at each corner, made with the model
+command's own functions (``ilmrect.model.rectifier.fit``,
+``ilmrect.model.blocks.fit``, the cards writer and
+``ilmrect.model.blocks.wakeup``) under the kit header and cells that
+``signoff sim signoff/ilmrect.toml pgstart`` writes at the corner, so the
+rectifier and limiter are extracted. The PCE comparison of the command was
+left out of these runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Run
+     - CPU (tt, ss_cold, ff_hot)
+     - What sets the time
+   * - slowramp
+     - 13.9, 13.4, 16.4 s
+     - the whole cell set over 158 us: a 100 us ramp to 1.5 V, the idle
+       point and 6 us with PD high
+   * - wakeramp
+     - 6.0, 5.1, 6.9 s
+     - the wake-up-shaped ramp and 22 us of settling, at a 10 ns step
+   * - limiter_low, limiter_high
+     - 25.2, 25.3, 24.8 s
+     - five REFOK-low levels over 78 us and four REFOK-high levels over
+       180 us; the knee level holds 90 us because the loop climbs to it on
+       the tail current alone
+   * - step_plateau, step_0dbm
+     - 15.5, 14.3, 15.2 s
+     - 36 us each on 100 pF, with REFOK stepped at 20 us
+   * - triangle
+     - 8.8, 7.3, 7.5 s
+     - the two-speed VREC triangle, 68 us
+   * - coupling, pulldown, switch
+     - 1.5, 1.6, 1.6 s
+     - the limiter or the switch alone
+   * - norton_tran
+     - 1.3, 1.5, 1.4 s
+     - the transistor top level with no RF, to 0.5 us after PGOOD
+   * - norton_model, rf_model
+     - 1.9, 2.4, 2.4 s
+     - the model top level; the RF run holds the bench's 1 ns step cap
+   * - all of the above
+     - 74, 71, 76 s
+     - against 150 s for this part of the command
+
+The planted model fault (the REFOK timer capacitor three times too large)
+reruns the whole command at every corner. With the faulty reference the
+block runs and wake-ups took 63.2, 61.2 and 65.0 s (tt, ss_cold, ff_hot) and
+the rectifier fit 12.6, 12.7 and 10.1 s, so the fault's rerun adds about
+3.8 minutes of CPU to CI for these parts. The PCE comparison of the rerun
+comes on top of that and was not measured here.

@@ -1021,3 +1021,75 @@ threshold`` then gives 1.2233 V at 3 sigma at ss_cold and 1.2267 V at tt,
 with the hysteresis at 116 mV (111 mV at 3 sigma, ff_hot) and the rising
 threshold at 3 sigma unchanged at 1.612 V. A step of 85 um was tried first
 and gave 1.2093 V.
+
+Model limiter stuck with its shunt on before the bias
+-----------------------------------------------------
+
+The first Norton-fed wake-up of the model at tt held VREC at 0.734 V for the
+whole 30 us. The model's shunt gate followed VREC through the Miller
+capacitance (a ratio of 0.9), and nothing pulled it down before the
+reference biased the OTA, so the shunt took most of the 140 uA feed. The
+cell has a pull-down on the gate, driven from the complement of REFOK, which
+gets drive above about 0.6 V. The limiter module now has that pull-down. Its
+current comes from the REFOK-low points and its turn-on level from a ramp of
+the limiter alone (run ``pulldown``). The run that showed it was the block
+fit and the wake-ups of the model command, run at tt under the kit header
+and cells that ``signoff sim ... pgstart`` writes.
+
+Shunt law read through the onset clamp's current
+------------------------------------------------
+
+The first shunt-law fit took all nine limiter points and had a worst
+residual of -25.6 % at tt. Before REFOK the onset clamp's diode and the gate
+pull-down carry 2 to 9 uA on top of the shunt current, so the REFOK-low
+points read high. The law is now fitted on the REFOK-high points alone
+(worst residual under 0.5 % at the three corners), and the extra current of
+the REFOK-low points sets the pull-down.
+
+Limiter knee point not settled
+------------------------------
+
+The REFOK-high staircase first held every level for 45 us. At tt the knee
+level (24 uA of feed, 5.2 uA in the shunt) still moved by 1.9 mV between
+its last two 5 us windows, so the fit stopped. At that level the loop
+climbs from the onset level with almost no boost, on the tail current
+alone, with a time constant near 8 us. The knee level now comes first and
+holds 90 us, and the other levels hold 30 us.
+
+Limiter boost as a plain lag
+----------------------------
+
+With the boost written as a first-order lag of a share of the shunt
+current, the fitted lag stopped at the top of its range (5 us), and the
+Norton-fed wake-up of the model at ff_hot came 0.76 us after the
+transistors'. The OTA current read from the 0 dBm REFOK step shows the
+shunt copy switching in 0.5 to 1 us after REFOK and then staying near
+0.48 uA, which is a delayed switch-in and not a lag. The boost is now
+enabled by a lagged REFOK through a smooth threshold, and the difference at
+ff_hot fell to 0.46 us (0.51 us in a later fresh run).
+
+Block runs too short for the planted fault
+------------------------------------------
+
+The first fit on the reference with its timer capacitor three times too
+large stopped at tt, because the first REFOK-low level (40 uA) still moved
+by 3.3 mV between its last windows after 12 us. The reference's own REFOK
+rises about 4 us later than before and ends its start-up boost, which
+shifts the limiter's bias, and a command that fails does not catch the
+fault. The first level now holds 30 us, the REFOK steps drive the limiter's
+REFOK from VREC at 20 us instead of passing the reference's REFOK at 10 us,
+the power-good triangle starts at 14 us and the wake-up-shaped ramp runs
+for 25 us. The faulty circuit then gives a model wake-up of 9.0 us (tt),
+11.2 us (ss_cold) and 10.1 us (ff_hot).
+
+Model fits that stay coarse
+---------------------------
+
+Two fits are left with large residuals. The four PGOOD edges of the
+two-speed triangle leave 7 to 14 mV against one VRISE, one VFALL and one
+delay, so the comparator's delay is not the same at 25 and 250 mV/us. The
+reference's VREF stays near zero on the wake-up-shaped ramp until VREC is
+near 1.3 V, then overshoots by 3 %, and a first-order lag from the headroom
+level misses it by 23 to 42 mV rms. The Norton-fed wake-ups still agree to
+within 0.51 us, because REFOK, the onset level and the climb set the
+wake-up, and VREF has settled before REFOK rises.
