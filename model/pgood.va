@@ -34,8 +34,10 @@ analog begin
     speed = max(i_bias, 0)/ib_nom;
 
     // The state is stored as (1 + y)/2, so that a start from zero is the low state.
+    // A small leak toward that state keeps the node defined while there is no bias.
     y = 2*V(high) - 1;
     begin : comparator I(high) <+ ddt(tau_c*V(high)) - speed*0.5*(tanh(gain*(vrec - v_mid + y*v_hys/2)) - y); end
+    I(high) <+ 1e-6*V(high);
 
     // PGOOD needs REFOK high and PD low
     begin : enable_gate enable = sigmoid((V(REFOK, VSS) - 0.5*vrec)/0.025)*(1 - sigmoid((V(PD, VSS) - 0.5*vrec)/0.025)); end

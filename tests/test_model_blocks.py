@@ -402,3 +402,25 @@ def test_switch_module_conducts_when_driven(tmp_path):
     assert printed(log, "voff") < 0.01
     # 1e-3 softplus(20) = 20 mS against 10 kohm
     assert abs(printed(log, "von") - 1.5 * 1e4 / (1e4 + 50)) < 0.005
+
+
+def test_blocks_find_an_operating_point(tmp_path):
+    print("block modules: operating point of the top level's blocks on a Norton feed")
+    log = run_module(tmp_path, [
+        ".model limiter_fit limiter k_t=0.343",
+        ".model reference_fit reference",
+        ".model pgood_fit pgood k_rise=2.42 k_fall=2.3",
+        ".model loadswitch_fit loadswitch",
+    ], "\n".join([
+        "ifeed 0 vrec 140u",
+        "rnorton vrec 0 15k",
+        "nswitch vrec vout sw_n 0 loadswitch_fit",
+        "nlimiter vrec vrec vref ib_lim refok 0 limiter_fit",
+        "nreference vrec pd 0 vref ib_lim ib_cmp refok reference_fit",
+        "npgood vrec vref ib_cmp refok pd 0 pgood sw_n pgood_fit",
+        "rsensor vout 0 500k",
+        "rpd pd 0 10k",
+    ]), "op\nprint v(vrec) v(pgood) v(vout)")
+    assert "singular" not in log.lower(), log
+    assert abs(printed(log, "v(vrec)") - 0.6 / 0.343) < 0.01
+    assert printed(log, "v(pgood)") > 0.95 * printed(log, "v(vrec)")
