@@ -1068,6 +1068,23 @@ shunt copy switching in 0.5 to 1 us after REFOK and then staying near
 enabled by a lagged REFOK through a smooth threshold, and the difference at
 ff_hot fell to 0.46 us (0.51 us in a later fresh run).
 
+Climb fit read the clamp's balance as OTA current
+-------------------------------------------------
+
+The climb fit first took the OTA current from 1 us before each REFOK step.
+There the onset clamp and the pull-down balance the OTA, so the gate's net
+current is zero while the OTA alone would sink its tail, and the step
+itself couples a spike into the gate through REFOK's wiring (12 fF from
+REFOK to the gate in the extracted limiter). Both pulled the fitted tail
+down and the boost's delay up (1.9 us at ff_hot). The fit now starts
+0.15 us after the step. Left free, the OTA's input range then ran to 1.9 V,
+which would make the OTA linear and unbounded outside the fitted steps, so
+it is held between 0.03 and 0.3 V. It ends at 0.3 V at the three corners,
+because the cell's OTA current stays nearly proportional to its input up
+to 150 mV once the boost is in. The Norton-fed wake-up of the model then
+came within 0.04 us of the transistors at ff_hot (was 0.51 us), and within
+0.11 and 0.20 us at tt and ss_cold.
+
 Block runs too short for the planted fault
 ------------------------------------------
 
@@ -1092,4 +1109,6 @@ reference's VREF stays near zero on the wake-up-shaped ramp until VREC is
 near 1.3 V, then overshoots by 3 %, and a first-order lag from the headroom
 level misses it by 23 to 42 mV rms. The Norton-fed wake-ups still agree to
 within 0.51 us, because REFOK, the onset level and the climb set the
-wake-up, and VREF has settled before REFOK rises.
+wake-up, and VREF has settled before REFOK rises. The climb fit leaves 5 to
+9 % of the greatest OTA current, most of it in the first microsecond after
+REFOK.

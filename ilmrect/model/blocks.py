@@ -48,6 +48,8 @@ CLAMP_SLOPE = 0.04
 PULLDOWN_RAMP = 2e-6
 PULLDOWN_V = 1.0
 BOOST_EDGE = 0.1
+CLIMB_SKIP = 0.15e-6
+OTA_RANGE = (0.03, 0.3)
 BOOST_CAPS = (0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 1.0)
 HEAD_WIDTH = 0.02
 COMPARATOR_GAIN = 1000.0
@@ -504,6 +506,11 @@ def fit_climb(climbs, setpoint, shunt, ratio):
         measured.append(climb["current"])
         since.append(climb["grid"] - climb["at"])
     balance, current, measured, since = (np.concatenate(item) for item in (balances, shunts, measured, since))
+
+    # Fit from just after the step only: before it the clamp balances the OTA,
+    # and the step itself couples a spike into the gate through REFOK's wiring.
+    after = since >= CLIMB_SKIP
+    balance, current, measured, since = balance[after], current[after], measured[after], since[after]
     scale = np.max(np.abs(measured))
     if not scale > 0:
         raise FitError("the OTA drives no current into the gate after REFOK")
@@ -513,7 +520,7 @@ def fit_climb(climbs, setpoint, shunt, ratio):
     best = None
     for delay in np.geomspace(0.05e-6, 10e-6, 30):
         enabled = current * boost_enable(since, delay)
-        for input_range in np.arange(0.03, 0.3, 0.01):
+        for input_range in np.arange(OTA_RANGE[0], OTA_RANGE[1], 0.01):
             shape = np.tanh(balance / input_range)
             for cap in BOOST_CAPS:
                 boost = cap * np.tanh(shares * enabled[None, :] / cap)
@@ -526,18 +533,24 @@ def fit_climb(climbs, setpoint, shunt, ratio):
                             float(input_range))
     _, tail, share, delay, cap, input_range = best
 
-    # refine delay, input range and share around the grid's best, the cap held
+    # refine delay, input range, share and cap around the grid's best; no cap stays none
+    capped = cap < 1.0
+
     def error(x):
         enabled = current * boost_enable(since, math.exp(x[0]))
         shape = np.tanh(balance / x[1])
-        boost = cap * np.tanh(math.exp(x[2]) * enabled / cap)
+        limit = math.exp(x[3]) if capped else cap
+        boost = limit * np.tanh(math.exp(x[2]) * enabled / limit)
         tail = max(float(np.sum(shape * (measured - boost * shape)) / np.sum(shape ** 2)), 0.0)
         return float(np.sum(((tail + boost) * shape - measured) ** 2)), tail
 
-    point, _ = refine(lambda x: error(x)[0] if x[1] > 0.005 else math.inf,
-                      [math.log(delay), input_range, math.log(share)], [0.1, 0.005, 0.1])
+    # The input range is held to what a differential pair can have, so that
+    # the OTA stays slew-limited outside the fitted steps.
+    point, _ = refine(lambda x: error(x)[0] if OTA_RANGE[0] <= x[1] <= OTA_RANGE[1] else math.inf,
+                      [math.log(delay), input_range, math.log(share), math.log(cap)], [0.1, 0.005, 0.1, 0.1])
     value, tail = error(point)
     delay, input_range, share = float(math.exp(point[0])), float(point[1]), float(math.exp(point[2]))
+    cap = float(math.exp(point[3])) if capped else cap
     residual_pct = 100 * math.sqrt(value / len(measured)) / scale
     return {"i_tail": tail, "share": share, "tau_b": delay, "i_cap": cap, "v_ota": input_range}, residual_pct
 
