@@ -128,7 +128,7 @@ command's own functions (``ilmrect.model.rectifier.fit``,
 ``ilmrect.model.blocks.wakeup``) under the kit header and cells that
 ``signoff sim signoff/ilmrect.toml pgstart`` writes at the corner, so the
 rectifier and limiter are extracted. The PCE comparison of the command was
-left out of these runs.
+left out of these runs, and two of them shared the machine at a time.
 
 .. list-table::
    :header-rows: 1
@@ -138,39 +138,39 @@ left out of these runs.
      - CPU (tt, ss_cold, ff_hot)
      - What sets the time
    * - slowramp
-     - 13.9, 13.4, 16.4 s
+     - 11.1, 11.0, 12.7 s
      - the whole cell set over 158 us: a 100 us ramp to 1.5 V, the idle
        point and 6 us with PD high
    * - wakeramp
-     - 6.0, 5.1, 6.9 s
+     - 4.4, 4.3, 5.7 s
      - the wake-up-shaped ramp and 22 us of settling, at a 10 ns step
    * - limiter_low, limiter_high
-     - 25.2, 25.3, 24.8 s
+     - 19.1, 21.3, 22.5 s
      - five REFOK-low levels over 78 us and four REFOK-high levels over
        180 us; the knee level holds 90 us because the loop climbs to it on
        the tail current alone
    * - step_plateau, step_0dbm
-     - 15.5, 14.3, 15.2 s
+     - 13.7, 12.6, 14.0 s
      - 36 us each on 100 pF, with REFOK stepped at 20 us
    * - triangle
-     - 8.8, 7.3, 7.5 s
+     - 5.6, 5.9, 5.5 s
      - the two-speed VREC triangle, 68 us
    * - coupling, pulldown, switch
-     - 1.5, 1.6, 1.6 s
+     - 1.2, 1.4, 1.3 s
      - the limiter or the switch alone
    * - norton_tran
-     - 1.3, 1.5, 1.4 s
+     - 1.3, 1.3, 1.4 s
      - the transistor top level with no RF, to 0.5 us after PGOOD
    * - norton_model, rf_model
-     - 1.9, 2.4, 2.4 s
+     - 1.8, 2.1, 2.6 s
      - the model top level; the RF run holds the bench's 1 ns step cap
    * - all of the above
-     - 74, 71, 76 s
+     - 58, 60, 66 s
      - against 150 s for this part of the command
 
 The planted model fault (the REFOK timer capacitor three times too large)
 reruns the whole command at every corner. With the faulty reference the
-block runs and wake-ups took 63.2, 61.2 and 65.0 s (tt, ss_cold, ff_hot) and
-the rectifier fit 12.6, 12.7 and 10.1 s, so the fault's rerun adds about
-3.8 minutes of CPU to CI for these parts. The PCE comparison of the rerun
+block runs and wake-ups took 64.4, 67.5 and 65.0 s (tt, ss_cold, ff_hot) and
+the rectifier fit 11.1, 12.3 and 12.4 s, so the fault's rerun adds about
+3.9 minutes of CPU to CI for these parts. The PCE comparison of the rerun
 comes on top of that and was not measured here.
