@@ -1097,7 +1097,7 @@ fault. The first level now holds 30 us, the REFOK steps drive the limiter's
 REFOK from VREC at 20 us instead of passing the reference's REFOK at 10 us,
 the power-good triangle starts at 14 us and the wake-up-shaped ramp runs
 for 25 us. The faulty circuit then gives a model wake-up of 9.0 us (tt),
-11.2 us (ss_cold) and 10.1 us (ff_hot).
+11.2 us (ss_cold) and 9.7 us (ff_hot) in the final fit.
 
 Model fits that stay coarse
 ---------------------------
