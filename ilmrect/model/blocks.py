@@ -162,7 +162,7 @@ def first_rise(wave, signal, after=0.0):
     return rises[0]
 
 
-# ---------------------------------------------------------------- decks
+# decks
 
 def probe_cells(limiter_refok="refok"):
     """The macro's cells as in the top level, each supplied through its own ammeter."""
@@ -422,7 +422,7 @@ dc vgate 0 {IDLE_VREC} 0.01
 """
 
 
-# ---------------------------------------------------------------- limiter
+# limiter
 
 def dc_points(wave, levels, holds, window):
     """Mean of each level's last window, after checking it against the window before."""
@@ -642,6 +642,10 @@ def fit_limiter(corner, idle):
         grid, signals, current = ota_current(wave, parameters["c_m"], parameters["c_g"], STEP_AT - 1e-6, STEP_END)
         climbs.append({"grid": grid, "signals": signals, "current": current, "at": STEP_AT})
         before = window_mean(wave["time"], wave["v(vrec)"], STEP_AT - 1e-6, STEP_AT)
+        earlier = window_mean(wave["time"], wave["v(vrec)"], STEP_AT - 2e-6, STEP_AT - 1e-6)
+        if abs(before - earlier) > DC_SETTLED_V:
+            raise FitError(f"the onset level at {level * 1e6:.0f} uA has not settled before REFOK: VREC moves "
+                           f"{1e3 * abs(before - earlier):.2f} mV between windows")
         plateau = window_mean(wave["time"], wave["i(vlim)"], STEP_AT - 1e-6, STEP_AT)
         bias = window_mean(wave["time"], wave["i(viblim)"], STEP_AT - 1e-6, STEP_AT)
         rise = np.interp(STEP_AT + 2e-6, wave["time"], wave["v(vrec)"]) - np.interp(STEP_AT + 0.5e-6, wave["time"],
@@ -688,7 +692,7 @@ def fit_limiter(corner, idle):
     return parameters, figures
 
 
-# ---------------------------------------------------------------- reference
+# reference
 
 def timer_model(time, vrec, head, timer, step):
     """Time at which the model's REFOK timer passes half way on a measured VREC."""
@@ -845,7 +849,7 @@ def fit_reference(corner):
     return parameters, figures, idle
 
 
-# ---------------------------------------------------------------- power-good and switch
+# power-good and switch
 
 def fit_thresholds(wave):
     """VRISE, VFALL and the comparator delay from a slow and a fast triangle."""
@@ -953,7 +957,7 @@ def fit_switch(corner, fall, idle):
     return parameters, figures
 
 
-# ---------------------------------------------------------------- entry points
+# entry points
 
 def fit(corner):
     """Block runs and fits at the corner: (parameters, figures)."""
