@@ -1097,7 +1097,7 @@ fault. The first level now holds 30 us, the REFOK steps drive the limiter's
 REFOK from VREC at 20 us instead of passing the reference's REFOK at 10 us,
 the power-good triangle starts at 14 us and the wake-up-shaped ramp runs
 for 25 us. The faulty circuit then gives a model wake-up of 9.0 us (tt),
-11.2 us (ss_cold) and 9.7 us (ff_hot) in the final fit.
+11.3 us (ss_cold) and 9.7 us (ff_hot) in the final fit.
 
 Model fits that stay coarse
 ---------------------------
@@ -1112,3 +1112,18 @@ within 0.51 us, because REFOK, the onset level and the climb set the
 wake-up, and VREF has settled before REFOK rises. The climb fit leaves 5 to
 9 % of the greatest OTA current, most of it in the first microsecond after
 REFOK.
+
+Model gate held under VREC by its own bound
+-------------------------------------------
+
+The limiter module first bounded its shunt gate to 50 mV under VREC and to
+the idle gate level from below, at every VREC. At power-up the upper bound
+caught the gate that the Miller capacitance lifts with VREC and drained it,
+and at VREC near zero the two bounds crossed and drove the gate from
+nothing. The upper bound is now VREC itself, and the floor follows VREC/2
+down where the OTA's output devices have no supply. The Norton-fed wake-up
+of the model then came within 0.03 us (tt), 0.05 us (ss_cold) and 0.09 us
+(ff_hot) of the transistors, and the model's wake-up from a -6 dBm onset
+became 5.15, 6.43 and 6.76 us, against 5.10 us (tt) and 6.44 us (ss_cold)
+for the wakeup bench on the transistors.
+

@@ -40,7 +40,7 @@ parameter real v_pw = 0.05;
 // rest of the block's supply current
 parameter real i_q = 0.1e-6;
 
-real vrec, vg, ref_ok, i_bias, i_tail, i_shunt, i_boost, i_ota, x, i_clamp, i_pull, i_bound;
+real vrec, vg, v_floor, ref_ok, i_bias, i_tail, i_shunt, i_boost, i_ota, x, i_clamp, i_pull, i_bound;
 
 analog function real softplus;
     input z;
@@ -85,8 +85,10 @@ analog begin
     begin : onset_clamp i_clamp = (1 - ref_ok)*i_c*softplus((a_o*(vrec - v_o) - vg)/v_c); end
     begin : gate_pulldown i_pull = (1 - ref_ok)*i_pd*sigmoid((vrec - v_pd)/v_pw)*tanh(vg/0.05); end
 
-    // the OTA output cannot pull the gate under its floor or over VREC
-    begin : gate_bounds i_bound = 1e-5*(softplus((v_lo - vg)/0.01) - softplus((vg - vrec + 0.05)/0.01)); end
+    // The OTA output cannot pull the gate under its floor or over VREC; the
+    // floor follows VREC down at power-up, where the output devices have no supply.
+    begin : gate_floor v_floor = v_lo - 0.01*softplus((v_lo - 0.5*vrec)/0.01); end
+    begin : gate_bounds i_bound = 1e-5*(softplus((v_floor - vg)/0.01) - softplus((vg - vrec)/0.01)); end
 
     // shunt gate node
     begin : miller I(VREC, gate) <+ ddt(c_m*V(VREC, gate)); end
