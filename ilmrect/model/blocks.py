@@ -34,7 +34,10 @@ WAKE_RAMP = 3e-6
 WAKE_RAMP_TAU = 1e-6
 WAKE_RAMP_END = 25e-6
 
-# wake-up from a Norton feed, shaped like the -6 dBm onset
+# wake-ups
+# The Norton feed of 140 uA behind 15 kohm (2.1 V open) charges 100 pF to the
+# onset level as the -6 dBm onset does: the transistors reach REFOK at VREC
+# 1.48 V (tt), 1.60 V (ss_cold) and 1.31 V (ff_hot), near the RF wake-up's plateaus.
 WAKE_NORTON_A = 140e-6
 WAKE_NORTON_OHMS = 15e3
 WAKE_STORE = "100p"
@@ -42,15 +45,17 @@ WAKE_ONSET = 10e-9
 WAKE_LIMIT = 30e-6
 RF_AMPLITUDE = 0.448
 
-# fixed model constants, written into the cards with the fitted ones
-CLAMP_CURRENT = 1e-6
-CLAMP_SLOPE = 0.04
+# fit settings
 PULLDOWN_RAMP = 2e-6
 PULLDOWN_V = 1.0
-BOOST_EDGE = 0.1
 CLIMB_SKIP = 0.15e-6
 OTA_RANGE = (0.03, 0.3)
 BOOST_CAPS = (0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 1.0)
+
+# model constants that the modules share with the fit
+CLAMP_CURRENT = 1e-6
+CLAMP_SLOPE = 0.04
+BOOST_EDGE = 0.1
 HEAD_WIDTH = 0.02
 COMPARATOR_GAIN = 1000.0
 
