@@ -1097,7 +1097,8 @@ fault. The first level now holds 30 us, the REFOK steps drive the limiter's
 REFOK from VREC at 20 us instead of passing the reference's REFOK at 10 us,
 the power-good triangle starts at 14 us and the wake-up-shaped ramp runs
 for 25 us. The faulty circuit then gives a model wake-up of 9.0 us (tt),
-11.3 us (ss_cold) and 9.7 us (ff_hot) in the final fit.
+11.3 us (ss_cold) and 9.7 us (ff_hot) in the final fit (9.1, 11.3 and
+9.7 us).
 
 Model fits that stay coarse
 ---------------------------
@@ -1126,4 +1127,20 @@ of the model then came within 0.03 us (tt), 0.05 us (ss_cold) and 0.09 us
 (ff_hot) of the transistors, and the model's wake-up from a -6 dBm onset
 became 5.15, 6.43 and 6.76 us, against 5.10 us (tt) and 6.44 us (ss_cold)
 for the wakeup bench on the transistors.
+
+Pull-down written as a current source
+-------------------------------------
+
+The model's pre-REFOK pull-down was first a current source with a fixed
+50 mV knee. It was tried on the limiter of the parallel repair (a wide lvt
+device with 50 kohm in its drain), extracted from that branch's layout in a
+copy under the build folder: the pull-down fit missed the gate on its ramp
+by 46 mV (tt) and 75 mV (ff_hot), and the Norton-fed wake-up of the model came
+0.52 us after the transistors at ff_hot. The knee is now fitted between
+20 mV (a current source) and 2 V (a resistor). The fit took 0.39 to 0.51 V
+on the repaired limiter, where the wake-ups then agreed to within -0.01,
+0.05 and 0.30 us (tt, ss_cold, ff_hot), and 2 V at tt and ff_hot and 20 mV
+at ss_cold on the committed one, where they agreed to within -0.04, -0.06
+and -0.00 us. The model's wake-up from a -6 dBm onset on the committed
+limiter is 5.18, 6.42 and 6.71 us.
 

@@ -36,6 +36,7 @@ parameter real v_c = 0.04;
 parameter real i_pd = 5e-6;
 parameter real v_pd = 0.55;
 parameter real v_pw = 0.05;
+parameter real v_ps = 0.05;
 
 // rest of the block's supply current
 parameter real i_q = 0.1e-6;
@@ -83,7 +84,7 @@ analog begin
     // The clamp is a diode from VREC onto the gate; the fit reads its level as
     // VREC above v_o scaled by a_o, which carries the level's slope with current.
     begin : onset_clamp i_clamp = (1 - ref_ok)*i_c*softplus((a_o*(vrec - v_o) - vg)/v_c); end
-    begin : gate_pulldown i_pull = (1 - ref_ok)*i_pd*sigmoid((vrec - v_pd)/v_pw)*tanh(vg/0.05); end
+    begin : gate_pulldown i_pull = (1 - ref_ok)*i_pd*sigmoid((vrec - v_pd)/v_pw)*tanh(vg/v_ps); end
 
     // The OTA output cannot pull the gate under its floor or over VREC; the
     // floor follows VREC down at power-up, where the output devices have no supply.

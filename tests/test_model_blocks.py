@@ -216,14 +216,17 @@ def test_onset_clamp_recovered():
     assert max(abs(value) for value in residual) < 0.1
 
 
-def test_pulldown_level_recovered():
-    print("limiter: pre-REFOK pull-down at 0.8 V, width 0.1 V")
+@pytest.mark.parametrize("saturation", [0.05, 0.3])
+def test_pulldown_recovered(saturation):
+    print(f"limiter: pre-REFOK pull-down at 0.8 V, width 0.1 V, 8 uA, saturation {saturation} V")
     time = np.arange(0, blocks.PULLDOWN_RAMP, 5e-9)
     vrec = time / blocks.PULLDOWN_RAMP * blocks.PULLDOWN_V
-    grid, gate = blocks.gate_model(time, vrec, 2.5e-12, 0.3e-12, 8e-6, 0.8, 0.1)
+    grid, gate = blocks.gate_model(time, vrec, 2.5e-12, 0.3e-12, 8e-6, 0.8, 0.1, saturation)
     wave = {"time": grid, "v(vrec)": np.interp(grid, time, vrec), "v(xlimiter.gate)": gate}
-    level, width, residual = blocks.fit_pulldown(wave, 2.5e-12, 0.3e-12, 8e-6)
-    assert close(level, 0.8) and close(width, 0.1)
+    extra = 8e-6 * math.tanh(0.55 / saturation)
+    fitted, residual = blocks.fit_pulldown(wave, 2.5e-12, 0.3e-12, extra, 0.55)
+    assert close(fitted["v_pd"], 0.8) and close(fitted["v_pw"], 0.1)
+    assert close(fitted["i_pd"], 8e-6) and close(fitted["v_ps"], saturation)
     assert residual < 2
 
 

@@ -48,6 +48,7 @@ RF_AMPLITUDE = 0.448
 # fit settings
 PULLDOWN_RAMP = 2e-6
 PULLDOWN_V = 1.0
+PULLDOWN_SATURATION = (0.02, 2.0)
 CLIMB_SKIP = 0.15e-6
 OTA_RANGE = (0.03, 0.3)
 BOOST_CAPS = (0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 1.0)
@@ -279,7 +280,7 @@ tran 5n {PULLDOWN_RAMP:g} uic
 """
 
 
-def gate_model(time, vrec, miller, gate_capacitance, current, level, width, step=5e-9):
+def gate_model(time, vrec, miller, gate_capacitance, current, level, width, saturation, step=5e-9):
     """Shunt gate before REFOK with no bias: Miller coupling against the pull-down."""
     grid = np.arange(time[0], time[-1], step)
     supply = np.interp(grid, time, vrec)
@@ -288,24 +289,36 @@ def gate_model(time, vrec, miller, gate_capacitance, current, level, width, step
     total = miller + gate_capacitance
     for index in range(len(grid)):
         if index:
-            pull = current * sigmoid((supply[index] - level) / width) * np.tanh(state / 0.05)
+            pull = current * sigmoid((supply[index] - level) / width) * np.tanh(state / saturation)
             state += (miller * (supply[index] - supply[index - 1]) - pull * step) / total
             state = min(max(state, 0.0), supply[index])
         gate[index] = state
     return grid, gate
 
 
-def fit_pulldown(wave, miller, gate_capacitance, current):
-    """Level at which the pre-REFOK pull-down gets drive, from the gate on a rising VREC."""
-    def error(level, width, step=10e-9):
-        grid, gate = gate_model(wave["time"], wave["v(vrec)"], miller, gate_capacitance, current, level, width, step)
+def fit_pulldown(wave, miller, gate_capacitance, extra, extra_gate):
+    """Turn-on level, width and saturation of the pre-REFOK pull-down, from the gate on a rising VREC.
+
+    The pull-down carries extra at a gate voltage of extra_gate, as the REFOK-low points read it. A small
+    saturation voltage makes it a current source, a large one a resistor."""
+    def current(saturation):
+        return extra / math.tanh(extra_gate / saturation)
+
+    def error(level, width, saturation, step=5e-9):
+        grid, gate = gate_model(wave["time"], wave["v(vrec)"], miller, gate_capacitance, current(saturation),
+                                level, width, saturation, step)
         return float(np.sqrt(np.mean((gate - np.interp(grid, wave["time"], wave["v(xlimiter.gate)"])) ** 2)))
 
-    best = min((error(level, width, 20e-9), level, width) for width in (0.03, 0.06, 0.1, 0.15)
+    best = min((error(level, width, saturation, 20e-9), level, width, saturation)
+               for saturation in (0.03, 0.1, 0.3, 1.0, 1.9) for width in (0.03, 0.06, 0.1, 0.15)
                for level in np.arange(0.3, PULLDOWN_V, 0.04))
-    point, value = refine(lambda x: error(x[0], math.exp(x[1])), [best[1], math.log(best[2])], [0.02, 0.2],
-                          iterations=60)
-    return float(point[0]), float(math.exp(point[1])), 1e3 * value
+    # Past 2 V the pull-down is a resistor for every gate voltage, and under
+    # 20 mV a current source, so the saturation is held between the two.
+    low, high = math.log(PULLDOWN_SATURATION[0]), math.log(PULLDOWN_SATURATION[1])
+    point, value = refine(lambda x: error(x[0], math.exp(x[1]), math.exp(x[2])) if low <= x[2] <= high else math.inf,
+                          [best[1], math.log(best[2]), math.log(best[3])], [0.02, 0.2, 0.2], iterations=200)
+    level, width, saturation = float(point[0]), float(math.exp(point[1])), float(math.exp(point[2]))
+    return {"i_pd": current(saturation), "v_pd": level, "v_pw": width, "v_ps": saturation}, 1e3 * value
 
 
 def miller_capacitors(netlist_text):
@@ -673,16 +686,18 @@ def fit_limiter(corner, idle):
 
     # pre-REFOK pull-down: its current from the REFOK-low points, its turn-on from a ramp
     extra = [point["current"] - float(shunt_current(shunt, point["gate"])) - rest for point in low[:2]]
-    pulldown = max(float(np.mean(extra)), 0.0)
+    if min(extra) <= 0:
+        raise FitError("the REFOK-low points draw no more than the shunt law gives, so there is no pull-down to fit")
+    gate = float(np.mean([point["gate"] for point in low[:2]]))
     corner.run("pulldown", pulldown_deck(corner))
     wave = corner.read("pulldown.dat", ["time", "v(vrec)", "v(xlimiter.gate)"])
-    level, width, pulldown_residual = fit_pulldown(wave, parameters["c_m"], parameters["c_g"], pulldown)
-    parameters["i_pd"] = pulldown
-    parameters["v_pd"] = level
-    parameters["v_pw"] = width
+    pulldown, pulldown_residual = fit_pulldown(wave, parameters["c_m"], parameters["c_g"], float(np.mean(extra)), gate)
+    parameters.update(pulldown)
     figures["limiter_pulldown_residual_mv"] = pulldown_residual
 
-    onset, onset_residual = fit_onset(low, ratio, setpoint, climb, pulldown)
+    # the clamp balances the pull-down at each point's own gate voltage
+    pulls = pulldown["i_pd"] * np.tanh(np.array([point["gate"] for point in low]) / pulldown["v_ps"])
+    onset, onset_residual = fit_onset(low, ratio, setpoint, climb, pulls)
     parameters.update(onset)
     parameters["i_c"] = CLAMP_CURRENT
     parameters["v_c"] = CLAMP_SLOPE
