@@ -1132,13 +1132,13 @@ Pull-down written as a current source
 -------------------------------------
 
 The model's pre-REFOK pull-down was first a current source with a fixed
-50 mV knee. It was tried on the limiter of the parallel repair (a wide lvt
-device with 50 kohm in its drain), extracted from that branch's layout in a
-copy under the build folder: the pull-down fit missed the gate on its ramp
+50 mV knee. It was tried on a revised limiter, whose pull-down is a wide lvt
+device with 50 kohm in its drain, extracted from its own layout in a scratch
+copy of the project: the pull-down fit missed the gate on its ramp
 by 46 mV (tt) and 75 mV (ff_hot), and the Norton-fed wake-up of the model came
 0.52 us after the transistors at ff_hot. The knee is now fitted between
 20 mV (a current source) and 2 V (a resistor). The fit took 0.39 to 0.51 V
-on the repaired limiter, where the wake-ups then agreed to within -0.01,
+on the revised limiter, where the wake-ups then agreed to within -0.01,
 0.05 and 0.30 us (tt, ss_cold, ff_hot), and 2 V at tt and ff_hot and 20 mV
 at ss_cold on the committed one, where they agreed to within -0.04, -0.06
 and -0.00 us. The model's wake-up from a -6 dBm onset on the committed
