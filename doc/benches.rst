@@ -138,35 +138,36 @@ left out of these runs, and two of them shared the machine at a time.
      - CPU (tt, ss_cold, ff_hot)
      - What sets the time
    * - slowramp
-     - 11.1, 11.0, 12.7 s
+     - 11.4, 11.9, 11.0 s
      - the whole cell set over 158 us: a 100 us ramp to 1.5 V, the idle
        point and 6 us with PD high
    * - wakeramp
-     - 4.4, 4.3, 5.7 s
+     - 4.7, 4.5, 4.9 s
      - the wake-up-shaped ramp and 22 us of settling, at a 10 ns step
    * - limiter_low, limiter_high
-     - 19.1, 21.3, 22.5 s
+     - 23.2, 23.9, 19.7 s
      - five REFOK-low levels over 78 us and four REFOK-high levels over
        180 us; the knee level holds 90 us because the loop climbs to it on
        the tail current alone
    * - step_plateau, step_0dbm
-     - 13.7, 12.6, 14.0 s
+     - 13.4, 15.2, 12.3 s
      - 36 us each on 100 pF, with REFOK stepped at 20 us
    * - triangle
-     - 5.6, 5.9, 5.5 s
+     - 6.7, 6.2, 6.8 s
      - the two-speed VREC triangle, 68 us
    * - coupling, pulldown, switch
-     - 1.2, 1.4, 1.3 s
+     - 1.4, 1.3, 1.4 s
      - the limiter or the switch alone
    * - norton_tran
-     - 1.3, 1.3, 1.4 s
+     - 0.9, 1.2, 1.6 s
      - the transistor top level with no RF, to 0.5 us after PGOOD
    * - norton_model, rf_model
-     - 1.8, 2.1, 2.6 s
+     - 1.6, 1.9, 2.1 s
      - the model top level; the RF run holds the bench's 1 ns step cap
    * - all of the above
-     - 58, 60, 66 s
-     - against 150 s for this part of the command
+     - 63, 66, 60 s
+     - against 150 s for this part of the command; the fits themselves
+       take about 3 s of CPU in Python
 
 The planted model fault (the REFOK timer capacitor three times too large)
 reruns the whole command at every corner. With the faulty reference the
