@@ -54,7 +54,7 @@ pictures: $(GDS)
 symbols:
 	$(PYTHON) xschem/make_symbols.py
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run signoff/ilmrect.toml
 
 # run each block's shortest bench at the crossings of the ranges, outside CI

@@ -74,7 +74,7 @@ own configurations, where the rectifier alone gives its own PCE row.
 ## Running it
 
 You need the SKY130A kit under `$PDK_ROOT` (default `/opt/pdk`), xschem,
-ngspice, GNU make, Python 3 with NumPy and pytest, and `signoff`, the
+ngspice, OpenVAF, GNU make, Python 3 with NumPy and pytest, and `signoff`, the
 project's sign-off command. `signoff` is a required tool: it runs every bench
 at the typical, slow and fast corners and judges each figure against the
 specification's rows. Only a run whose last line is `SIGNOFF PASS` is signed
@@ -94,8 +94,10 @@ Run the tests of the measurement code:
 make test
 ```
 
-`make netlists` alone writes the leaf netlists into `build/xschem/`, and
-`make layout` the drawn cells into `build/layout/`. `make crossings` runs
+`make netlists` alone writes the leaf netlists into `build/xschem/`,
+`make layout` the drawn cells into `build/layout/`, and `make model` the
+Verilog-A model, compiled by OpenVAF, into `build/model/`. The model's tests
+and the model bench need `make model` first. `make crossings` runs
 each block's shortest bench at the crossings of the specification's ranges,
 outside CI, as `doc/crossings.rst` describes. Each configuration also
 applies its planted faults in `tests/faults/` to a copy of the project and
