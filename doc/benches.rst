@@ -169,9 +169,15 @@ left out of these runs, and two of them shared the machine at a time.
      - against 150 s for this part of the command; the fits themselves
        take about 3 s of CPU in Python
 
+The whole command, run as ``signoff sim signoff/ilmrect.toml model --corner
+C``, took 121.4, 120.0 and 124.0 s of CPU in ngspice over 31 runs and 40.5,
+27.4 and 26.1 s in Python (tt, ss_cold, ff_hot), with the block runs and
+wake-ups at 65.3, 65.5 and 64.9 s of it, so it keeps within its 5 minutes a
+corner.
+
 The planted model fault (the REFOK timer capacitor three times too large)
-reruns the whole command at every corner. With the faulty reference the
-block runs and wake-ups took 64.4, 67.5 and 65.0 s (tt, ss_cold, ff_hot) and
-the rectifier fit 11.1, 12.3 and 12.4 s, so the fault's rerun adds about
-3.9 minutes of CPU to CI for these parts. The PCE comparison of the rerun
-comes on top of that and was not measured here.
+reruns the whole command at every corner. The same ``signoff sim`` on a
+copy of the project with the patch applied and ``make netlists`` rerun took
+168, 142 and 151 s of user CPU (tt, ss_cold, ff_hot), extraction included,
+so the fault adds about 7.7 minutes of CPU to CI, or about 3 minutes of
+wall time with the three corners on three cores.
