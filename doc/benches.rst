@@ -179,5 +179,5 @@ The planted model fault (the REFOK timer capacitor three times too large)
 reruns the whole command at every corner. The same ``signoff sim`` on a
 copy of the project with the patch applied and ``make netlists`` rerun took
 168, 142 and 151 s of user CPU (tt, ss_cold, ff_hot), extraction included,
-so the fault adds about 7.7 minutes of CPU to CI, or about 3 minutes of
-wall time with the three corners on three cores.
+so the fault adds about 7.7 minutes of CPU to CI, 2.4 to 2.9 minutes of
+it for each corner.
