@@ -306,3 +306,68 @@ The rectifier's part stays within its 150 s, and the whole command within
 its 5 minutes. The fit's Python time is set by the closed-loop step, which
 solves the source at every point for every trial of the search and starts
 from three values of the knee.
+
+Model command, block runs and wake-ups
+--------------------------------------
+
+The block part of the model command runs thirteen ngspice decks a corner,
+one at a time on one thread. The table gives their CPU time from one run of
+the block fit and the wake-ups at each corner, made with the model
+command's own functions (``ilmrect.model.rectifier.fit``,
+``ilmrect.model.blocks.fit``, the cards writer and
+``ilmrect.model.blocks.wakeup``) under the kit header and cells that
+``signoff sim signoff/ilmrect.toml pgstart`` writes at the corner, so the
+rectifier and limiter are extracted. The PCE comparison of the command was
+left out of these runs, and two of them shared the machine at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Run
+     - CPU (tt, ss_cold, ff_hot)
+     - What sets the time
+   * - slowramp
+     - 11.4, 11.9, 11.0 s
+     - the whole cell set over 158 us: a 100 us ramp to 1.5 V, the idle
+       point and 6 us with PD high
+   * - wakeramp
+     - 4.7, 4.5, 4.9 s
+     - the wake-up-shaped ramp and 22 us of settling, at a 10 ns step
+   * - limiter_low, limiter_high
+     - 23.2, 23.9, 19.7 s
+     - five REFOK-low levels over 78 us and four REFOK-high levels over
+       180 us; the knee level holds 90 us because the loop climbs to it on
+       the tail current alone
+   * - step_plateau, step_0dbm
+     - 13.4, 15.2, 12.3 s
+     - 36 us each on 100 pF, with REFOK stepped at 20 us
+   * - triangle
+     - 6.7, 6.2, 6.8 s
+     - the two-speed VREC triangle, 68 us
+   * - coupling, pulldown, switch
+     - 1.4, 1.3, 1.4 s
+     - the limiter or the switch alone
+   * - norton_tran
+     - 0.9, 1.2, 1.6 s
+     - the transistor top level with no RF, to 0.5 us after PGOOD
+   * - norton_model, rf_model
+     - 1.6, 1.9, 2.1 s
+     - the model top level; the RF run holds the bench's 1 ns step cap
+   * - all of the above
+     - 63, 66, 60 s
+     - against 150 s for this part of the command; the fits themselves
+       take about 3 s of CPU in Python
+
+The whole command, run as ``signoff sim signoff/ilmrect.toml model --corner
+C``, took 121.4, 120.0 and 124.0 s of CPU in ngspice over 31 runs and 40.5,
+27.4 and 26.1 s in Python (tt, ss_cold, ff_hot), with the block runs and
+wake-ups at 65.3, 65.5 and 64.9 s of it, so it keeps within its 5 minutes a
+corner.
+
+The planted model fault (the REFOK timer capacitor three times too large)
+reruns the whole command at every corner. The same ``signoff sim`` on a
+copy of the project with the patch applied and ``make netlists`` rerun took
+168, 142 and 151 s of user CPU (tt, ss_cold, ff_hot), extraction included,
+so the fault adds about 7.7 minutes of CPU to CI, 2.4 to 2.9 minutes of
+it for each corner.

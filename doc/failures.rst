@@ -1114,3 +1114,125 @@ a valley where the module's pin amplitude runs about 1.4 % above the
 transistors' near the comparison point, and the efficiency falls with A. A
 third pass gave 19.7 mV, and starting the closed-loop search from three
 values of the knee and keeping the best gives 9.0 mV and 0.36 points.
+
+Model limiter stuck with its shunt on before the bias
+-----------------------------------------------------
+
+The first Norton-fed wake-up of the model at tt held VREC at 0.734 V for the
+whole 30 us. The model's shunt gate followed VREC through the Miller
+capacitance (a ratio of 0.9), and nothing pulled it down before the
+reference biased the OTA, so the shunt took most of the 140 uA feed. The
+cell has a pull-down on the gate, driven from the complement of REFOK, which
+gets drive above about 0.6 V. The limiter module now has that pull-down. Its
+current comes from the REFOK-low points and its turn-on level from a ramp of
+the limiter alone (run ``pulldown``). The run that showed it was the block
+fit and the wake-ups of the model command, run at tt under the kit header
+and cells that ``signoff sim ... pgstart`` writes.
+
+Shunt law read through the onset clamp's current
+------------------------------------------------
+
+The first shunt-law fit took all nine limiter points and had a worst
+residual of -25.6 % at tt. Before REFOK the onset clamp's diode and the gate
+pull-down carry 2 to 9 uA on top of the shunt current, so the REFOK-low
+points read high. The law is now fitted on the REFOK-high points alone
+(worst residual under 0.5 % at the three corners), and the extra current of
+the REFOK-low points sets the pull-down.
+
+Limiter knee point not settled
+------------------------------
+
+The REFOK-high staircase first held every level for 45 us. At tt the knee
+level (24 uA of feed, 5.2 uA in the shunt) still moved by 1.9 mV between
+its last two 5 us windows, so the fit stopped. At that level the loop
+climbs from the onset level with almost no boost, on the tail current
+alone, with a time constant near 8 us. The knee level now comes first and
+holds 90 us, and the other levels hold 30 us.
+
+Limiter boost as a plain lag
+----------------------------
+
+With the boost written as a first-order lag of a share of the shunt
+current, the fitted lag stopped at the top of its range (5 us), and the
+Norton-fed wake-up of the model at ff_hot came 0.76 us after the
+transistors'. The OTA current read from the 0 dBm REFOK step shows the
+shunt copy switching in 0.5 to 1 us after REFOK and then staying near
+0.48 uA, which is a delayed switch-in and not a lag. The boost is now
+enabled by a lagged REFOK through a smooth threshold, and the difference at
+ff_hot fell to 0.46 us (0.51 us in a later fresh run).
+
+Climb fit read the clamp's balance as OTA current
+-------------------------------------------------
+
+The climb fit first took the OTA current from 1 us before each REFOK step.
+There the onset clamp and the pull-down balance the OTA, so the gate's net
+current is zero while the OTA alone would sink its tail, and the step
+itself couples a spike into the gate through REFOK's wiring (12 fF from
+REFOK to the gate in the extracted limiter). Both pulled the fitted tail
+down and the boost's delay up (1.9 us at ff_hot). The fit now starts
+0.15 us after the step. Left free, the OTA's input range then ran to 1.9 V,
+which would make the OTA linear and unbounded outside the fitted steps, so
+it is held between 0.03 and 0.3 V. It ends at 0.3 V at the three corners,
+because the cell's OTA current stays nearly proportional to its input up
+to 150 mV once the boost is in. The Norton-fed wake-up of the model then
+came within 0.04 us of the transistors at ff_hot (was 0.51 us), and within
+0.11 and 0.20 us at tt and ss_cold.
+
+Block runs too short for the planted fault
+------------------------------------------
+
+The first fit on the reference with its timer capacitor three times too
+large stopped at tt, because the first REFOK-low level (40 uA) still moved
+by 3.3 mV between its last windows after 12 us. The reference's own REFOK
+rises about 4 us later than before and ends its start-up boost, which
+shifts the limiter's bias, and a command that fails does not catch the
+fault. The first level now holds 30 us, the REFOK steps drive the limiter's
+REFOK from VREC at 20 us instead of passing the reference's REFOK at 10 us,
+the power-good triangle starts at 14 us and the wake-up-shaped ramp runs
+for 25 us. The faulty circuit then gives a model wake-up of 9.0 us (tt),
+11.3 us (ss_cold) and 9.7 us (ff_hot) in the final fit (9.1, 11.3 and
+9.7 us).
+
+Model fits that stay coarse
+---------------------------
+
+Two fits are left with large residuals. The four PGOOD edges of the
+two-speed triangle leave 7 to 14 mV against one VRISE, one VFALL and one
+delay, so the comparator's delay is not the same at 25 and 250 mV/us. The
+reference's VREF stays near zero on the wake-up-shaped ramp until VREC is
+near 1.3 V, then overshoots by 3 %, and a first-order lag from the headroom
+level misses it by 23 to 42 mV rms. The Norton-fed wake-ups still agree to
+within 0.51 us, because REFOK, the onset level and the climb set the
+wake-up, and VREF has settled before REFOK rises. The climb fit leaves 5 to
+9 % of the greatest OTA current, most of it in the first microsecond after
+REFOK.
+
+Model gate held under VREC by its own bound
+-------------------------------------------
+
+The limiter module first bounded its shunt gate to 50 mV under VREC and to
+the idle gate level from below, at every VREC. At power-up the upper bound
+caught the gate that the Miller capacitance lifts with VREC and drained it,
+and at VREC near zero the two bounds crossed and drove the gate from
+nothing. The upper bound is now VREC itself, and the floor follows VREC/2
+down where the OTA's output devices have no supply. The Norton-fed wake-up
+of the model then came within 0.03 us (tt), 0.05 us (ss_cold) and 0.09 us
+(ff_hot) of the transistors, and the model's wake-up from a -6 dBm onset
+became 5.15, 6.43 and 6.76 us, against 5.10 us (tt) and 6.44 us (ss_cold)
+for the wakeup bench on the transistors.
+
+Pull-down written as a current source
+-------------------------------------
+
+The model's pre-REFOK pull-down was first a current source with a fixed
+50 mV knee. It was tried on a revised limiter, whose pull-down is a wide lvt
+device with 50 kohm in its drain, extracted from its own layout in a scratch
+copy of the project: the pull-down fit missed the gate on its ramp
+by 46 mV (tt) and 75 mV (ff_hot), and the Norton-fed wake-up of the model came
+0.52 us after the transistors at ff_hot. The knee is now fitted between
+20 mV (a current source) and 2 V (a resistor). The fit took 0.39 to 0.51 V
+on the revised limiter, where the wake-ups then agreed to within -0.01,
+0.05 and 0.30 us (tt, ss_cold, ff_hot), and 2 V at tt and ff_hot and 20 mV
+at ss_cold on the committed one, where they agreed to within -0.04, -0.06
+and -0.00 us. The model's wake-up from a -6 dBm onset on the committed
+limiter is 5.18, 6.42 and 6.71 us.

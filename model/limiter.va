@@ -36,11 +36,12 @@ parameter real v_c = 0.04;
 parameter real i_pd = 5e-6;
 parameter real v_pd = 0.55;
 parameter real v_pw = 0.05;
+parameter real v_ps = 0.05;
 
 // rest of the block's supply current
 parameter real i_q = 0.1e-6;
 
-real vrec, vg, ref_ok, i_bias, i_tail, i_shunt, i_boost, i_ota, x, i_clamp, i_pull, i_bound;
+real vrec, vg, v_floor, ref_ok, i_bias, i_tail, i_shunt, i_boost, i_ota, x, i_clamp, i_pull, i_bound;
 
 analog function real softplus;
     input z;
@@ -71,9 +72,9 @@ analog begin
     // shunt law, exponential below threshold and square-law above
     begin : shunt i_shunt = i_k*pow(softplus((vg - v_th)/v_k), 2); end
 
-    // boost: a lagged share of the shunt current, in uA on its own node, switched in by REFOK
-    begin : boost_lag I(boost) <+ ddt(tau_b*V(boost)) + V(boost) - 1e6*ref_ok*share*i_shunt; end
-    begin : boost_cap i_boost = i_cap*tanh(1e-6*max(V(boost), 0)/i_cap); end
+    // boost: a capped share of the shunt current, switched in once a lagged REFOK passes half way
+    begin : boost_lag I(boost) <+ ddt(tau_b*V(boost)) + V(boost) - ref_ok; end
+    begin : boost_cap i_boost = i_cap*tanh(share*i_shunt*sigmoid((V(boost) - 0.5)/0.1)/i_cap); end
     begin : ota_tail i_ota = tail_ratio*i_bias + i_boost; end
 
     // The OTA's finite gain is written as an input offset that follows the
@@ -83,10 +84,12 @@ analog begin
     // The clamp is a diode from VREC onto the gate; the fit reads its level as
     // VREC above v_o scaled by a_o, which carries the level's slope with current.
     begin : onset_clamp i_clamp = (1 - ref_ok)*i_c*softplus((a_o*(vrec - v_o) - vg)/v_c); end
-    begin : gate_pulldown i_pull = (1 - ref_ok)*i_pd*sigmoid((vrec - v_pd)/v_pw)*tanh(vg/0.05); end
+    begin : gate_pulldown i_pull = (1 - ref_ok)*i_pd*sigmoid((vrec - v_pd)/v_pw)*tanh(vg/v_ps); end
 
-    // the OTA output cannot pull the gate under its floor or over VREC
-    begin : gate_bounds i_bound = 1e-5*(softplus((v_lo - vg)/0.01) - softplus((vg - vrec + 0.05)/0.01)); end
+    // The OTA output cannot pull the gate under its floor or over VREC; the
+    // floor follows VREC down at power-up, where the output devices have no supply.
+    begin : gate_floor v_floor = v_lo - 0.01*softplus((v_lo - 0.5*vrec)/0.01); end
+    begin : gate_bounds i_bound = 1e-5*(softplus((v_floor - vg)/0.01) - softplus((vg - vrec)/0.01)); end
 
     // shunt gate node
     begin : miller I(VREC, gate) <+ ddt(c_m*V(VREC, gate)); end

@@ -1,7 +1,6 @@
 """Limiter, reference, power-good and load-switch fits"""
 
 import math
-import re
 
 import numpy as np
 
@@ -14,15 +13,17 @@ DC_SETTLED_V = 1e-3
 DC_SETTLED_RATIO = 0.01
 DC_SETTLED_FLOOR_A = 20e-9
 LOW_LEVELS = [40e-6, 60e-6, 150e-6, 350e-6, 650e-6]
-LOW_HOLDS = [12e-6] * 5
+LOW_HOLDS = [30e-6] + [12e-6] * 4
 HIGH_LEVELS = [24e-6, 60e-6, 200e-6, 620e-6]
 
-# The knee level comes first and holds longest, because the loop climbs to
-# it from the onset level on the tail current alone (time constant near 8 us at tt).
+# The first level of each staircase holds longest, because it takes in the
+# power-up and REFOK. The knee level comes first on the REFOK-high staircase,
+# because the loop climbs to it from the onset level on the tail current
+# alone (time constant near 8 us at tt).
 HIGH_HOLDS = [90e-6, 30e-6, 30e-6, 30e-6]
 STEP_LEVELS = {"plateau": 55e-6, "0dbm": 520e-6}
-STEP_AT = 10e-6
-STEP_END = 26e-6
+STEP_AT = 20e-6
+STEP_END = 36e-6
 SLOW_RAMP = 100e-6
 IDLE_VREC = 1.5
 IDLE_END = 158e-6
@@ -31,9 +32,12 @@ PD_HIGH = 152e-6
 WAKE_RAMP_V = 1.6
 WAKE_RAMP = 3e-6
 WAKE_RAMP_TAU = 1e-6
-WAKE_RAMP_END = 15e-6
+WAKE_RAMP_END = 25e-6
 
-# wake-up from a Norton feed, shaped like the -6 dBm onset
+# wake-ups
+# The Norton feed of 140 uA behind 15 kohm (2.1 V open) charges 100 pF to the
+# onset level as the -6 dBm onset does: the transistors reach REFOK at VREC
+# 1.48 V (tt), 1.60 V (ss_cold) and 1.31 V (ff_hot), near the RF wake-up's plateaus.
 WAKE_NORTON_A = 140e-6
 WAKE_NORTON_OHMS = 15e3
 WAKE_STORE = "100p"
@@ -41,11 +45,18 @@ WAKE_ONSET = 10e-9
 WAKE_LIMIT = 30e-6
 RF_AMPLITUDE = 0.448
 
-# fixed model constants, written into the cards with the fitted ones
-CLAMP_CURRENT = 1e-6
-CLAMP_SLOPE = 0.04
+# fit settings
 PULLDOWN_RAMP = 2e-6
 PULLDOWN_V = 1.0
+PULLDOWN_SATURATION = (0.02, 2.0)
+CLIMB_SKIP = 0.15e-6
+OTA_RANGE = (0.03, 0.3)
+BOOST_CAPS = (0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 1.0)
+
+# model constants that the modules share with the fit
+CLAMP_CURRENT = 1e-6
+CLAMP_SLOPE = 0.04
+BOOST_EDGE = 0.1
 HEAD_WIDTH = 0.02
 COMPARATOR_GAIN = 1000.0
 
@@ -62,6 +73,62 @@ def worst(residuals):
     if not all(math.isfinite(value) for value in values):
         raise FitError("a residual is not finite")
     return max(values, key=abs)
+
+
+def refine(function, start, steps, iterations=300):
+    """Nelder-Mead search for a local minimum near start, with the given initial steps."""
+    simplex = [np.asarray(start, float)]
+    for index, step in enumerate(steps):
+        point = np.array(start, float)
+        point[index] += step
+        simplex.append(point)
+    values = [function(point) for point in simplex]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        simplex = [simplex[index] for index in order]
+        values = [values[index] for index in order]
+        if abs(values[-1] - values[0]) <= 1e-12 * (abs(values[0]) + 1e-30):
+            break
+        centre = np.mean(simplex[:-1], axis=0)
+        reflected = centre + (centre - simplex[-1])
+        value = function(reflected)
+        if value < values[0]:
+            expanded = centre + 2 * (centre - simplex[-1])
+            other = function(expanded)
+            simplex[-1], values[-1] = (expanded, other) if other < value else (reflected, value)
+        elif value < values[-2]:
+            simplex[-1], values[-1] = reflected, value
+        else:
+            contracted = centre + 0.5 * (simplex[-1] - centre)
+            other = function(contracted)
+            if other < values[-1]:
+                simplex[-1], values[-1] = contracted, other
+            else:
+                for index in range(1, len(simplex)):
+                    simplex[index] = simplex[0] + 0.5 * (simplex[index] - simplex[0])
+                    values[index] = function(simplex[index])
+    best = int(np.argmin(values))
+    return simplex[best], values[best]
+
+
+def fit_softplus(drive, values, power, thresholds, widths):
+    """Fit values = scale softplus((drive - threshold)/width)^power by least squares on their logarithm."""
+    drive, logs = np.asarray(drive, float), np.log(np.asarray(values, float))
+
+    def error(threshold, width):
+        shape = power * np.log(softplus((drive - threshold) / width))
+        scale = np.mean(logs - shape)
+        return float(np.sum((logs - shape - scale) ** 2)), scale
+
+    best = None
+    for width in widths:
+        for threshold in thresholds:
+            value, _ = error(threshold, width)
+            if best is None or value < best[0]:
+                best = (value, threshold, width)
+    point, _ = refine(lambda x: error(x[0], math.exp(x[1]))[0], [best[1], math.log(best[2])], [0.01, 0.1])
+    threshold, width = float(point[0]), float(math.exp(point[1]))
+    return threshold, width, float(math.exp(error(threshold, width)[1]))
 
 
 def softplus(z):
@@ -101,7 +168,7 @@ def first_rise(wave, signal, after=0.0):
     return rises[0]
 
 
-# ---------------------------------------------------------------- decks
+# decks
 
 def probe_cells(limiter_refok="refok"):
     """The macro's cells as in the top level, each supplied through its own ammeter."""
@@ -213,7 +280,7 @@ tran 5n {PULLDOWN_RAMP:g} uic
 """
 
 
-def gate_model(time, vrec, miller, gate_capacitance, current, level, width, step=5e-9):
+def gate_model(time, vrec, miller, gate_capacitance, current, level, width, saturation, step=5e-9):
     """Shunt gate before REFOK with no bias: Miller coupling against the pull-down."""
     grid = np.arange(time[0], time[-1], step)
     supply = np.interp(grid, time, vrec)
@@ -222,24 +289,36 @@ def gate_model(time, vrec, miller, gate_capacitance, current, level, width, step
     total = miller + gate_capacitance
     for index in range(len(grid)):
         if index:
-            pull = current * sigmoid((supply[index] - level) / width) * np.tanh(state / 0.05)
+            pull = current * sigmoid((supply[index] - level) / width) * np.tanh(state / saturation)
             state += (miller * (supply[index] - supply[index - 1]) - pull * step) / total
             state = min(max(state, 0.0), supply[index])
         gate[index] = state
     return grid, gate
 
 
-def fit_pulldown(wave, miller, gate_capacitance, current):
-    """Level at which the pre-REFOK pull-down gets drive, from the gate on a rising VREC."""
-    best = None
-    for width in (0.02, 0.04, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2):
-        for level in np.arange(0.3, PULLDOWN_V, 0.02):
-            grid, gate = gate_model(wave["time"], wave["v(vrec)"], miller, gate_capacitance, current, level, width,
-                                    step=10e-9)
-            error = np.sqrt(np.mean((gate - np.interp(grid, wave["time"], wave["v(xlimiter.gate)"])) ** 2))
-            if best is None or error < best[0]:
-                best = (error, float(level), width)
-    return best[1], best[2], 1e3 * best[0]
+def fit_pulldown(wave, miller, gate_capacitance, extra, extra_gate):
+    """Turn-on level, width and saturation of the pre-REFOK pull-down, from the gate on a rising VREC.
+
+    The pull-down carries extra at a gate voltage of extra_gate, as the REFOK-low points read it. A small
+    saturation voltage makes it a current source, a large one a resistor."""
+    def current(saturation):
+        return extra / math.tanh(extra_gate / saturation)
+
+    def error(level, width, saturation, step=5e-9):
+        grid, gate = gate_model(wave["time"], wave["v(vrec)"], miller, gate_capacitance, current(saturation),
+                                level, width, saturation, step)
+        return float(np.sqrt(np.mean((gate - np.interp(grid, wave["time"], wave["v(xlimiter.gate)"])) ** 2)))
+
+    best = min((error(level, width, saturation, 20e-9), level, width, saturation)
+               for saturation in (0.03, 0.1, 0.3, 1.0, 1.9) for width in (0.03, 0.06, 0.1, 0.15)
+               for level in np.arange(0.3, PULLDOWN_V, 0.04))
+    # Past 2 V the pull-down is a resistor for every gate voltage, and under
+    # 20 mV a current source, so the saturation is held between the two.
+    low, high = math.log(PULLDOWN_SATURATION[0]), math.log(PULLDOWN_SATURATION[1])
+    point, value = refine(lambda x: error(x[0], math.exp(x[1]), math.exp(x[2])) if low <= x[2] <= high else math.inf,
+                          [best[1], math.log(best[2]), math.log(best[3])], [0.02, 0.2, 0.2], iterations=200)
+    level, width, saturation = float(point[0]), float(math.exp(point[1])), float(math.exp(point[2]))
+    return {"i_pd": current(saturation), "v_pd": level, "v_pw": width, "v_ps": saturation}, 1e3 * value
 
 
 def miller_capacitors(netlist_text):
@@ -307,8 +386,8 @@ def wake_ramp():
 
 
 PGOOD_VECTORS = ["v(vrec)", "v(vref)", "v(pgood)", "v(sw_n)", "v(vout)"]
-TRIANGLE = [(0, 0), (1e-6, 1.15), (8e-6, 1.15), (30e-6, 1.7), (52e-6, 1.15),
-            (54.2e-6, 1.7), (57e-6, 1.7), (59.2e-6, 1.15), (62e-6, 1.15)]
+TRIANGLE = [(0, 0), (1e-6, 1.15), (14e-6, 1.15), (36e-6, 1.7), (58e-6, 1.15),
+            (60.2e-6, 1.7), (63e-6, 1.7), (65.2e-6, 1.15), (68e-6, 1.15)]
 
 
 def pgood_deck(corner):
@@ -337,7 +416,7 @@ esw sw_n 0 xmacro.sw_n 0 1
 
 .save {" ".join(PGOOD_VECTORS)}
 .control
-tran 10n 62u 0 20n uic
+tran 10n {TRIANGLE[-1][0]:.6g} 0 20n uic
 {wrdata("triangle.dat", PGOOD_VECTORS)}
 .endc
 .end
@@ -361,7 +440,7 @@ dc vgate 0 {IDLE_VREC} 0.01
 """
 
 
-# ---------------------------------------------------------------- limiter
+# limiter
 
 def dc_points(wave, levels, holds, window):
     """Mean of each level's last window, after checking it against the window before."""
@@ -394,16 +473,8 @@ def fit_shunt(gates, currents):
     gates, currents = np.asarray(gates, float), np.asarray(currents, float)
     if len(gates) < 3 or np.any(currents <= 0):
         raise FitError("the shunt law needs three or more points of positive shunt current")
-    best = None
-    for slope in np.arange(0.02, 0.20, 0.001):
-        thresholds = np.arange(0.1, 1.0, 0.002)[:, None]
-        shape = 2 * np.log(softplus((gates[None, :] - thresholds) / slope))
-        scale = np.mean(np.log(currents)[None, :] - shape, axis=1)
-        error = np.sum((np.log(currents)[None, :] - shape - scale[:, None]) ** 2, axis=1)
-        index = int(np.argmin(error))
-        if best is None or error[index] < best[0]:
-            best = (error[index], float(thresholds[index, 0]), float(slope), float(math.exp(scale[index])))
-    _, threshold, slope, scale = best
+    threshold, slope, scale = fit_softplus(gates, currents, 2, np.arange(0.1, 1.0, 0.005),
+                                           np.arange(0.02, 0.2, 0.005))
     model = scale * softplus((gates - threshold) / slope) ** 2
     residuals = 100 * (model - currents) / currents
     return {"i_k": scale, "v_th": threshold, "v_k": slope}, residuals
@@ -434,41 +505,72 @@ def ota_current(wave, capacitance, gate_capacitance, start, stop, step=50e-9):
     return grid, signals, current
 
 
+def boost_enable(since, delay):
+    """The boost's switch-in after REFOK: a lagged REFOK through a smooth threshold."""
+    state = np.where(since >= 0, 1 - np.exp(-np.maximum(since, 0) / delay), 0.0)
+    return sigmoid((state - 0.5) / BOOST_EDGE)
+
+
 def fit_climb(climbs, setpoint, shunt, ratio):
-    """Tail, boost share, lag and cap, and the OTA's input range, from the REFOK steps.
+    """Tail, boost share, delay and cap, and the OTA's input range, from the REFOK steps.
 
     Each climb holds the grid, the signals, the measured OTA current and the step time."""
-    prepared = []
+    balances, shunts, measured, since = [], [], [], []
     for climb in climbs:
         gate = climb["signals"]["v(xlimiter.gate)"]
-        balance = (ratio * climb["signals"]["v(vrec)"] - climb["signals"]["v(vref)"] - setpoint["v_os"]
-                   - setpoint["a_g"] * gate)
-        step = climb["grid"][1] - climb["grid"][0]
-        prepared.append((balance, shunt_current(shunt, gate), climb["current"], step, climb["grid"] - climb["at"]))
-    scale = max(np.max(np.abs(current)) for _, _, current, _, _ in prepared)
+        balances.append(ratio * climb["signals"]["v(vrec)"] - climb["signals"]["v(vref)"] - setpoint["v_os"]
+                        - setpoint["a_g"] * gate)
+        shunts.append(shunt_current(shunt, gate))
+        measured.append(climb["current"])
+        since.append(climb["grid"] - climb["at"])
+    balance, current, measured, since = (np.concatenate(item) for item in (balances, shunts, measured, since))
+
+    # Fit from just after the step only: before it the clamp balances the OTA,
+    # and the step itself couples a spike into the gate through REFOK's wiring.
+    after = since >= CLIMB_SKIP
+    balance, current, measured, since = balance[after], current[after], measured[after], since[after]
+    scale = np.max(np.abs(measured))
     if not scale > 0:
         raise FitError("the OTA drives no current into the gate after REFOK")
 
+    # grid over delay, input range and cap; the share is a vector, the tail by least squares
+    shares = np.geomspace(1e-4, 0.1, 40)[:, None]
     best = None
-    for lag_time in np.geomspace(0.1e-6, 5e-6, 14):
-        lagged = [lag(np.where(since >= 0, current, 0.0), step, lag_time) for _, current, _, step, since in prepared]
-        for input_range in np.arange(0.03, 0.16, 0.01):
-            shapes = [np.tanh(balance / input_range) for balance, *_ in prepared]
-            for cap in (0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 1.0):
-                for share in np.geomspace(1e-4, 0.05, 30):
-                    boosts = [cap * np.tanh(share * held / cap) for held in lagged]
-                    numerator = sum(np.sum(shape * (measured - boost * shape)) for shape, boost, (_, _, measured, _, _)
-                                    in zip(shapes, boosts, prepared))
-                    denominator = sum(np.sum(shape ** 2) for shape in shapes)
-                    tail = max(numerator / denominator, 0.0)
-                    error = sum(np.sum(((tail + boost) * shape - measured) ** 2) for shape, boost, (_, _, measured, _, _)
-                                in zip(shapes, boosts, prepared))
-                    if best is None or error < best[0] - 1e-9 * abs(best[0]):
-                        best = (error, tail, share, lag_time, cap, input_range)
-    error, tail, share, lag_time, cap, input_range = best
-    count = sum(len(item[2]) for item in prepared)
-    residual_pct = 100 * math.sqrt(error / count) / scale
-    return {"i_tail": tail, "share": share, "tau_b": lag_time, "i_cap": cap, "v_ota": input_range}, residual_pct
+    for delay in np.geomspace(0.05e-6, 10e-6, 30):
+        enabled = current * boost_enable(since, delay)
+        for input_range in np.arange(OTA_RANGE[0], OTA_RANGE[1], 0.01):
+            shape = np.tanh(balance / input_range)
+            for cap in BOOST_CAPS:
+                boost = cap * np.tanh(shares * enabled[None, :] / cap)
+                tail = np.sum(shape * (measured - boost * shape), axis=1) / np.sum(shape ** 2)
+                tail = np.maximum(tail, 0.0)
+                error = np.sum(((tail[:, None] + boost) * shape - measured) ** 2, axis=1)
+                index = int(np.argmin(error))
+                if best is None or error[index] < best[0] * (1 - 1e-9):
+                    best = (error[index], float(tail[index]), float(shares[index, 0]), float(delay), cap,
+                            float(input_range))
+    _, tail, share, delay, cap, input_range = best
+
+    # refine delay, input range, share and cap around the grid's best; no cap stays none
+    capped = cap < 1.0
+
+    def error(x):
+        enabled = current * boost_enable(since, math.exp(x[0]))
+        shape = np.tanh(balance / x[1])
+        limit = math.exp(x[3]) if capped else cap
+        boost = limit * np.tanh(math.exp(x[2]) * enabled / limit)
+        tail = max(float(np.sum(shape * (measured - boost * shape)) / np.sum(shape ** 2)), 0.0)
+        return float(np.sum(((tail + boost) * shape - measured) ** 2)), tail
+
+    # The input range is held to what a differential pair can have, so that
+    # the OTA stays slew-limited outside the fitted steps.
+    point, _ = refine(lambda x: error(x)[0] if OTA_RANGE[0] <= x[1] <= OTA_RANGE[1] else math.inf,
+                      [math.log(delay), input_range, math.log(share), math.log(cap)], [0.1, 0.005, 0.1, 0.1])
+    value, tail = error(point)
+    delay, input_range, share = float(math.exp(point[0])), float(point[1]), float(math.exp(point[2]))
+    cap = float(math.exp(point[3])) if capped else cap
+    residual_pct = 100 * math.sqrt(value / len(measured)) / scale
+    return {"i_tail": tail, "share": share, "tau_b": delay, "i_cap": cap, "v_ota": input_range}, residual_pct
 
 
 def fit_onset(points, ratio, setpoint, climb, pulldown):
@@ -551,13 +653,17 @@ def fit_limiter(corner, idle):
     print("model: limiter REFOK steps", flush=True)
     climbs = []
     for name, level in STEP_LEVELS.items():
-        refok = f"brefokl refok_l 0 v=v(refok)*(time > {STEP_AT:g} ? 1 : 0)"
+        refok = f"brefokl refok_l 0 v=v(vrec)*(time > {STEP_AT:g} ? 1 : 0)"
         title = f"step_{name} REFOK step of the limiter at {level * 1e6:.0f} uA"
         corner.run(f"step_{name}", limiter_deck(corner, title, f"dc {level:g}", refok, STEP_END, WAKE_STORE, "10n"))
         wave = corner.read(f"step_{name}.dat", ["time"] + LIMITER_VECTORS)
         grid, signals, current = ota_current(wave, parameters["c_m"], parameters["c_g"], STEP_AT - 1e-6, STEP_END)
         climbs.append({"grid": grid, "signals": signals, "current": current, "at": STEP_AT})
         before = window_mean(wave["time"], wave["v(vrec)"], STEP_AT - 1e-6, STEP_AT)
+        earlier = window_mean(wave["time"], wave["v(vrec)"], STEP_AT - 2e-6, STEP_AT - 1e-6)
+        if abs(before - earlier) > DC_SETTLED_V:
+            raise FitError(f"the onset level at {level * 1e6:.0f} uA has not settled before REFOK: VREC moves "
+                           f"{1e3 * abs(before - earlier):.2f} mV between windows")
         plateau = window_mean(wave["time"], wave["i(vlim)"], STEP_AT - 1e-6, STEP_AT)
         bias = window_mean(wave["time"], wave["i(viblim)"], STEP_AT - 1e-6, STEP_AT)
         rise = np.interp(STEP_AT + 2e-6, wave["time"], wave["v(vrec)"]) - np.interp(STEP_AT + 0.5e-6, wave["time"],
@@ -580,16 +686,18 @@ def fit_limiter(corner, idle):
 
     # pre-REFOK pull-down: its current from the REFOK-low points, its turn-on from a ramp
     extra = [point["current"] - float(shunt_current(shunt, point["gate"])) - rest for point in low[:2]]
-    pulldown = max(float(np.mean(extra)), 0.0)
+    if min(extra) <= 0:
+        raise FitError("the REFOK-low points draw no more than the shunt law gives, so there is no pull-down to fit")
+    gate = float(np.mean([point["gate"] for point in low[:2]]))
     corner.run("pulldown", pulldown_deck(corner))
     wave = corner.read("pulldown.dat", ["time", "v(vrec)", "v(xlimiter.gate)"])
-    level, width, pulldown_residual = fit_pulldown(wave, parameters["c_m"], parameters["c_g"], pulldown)
-    parameters["i_pd"] = pulldown
-    parameters["v_pd"] = level
-    parameters["v_pw"] = width
+    pulldown, pulldown_residual = fit_pulldown(wave, parameters["c_m"], parameters["c_g"], float(np.mean(extra)), gate)
+    parameters.update(pulldown)
     figures["limiter_pulldown_residual_mv"] = pulldown_residual
 
-    onset, onset_residual = fit_onset(low, ratio, setpoint, climb, pulldown)
+    # the clamp balances the pull-down at each point's own gate voltage
+    pulls = pulldown["i_pd"] * np.tanh(np.array([point["gate"] for point in low]) / pulldown["v_ps"])
+    onset, onset_residual = fit_onset(low, ratio, setpoint, climb, pulls)
     parameters.update(onset)
     parameters["i_c"] = CLAMP_CURRENT
     parameters["v_c"] = CLAMP_SLOPE
@@ -604,7 +712,7 @@ def fit_limiter(corner, idle):
     return parameters, figures
 
 
-# ---------------------------------------------------------------- reference
+# reference
 
 def timer_model(time, vrec, head, timer, step):
     """Time at which the model's REFOK timer passes half way on a measured VREC."""
@@ -687,13 +795,13 @@ def vref_model(time, vrec, head, final, tau, step=10e-9):
 
 def fit_vref_lag(time, vrec, vref, head, final):
     """Time constant of VREF's lag on the wake-up-shaped ramp."""
-    best = None
-    for tau in np.geomspace(20e-9, 20e-6, 120):
+    def error(tau):
         grid, model = vref_model(time, vrec, head, final, tau)
-        error = np.sqrt(np.mean((model - np.interp(grid, time, vref)) ** 2))
-        if best is None or error < best[0]:
-            best = (error, tau)
-    return best[1], 1e3 * best[0]
+        return float(np.sqrt(np.mean((model - np.interp(grid, time, vref)) ** 2)))
+
+    best = min((error(tau), tau) for tau in np.geomspace(20e-9, 20e-6, 40))
+    point, value = refine(lambda x: error(math.exp(x[0])), [math.log(best[1])], [0.1])
+    return float(math.exp(point[0])), 1e3 * value
 
 
 def idle_point(wave):
@@ -761,7 +869,7 @@ def fit_reference(corner):
     return parameters, figures, idle
 
 
-# ---------------------------------------------------------------- power-good and switch
+# power-good and switch
 
 def fit_thresholds(wave):
     """VRISE, VFALL and the comparator delay from a slow and a fast triangle."""
@@ -783,7 +891,7 @@ def fit_thresholds(wave):
     if delay < 0:
         raise FitError(f"the comparator delay comes out negative ({delay * 1e9:.0f} ns)")
     residual = 1e3 * (np.array(rows) @ np.array([rise, fall, delay]) - np.array(levels))
-    vref = window_mean(time, wave["v(vref)"], 8e-6, time[-1])
+    vref = window_mean(time, wave["v(vref)"], TRIANGLE[2][0], time[-1])
     return {"rise": float(rise), "fall": float(fall), "delay": float(delay), "vref": vref,
             "edges": rises + falls}, residual
 
@@ -842,38 +950,44 @@ def fit_pgood(corner, idle):
     return parameters, figures, fall
 
 
+def fit_conductance(drive, conductance):
+    """Switch conductance g_k softplus((drive - v_t)/v_w) over the points above 5 % of its greatest value."""
+    drive, conductance = np.asarray(drive, float), np.asarray(conductance, float)
+    strong = conductance > 0.05 * np.max(conductance)
+    if np.count_nonzero(strong) < 5:
+        raise FitError("the switch conducts at too few points of the sweep")
+    threshold, width, scale = fit_softplus(drive[strong], conductance[strong], 1, np.arange(0.1, 1.2, 0.01),
+                                           np.arange(0.01, 0.2, 0.005))
+    model = scale * softplus((drive[strong] - threshold) / width)
+    residual = 100 * (model - conductance[strong]) / conductance[strong]
+    return {"g_k": scale, "v_t": threshold, "v_w": width}, residual
+
+
 def fit_switch(corner, fall, idle):
     """Switch conductance against gate drive, and its gate's ramp time."""
     corner.run("switch", switch_deck(corner))
     wave = corner.read("switch.dat", ["v-sweep", "v(sw_n)", "i(vload)"])
     drive = IDLE_VREC - wave["v(sw_n)"]
     conductance = np.abs(wave["i(vload)"]) / 0.01
-    strong = conductance > 0.05 * np.max(conductance)
-    if np.count_nonzero(strong) < 5:
-        raise FitError("the switch conducts at too few points of the sweep")
-    best = None
-    for width in np.arange(0.01, 0.2, 0.002):
-        thresholds = np.arange(0.1, 1.2, 0.002)[:, None]
-        shape = np.log(softplus((drive[strong][None, :] - thresholds) / width))
-        scale = np.mean(np.log(conductance[strong])[None, :] - shape, axis=1)
-        error = np.sum((np.log(conductance[strong])[None, :] - shape - scale[:, None]) ** 2, axis=1)
-        index = int(np.argmin(error))
-        if best is None or error[index] < best[0]:
-            best = (error[index], float(thresholds[index, 0]), float(width), float(math.exp(scale[index])))
-    _, threshold, width, scale = best
-    model = scale * softplus((drive[strong] - threshold) / width)
-    residual = 100 * (model - conductance[strong]) / conductance[strong]
-    parameters = {"g_k": scale, "v_t": threshold, "v_w": width, "tau_g": fall / math.log(9),
-                  "i_q": max(idle["loadswitch"], 0.0)}
-    figures = {"loadswitch_ron_ohm": 1 / conductance[-1] if drive[-1] > 1.4 else 1 / np.max(conductance),
+    parameters, residual = fit_conductance(drive, conductance)
+    parameters["tau_g"] = fall / math.log(9)
+    parameters["i_q"] = max(idle["loadswitch"], 0.0)
+    figures = {"loadswitch_ron_ohm": 1 / conductance[np.argmax(drive)],
                "loadswitch_residual_pct": worst(residual), "loadswitch_gate_fall_us": 1e6 * fall}
     return parameters, figures
 
 
-# ---------------------------------------------------------------- entry points
+# entry points
 
 def fit(corner):
     """Block runs and fits at the corner: (parameters, figures)."""
+    try:
+        return fit_blocks(corner)
+    except MeasureError as error:
+        raise FitError(str(error)) from error
+
+
+def fit_blocks(corner):
     reference, figures, idle = fit_reference(corner)
     limiter, more = fit_limiter(corner, idle)
     figures.update(more)
@@ -890,7 +1004,7 @@ def fit(corner):
 
 
 def wakeup_deck(head, top, osdi, source, title):
-    vectors = ["v(vrec)", "v(vout)", "v(pgood)"]
+    vectors = ["v(vrec)", "v(vout)", "v(pgood)", "v(xmacro.refok)", "v(xmacro.vref)"]
     return f"""{title}
 {head}
 {source}
@@ -924,16 +1038,27 @@ end
 
 
 def pgood_time(corner, name, columns):
+    """PGOOD's first rise after onset, with REFOK's rise and VREC there, in us and V."""
     wave = corner.read(f"{name}.dat", columns)
     rises, _ = logic_edges(wave["time"], wave["v(pgood)"], wave["v(vrec)"])
     rises = [moment for moment in rises if moment >= WAKE_ONSET]
     if not rises:
         raise FitError(f"{name}: PGOOD never rose within {WAKE_LIMIT * 1e6:g} us")
-    return 1e6 * (rises[0] - WAKE_ONSET)
+    refok = first_rise({"time": wave["time"], "v(refok)": wave["v(xmacro.refok)"], "v(vrec)": wave["v(vrec)"]},
+                       "v(refok)")
+    return (1e6 * (rises[0] - WAKE_ONSET), 1e6 * (refok - WAKE_ONSET),
+            float(np.interp(refok, wave["time"], wave["v(vrec)"])))
 
 
 def wakeup(corner, cards):
     """Model wake-up from a -6 dBm onset, and the Norton-fed wake-up on the transistors and on the model."""
+    try:
+        return wakeup_runs(corner, cards)
+    except MeasureError as error:
+        raise FitError(str(error)) from error
+
+
+def wakeup_runs(corner, cards):
     norton = f"""* Norton feed with no RF, RF pins idle
 ifeed 0 vrec pwl(0 0 {WAKE_ONSET:g} 0 {WAKE_ONSET + 1e-9:g} {WAKE_NORTON_A:g})
 rnorton vrec 0 {WAKE_NORTON_OHMS:g}
@@ -950,18 +1075,20 @@ vin srcn rfn 0"""
     deck, columns = wakeup_deck(corner.transistor_head(top=True), "ilmrect", "", norton,
                                 "norton_tran Norton-fed wake-up, transistors")
     corner.run("norton_tran", deck.replace("{step}", "20n"))
-    figures["t_pgood_tran_us"] = pgood_time(corner, "norton_tran", columns)
+    (figures["t_pgood_tran_us"], figures["t_refok_tran_us"],
+     figures["vrec_at_refok_tran_v"]) = pgood_time(corner, "norton_tran", columns)
 
     print("model: Norton-fed wake-up on the model", flush=True)
     deck, columns = wakeup_deck(corner.model_head(cards, top=True), "ilmrect_model", corner.osdi_lines(), norton,
                                 "norton_model Norton-fed wake-up, model")
     corner.run("norton_model", deck.replace("{step}", "20n"))
-    figures["t_pgood_norton_model_us"] = pgood_time(corner, "norton_model", columns)
+    (figures["t_pgood_norton_model_us"], figures["t_refok_norton_model_us"],
+     figures["vrec_at_refok_norton_model_v"]) = pgood_time(corner, "norton_model", columns)
     figures["t_pgood_err_us"] = figures["t_pgood_norton_model_us"] - figures["t_pgood_tran_us"]
 
     print("model: wake-up from a -6 dBm onset on the model", flush=True)
     deck, columns = wakeup_deck(corner.model_head(cards, top=True), "ilmrect_model", corner.osdi_lines(), rf,
                                 "rf_model wake-up from a -6 dBm onset, model")
     corner.run("rf_model", deck.replace("{step}", "1n"))
-    figures["t_pgood_us"] = pgood_time(corner, "rf_model", columns)
+    figures["t_pgood_us"], figures["t_refok_us"], _ = pgood_time(corner, "rf_model", columns)
     return figures
