@@ -20,7 +20,7 @@ module rectifier(RFP, RFN, VREC, VSS);
     parameter real onset_0 = 0.65;
     parameter real onset_1 = 0.0;
     parameter real onset_2 = 0.1;
-    parameter real overdrive_knee = 0.03 from (0:inf);
+    parameter real overdrive_knee = 0.1 from (0:inf);
 
     // reverse leakage
     parameter real leak_1v5 = 1e-7 from [0:inf);
@@ -50,7 +50,7 @@ module rectifier(RFP, RFN, VREC, VSS);
         w = `M_TWO_PI * frequency;
         v = V(RFP, RFN);
 
-        // The quadrature is a leaky integral of v, scaled by w, which is -v'/w
+        // The quadrature is a leaky integral of v, scaled by w, which is v'/w
         // for a steady carrier. A node set to v'/w by ddt rang from step to
         // step under trapezoidal integration and read A several times too
         // high. The leak empties the integral's offset in a few cycles. Its

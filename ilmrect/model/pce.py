@@ -35,42 +35,25 @@ def starting_point(dbm):
     return amplitude, vrec
 
 
-def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", alone=False, start=None):
-    """The pce bench's deck at a delivered power, on the transistors or, with cards, on the model.
-
-    alone takes bench/rectpce.spice, the rectifier by itself, in place of the
-    whole macro.
-    """
-    name = "rectpce.spice" if alone else "pce.spice"
+def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", start=None):
+    """The pce bench's deck at a delivered power, on the transistors or, with cards, on the model."""
+    name = "pce.spice"
     text = (corner.root / "bench" / name).read_text()
 
     # includes
-    top = "" if alone else ".include ../spice/ilmrect.spice\n"
-    head = corner.model_head(cards, top=not alone) if cards else corner.transistor_head(top=not alone)
-    if alone:
-        text = replace_once(text, ".include rfsource.spice\n",
-                            f"{head}\n.include {corner.root / 'bench' / 'rfsource.spice'}\n", name)
-    else:
-        text = replace_once(text, top, head + "\n", name)
-        text = replace_once(text, ".include rfsource.spice\n",
-                            f".include {corner.root / 'bench' / 'rfsource.spice'}\n", name)
+    head = corner.model_head(cards) if cards else corner.transistor_head()
+    text = replace_once(text, ".include ../spice/ilmrect.spice\n", head + "\n", name)
+    text = replace_once(text, ".include rfsource.spice\n", f".include {corner.root / 'bench' / 'rfsource.spice'}\n", name)
 
     # the model in place of the transistors
     if cards:
-        if alone:
-            text = replace_once(text, "xdut rfp rfn vrec 0 rectifier\n", "ndut rfp rfn vrec 0 rectifier_fit\n", name)
-            middle = "xdut.mid"
-        else:
-            text = replace_once(text, "xdut rfp rfn vrec vout pgood pd 0 ilmrect\n",
-                                "xdut rfp rfn vrec vout pgood pd 0 ilmrect_model\n", name)
-            middle = "xdut.xrectifier.mid"
+        text = replace_once(text, "xdut rfp rfn vrec vout pgood pd 0 ilmrect\n",
+                            "xdut rfp rfn vrec vout pgood pd 0 ilmrect_model\n", name)
         # The model has no stage node. A spare node carries the bench's start
         # value of MID through both trials and loads nothing.
-        text = text.replace(middle, "spare")
+        text = text.replace("xdut.xrectifier.mid", "spare")
         text = replace_once(text, ".save ", "rspare spare 0 1meg\n.save ", name)
-        modules = ["rectifier"] if alone else None
-        osdi = corner.osdi_lines(modules) if modules else corner.osdi_lines()
-        text = replace_once(text, ".control\n", ".control\n" + osdi + "\n", name)
+        text = replace_once(text, ".control\n", ".control\n" + corner.osdi_lines() + "\n", name)
 
     # delivered power and the first trial
     if dbm != COMPARISON_DBM or start:
@@ -88,7 +71,7 @@ def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", alone=False
     return text
 
 
-def run(corner, label, dbm=COMPARISON_DBM, cards=None, alone=False, retry=False):
+def run(corner, label, dbm=COMPARISON_DBM, cards=None, retry=False):
     """Run the pce deck and measure it as the pce bench does.
 
     With retry, a run that misses its delivered power or has not settled is
@@ -96,9 +79,9 @@ def run(corner, label, dbm=COMPARISON_DBM, cards=None, alone=False, retry=False)
     square root of the power ratio, up to RETRIES times.
     """
     filename = f"{label}.dat"
-    corner.run(label, deck(corner, dbm, cards, filename, alone))
+    corner.run(label, deck(corner, dbm, cards, filename))
     wave = corner.read(filename, measure.COLUMNS["pce"])
-    for attempt in range(RETRIES if retry else 0):
+    for _ in range(RETRIES if retry else 0):
         amplitude = second_amplitude(corner.directory / f"{label}.log")
         start, stop = measure.last_cycles(wave["time"], measure.RF_HZ, measure.AVERAGE_CYCLES)
         delivered = measure.dbm(measure.delivered_power(wave, start, stop))
@@ -114,7 +97,7 @@ def run(corner, label, dbm=COMPARISON_DBM, cards=None, alone=False, retry=False)
               f"running it again from {amplitude:.4f} V and VREC {vrec:.3f} V", flush=True)
         label = f"{label}_again"
         filename = f"{label}.dat"
-        corner.run(label, deck(corner, dbm, cards, filename, alone, start=(amplitude, vrec)))
+        corner.run(label, deck(corner, dbm, cards, filename, start=(amplitude, vrec)))
         wave = corner.read(filename, measure.COLUMNS["pce"])
     try:
         return measure.pce(wave, target_dbm=dbm)

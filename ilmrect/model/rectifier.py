@@ -475,7 +475,7 @@ def model_run(corner, parameters, name):
     write_card(cards, parameters, corner.name)
     deck, columns = points_deck(corner.root, corner.model_head(cards, top=False),
                                 "ndut{index} rfp{index} rfn{index} vrec{index} 0 rectifier_fit",
-                                corner.osdi_lines(["rectifier"]), f"{name}.dat", ic=False)
+                                corner.osdi_lines(), f"{name}.dat", ic=False)
     corner.run(name, deck)
     return measure_points(corner.read(f"{name}.dat", columns))
 

@@ -53,10 +53,7 @@ class Corner:
 
     @property
     def osdi_files(self):
-        return self.compiled(MODULES)
-
-    def compiled(self, modules):
-        files = [self.root / "build" / "model" / f"{module}.osdi" for module in modules]
+        files = [self.root / "build" / "model" / f"{module}.osdi" for module in MODULES]
         missing = [str(path) for path in files if not path.is_file()]
         if missing:
             raise SimulationError(f"compiled model missing (run make model): {' '.join(missing)}")
@@ -77,9 +74,9 @@ class Corner:
             lines.append(f".include {self.root / 'spice' / 'ilmrect_model.spice'}")
         return "\n".join(lines)
 
-    def osdi_lines(self, modules=MODULES):
+    def osdi_lines(self):
         """pre_osdi lines for the .control block of a model deck."""
-        return "\n".join(f"pre_osdi {path}" for path in self.compiled(modules))
+        return "\n".join(f"pre_osdi {path}" for path in self.osdi_files)
 
     def run(self, name, deck):
         """Run one deck in the corner's folder, one thread, and return its log."""
