@@ -83,9 +83,9 @@ comparator and load switch from their schematics.
      - a slow ramp to find VRISE, then the two steps, in one deck
    * - model
      - 1 command of about 30 runs
-     - 138 to 178 s a corner in all, extracted, as the model bench below gives
-     - the transistor PCE run of the whole macro (36 to 42 s), the block
-       runs, the rectifier's fit (19 to 54 s of Python) and the wake-up
+     - 126 to 175 s a corner in all, extracted, as the model bench below gives
+     - the transistor PCE run of the whole macro (30 to 37 s), the block
+       runs, the rectifier's fit (23 to 55 s of Python) and the wake-up
        runs
 
 The rows of threshold, startup, idle, wakeup, clampstep, pgstart, brownout,
@@ -240,17 +240,17 @@ module fitted in the same run.
      - 72.68
      - 73.13
    * - ``pce_model_pct`` (model)
-     - 75.75
-     - 72.32
-     - 72.50
+     - 75.68
+     - 72.57
+     - 72.48
    * - ``pce_err_pp``
-     - 0.27
-     - 0.36
-     - 0.63
+     - 0.20
+     - 0.11
+     - 0.65
    * - ``pce_m15_pct`` to ``pce_0_pct`` (model)
-     - 22.5, 38.3, 58.6, 75.8, 44.0, 23.2
-     - 18.8, 32.3, 47.9, 72.3, 47.5, 25.0
-     - 27.9, 47.3, 67.9, 72.5, 47.8, 26.2
+     - 22.7, 38.5, 58.5, 75.7, 43.8, 22.9
+     - 19.0, 32.7, 48.4, 72.6, 47.3, 24.9
+     - 28.2, 47.9, 67.8, 72.5, 47.4, 24.8
    * - ``fit_residual_pp``
      - 0.44
      - 0.84
@@ -274,33 +274,33 @@ CPU time of the rectifier's part of the same runs, which ran two at a time:
      - ss_cold
      - ff_hot
    * - fit points, 12 in one deck (ngspice)
-     - 10.9 s
-     - 11.3 s
+     - 10.0 s
      - 10.4 s
+     - 9.2 s
    * - fitted module at the points, 4 runs (ngspice)
-     - 1.4 s
-     - 1.3 s
+     - 1.2 s
+     - 1.1 s
      - 1.1 s
    * - fit (Python)
-     - 48.3 s
-     - 54.2 s
-     - 19.0 s
+     - 48.2 s
+     - 54.6 s
+     - 22.5 s
    * - transistor PCE, whole macro (ngspice)
-     - 36.2 s
-     - 37.4 s
-     - 41.9 s
+     - 36.8 s
+     - 34.1 s
+     - 30.4 s
    * - model PCE, comparison point and curve (ngspice)
-     - 6.2 s
-     - 6.4 s
      - 6.6 s
+     - 6.3 s
+     - 5.9 s
    * - rectifier's part
      - 103 s
-     - 111 s
-     - 79 s
+     - 107 s
+     - 69 s
    * - whole command, both parts
-     - 170 s
-     - 178 s
-     - 138 s
+     - 175 s
+     - 174 s
+     - 126 s
 
 The rectifier's part stays within its 150 s, and the whole command within
 its 5 minutes. The fit's Python time is set by the closed-loop step, which

@@ -255,6 +255,18 @@ def test_pce_deck_takes_the_bench_deck(tmp_path):
     assert ".param amp=0.3809" in curve
 
 
+def test_pce_deck_on_the_model(tmp_path):
+    corner = Corner("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", ROOT)
+    cards = tmp_path / "cards.spice"
+    model = pce.deck(corner, dbm=0, cards=cards)
+    assert "xdut rfp rfn vrec vout pgood pd 0 ilmrect_model\n" in model
+    assert f"pre_osdi {OSDI}" in model
+    assert "xrectifier.mid" not in model and ".ic v(vrec)={vrec0} v(spare)={vmid0}" in model
+    # the second trial starts under the limiter at 0 dBm
+    assert "if vrecfinal > 1.75" in model
+    assert "if vrecfinal" not in pce.deck(corner, cards=cards)
+
+
 def test_pce_deck_refuses_a_changed_bench(tmp_path):
     root = tmp_path / "root"
     (root / "bench").mkdir(parents=True)
