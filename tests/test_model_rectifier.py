@@ -132,6 +132,13 @@ def test_fit_recovers_open_circuit_voltage_and_output_resistance():
         assert rout_fit == pytest.approx(rout_true, rel=0.01)
 
 
+def test_fit_refuses_a_negative_input_capacitance():
+    good = dict(CARD)
+    assert rectifier.checked(good) is good
+    with pytest.raises(rectifier.FitError, match="input capacitance"):
+        rectifier.checked(dict(CARD, cin_vrec=-4e-14))
+
+
 def test_fit_refuses_too_few_points():
     points = synthetic_points(CARD)[:3]
     with pytest.raises(rectifier.FitError, match="too few"):

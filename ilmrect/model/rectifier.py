@@ -56,6 +56,10 @@ CURRENT_NAMES = NAMES[:7]
 # the model's own, not fitted: swing at which the reverse leakage is half on
 LEAK_AMPLITUDE = 0.3
 
+# The other capacitance terms only add, so C_in stays positive up to this VREC
+# when cin_0 + cin_vrec VREC_LIMIT does.
+VREC_LIMIT = 2.5
+
 # weights of the closed-loop fit: points of PCE, mV of VREC, share of the pin amplitude
 LOOP_PP = 0.5
 LOOP_MV = 3.0
@@ -260,7 +264,7 @@ def fit_parameters(points, start=None):
     if len(points) < 6:
         raise FitError(f"{len(points)} points are too few to fit the rectifier")
     if start:
-        return loop_fit(points, start)[0]
+        return checked(loop_fit(points, start)[0])
     amplitude = np.array([p["amplitude"] for p in points])
     vrec = np.array([p["vrec"] for p in points])
     current = np.array([p["current"] for p in points])
@@ -302,7 +306,15 @@ def fit_parameters(points, start=None):
     # knee just fitted and from fixed ones, and keeps the best.
     fits = [loop_fit(points, dict(parameters, overdrive_knee=knee))
             for knee in (parameters["overdrive_knee"],) + LOOP_KNEES]
-    return min(fits, key=lambda fitted: fitted[1])[0]
+    return checked(min(fits, key=lambda fitted: fitted[1])[0])
+
+
+def checked(parameters):
+    """Refuse parameters whose input capacitance turns negative below VREC_LIMIT."""
+    least = parameters["cin_0"] + min(parameters["cin_vrec"] * VREC_LIMIT, 0.0)
+    if least <= 0:
+        raise FitError(f"the fitted input capacitance falls to {1e15 * least:.1f} fF at VREC {VREC_LIMIT} V")
+    return parameters
 
 
 def loop_fit(points, parameters):
