@@ -55,7 +55,9 @@ module rectifier(RFP, RFN, VREC, VSS);
         // step under trapezoidal integration and read A several times too
         // high. The leak empties the integral's offset in a few cycles. Its
         // phase and gain error, to first order a share leak of v, is added
-        // back, which leaves an error of leak^3.
+        // back, which leaves an error of leak^3. Trapezoidal integration
+        // still reads A low by about (w h)^2 / 24 at a step h. The fit takes
+        // this at a 30 ps step, so cap a deck's step at 30 ps with RF on.
         leak = 1.0 / (`M_TWO_PI * quadrature_cycles);
         I(quad) <+ 1e-3 * (ddt(V(quad)) / w + leak * V(quad) + v);
         quadrature = (1.0 + leak * leak) * (V(quad) + leak * v);
