@@ -1236,3 +1236,14 @@ on the revised limiter, where the wake-ups then agreed to within -0.01,
 at ss_cold on the committed one, where they agreed to within -0.04, -0.06
 and -0.00 us. The model's wake-up from a -6 dBm onset on the committed
 limiter is 5.18, 6.42 and 6.71 us.
+
+Model wake-up depends on the step cap
+-------------------------------------
+
+The rectifier module reads the swing low by about (w h)^2 / 24 at a step h,
+and its fit assumes h = 30 ps. The model's RF wake-up run (``rf_model`` of
+``signoff sim signoff/ilmrect.toml model --corner tt``) caps the step at
+1 ns, where ngspice took a median step of 134 ps, and PGOOD rose at
+5.156 us. The same deck with a 30 ps cap gave 4.910 us, for 3.2 s of CPU.
+The wake-up run still uses the 1 ns cap, so ``t_pgood_us`` reads about
+0.25 us late at tt.
