@@ -1076,3 +1076,228 @@ most 1.5 mV.
 A 20 ns step cap also gave a false pulse of its own in a scratch run of the
 same bench that 10, 5 and 2 ns caps did not, so the bench caps its step at
 10 ns.
+Rectifier model equations that did not fit
+------------------------------------------
+
+The first rectifier module took Voc(A) as a line above a softplus onset,
+Rout(A) as a power law and the input power as I_f (VREC + V_loss(A)). At tt
+its worst fit point was 90 points of PCE and 1.4 V off in the fit's own
+equations, and with the input power drawn at a pump voltage linear in A it
+was still 28 points and 167 mV off (``python3 -m ilmrect.model`` on the tt
+header and cells, fitted module run at the fit points). Two things in the transistor points disagree with those equations.
+At each held VREC, sqrt(I) is linear in A with one slope for every level
+(about 31 sqrt(uA) per volt at tt), so the bridges follow a square law above
+an onset that rises with VREC. And input power over output current hardly
+moves with VREC at fixed A (a linear fit gives it -0.94 V per volt of
+VREC), so the loss voltage is not a function of A alone. The module now
+takes I_f = K u^2, with u the swing above an onset quadratic in VREC, and
+draws each unit of output charge at a pump voltage linear in A. The same tt
+points then gave at most 2.5 points and 30 mV in the run, before the fit's
+run-based correction.
+
+Quadrature from ddt rang under trapezoidal integration
+------------------------------------------------------
+
+The fitted module stopped the fit-point deck at tt with "timestep too
+small" within the first RF cycle. A run of one point (0.215 V
+source amplitude, 0.5 V held, tt card) showed why: the node that held
+v'/w, set through ``ddt``, alternated by about 2.4 V from one step to the
+next while the pins swung 0.19 V, so A read 1.18 V and the pins rang up.
+Taking the capacitance as a charge and the input conductance from a
+cycle-averaged amplitude did not cure it. The quadrature is now a leaky
+integral of v, scaled by w, whose phase and gain error is added back to
+first order, and the deck runs at every corner.
+
+Rectifier fit point not settled
+-------------------------------
+
+With 80 RF cycles the weakest fit point (0.215 V, VREC 0.5 V) moved by
++1.58 % of its current between its last two windows at ss_cold and by
+-1.35 % at ff_hot (``signoff sim model``), so the command failed at both
+corners. The ``.ic`` values of the stage nodes are tt cycle means, and the
+coupling capacitors of that weak drive charge slowly through the bridges.
+The deck now runs 120 cycles, and every point settles at the three corners.
+
+Model reads the swing low at the 30 ps step
+-------------------------------------------
+
+The fitted module's currents at the fit points ran 0.8 to 1.2 % below the
+fit's own equations at the same measured pin amplitude, and 0.1 % below
+with a 10 ps step (scratch rerun of the tt fit-point deck). The trapezoidal
+integral that gives the quadrature reads A low by about (w h)^2 / 24, and
+the square law turns that into about 1 % of current. The phasor solution of
+the source also missed the runs' pin amplitude by up to 1 %. Together they
+left the worst tt fit point 30 mV off in the run where the fit's own
+equations gave 3 mV.
+The fit now takes the step's error into its equations, and corrects each
+point's source gain from runs of the fitted module, three times. The tt run
+then gives 8.0 mV.
+
+Model's reverse leakage at RF off
+---------------------------------
+
+With its reverse leakage a function of VREC alone, the fit at tt put 1 uA at
+1.5 V into it, the bound of the search, to explain the current lost at
+1.8 V with the carrier on. With the carrier off that current would have
+stayed, against 0.6 nA for the transistor rectifier in the idle run of the
+block fit and about 1.5 uA for the whole macro. The leakage now fades with
+the carrier below 0.3 V of swing, because the bridges conduct from VREC only
+while the carrier swings them through their switching points, and the
+start-up test checks that it is under 2 % of its fitted value with RF off.
+
+Model PCE curve missed its delivered power under the limiter
+------------------------------------------------------------
+
+At -3 dBm the model's curve point ended at -3.92 dBm with 20 % of the load
+current still in the storage capacitor (``signoff sim model --corner tt``).
+The first trial was held by the limiter near 1.78 V, so the pce deck's
+secant started the second trial at 2.0 V, and the limiter model pulled VREC
+down to 0.71 V, from where it recovered over hundreds of cycles. The curve
+points now start the second trial at 1.75 V at most, and a point that
+misses its power or has not settled is run again from its own second trial,
+up to three times. The comparison point keeps the bench's two trials.
+
+Fit residual over 20 mV at ss_cold
+----------------------------------
+
+With two passes of the run-based correction the worst fit point at ss_cold
+was 20.3 mV (0.215 V, VREC 1.5 V) against at most 20 mV, and the model's
+PCE at the comparison point was 2.21 points under the transistors'
+(``signoff sim model --corner ss_cold``). The closed-loop fit had settled in
+a valley where the module's pin amplitude runs about 1.4 % above the
+transistors' near the comparison point, and the efficiency falls with A. A
+third pass gave 19.7 mV, and starting the closed-loop search from three
+values of the knee and keeping the best gives 9.0 mV and 0.36 points.
+
+Model limiter stuck with its shunt on before the bias
+-----------------------------------------------------
+
+The first Norton-fed wake-up of the model at tt held VREC at 0.734 V for the
+whole 30 us. The model's shunt gate followed VREC through the Miller
+capacitance (a ratio of 0.9), and nothing pulled it down before the
+reference biased the OTA, so the shunt took most of the 140 uA feed. The
+cell has a pull-down on the gate, driven from the complement of REFOK, which
+gets drive above about 0.6 V. The limiter module now has that pull-down. Its
+current comes from the REFOK-low points and its turn-on level from a ramp of
+the limiter alone (run ``pulldown``). The run that showed it was the block
+fit and the wake-ups of the model command, run at tt under the kit header
+and cells that ``signoff sim ... pgstart`` writes.
+
+Shunt law read through the onset clamp's current
+------------------------------------------------
+
+The first shunt-law fit took all nine limiter points and had a worst
+residual of -25.6 % at tt. Before REFOK the onset clamp's diode and the gate
+pull-down carry 2 to 9 uA on top of the shunt current, so the REFOK-low
+points read high. The law is now fitted on the REFOK-high points alone
+(worst residual under 0.5 % at the three corners), and the extra current of
+the REFOK-low points sets the pull-down.
+
+Limiter knee point not settled
+------------------------------
+
+The REFOK-high staircase first held every level for 45 us. At tt the knee
+level (24 uA of feed, 5.2 uA in the shunt) still moved by 1.9 mV between
+its last two 5 us windows, so the fit stopped. At that level the loop
+climbs from the onset level with almost no boost, on the tail current
+alone, with a time constant near 8 us. The knee level now comes first and
+holds 90 us, and the other levels hold 30 us.
+
+Limiter boost as a plain lag
+----------------------------
+
+With the boost written as a first-order lag of a share of the shunt
+current, the fitted lag stopped at the top of its range (5 us), and the
+Norton-fed wake-up of the model at ff_hot came 0.76 us after the
+transistors'. The OTA current read from the 0 dBm REFOK step shows the
+shunt copy switching in 0.5 to 1 us after REFOK and then staying near
+0.48 uA, which is a delayed switch-in and not a lag. The boost is now
+enabled by a lagged REFOK through a smooth threshold, and the difference at
+ff_hot fell to 0.46 us (0.51 us in a later fresh run).
+
+Climb fit read the clamp's balance as OTA current
+-------------------------------------------------
+
+The climb fit first took the OTA current from 1 us before each REFOK step.
+There the onset clamp and the pull-down balance the OTA, so the gate's net
+current is zero while the OTA alone would sink its tail, and the step
+itself couples a spike into the gate through REFOK's wiring (12 fF from
+REFOK to the gate in the extracted limiter). Both pulled the fitted tail
+down and the boost's delay up (1.9 us at ff_hot). The fit now starts
+0.15 us after the step. Left free, the OTA's input range then ran to 1.9 V,
+which would make the OTA linear and unbounded outside the fitted steps, so
+it is held between 0.03 and 0.3 V. It ends at 0.3 V at the three corners,
+because the cell's OTA current stays nearly proportional to its input up
+to 150 mV once the boost is in. The Norton-fed wake-up of the model then
+came within 0.04 us of the transistors at ff_hot (was 0.51 us), and within
+0.11 and 0.20 us at tt and ss_cold.
+
+Block runs too short for the planted fault
+------------------------------------------
+
+The first fit on the reference with its timer capacitor three times too
+large stopped at tt, because the first REFOK-low level (40 uA) still moved
+by 3.3 mV between its last windows after 12 us. The reference's own REFOK
+rises about 4 us later than before and ends its start-up boost, which
+shifts the limiter's bias, and a command that fails does not catch the
+fault. The first level now holds 30 us, the REFOK steps drive the limiter's
+REFOK from VREC at 20 us instead of passing the reference's REFOK at 10 us,
+the power-good triangle starts at 14 us and the wake-up-shaped ramp runs
+for 25 us. The faulty circuit then gives a model wake-up of 9.0 us (tt),
+11.3 us (ss_cold) and 9.7 us (ff_hot) in the final fit (9.1, 11.3 and
+9.7 us).
+
+Model fits that stay coarse
+---------------------------
+
+Two fits are left with large residuals. The four PGOOD edges of the
+two-speed triangle leave 7 to 14 mV against one VRISE, one VFALL and one
+delay, so the comparator's delay is not the same at 25 and 250 mV/us. The
+reference's VREF stays near zero on the wake-up-shaped ramp until VREC is
+near 1.3 V, then overshoots by 3 %, and a first-order lag from the headroom
+level misses it by 23 to 42 mV rms. The Norton-fed wake-ups still agree to
+within 0.51 us, because REFOK, the onset level and the climb set the
+wake-up, and VREF has settled before REFOK rises. The climb fit leaves 5 to
+9 % of the greatest OTA current, most of it in the first microsecond after
+REFOK.
+
+Model gate held under VREC by its own bound
+-------------------------------------------
+
+The limiter module first bounded its shunt gate to 50 mV under VREC and to
+the idle gate level from below, at every VREC. At power-up the upper bound
+caught the gate that the Miller capacitance lifts with VREC and drained it,
+and at VREC near zero the two bounds crossed and drove the gate from
+nothing. The upper bound is now VREC itself, and the floor follows VREC/2
+down where the OTA's output devices have no supply. The Norton-fed wake-up
+of the model then came within 0.03 us (tt), 0.05 us (ss_cold) and 0.09 us
+(ff_hot) of the transistors, and the model's wake-up from a -6 dBm onset
+became 5.15, 6.43 and 6.76 us, against 5.10 us (tt) and 6.44 us (ss_cold)
+for the wakeup bench on the transistors.
+
+Pull-down written as a current source
+-------------------------------------
+
+The model's pre-REFOK pull-down was first a current source with a fixed
+50 mV knee. It was tried on a revised limiter, whose pull-down is a wide lvt
+device with 50 kohm in its drain, extracted from its own layout in a scratch
+copy of the project: the pull-down fit missed the gate on its ramp
+by 46 mV (tt) and 75 mV (ff_hot), and the Norton-fed wake-up of the model came
+0.52 us after the transistors at ff_hot. The knee is now fitted between
+20 mV (a current source) and 2 V (a resistor). The fit took 0.39 to 0.51 V
+on the revised limiter, where the wake-ups then agreed to within -0.01,
+0.05 and 0.30 us (tt, ss_cold, ff_hot), and 2 V at tt and ff_hot and 20 mV
+at ss_cold on the committed one, where they agreed to within -0.04, -0.06
+and -0.00 us. The model's wake-up from a -6 dBm onset on the committed
+limiter is 5.18, 6.42 and 6.71 us.
+
+Model wake-up depends on the step cap
+-------------------------------------
+
+The rectifier module reads the swing low by about (w h)^2 / 24 at a step h,
+and its fit assumes h = 30 ps. The model's RF wake-up run (``rf_model`` of
+``signoff sim signoff/ilmrect.toml model --corner tt``) caps the step at
+1 ns, where ngspice took a median step of 134 ps, and PGOOD rose at
+5.156 us. The same deck with a 30 ps cap gave 4.910 us, for 3.2 s of CPU.
+The wake-up run still uses the 1 ns cap, so ``t_pgood_us`` reads about
+0.25 us late at tt.
