@@ -184,7 +184,6 @@ lassign [row $rowa n VSS {
     {nfet_01v8_lvt 4 2 1 FLOOR MIR GATE}
     {nfet_01v8_lvt 4 2 1 FLOOR MIR MIR}
     {nfet_01v8_lvt 4 2 1 VSS VSS VSS}
-    {nfet_01v8_lvt 0.5 4 1 VSS REFOKB GATE}
     {nfet_01v8_lvt 10 0.25 1 VSS REFOKB PDR}
     {nfet_01v8 0.42 0.15 1 VSS REFOK REFOKB}
     {nfet_01v8 4.2 0.35 2 VSS GATE BOOSTL}
@@ -280,7 +279,7 @@ stub $uxend [expr {$ry + 39.4}] [expr {$yres + $track_pitch}]
 # on a channel track and its upper end on a track of its own back to the trunk
 set xres [expr {$right_r + 1.5}]
 set ytop [expr {$ybase + 79.0 + 3.0}]
-foreach {name length lower upper} {RPD 17.5 GATE PDR RFL 100 VREFL VREF} {
+foreach {name length lower upper} {RPD 8.75 GATE PDR RFL 100 VREFL VREF} {
     set half [expr {$length / 2.0}]
     set yc [expr {$ybase + 0.5 + $half}]
     place $name res_xhigh_po_0p35 $xres $yc l $length guard 0

@@ -499,25 +499,6 @@ C {devices/lab_pin.sym} 2840 270 0 1 {name=l106 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 2840 240 0 1 {name=l107 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 2800 240 0 0 {name=l108 sig_type=std_logic lab=GATE}
 T {onset diode, L 0.23: VREC held at 1.63 V (ss_cold) and 1.32 V (ff_hot) at -6 dBm, under the 1.65 V that PGOOD may rise at} 2780 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 240 0 0 {name=MPD
-L=4
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3000 210 0 1 {name=l109 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 3000 270 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3000 240 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2960 240 0 0 {name=l112 sig_type=std_logic lab=REFOKB}
-T {gate pull-down before REFOK; L 4 sets the onset level} 2940 280 0 0 0.2 0.2 {}
 T {Sense divider 23:12} -400 300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -380 420 0 0 {name=RT1
 L=862.5
@@ -768,16 +749,16 @@ C {devices/lab_pin.sym} 3160 210 0 1 {name=l300 sig_type=std_logic lab=PDR}
 C {devices/lab_pin.sym} 3160 270 0 1 {name=l301 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3160 240 0 1 {name=l302 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3120 240 0 0 {name=l303 sig_type=std_logic lab=REFOKB}
-T {fast gate pull-down before REFOK, lvt W 10: MPD alone let the Miller capacitors lift GATE to 60 to 90 mV under VREC near 0.7 V} 3100 280 0 0 0.2 0.2 {}
+T {gate pull-down before REFOK, lvt W 10 with its gate on REFOKB; the long device it replaces (W 0.5 L 4) let the Miller capacitors lift GATE to 60 to 90 mV under VREC near 0.7 V} 3100 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 240 0 0 {name=RPD
-L=17.5
+L=8.75
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3300 210 0 1 {name=l304 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 3300 270 0 1 {name=l305 sig_type=std_logic lab=PDR}
 C {devices/lab_pin.sym} 3280 240 0 0 {name=l306 sig_type=std_logic lab=VSS}
-T {100 kohm in the drain: caps MPF near 5 uA at the onset level, so the onset diode keeps its level; in the source it cut MPF's drive near VREC 0.6 V} 3260 280 0 0 0.2 0.2 {}
+T {50 kohm in the drain sets the onset level with MOD (about 11 uA at the onset level); in the source it cut MPF's drive near VREC 0.6 V} 3260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3460 240 0 0 {name=CRB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3460 210 0 1 {name=l307 sig_type=std_logic lab=REFOKB}
 C {devices/lab_pin.sym} 3460 270 0 1 {name=l308 sig_type=std_logic lab=VREC}
