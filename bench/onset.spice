@@ -2,10 +2,10 @@ ilmrect onset: VREC held by the onset clamp before REFOK, Norton feed, RF idle
 
 .include ../spice/ilmrect.spice
 
-* Norton feed near the -6 dBm rectifier's current at the onset level (about
-* 40 uA at 1.6 V), from zero as at power-up, so REFOK is held low by the
-* reference's own settling while the onset clamp holds VREC
-.param feed=80u voc=3
+* Norton feed of about 56 uA at 1.6 V, the limiter's current at the onset
+* level in the -6 dBm wake-up at ss_cold, from zero as at power-up, so REFOK
+* is held low by the reference's own settling while the onset clamp holds VREC
+.param feed=120u voc=3
 bfeed 0 vrec i=feed*max(0, 1-v(vrec)/voc)
 xmacro rfp rfn vrec vout pgood pd 0 ilmrect
 rrfp rfp 0 50

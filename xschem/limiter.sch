@@ -498,7 +498,7 @@ C {devices/lab_pin.sym} 2840 210 0 1 {name=l105 sig_type=std_logic lab=ONSET}
 C {devices/lab_pin.sym} 2840 270 0 1 {name=l106 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 2840 240 0 1 {name=l107 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 2800 240 0 0 {name=l108 sig_type=std_logic lab=GATE}
-T {onset diode, L 0.23: VREC held at 1.63 V (ss_cold) and 1.32 V (ff_hot) at -6 dBm, under the 1.65 V that PGOOD may rise at} 2780 280 0 0 0.2 0.2 {}
+T {onset diode, L 0.23: against MPF and RPD it holds VREC at 1.60 V (ss_cold) and 1.33 V (ff_hot) at -6 dBm, under the 1.65 V that PGOOD may rise at} 2780 280 0 0 0.2 0.2 {}
 T {Sense divider 23:12} -400 300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -380 420 0 0 {name=RT1
 L=862.5
