@@ -32,10 +32,9 @@ proc place {name device x y args} {
 }
 
 # Nets, each with one vertical trunk on metal3 at the left edge
-# VREF and its filtered copy sit at the edge beside VSS, and IBIAS between VSS
-# and PBIAS, because trunks side by side coupled the REFOK edge into IBIAS and
-# VREF (12 fF each).
-set nets {VREF VREFL VSS IBIAS PBIAS VREC VSENSE TAIL MIR GATE FLOOR ONSET REFOK REFOKB TAP BOOST BOOSTN BOOSTL RAMP RAMPS PDR}
+# VREF sits at the edge beside VSS, and IBIAS between VSS and PBIAS, because
+# trunks side by side coupled the REFOK edge into IBIAS and VREF (12 fF each).
+set nets {VREF VSS IBIAS PBIAS VREC VSENSE TAIL MIR GATE FLOOR ONSET REFOK REFOKB TAP BOOST BOOSTN BOOSTL RAMP RAMPS PDR}
 set trunk_pitch 1.2
 set index 0
 foreach net $nets {
@@ -186,11 +185,11 @@ lassign [row $rowa n VSS {
     {nfet_01v8_lvt 4 2 1 VSS VSS VSS}
     {nfet_01v8_lvt 10 0.25 1 VSS REFOKB PDR}
     {nfet_01v8 0.42 0.15 1 VSS REFOK REFOKB}
-    {nfet_01v8 4.2 0.35 2 VSS GATE BOOSTL}
+    {nfet_01v8 0.84 0.7 1 VSS GATE BOOSTL}
     {nfet_01v8 5 4 4 BOOSTL IBIAS BOOSTN}
     {nfet_01v8 0.42 0.15 1 BOOSTN RAMP BOOST}
     {nfet_01v8 0.42 0.15 1 VSS REFOKB RAMP}
-    {nfet_01v8 1 0.5 1 VSS RAMP VSS}
+    {nfet_01v8 5 2.5 1 VSS RAMP VSS}
 }] bottom_a top_a right_a
 
 # Floor and shunt, interdigitated as F F F S F F F F F F S F F F between dummies
@@ -232,14 +231,14 @@ set rowd [expr {$top_c + 8.0}]
 lassign [row $rowd p TAIL {
     {pfet_01v8_lvt 4 2 1 TAIL TAIL TAIL}
     {pfet_01v8_lvt 4 2 1 TAIL TAP MIR}
-    {pfet_01v8_lvt 4 2 1 TAIL VREFL GATE}
-    {pfet_01v8_lvt 4 2 1 TAIL VREFL GATE}
+    {pfet_01v8_lvt 4 2 1 TAIL VREF GATE}
+    {pfet_01v8_lvt 4 2 1 TAIL VREF GATE}
     {pfet_01v8_lvt 4 2 1 TAIL TAP MIR}
     {pfet_01v8_lvt 4 2 1 TAIL TAIL TAIL}
 }] bottom_d top_d right_d
 
 # Channel under the divider and the capacitors
-set channel {VSENSE TAP VSS VREC GATE REFOKB VREFL}
+set channel {VSENSE TAP VSS VREC GATE REFOKB}
 set ychannel [expr {$top_d + 1.5}]
 set i 0
 foreach net $channel {
@@ -275,11 +274,11 @@ stub $uxtap [expr {$ry + 38.7}] $yres
 track VSS [expr {$yres + $track_pitch}] [expr {$uxend + 0.5}]
 stub $uxend [expr {$ry + 39.4}] [expr {$yres + $track_pitch}]
 
-# Gate pull-down resistor and VREF filter resistor, each with its lower end
-# on a channel track and its upper end on a track of its own back to the trunk
+# Gate pull-down resistor, with its lower end on a channel track and its
+# upper end on a track of its own back to the trunk
 set xres [expr {$right_r + 1.5}]
 set ytop [expr {$ybase + 79.0 + 3.0}]
-foreach {name length lower upper} {RPD 8.75 GATE PDR RFL 100 VREFL VREF} {
+foreach {name length lower upper} {RPD 8.75 GATE PDR} {
     set half [expr {$length / 2.0}]
     set yc [expr {$ybase + 0.5 + $half}]
     place $name res_xhigh_po_0p35 $xres $yc l $length guard 0
@@ -296,7 +295,7 @@ set right_r [expr {$xres - 0.5}]
 # tab from its top plate down to the channel
 set cx [expr {$right_r + 2.0}]
 set right_cap $cx
-foreach {name side top bottom} {CM1 24.75 GATE VREC CM2 24.75 GATE VREC CM3 24.75 GATE VREC CFF 15.5 TAP VSENSE CBOT 21 TAP VSS CRB 10 REFOKB VREC CFL 7 VREFL VSS} {
+foreach {name side top bottom} {CM1 24.75 GATE VREC CM2 24.75 GATE VREC CM3 24.75 GATE VREC CFF 15.5 TAP VSENSE CBOT 21 TAP VSS CRB 10 REFOKB VREC} {
     set cx [expr {$cx + $side / 2.0 + 1.0}]
     set cy [expr {$ybase + $side / 2.0 + 0.2}]
     place $name cap_mim_m3_1 $cx $cy w $side l $side

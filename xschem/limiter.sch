@@ -124,8 +124,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 480 -130 0 1 {name=l21 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 480 -70 0 1 {name=l22 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 480 -100 0 1 {name=l23 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 440 -100 0 0 {name=l24 sig_type=std_logic lab=VREFL}
-T {VREF side drives the shunt gate; its gate is on the filtered VREFL} 420 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 440 -100 0 0 {name=l24 sig_type=std_logic lab=VREF}
+T {VREF side drives the shunt gate; a 0.57 Mohm and 0.1 pF filter on its gate loaded VREF and slowed its settling after a 1 us ramp at ss_cold from 4.2 to 5.5 us} 420 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 60 0 0 {name=M3
 L=2
 W=8
@@ -535,9 +535,9 @@ C {devices/lab_pin.sym} 560 390 0 1 {name=l124 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 560 450 0 1 {name=l125 sig_type=std_logic lab=VSS}
 T {Tail boost, active once REFOK is high} 1160 600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 700 0 0 {name=MR
-L=0.35
-W=8.4
-nf=2
+L=0.7
+W=0.84
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -552,7 +552,7 @@ C {devices/lab_pin.sym} 1200 670 0 1 {name=l128 sig_type=std_logic lab=BOOSTL}
 C {devices/lab_pin.sym} 1200 730 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 700 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 700 0 0 {name=l131 sig_type=std_logic lab=GATE}
-T {shunt copy at the shunt's L, about 1/24 of its current, so the hand-over after REFOK slews at up to the MRL limit; short for little gate load on GATE; the VREF filter keeps the tail step off the shared VREF} 1140 740 0 0 0.2 0.2 {}
+T {shunt copy, about 1/500 of its current; at W 8.4 L 0.35 (1/24) the capped boost stepped the tail by 2 uA when RAMP let it in, and VREF left its 1 % band in the startup and dip benches through the VREF filter} 1140 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 700 0 0 {name=MRS
 L=0.15
 W=0.42
@@ -713,8 +713,8 @@ C {devices/lab_pin.sym} 1520 1100 0 1 {name=l210 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 1100 0 0 {name=l211 sig_type=std_logic lab=REFOKB}
 T {clears RAMP while REFOK is low} 1460 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 1100 0 0 {name=MCC
-L=0.5
-W=1
+L=2.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -730,7 +730,7 @@ C {devices/lab_pin.sym} 1680 1070 0 1 {name=l212 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 1130 0 1 {name=l213 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 1100 0 1 {name=l214 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1640 1100 0 0 {name=l215 sig_type=std_logic lab=RAMP}
-T {small gate capacitor: RAMP follows REFOK within about 0.2 us, so the boost helps the hand-over from its start} 1620 1140 0 0 0.2 0.2 {}
+T {gate capacitor, about 0.1 pF: RAMP rises near 0.6 V/us, so the boost comes in about 0.7 us after REFOK; a gate of W 1 L 0.5 let the capped boost step the tail at the REFOK edge, and VREF left its 1 % band in the startup and dip benches} 1620 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3140 240 0 0 {name=MPF
 L=0.25
 W=10
@@ -763,17 +763,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3460 240 0 0 {name=CRB model=cap_mim_m3_1 W=10
 C {devices/lab_pin.sym} 3460 210 0 1 {name=l307 sig_type=std_logic lab=REFOKB}
 C {devices/lab_pin.sym} 3460 270 0 1 {name=l308 sig_type=std_logic lab=VREC}
 T {0.2 pF from VREC: REFOKB follows VREC from the first RF cycle, before the REFOK inverter has drive and while REFOK floats} 3420 280 0 0 0.2 0.2 {}
-T {VREF filter for the input pair} -400 600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -380 720 0 0 {name=RFL
-L=100
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} -380 690 0 1 {name=l309 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} -380 750 0 1 {name=l310 sig_type=std_logic lab=VREFL}
-C {devices/lab_pin.sym} -400 720 0 0 {name=l311 sig_type=std_logic lab=VSS}
-T {0.57 Mohm; 1 Mohm with 1 pF slowed VREF so much that REFOK rose with VREF 20 % low} -420 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -220 720 0 0 {name=CFL model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -220 690 0 1 {name=l312 sig_type=std_logic lab=VREFL}
-C {devices/lab_pin.sym} -220 750 0 1 {name=l313 sig_type=std_logic lab=VSS}
-T {0.1 pF, as the power-good cell's kickback filter: takes the charge of M2's gate when the tail steps} -260 760 0 0 0.2 0.2 {}
