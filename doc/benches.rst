@@ -24,11 +24,11 @@ comparator and load switch from their schematics.
        with the step capped at 30 ps
    * - clamp
      - 4
-     - 418 s (tt, 10 pF, PD low), extracted, over the budget
+     - 634 s (tt, 10 pF, PD low), extracted, over the budget
      - RF from onset at a 100 ps step cap until VREC stops rising, at least
-       0.75 us and at most 15 us after REFOK; at tt REFOK rises at 2.7 us
-       and the loop needs another 7.2 us to lift VREC from the onset-clamp
-       level to within 1 mV/us of its own
+       0.75 us and at most 15 us after REFOK; at tt REFOK rises at 2.6 us
+       and the loop needs another 9.2 us to lift VREC from the onset-clamp
+       level (1.64 V) to within 1 mV/us of its own (1.76 V)
    * - loop
      - 20
      - 39 s (tt), 44 s (ss_cold), 46 s (ff_hot), extracted limiter
@@ -51,16 +51,20 @@ comparator and load switch from their schematics.
        run at tt)
    * - wakeup
      - 1
-     - 285 s (ss_cold); 217 s (tt) and 248 s (ff_hot) before the larger
-       tail boost; over the budget
+     - 328 s (ss_cold), over the budget
      - RF from onset at a 1 ns step until 1.5 us after PGOOD rises; PGOOD
-       rises at 5.1 us (tt) and 6.4 us (ss_cold); the RF
-       is simulated on the extracted rectifier and limiter
+       rises at 5.7 us at ss_cold; the RF is simulated on the extracted
+       rectifier and limiter
    * - clampstep
-     - 2
-     - 36 to 38 s, extracted
+     - 2, or 10 at ff_hot
+     - 28 to 38 s, extracted
      - starts at 1.5 V from ``.ic`` values with REFOK high and runs 0.2 to
-       0.6 us past the step
+       0.6 us past the step; ten mismatch samples at ff_hot on 10 pF
+   * - onset
+     - 30 at ss_cold
+     - 5.0 s, extracted
+     - a Norton feed from zero with the RF idle, until REFOK rises (about
+       6 us at ss_cold)
    * - pgstart
      - 1
      - 6.6 to 6.9 s
@@ -93,6 +97,17 @@ budget.
 The rows of a whole ``signoff run signoff/ilmrect.toml`` took 1660 s on the
 8 cores, with the rectifier and limiter extracted, so the whole CI stays
 well inside its 120 minutes but over its 30-minute aim.
+
+The clamp and wakeup runs were retaken on the limiter with the new onset
+pull-down and the larger Miller capacitor, as one clamp run (``signoff sim
+clamp --corner tt --at cstore=10p --at pd=0 -j 1``) and one wakeup run
+(``signoff sim wakeup --corner ss_cold -j 1``) side by side, while other
+simulations shared the machine. The clamp run at tt rose from 418 s to
+634 s, because the onset clamp now holds VREC at 1.64 V at 0 dBm, lower
+than before, and the loop lifts it at the plain boost's rate. With the
+faster boost that the design failure notes describe, the same run took
+356 s and a wakeup run at tt 188 s, and the clamp runs at ss_cold about
+160 s, because there the onset level lay above the loop's.
 
 The clamp bench caps its step at 100 ps. The same tt run (10 pF, PD low)
 with a 30 ps cap gave a peak of 1.7447 V against 1.7457 V and 0.72 dBm

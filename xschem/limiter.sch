@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 480 -130 0 1 {name=l21 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 480 -70 0 1 {name=l22 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 480 -100 0 1 {name=l23 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 440 -100 0 0 {name=l24 sig_type=std_logic lab=VREF}
-T {VREF side drives the shunt gate; a 0.57 Mohm and 0.1 pF filter on its gate loaded VREF and slowed its settling after a 1 us ramp at ss_cold from 4.2 to 5.5 us} 420 -60 0 0 0.2 0.2 {}
+T {VREF side drives the shunt gate; a 0.57 Mohm and 0.1 pF filter on its gate loaded VREF and slowed its settling after a 1 us ramp at ss_cold from 4.1 to 5.5 us} 420 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 60 0 0 {name=M3
 L=2
 W=8
@@ -552,7 +552,7 @@ C {devices/lab_pin.sym} 1200 670 0 1 {name=l128 sig_type=std_logic lab=BOOSTL}
 C {devices/lab_pin.sym} 1200 730 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 700 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 700 0 0 {name=l131 sig_type=std_logic lab=GATE}
-T {shunt copy, about 1/500 of its current; at W 8.4 L 0.35 (1/24) the capped boost stepped the tail by 2 uA when RAMP let it in, and VREF left its 1 % band in the startup and dip benches through the VREF filter} 1140 740 0 0 0.2 0.2 {}
+T {shunt copy, about 1/500 of its current; at ten times this size the copy of the onset-level shunt current kicked VREF 1 % off when RAMP let it in, 1.5 us after REFOK} 1140 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 700 0 0 {name=MRS
 L=0.15
 W=0.42
@@ -730,7 +730,7 @@ C {devices/lab_pin.sym} 1680 1070 0 1 {name=l212 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 1130 0 1 {name=l213 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 1100 0 1 {name=l214 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1640 1100 0 0 {name=l215 sig_type=std_logic lab=RAMP}
-T {gate capacitor, about 0.1 pF: RAMP rises near 0.6 V/us, so the boost comes in about 0.7 us after REFOK; a gate of W 1 L 0.5 let the capped boost step the tail at the REFOK edge, and VREF left its 1 % band in the startup and dip benches} 1620 1140 0 0 0.2 0.2 {}
+T {gate capacitor, about 0.1 pF: RAMP rises near 0.6 V/us, so the boost comes in about 0.7 us after REFOK, soon enough to take over from the onset clamp} 1620 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3140 240 0 0 {name=MPF
 L=0.25
 W=10
