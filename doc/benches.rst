@@ -53,8 +53,8 @@ comparator and load switch from their schematics.
      - 1
      - 328 s (ss_cold), over the budget
      - RF from onset at a 1 ns step until 1.5 us after PGOOD rises; PGOOD
-       rises at 5.7 us at ss_cold; the RF is simulated on the extracted
-       rectifier and limiter
+       rises at 4.8 us (tt), 5.7 us (ss_cold) and 6.5 us (ff_hot); the RF
+       is simulated on the extracted rectifier and limiter
    * - clampstep
      - 2, or 10 at ff_hot
      - 28 to 38 s, extracted

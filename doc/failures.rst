@@ -1021,3 +1021,161 @@ threshold`` then gives 1.2233 V at 3 sigma at ss_cold and 1.2267 V at tt,
 with the hysteresis at 116 mV (111 mV at 3 sigma, ff_hot) and the rising
 threshold at 3 sigma unchanged at 1.612 V. A step of 85 um was tried first
 and gave 1.2093 V.
+
+Field step kicks VREF through the limiter's input pair
+------------------------------------------------------
+
+In ``signoff sim clampstep --corner ff_hot`` the field step lifted VREF by
+up to 100 mV, and ten mismatch samples at 10 pF had peaked at 1.917 to
+1.957 V. Scratch copies of that run (10 pF, extracted rectifier and limiter,
+internal nodes saved) traced the kick. VREF rose from 0.605 V to 0.708 V
+within 30 ns of the step (0.607 V to 0.657 V on 100 pF). The OTA tail rose
+from 0.72 V to 0.95 V as the boost followed the shunt current, and the
+gate-source capacitance of the input device M2 (about 0.1 pF) carried that
+charge into VREF. Feeding the limiter's VREF pin from an ideal copy of VREF,
+which was done in the scratch copy only, cut the rise to 30 mV. The same copy
+for the power-good cell's pin left 84 mV, and removing the reference's
+start-up capacitor CK changed nothing, so the input pair carried about 70 mV
+of the kick and the power-good comparator and the reference the rest.
+
+VREF does not set the peak, though. Within the first 100 ns the OTA moves the
+shunt gate by only a few millivolts, so the gate is lifted by the Miller
+capacitors alone, from its rest level near the floor (0.19 V at ff_hot) to
+the 0.60 V that the 0 dBm shunt current needs. The peak is therefore close to
+VREC at the step plus that swing divided by the Miller ratio (0.86). Each
+filter below started from a gate 10 to 15 mV lower than the unfiltered run
+and peaked higher:
+
+1. 1 Mohm (175 um of xhigh_po) and 1 pF from M2's gate to VSS. VREF rose by
+   46 mV and the peak was 1.945 V (1.922 V unfiltered). In a scratch
+   wake-up deck with a Norton feed (60 uA behind 3 V open circuit, 100 pF,
+   RF pins on 50 ohm, schematic cells) the filter's capacitance slowed VREF
+   so far that REFOK rose at ff_hot with VREF at 0.48 V, 20 % low, and PGOOD
+   rose at VREC 1.31 V.
+2. 0.25 Mohm with 1.8 pF, 0.5 Mohm with 1.8 pF and 2 Mohm with 0.45 pF gave
+   peaks of 1.946, 1.946 and 1.926 V.
+3. The 1 Mohm filter with a third Miller capacitor of 1.2 pF, then 2.45 pF.
+   The peaks fell to 1.922 and 1.906 V.
+4. 0.57 Mohm and 0.1 pF, the values of the power-good cell's kickback filter,
+   with the third Miller capacitor. This was drawn and extracted, and the
+   kick fell to 43 mV (10 pF) and 35 mV (100 pF). But the startup bench on a
+   1 us ramp then settled in 7.65 us at ss_cold against 5 us, REFOK rose
+   with VREF 1.06 % off on the 100 us ramp at ff_hot, and the dip bench gave
+   3.2 % at ff_hot. A bisection on the schematic (``signoff sim startup
+   --schematic --corner ss_cold``) put all of it on the filter's 0.1 pF, which
+   hangs on the shared VREF through 0.57 Mohm: 5.45 us with it and 4.11 us
+   without it, with every other change in place.
+
+So the limiter's VREF input is not isolated, and the kick stays at about 100
+mV at ff_hot on 10 pF (not remeasured after the filter was taken out). The
+reference's output would need to drive such a filter (a buffered copy), and
+this was not tried. What the limiter keeps is the Miller capacitance of 3.7
+pF in three equal MIM capacitors, which raises the Miller ratio. After DRC,
+LVS and extraction ``signoff sim clampstep`` gives 1.872 and 1.871 V at tt,
+1.855 and 1.855 V at ss_cold and 1.904 and 1.906 V at ff_hot (10 and 100
+pF), against 1.881, 1.862 and 1.922 to 1.924 V before, and the new row
+clamp_step_mismatch gives 1.897 to 1.932 V (sigma 14.9 mV) over ten samples
+at ff_hot on 10 pF.
+
+Shunt drawn on by the Miller capacitors before REFOK
+----------------------------------------------------
+
+The Norton deck above reproduced the stall of the -6 dBm wake-up at
+ss_cold. The limiter drew up to 30 uA at VREC 0.63 to 0.72 V, with the shunt
+gate 50 to 100 mV under VREC. The only pull-down, MPD (lvt, W 0.5, L 4), is
+gated by REFOKB, and below about 0.7 V REFOK floats near 0.14 V while the
+REFOK inverter has no drive, so REFOKB lagged VREC and MPD was off. Each try
+below changed a scratch copy of the limiter's netlist in that deck:
+
+1. A second pull-down MPF (lvt, W 2, L 0.15) with 100 kohm in its source.
+   Still 29 uA at ss_cold, because its gate was as dead as MPD's.
+2. As 1, with 0.2 pF (CRB) from VREC to REFOKB, so that REFOKB follows VREC
+   from the first cycle. 15 uA.
+3. As 2, with MPF at W 10 and L 0.25. 8.1 uA. The source resistor cut MPF's
+   gate drive, because near VREC 0.6 V the lvt device has only its
+   threshold to work with (0.7 uA at 0.5 V and 9 uA at 0.6 V at ss_cold,
+   DC sweep).
+4. As 3, with the resistor in MPF's drain and the 3.7 pF Miller capacitance
+   of the entry above. 5.5 uA, but in the RF wake-up ``signoff sim wakeup
+   --corner ss_cold`` raised PGOOD at VREC 1.653 V, over the 1.65 V of the
+   wake-up threshold row, because MPF's resistor added about 5 uA to the
+   current that the onset diode must carry.
+5. As 4 without MPD, with the resistor cut to 50 kohm, so that MPF alone
+   sets the onset level. In the Norton deck with 80 uA behind 3 V the onset
+   level fell from 1.624 to 1.580 V at ss_cold and from 1.334 to 1.311 V at
+   ff_hot.
+
+The limiter keeps 5. The new onset bench feeds VREC from zero through 120 uA
+behind 3 V open circuit, about the 56 uA that the limiter takes at the onset
+level in the ss_cold wake-up, and reads VREC when REFOK rises. Over 30
+mismatch samples at ss_cold it gives 1.591 to 1.610 V against 1.65 V
+(``signoff sim onset --corner ss_cold``). A copy of the wakeup bench with the
+limiter's supply current probed (extracted cells, means over 20 ns, REFOK
+low) gives the figures below. They were taken before the VREF filter and
+the faster boost of the next entry were taken out again, which do not act
+before REFOK.
+
+.. list-table:: Largest mean limiter current before REFOK
+   :header-rows: 1
+
+   * - Corner
+     - VREC 0.5 to 0.8 V
+     - VREC 0.8 to 1.2 V
+   * - tt
+     - 12.0 uA (0.61 V)
+     - 5.5 uA (1.19 V)
+   * - ss_cold
+     - 15.5 uA (0.66 V)
+     - 5.8 uA (0.8 to 0.9 V)
+   * - ff_hot
+     - 7.7 uA (0.5 to 0.6 V)
+     - 12.2 uA (1.1 to 1.2 V)
+
+This is well under the 28 to 55 uA of the first drawn design at ss_cold, but
+the limit of 1 uA below VREC 1.2 V is missed at every corner, for two
+reasons. Near VREC 0.6 V at ss_cold the lvt pull-down has little more gate
+drive than the shunt, while the Miller capacitors push about 1.9 uA (3.7 pF
+at 0.5 V/us) into the gate. Above about 0.8 V the onset branch itself
+conducts: the onset diode turns on once VREC exceeds its threshold over the
+pulled-down gate, and the shunt takes the wake-up current only 0.1 to
+0.35 V higher (1.33 V at ff_hot). Under 1 uA at 1.2 V at ff_hot needs an
+onset level above about 1.45 V there, and with two thresholds in series
+that puts ss_cold well over 1.65 V.
+
+Hand-over after REFOK at -6 dBm
+-------------------------------
+
+After REFOK the loop must lift VREC from the onset level to its own. The
+shunt gate then has to fall while VREC rises, so the OTA must sink the
+Miller current (3.7 pF times the rise rate) and pull the gate down as well.
+At 0 dBm the boost copy soon reaches its MRL limit of about 2.2 uA. At
+-6 dBm the shunt carries only 10 to 30 uA at the onset level, so even a copy
+of 1/24 adds about 1 uA, and it falls with the gate. In the Norton deck at
+ff_hot the gate settled near 0.43 V while VREC climbed at 0.18 V/us, with
+the shunt still drawing about 10 uA and a net sink of only about 0.7 uA.
+PGOOD followed REFOK by (Norton deck, ff_hot, 60 uA behind 3 V):
+
+1. 3.7 us in the first drawn design.
+2. 1.72 us with the boost ramp capacitor MCC at W 1, L 0.5 (the boost then
+   follows REFOK within about 0.2 us) and the copy MR at W 8.4, L 0.35.
+3. 1.57 us as 2 with the tail MT three times wider (300 nA), which would
+   add 0.2 uA of quiescent current.
+4. 1.25 us as 2 with MR four times wider, whose gate load would raise the
+   clamp-step peak.
+
+With 2 drawn and extracted, ``signoff sim wakeup`` raised PGOOD at 4.89 us
+(tt), 5.91 us (ss_cold) and 5.21 us (ff_hot), 1.25 us after REFOK at ff_hot,
+and the clamp runs ended 6 to 7 us after REFOK at tt and 4.8 to 5.5 us at
+ff_hot (about 10 us before), with peaks of 1.752 to 1.776 V. It was taken
+out again together with the VREF filter when the startup and dip rows failed
+and the loop bench gave no phase margin at ff_hot with 1 uA in the shunt on
+10 pF (the loop gain stayed under 0 dB). The bisection above then put the
+startup and dip misses on the filter alone. Which of the two changes cost
+the loop's gain at 1 uA was not found, and the faster boost was not tried
+again without the filter. The limiter now has the earlier MR and MCC, and
+the loop bench gives 152 to 154 deg (loaded) and 100 to 110 deg (switch
+open) at ff_hot with 1 uA in the shunt. With them ``signoff sim wakeup``
+raises PGOOD at 4.78 us (tt), 5.67 us (ss_cold) and 6.48 us (ff_hot),
+against 5.13, 6.50 and 6.70 us before, so the aim of 5 us is met at tt only,
+and a clamp run at tt ends 9.2 us after REFOK (``signoff sim clamp --corner
+tt``, 10 pF, PD low, 634 s of CPU).
