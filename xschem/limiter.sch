@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 480 -130 0 1 {name=l21 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 480 -70 0 1 {name=l22 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 480 -100 0 1 {name=l23 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 440 -100 0 0 {name=l24 sig_type=std_logic lab=VREF}
-T {VREF side drives the shunt gate} 420 -60 0 0 0.2 0.2 {}
+T {VREF side drives the shunt gate; a 0.57 Mohm and 0.1 pF filter on its gate loaded VREF and slowed its settling after a 1 us ramp at ss_cold from 4.1 to 5.5 us} 420 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 60 0 0 {name=M3
 L=2
 W=8
@@ -422,7 +422,7 @@ C {devices/lab_pin.sym} 1320 -100 0 0 {name=l88 sig_type=std_logic lab=GATE}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -100 0 0 {name=CM1 model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -130 0 1 {name=l89 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 1900 -70 0 1 {name=l90 sig_type=std_logic lab=VREC}
-T {Miller 2.5 pF in two halves (the kit draws at most 30 um), bottom plate on VREC: the gate follows most of a fast VREC step; 5 pF stalled start-up near VREC 0.6 V} 1860 -60 0 0 0.2 0.2 {}
+T {Miller 3.7 pF in three parts (the kit draws at most 30 um), bottom plate on VREC: the gate follows most of a fast VREC step, which sets the peak after a field step; 5 pF stalled start-up near VREC 0.6 V before MPF} 1860 -60 0 0 0.2 0.2 {}
 T {Onset clamp, active while REFOK is low} 2480 140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 240 0 0 {name=MIP
 L=0.15
@@ -498,26 +498,7 @@ C {devices/lab_pin.sym} 2840 210 0 1 {name=l105 sig_type=std_logic lab=ONSET}
 C {devices/lab_pin.sym} 2840 270 0 1 {name=l106 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 2840 240 0 1 {name=l107 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 2800 240 0 0 {name=l108 sig_type=std_logic lab=GATE}
-T {onset diode, L 0.23: VREC held at 1.63 V (ss_cold) and 1.32 V (ff_hot) at -6 dBm, under the 1.65 V that PGOOD may rise at} 2780 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 240 0 0 {name=MPD
-L=4
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3000 210 0 1 {name=l109 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 3000 270 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3000 240 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2960 240 0 0 {name=l112 sig_type=std_logic lab=REFOKB}
-T {gate pull-down before REFOK; L 4 sets the onset level} 2940 280 0 0 0.2 0.2 {}
+T {onset diode, L 0.23: against MPF and RPD it holds VREC at 1.60 V (ss_cold) and 1.33 V (ff_hot) at -6 dBm, under the 1.65 V that PGOOD may rise at} 2780 280 0 0 0.2 0.2 {}
 T {Sense divider 23:12} -400 300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -380 420 0 0 {name=RT1
 L=862.5
@@ -651,6 +632,9 @@ T {about 5 % of the boost into MIR, so a larger tail pulls GATE down a little; w
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -100 0 0 {name=CM2 model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -130 0 1 {name=l144 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 1980 -70 0 1 {name=l145 sig_type=std_logic lab=VREC}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -100 0 0 {name=CM3 model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 -130 0 1 {name=l146a sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 2060 -70 0 1 {name=l146b sig_type=std_logic lab=VREC}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 880 0 0 {name=MRL
 L=4
 W=20
@@ -747,3 +731,35 @@ C {devices/lab_pin.sym} 1680 1130 0 1 {name=l213 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 1100 0 1 {name=l214 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1640 1100 0 0 {name=l215 sig_type=std_logic lab=RAMP}
 T {gate capacitor, about 0.1 pF: RAMP rises near 0.6 V/us, so the boost comes in about 0.7 us after REFOK, soon enough to take over from the onset clamp} 1620 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3140 240 0 0 {name=MPF
+L=0.25
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3160 210 0 1 {name=l300 sig_type=std_logic lab=PDR}
+C {devices/lab_pin.sym} 3160 270 0 1 {name=l301 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3160 240 0 1 {name=l302 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3120 240 0 0 {name=l303 sig_type=std_logic lab=REFOKB}
+T {gate pull-down before REFOK, lvt W 10 with its gate on REFOKB; the long device it replaces (W 0.5 L 4) let the Miller capacitors lift GATE to 60 to 90 mV under VREC near 0.7 V} 3100 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 240 0 0 {name=RPD
+L=8.75
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3300 210 0 1 {name=l304 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 3300 270 0 1 {name=l305 sig_type=std_logic lab=PDR}
+C {devices/lab_pin.sym} 3280 240 0 0 {name=l306 sig_type=std_logic lab=VSS}
+T {50 kohm in the drain sets the onset level with MOD (about 11 uA at the onset level); in the source it cut MPF's drive near VREC 0.6 V} 3260 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3460 240 0 0 {name=CRB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3460 210 0 1 {name=l307 sig_type=std_logic lab=REFOKB}
+C {devices/lab_pin.sym} 3460 270 0 1 {name=l308 sig_type=std_logic lab=VREC}
+T {0.2 pF from VREC: REFOKB follows VREC from the first RF cycle, before the REFOK inverter has drive and while REFOK floats} 3420 280 0 0 0.2 0.2 {}
