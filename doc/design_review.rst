@@ -284,6 +284,132 @@ their extracted layouts.
      - pce measurement tests, wakeup bench, row
        ``limiter_stability_open``
 
+Findings on the drawn design and the model plan
+-----------------------------------------------
+
+The design with the rectifier and limiter drawn and extracted was reviewed
+by reading its netlists, benches and stored waveforms and by short runs of
+copies of its benches, and the plan for the model was reviewed by reading,
+hand calculation and small OpenVAF test modules. The figures of the failing
+cases are from those runs. The fixes and their figures are in the design
+failure notes, and the rows named here judge them in every sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - In a field just too weak for the sensor, PGOOD duty-cycles. At tt a
+       Norton feed of 1.70 V behind 100 kohm made PGOOD rise every 14.6 us,
+       because closing the switch pulls VREC down by about 0.27 V against
+       96 mV of hysteresis, and every rise is a power-on reset of the sensor.
+     - costs the user a reset every burst
+     - The hysteresis is as wide as the 3-sigma rows on VRISE and VFALL
+       allow. A step of 98 um met them on the earlier limiter and narrowed
+       the band to 98 to 106 mV, but on the repaired limiter's mismatch
+       draw it put VRISE at 3 sigma at 1.6545 V, so the step is 70 um again
+       and the band is 52 to 151 mV of open-circuit level over the corners.
+       Removing it needs a tighter VREF spread. The rising tap switch now
+       closes after the falling one, because the new bench showed a 5 ns
+       PGOOD pulse on a slow crossing of VRISE.
+     - weakfeed bench, row ``weakfeed_vout`` (least VOUT at any PGOOD fall,
+       at least 1.1 V), threshold rows
+   * - R19
+     - A field step kicks VREF. In the clampstep case at ff_hot (100 pF,
+       -6 to 0 dBm, REFOK high) VREF rose from 0.607 to 0.657 V within
+       0.2 us of the step and VREC peaked at 1.924 V. Ten fixed-seed
+       mismatch samples at 10 pF spread from 1.917 to 1.957 V.
+     - blocks (device stress at 1.95 V)
+     - The path was found in copies of the clampstep deck: the OTA's tail
+       rises with the boost, and the gate-source capacitance of M2 carries
+       that charge into VREF (about 70 mV of the 100 mV kick at ff_hot,
+       10 pF). Every RC tried at M2's gate slowed the reference or raised
+       the peak (0.57 Mohm and 0.1 pF gave 7.65 us of settling at ss_cold),
+       so the input is still not isolated, and a buffered copy was not
+       tried. A third Miller capacitor (3.7 pF in all) lowered the peak
+       instead, to 1.897 to 1.932 V over the ten samples.
+     - row ``clamp_step_mismatch`` (ten fixed-seed samples at ff_hot and
+       10 pF, every sample at most 1.95 V), row ``clamp_step``, startup and
+       dip rows for REFOK
+   * - R20
+     - At -6 dBm the onset clamp held VREC at 1.319 V (ff_hot) to 1.635 V
+       (ss_cold) against VRISE near 1.48 V, so at ff_hot PGOOD waited 2.3 us
+       after REFOK for the loop's slow climb, and a clamp run went on 6 to
+       7 us past REFOK (418 s of CPU). Before REFOK the Miller capacitors
+       lifted the shunt gate, and the limiter took 28 to 55 uA of the
+       rectifier's 56 uA near VREC 0.7 V at ss_cold, which stalled the
+       wake-up for about 0.2 us.
+     - costs margin and CI time
+     - A stronger pull-down before REFOK (MPF with 50 kohm in its drain, and
+       a capacitor that makes REFOKB follow VREC) cut the limiter's current
+       near VREC 0.6 V at ss_cold to 15.5 uA, still over the 1 uA aim, and
+       now sets the onset level, 1.591 to 1.610 V over 30 samples at
+       ss_cold. The hand-over is still the boost's climb, so PGOOD comes at
+       4.78, 5.67 and 6.48 us (tt, ss_cold, ff_hot). The open aims stand in
+       the pending list with their attempts.
+     - wakeup rows (``wakeup_time``, ``wakeup_threshold``), row
+       ``onset_level_mismatch`` (30 fixed-seed samples at ss_cold, at most
+       1.65 V), clamp rows, clamp and wakeup CPU in the bench CPU table
+   * - R21
+     - A limiter model with a first-order lag cannot give the wake-up at
+       ff_hot, where VREC climbs from the onset level by the OTA's slew into
+       the Miller capacitor. A lag with the loop's own time constant gave
+       12.7 to 18 us against 6.31 us on the transistors.
+     - blocks the model row
+     - The limiter module's shunt gate is a node with the Miller
+       capacitance, charged by a slew-limited OTA current with the boost,
+       fitted from Norton-fed REFOK steps at the wake-up's plateau current
+       and at the 0 dBm current.
+     - model bench, row ``model_wakeup_agreement`` (Norton-fed wake-up,
+       model minus transistors within 1 us either way)
+   * - R22
+     - A REFOK delay fitted on the 1 us ramp, which ends at the corner's
+       vdd (1.1 V at ss_cold), reads the wake-up's delay 1.7 us long, and
+       the model then fails the 8 us row while the transistors meet it.
+     - blocks the model row
+     - The reference module's headroom level is fitted from the 100 us ramp
+       and its timer from a wake-up-shaped ramp (0 to 1.6 V in about 3 us).
+       The Norton-fed wake-up is run on both the transistors and the model
+       inside the command.
+     - model bench, row ``model_wakeup_agreement``
+   * - R23
+     - The rectifier equations as first written do not start in ngspice.
+       The amplitude and the input conductance have no floor at zero carrier,
+       and with the reverse leakage inside the input power the input
+       conductance turns negative, so 2 us of RF off at VREC 1.5 V
+       oscillated at 882 MHz with 82 mV at the pins.
+     - blocks the model rows
+     - The amplitude has a floor, the input power comes from the forward
+       current only, and the reverse leakage is its own current from VREC
+       to VSS.
+     - model tests (an operating point with the carrier off, a ``uic``
+       start from zero, 2 us of RF off at VREC 1.5 V with the pins under
+       1 mV)
+   * - R24
+     - Clamped RF fit points settle with the closed loop's time constant,
+       so four of them need 35 to 49 us of RF, 1500 to 3100 s of CPU a
+       corner against 300 s for the whole command.
+     - costs the CI target
+     - The rectifier is fitted alone, with VREC held by a source through
+       100 ohm at fixed amplitudes, and a point counts only when two
+       successive 20-cycle windows agree to 1 mV and 1 %.
+     - model bench CPU in the bench CPU table, rows ``fit_residual_pp``
+       and ``fit_residual_mv``
+   * - R25
+     - The model fault reruns the model command at every corner after the
+       main rows, so a 10-minute command would take CI to about 40 minutes.
+     - costs the CI target
+     - The command takes 126 to 175 s of CPU a corner, and the planted
+       fault is a REFOK timer capacitor three times too large, which the
+       reference fit reads directly.
+     - model bench CPU in the bench CPU table, fault
+       ``refok_timer_cap_triple``, CI time
+
 Threshold mismatch budget
 -------------------------
 

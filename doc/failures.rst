@@ -1043,18 +1043,25 @@ ff_hot    1.707 to 1.843 V    135 mV
 ========  ==================  ======
 
 Removing the band needs a hysteresis of about 0.27 V, which the 3-sigma
-rows do not allow: VRISE at 3 sigma was 1.612 V against at most 1.65 V and
-VFALL 1.223 V against at least 1.2 V, both at ss_cold. The step RDM is now
-98 um and the top leg RDT 1796 um, which spends about 24 mV of the rising
-margin and 9 mV of the falling one and leaves about 14 mV inside each row.
-CM and CF were scaled with their legs. ``signoff sim threshold`` at the
-three corners with 30 samples gives VRISE at 3 sigma of 1.636 V and VFALL
-at 3 sigma of 1.214 V (ss_cold), and a hysteresis of 147 to 160 mV (139 mV
-at 3 sigma, ff_hot), where it was 116 mV. The band narrowed to 102 mV at tt
-(1.645 to 1.747 V), 106 mV at ss_cold and 98 mV at ff_hot, with the same
-bench. A wider step needs a tighter VREF spread, which is set by the
-reference's PMOS mirrors (see the threshold mismatch budget in the design
-review), and that was not attempted.
+rows do not allow. On the limiter as it then was, VRISE at 3 sigma was
+1.612 V against at most 1.65 V and VFALL 1.223 V against at least 1.2 V,
+both at ss_cold. The step RDM was widened to 98 um with the top leg RDT at
+1796 um, and CM and CF scaled with their legs. ``signoff sim threshold``
+at the three corners with 30 samples gave VRISE at 3 sigma of 1.636 V and
+VFALL at 3 sigma of 1.214 V (ss_cold), a hysteresis of 147 to 160 mV, and
+the band narrowed to 102 mV at tt (1.645 to 1.747 V), 106 mV at ss_cold
+and 98 mV at ff_hot.
+
+Once the repaired limiter was merged, its new devices changed the order of
+the mismatch draws, and the same run gave VRISE at 3 sigma of 1.6545 V at
+ss_cold, over the limit, with VFALL at 1.2053 V. On that draw the first
+divider (RDM 70 um, RDT 1780 um) sits near the middle of the window, about
+15 mV inside each row, so the divider went back to it and the hysteresis
+to about 116 mV. The band is therefore as wide as before, and the figures
+of the final design are in the pending list. A wider step needs a tighter
+VREF spread, which is set by the reference's PMOS mirrors (see the
+threshold mismatch budget in the design review), and that was not
+attempted.
 
 PGOOD pulse on a slow crossing of VRISE
 ---------------------------------------

@@ -19,8 +19,10 @@ HIGH_LEVELS = [24e-6, 60e-6, 200e-6, 620e-6]
 # The first level of each staircase holds longest, because it takes in the
 # power-up and REFOK. The knee level comes first on the REFOK-high staircase,
 # because the loop climbs to it from the onset level on the tail current
-# alone (time constant near 8 us at tt).
-HIGH_HOLDS = [90e-6, 30e-6, 30e-6, 30e-6]
+# alone (time constant near 8 us at tt). The 60 uA level holds 60 us, because
+# with the 3.7 pF Miller capacitor VREC still moved by 1.4 mV (tt) and
+# 2.4 mV (ss_cold) between the last two windows after 30 us.
+HIGH_HOLDS = [90e-6, 60e-6, 30e-6, 30e-6]
 STEP_LEVELS = {"plateau": 55e-6, "0dbm": 520e-6}
 STEP_AT = 20e-6
 STEP_END = 36e-6
