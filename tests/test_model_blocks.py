@@ -1,17 +1,13 @@
 """Block model and fit tests"""
 
 import math
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ilmrect.model import blocks
 from ilmrect.model.sim import Corner, SimulationError
-
-ROOT = Path(__file__).resolve().parents[1]
-MODEL = ROOT / "build" / "model"
+from model_decks import printed, run_modules
 
 
 def close(value, expected, tolerance=0.01):
@@ -306,27 +302,8 @@ def test_garbled_run_fails(tmp_path):
 
 
 def run_module(tmp_path, cards, body, control):
-    for module in ("limiter", "reference", "pgood", "loadswitch"):
-        if not (MODEL / f"{module}.osdi").is_file():
-            pytest.fail(f"{MODEL / module}.osdi is missing: run make model first")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    deck = tmp_path / "deck.spice"
-    deck.write_text("\n".join(["block model test", *cards, body, ".control",
-                               *[f"pre_osdi {MODEL / module}.osdi" for module in ("limiter", "reference", "pgood",
-                                                                                    "loadswitch")],
-                               control, ".endc", ".end"]) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert "error" not in log.lower() and "too small" not in log.lower(), log
-    return log
-
-
-def printed(log, name):
-    for line in log.splitlines():
-        if line.strip().startswith(name) and "=" in line:
-            return float(line.split("=")[1].split()[0])
-    raise AssertionError(f"{name} not printed:\n{log}")
+    modules = ["limiter", "reference", "pgood", "loadswitch"]
+    return run_modules(tmp_path, modules, ["block model test", *cards, body], control)
 
 
 def test_comparator_module_thresholds(tmp_path):

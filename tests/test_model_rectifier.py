@@ -1,17 +1,14 @@
 """Rectifier model and fit tests"""
 
 import math
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ilmrect.model import pce, rectifier
 from ilmrect.model.sim import Corner, SimulationError
+from model_decks import ROOT, printed, run_modules
 
-ROOT = Path(__file__).resolve().parents[1]
-OSDI = ROOT / "build" / "model" / "rectifier.osdi"
 
 # a tt fit of the extracted rectifier, rounded
 CARD = {
@@ -25,35 +22,10 @@ CARD = {
 
 
 def run_deck(tmp_path, body, control):
-    if not OSDI.is_file():
-        pytest.fail(f"{OSDI} is missing: run make model first")
     card = tmp_path / "card.spice"
     card.write_text(".model rectifier_fit rectifier " + " ".join(f"{k}={v}" for k, v in CARD.items()) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    deck = tmp_path / "deck.spice"
-    deck.write_text("\n".join([
-        "rectifier model start-up",
-        f".include {card}",
-        f".include {ROOT / 'bench' / 'rfsource.spice'}",
-        body,
-        ".control",
-        f"pre_osdi {OSDI}",
-        control,
-        ".endc",
-        ".end",
-    ]) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert "too small" not in log.lower() and "error" not in log.lower(), log
-    return log
-
-
-def value(log, name):
-    for line in log.splitlines():
-        if line.strip().startswith(name) and "=" in line:
-            return float(line.split("=")[1].split()[0])
-    raise AssertionError(f"{name} not printed:\n{log}")
+    lines = ["rectifier model start-up", f".include {card}", f".include {ROOT / 'bench' / 'rfsource.spice'}", body]
+    return run_modules(tmp_path, ["rectifier"], lines, control)
 
 
 def test_operating_point_with_carrier_off(tmp_path):
@@ -64,8 +36,8 @@ def test_operating_point_with_carrier_off(tmp_path):
         "rload vrec 0 15k",
         "cstore vrec 0 10p",
     ]), "op\nprint v(vrec) v(srcp) v(srcn)")
-    assert abs(value(log, "v(vrec)")) < 1e-3
-    assert abs(value(log, "v(srcp)") - value(log, "v(srcn)")) < 1e-6
+    assert abs(printed(log, "v(vrec)")) < 1e-3
+    assert abs(printed(log, "v(srcp)") - printed(log, "v(srcn)")) < 1e-6
 
 
 def test_uic_start_from_zero(tmp_path):
@@ -77,7 +49,7 @@ def test_uic_start_from_zero(tmp_path):
         "cstore vrec 0 10p",
     ]), "tran 30p 200n 0 30p uic\nmeas tran vend avg v(vrec) from=180n to=200n")
     # about 1.7 V at -6 dBm delivered on 15 kohm, far from zero and not runaway
-    assert 1.0 < value(log, "vend") < 2.5
+    assert 1.0 < printed(log, "vend") < 2.5
 
 
 def test_rf_off_pins_stay_quiet(tmp_path):
@@ -88,9 +60,9 @@ def test_rf_off_pins_stay_quiet(tmp_path):
         "vrec vrec 0 1.5",
     ]), "tran 1n 2u 0 1n\nlet pins = abs(v(srcp) - v(srcn))\n"
         "meas tran pinmax max pins from=1.5u to=2u\nmeas tran leak avg i(vrec) from=1.5u to=2u")
-    assert value(log, "pinmax") < 1e-3
+    assert printed(log, "pinmax") < 1e-3
     # the reverse leakage fades with the carrier
-    assert abs(value(log, "leak")) < 0.02 * CARD["leak_1v5"]
+    assert abs(printed(log, "leak")) < 0.02 * CARD["leak_1v5"]
 
 
 # Fit on a synthetic rectifier
@@ -267,7 +239,7 @@ def test_pce_deck_on_the_model(tmp_path):
     cards = tmp_path / "cards.spice"
     model = pce.deck(corner, dbm=0, cards=cards)
     assert "xdut rfp rfn vrec vout pgood pd 0 ilmrect_model\n" in model
-    assert f"pre_osdi {OSDI}" in model
+    assert f"pre_osdi {ROOT / 'build' / 'model' / 'rectifier.osdi'}" in model
     assert "xrectifier.mid" not in model and ".ic v(vrec)={vrec0} v(spare)={vmid0}" in model
     # the second trial starts under the limiter at 0 dBm
     assert "if vrecfinal > 1.75" in model
