@@ -356,8 +356,9 @@ left out of these runs, and two of them shared the machine at a time.
    * - limiter_low, limiter_high
      - 23.2, 23.9, 19.7 s
      - five REFOK-low levels over 78 us and four REFOK-high levels over
-       180 us; the knee level holds 90 us because the loop climbs to it on
-       the tail current alone
+       210 us; the knee level holds 90 us because the loop climbs to it on
+       the tail current alone, and the 60 uA level 60 us, because with the
+       3.7 pF Miller capacitor it still moved by 1.4 mV after 30 us (tt)
    * - step_plateau, step_0dbm
      - 13.4, 15.2, 12.3 s
      - 36 us each on 100 pF, with REFOK stepped at 20 us

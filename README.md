@@ -152,19 +152,21 @@ bias currents, and it holds PD low through a static pull-down of about
 50 nA.
 
 The limiter compares a divider tap of VREC (12/35) with VREF in a
-five-transistor OTA and drives a 200 um shunt NMOS. A 2.5 pF MIM Miller
-capacitor from VREC to the shunt gate makes a fast VREC rise lift the gate
-at once, and a MIM feed-forward capacitor across the divider's top leg
-cancels the tap pole. The OTA's mirror sits on a floor diode six times the
-shunt's width, which keeps the idle shunt current near 1/6 of the tail.
-Before REFOK, while VREF is not trusted, an onset clamp (a short PMOS diode
-from VREC to the shunt gate against a long pull-down) holds VREC under
-1.95 V from the first RF cycle. In the wakeup bench at -6 dBm it holds
-VREC near 1.63 V at ss_cold and 1.32 V at ff_hot (extracted limiter), under
-the 1.65 V at which PGOOD may rise at the latest. REFOK releases it and the
+five-transistor OTA and drives a 200 um shunt NMOS. A 3.7 pF MIM Miller
+capacitor (three plates) from VREC to the shunt gate makes a fast VREC rise
+lift the gate at once, and a MIM feed-forward capacitor across the divider's
+top leg cancels the tap pole. The OTA's mirror sits on a floor diode six
+times the shunt's width, which keeps the idle shunt current near 1/6 of the
+tail. Before REFOK, while VREF is not trusted, an onset clamp (a short PMOS
+diode from VREC to the shunt gate against a pull-down of an lvt device and
+50 kohm, gated by REFOKB) holds VREC under 1.95 V from the first RF cycle.
+A small capacitor from VREC makes REFOKB follow VREC before the REFOK
+inverter has drive, so the pull-down holds the shunt gate down as VREC
+rises. The design notes beside the onset diode give the onset level at
+-6 dBm as 1.60 V at ss_cold and 1.33 V at ff_hot, under the 1.65 V at
+which PGOOD may rise at the latest. REFOK releases it and the
 loop takes over. The OTA's tail sets how fast VREC then climbs from the
-onset level through the Miller capacitor, about 0.06 V/us in the same
-ff_hot run. Once REFOK is high, a copy of
+onset level through the Miller capacitor. Once REFOK is high, a copy of
 the shunt current (about 1/500) is added to the OTA's tail, so the loop
 speeds up as the field rises. The copy is switched in by a gate that one bias
 unit charges, so it comes in about 0.7 us after REFOK, because a tail that
@@ -178,6 +180,9 @@ which turns that local feedback negative.
 The power-good cell divides VREC with three long resistors into a rising
 tap (VRISE = 2.42 VREF, 1.46 V) and a falling tap (VFALL = 2.30 VREF,
 1.39 V), and PGOOD selects the tap, so the hysteresis is a resistor ratio.
+The rising tap's switch takes its gate from PGOOD through an inverter, so on
+a rising edge the falling tap is connected before the rising one is
+released, and a slow crossing of VRISE gives one clean edge.
 The comparator's output is forced low, and the rising tap selected, while
 REFOK is low or PD is high. PGOOD is enabled by REFOK and by a delay of
 about 0.7 us that runs from PD release, so at power-on the comparator has
@@ -186,6 +191,34 @@ the divider carries a MIM capacitor with the same C/R, so a fast step of
 VREC reaches the tap in the divider's own ratio. SW_N then turns on the 10 um load-switch
 PMOS over about 1 us, so the rectifier carries the inrush into the
 sensor's capacitance.
+
+## Model
+
+The Verilog-A model has one module a leaf in `model/`, with the transistor
+cell's ports, and a top level `spice/ilmrect_model.spice` (subcircuit
+`ilmrect_model`) with the macro's own pins, so that a sensor-chip
+simulation can swap one for the other. Every delay and decision is a node
+state with `ddt` and a smooth function, so the model is continuous-time and
+compiles with OpenVAF (`make model` writes `build/model/*.osdi`). Load the
+modules with `pre_osdi` in the deck's `.control` block.
+
+| Module | What it models |
+|---|---|
+| rectifier | forward current as a square law above an onset that rises with VREC, input power drawn from the forward current only, reverse leakage of its own, input capacitance |
+| limiter | shunt gate as a node with the Miller capacitance, charged by a slew-limited OTA current with the boost, onset clamp and pull-down before REFOK |
+| reference | VREF as a lag gated by a headroom level, REFOK from a timer state emptied below that level, the bias currents |
+| pgood | comparator state with continuous positive feedback for the hysteresis, thresholds as ratios of VREF, gating by REFOK and PD |
+| loadswitch | on-resistance against gate drive, and the gate's ramp |
+
+The `model` bench of `signoff/ilmrect.toml` is one command,
+`python3 -m ilmrect.model`. At each corner it simulates the transistor
+cells (the rectifier and limiter extracted), fits every module's parameters,
+writes their `.model` cards into the run folder as
+`ilmrect_model_cards.spice`, and then compares the model with the
+transistors at -6 dBm delivered into 15 kohm parallel 10 pF and in a
+Norton-fed wake-up. It also prints the model's wake-up from a -6 dBm onset
+and its PCE curve from -15 to 0 dBm. `doc/benches.rst` describes its runs,
+residuals and CPU time.
 
 ## Layout
 
@@ -206,10 +239,11 @@ pictures below from the GDS.
 
 ## Not built yet
 
-The Verilog-A model and its fit, the datasheet and the planted fault that
-must move a model figure are not built yet, and stand in `signoff/pending`
-under keys without a colon. The reference, power-good cell and load switch
-are simulated from their schematics. The macro has no clocked logic, only a
+The datasheet, the transistor PCE curve (`make curve`) and the committed
+parameter sets under `model/params/` are not built yet, and stand in
+`signoff/pending` under keys without a colon, with the limiter aims that
+are still open. The reference, power-good cell and load switch are
+simulated from their schematics. The macro has no clocked logic, only a
 few static gates inside the power-good cell, so the specification's logic
 fault, its Icarus reset test and its OpenROAD flow do not apply.
 
@@ -218,10 +252,11 @@ fault, its Icarus reset test and its OpenROAD flow do not apply.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics, and symbols generated by `make_symbols.py` |
-| `spice/` | the hand-written top level |
+| `spice/` | the hand-written top levels of the transistors and of the model |
 | `layout/` | Magic layout scripts, and the script that draws the layout pictures |
 | `bench/` | ngspice testbenches |
-| `ilmrect/` | Python waveform measurements used by the benches |
+| `model/` | Verilog-A leaves of the model |
+| `ilmrect/` | Python waveform measurements used by the benches, and the model fit (`ilmrect/model/`) |
 | `tests/` | pytest tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, copies of the locked limits, pending list |
 | `doc/` | design review, design failures, bench CPU times, crossings, layout pictures |
