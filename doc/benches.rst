@@ -104,9 +104,13 @@ that each ``signoff sim`` makes first. The wakeup runs end about 1.1 to
 1.4 us sooner than before, but their CPU time did not fall below the
 budget.
 
-The rows of a whole ``signoff run signoff/ilmrect.toml`` took 1660 s on the
-8 cores, with the rectifier and limiter extracted, so the whole CI stays
-well inside its 120 minutes but over its 30-minute aim.
+The whole ``.ci/run`` on a fresh clone of commit f5dafc3, with an empty
+HOME, took 26.6 minutes on 8 cores, inside the 30-minute aim. Of its
+``signoff run signoff/ilmrect.toml``, the rows took 1330 s and the two
+planted faults 229 s, with the rectifier and limiter extracted. The clamp
+runs at tt set the length of the row phase. In the same run the model
+command took 160, 174 and 141 s of CPU (tt, ss_cold, ff_hot, ngspice and
+Python together), and its rerun under the model fault 216, 224 and 192 s.
 
 The clamp and wakeup runs were retaken on the limiter with the new onset
 pull-down and the larger Miller capacitor, as one clamp run (``signoff sim

@@ -26,50 +26,63 @@ power-down input with a static pull-down.
 ## Results
 
 The figures below come from one `signoff run signoff/ilmrect.toml`, the
-CI sign-off step, run on a fresh clone of the design as committed.
-The rectifier and the limiter are simulated from their extracted layouts,
-and the reference, power-good cell and load switch from their schematics, so
-every row that runs RF or the limiter loop (the PCE rows among them) is an
-extracted figure. `signoff` labels the rows "on the schematic" because three
-cells are not drawn. The worst value over the corners and cases is given.
+CI sign-off step of `.ci/run` on a fresh clone of commit f5dafc3 (26.6
+minutes on 8 cores for the whole of `.ci/run`). The rectifier and the
+limiter are simulated from their extracted layouts, and the reference,
+power-good cell and load switch from their schematics, so every row that
+runs RF or the limiter loop (the PCE rows among them) is an extracted
+figure. `signoff` labels the rows "on the schematic" because three cells
+are not drawn. The model rows come from the Verilog-A model, fitted in the
+same run at the same corner from runs of those cells. The worst value over
+the corners and cases is given.
 
 | Row | Specification | Worst figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
 | PCE, -6 dBm delivered, 15 kohm parallel 10 pF | at least 30 % | 72.7 % | ss_cold | pce | extracted rectifier and limiter |
 | VREC, same load | at least 1.1 V | 1.644 V | ff_hot | pce | extracted rectifier and limiter |
 | PCE at typical after extraction (stretch) | at least 45 % | 75.5 % | tt | pce | extracted rectifier and limiter |
-| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.789 V | ff_hot, 10 pF | clamp | extracted rectifier and limiter |
-| Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 84.6 deg | tt, 100 pF, 500 uA | loop | extracted limiter |
-| Same, switch open (project row) | at least 45 deg | 76.4 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
+| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.787 V | ff_hot, 10 pF, PD high | clamp | extracted rectifier and limiter |
+| Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 86.0 deg | tt, 100 pF, 500 uA | loop | extracted limiter |
+| Same, switch open (project row) | at least 45 deg | 81.1 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
 | Power-good rising threshold | 1.25 to 1.65 V | 1.490 V | ss_cold | threshold | extracted limiter, schematic comparator |
-| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.612 V | ss_cold | threshold | same |
+| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.631 V | ss_cold | threshold | same |
 | Hysteresis | at least 50 mV | 116 mV | ff_hot | threshold | same |
-| Hysteresis, 3 sigma | at least 50 mV | 111 mV | ff_hot | threshold | same |
+| Hysteresis, 3 sigma | at least 50 mV | 110 mV | ff_hot | threshold | same |
 | Falling threshold (project row) | at least 1.2 V | 1.354 V | tt | threshold | same |
-| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.223 V | ss_cold | threshold | same |
-| Reference settling to 1 % | at most 5 us | 4.03 us | ss_cold, 1 us ramp | startup | schematic reference, extracted limiter |
-| VREF error when REFOK rises (project row) | at most 1 % | 0.91 % | ff_hot, 100 us ramp | startup | same |
+| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.214 V | ss_cold | threshold | same |
+| Reference settling to 1 % | at most 5 us | 3.95 us | ss_cold, 1 us ramp | startup | schematic reference, extracted limiter |
+| VREF error when REFOK rises (project row) | at most 1 % | 0.97 % | ff_hot, 100 us ramp | startup | same |
 | Enabled quiescent current at 1.5 V | at most 2 uA | 1.46 uA | tt | idle | extracted limiter |
 | Power-down current, 70 C (stretch) | at most 100 nA | 1754 nA, missed | ff_hot | idle | extracted limiter |
-| PGOOD after a -6 dBm onset, 100 pF, tt | at most 8 us | 5.10 us | tt | wakeup | extracted rectifier and limiter |
-| PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 6.44 us | ss_cold | wakeup | same |
-| VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.547 to 1.678 V | every corner | wakeup | same |
-| VREC when PGOOD rises (project row) | 1.25 to 1.65 V | 1.633 V | ss_cold | wakeup | same |
+| PGOOD after a -6 dBm onset, 100 pF, tt | at most 8 us | 4.78 us | tt | wakeup | extracted rectifier and limiter |
+| PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 6.48 us | ff_hot | wakeup | same |
+| VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.531 to 1.645 V | every corner | wakeup | same |
+| VREC when PGOOD rises (project row) | 1.25 to 1.65 V | 1.601 V | ss_cold | wakeup | same |
 | PGOOD edges at wake-up (project row) | exactly 1 | 1 | every corner | wakeup | same |
-| VOUT when PGOOD falls (project row) | at least 1.1 V | 1.260 V | tt, 20 pF | brownout | extracted limiter |
+| Onset level when REFOK rises, 30 samples (project row) | at most 1.65 V | 1.611 V | ss_cold | onset | extracted limiter |
+| VOUT when PGOOD falls (project row) | at least 1.1 V | 1.261 V | tt, 20 pF | brownout | extracted limiter |
+| Least VOUT at a PGOOD fall in a weak field (project row) | at least 1.1 V | 1.361 V | tt | weakfeed | extracted limiter |
 | PGOOD edges with PD open, PD from VOUT (project rows) | exactly 1, exactly 2 | 1, 2 | every corner | pdmodes | extracted limiter |
-| VREC with PD open or driven (project row) | at most 1.95 V | 1.786 V | ff_hot | pdmodes | extracted limiter |
-| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.924 V | ff_hot, 100 pF | clampstep | extracted rectifier and limiter |
+| VREC with PD open or driven (project row) | at most 1.95 V | 1.784 V | ff_hot | pdmodes | extracted limiter |
+| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.906 V | ff_hot, 100 pF | clampstep | extracted rectifier and limiter |
+| Same, 10 pF, every one of 10 samples (project row) | at most 1.95 V | 1.931 V | ff_hot | clampstep | same |
 | PGOOD edges between the thresholds (project row) | exactly 0 | 0 | every corner | pgstart | extracted limiter |
 | PGOOD edges after a dip to 0.45 V, REFOK restarts (project rows) | exactly 1 each | 1, 1 | every corner | dip | extracted limiter |
-| VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.47 % | ss_cold, 1 us recovery | dip | extracted limiter |
+| VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.57 % | ss_cold, 1 us recovery | dip | extracted limiter |
 | PGOOD edges after a step 30 mV under and over VRISE (project rows) | exactly 0, exactly 1 | 0, 1 | every corner | pgstep | extracted limiter |
+| PGOOD after a -6 dBm onset, 100 pF, every corner | at most 8 us | 7.09 us | ff_hot | model | model |
+| Model PCE against transistors at -6 dBm into 15 kohm | at most 4 points | 0.65 points | ff_hot | model | model against extracted rectifier and limiter |
+| Rectifier fit residual, PCE (project row) | at most 2 points | 1.79 points | ff_hot | model | model against extracted rectifier |
+| Rectifier fit residual, VREC (project row) | at most 20 mV | 15.1 mV | ff_hot | model | same |
+| Norton-fed wake-up, model minus transistors (project row) | -1 to 1 us | 0.58 us | ff_hot | model | model against extracted limiter |
 
-The model rows (wake-up time on the model at every corner, and model PCE
-against the transistors) have no figure yet, because the model is not
-built. Every row that is missed or has no figure stands in
-`signoff/pending` with its reason. The drawn cells pass DRC and LVS in their
-own configurations, where the rectifier alone gives its own PCE row.
+The model's wake-up from a -6 dBm onset is 4.87 us (tt), 5.84 us (ss_cold)
+and 7.09 us (ff_hot), against 4.78, 5.67 and 6.48 us on the transistors
+in the wakeup bench of the same run. The model's PCE at -6 dBm is 75.7 %,
+72.5 % and 72.5 %, against 75.5, 72.7 and 73.1 % on the transistors.
+Every open aim stands in `signoff/pending` with its reason. The drawn
+cells pass DRC and LVS in their own configurations, where the rectifier
+alone gives its own PCE row.
 
 ## Running it
 
