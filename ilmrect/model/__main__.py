@@ -56,7 +56,7 @@ def main():
     try:
         corner = Corner.from_environment()
         run(corner)
-    except (SimulationError, rectifier.FitError, ValueError) as error:
+    except (SimulationError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         status = 1
     own = resource.getrusage(resource.RUSAGE_SELF)

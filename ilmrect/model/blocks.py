@@ -5,7 +5,8 @@ import math
 import numpy as np
 
 from ilmrect.measure import MeasureError, logic_edges, window_mean
-from ilmrect.model.sim import SimulationError, wrdata
+from ilmrect.model.fitting import FitError, softplus, worst
+from ilmrect.model.sim import wrdata
 
 # block runs
 NORTON_OHMS = 100e3
@@ -63,20 +64,6 @@ HEAD_WIDTH = 0.02
 COMPARATOR_GAIN = 1000.0
 
 
-class FitError(SimulationError):
-    """A fit that has no valid answer from its runs."""
-
-
-def worst(residuals):
-    """The residual of largest magnitude, with its sign."""
-    values = [float(value) for value in residuals]
-    if not values:
-        raise FitError("no residuals to judge")
-    if not all(math.isfinite(value) for value in values):
-        raise FitError("a residual is not finite")
-    return max(values, key=abs)
-
-
 def refine(function, start, steps, iterations=300):
     """Nelder-Mead search for a local minimum near start, with the given initial steps."""
     simplex = [np.asarray(start, float)]
@@ -131,11 +118,6 @@ def fit_softplus(drive, values, power, thresholds, widths):
     point, _ = refine(lambda x: error(x[0], math.exp(x[1]))[0], [best[1], math.log(best[2])], [0.01, 0.1])
     threshold, width = float(point[0]), float(math.exp(point[1]))
     return threshold, width, float(math.exp(error(threshold, width)[1]))
-
-
-def softplus(z):
-    z = np.asarray(z, dtype=float)
-    return np.maximum(z, 0) + np.log1p(np.exp(-np.abs(z)))
 
 
 def sigmoid(z):
