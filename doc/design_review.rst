@@ -313,7 +313,8 @@ failure notes, and the rows named here judge them in every sign-off run.
        allow. A step of 98 um met them on the earlier limiter and narrowed
        the band to 98 to 106 mV, but on the repaired limiter's mismatch
        draw it put VRISE at 3 sigma at 1.6545 V, so the step is 70 um again
-       and the band is 52 to 151 mV of open-circuit level over the corners.
+       and the band is 52 to 151 mV of open-circuit level over the corners
+       (``signoff sim weakfeed``, extracted rectifier and limiter).
        Removing it needs a tighter VREF spread. The rising tap switch now
        closes after the falling one, because the new bench showed a 5 ns
        PGOOD pulse on a slow crossing of VRISE.

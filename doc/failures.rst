@@ -1465,3 +1465,14 @@ raises PGOOD at 4.78 us (tt), 5.67 us (ss_cold) and 6.48 us (ff_hot),
 against 5.13, 6.50 and 6.70 us before, so the aim of 5 us is met at tt only,
 and a clamp run at tt ends 9.2 us after REFOK (``signoff sim clamp --corner
 tt``, 10 pF, PD low, 634 s of CPU).
+
+Model fit's limiter point unsettled on the repaired limiter
+----------------------------------------------------------
+
+The first ``signoff sim model`` at the three corners on the merged design,
+with the 3.7 pF Miller capacitor and the new onset pull-down, stopped at tt
+and ss_cold: the REFOK-high staircase's 60 uA level had not settled after
+its 30 us hold, with VREC still moving by 1.36 mV (tt) and 2.37 mV
+(ss_cold) between its last two 5 us windows against the 1 mV test. That
+level now holds for 60 us. The same run then gave every model row at the
+three corners, and the settling test is unchanged.
