@@ -111,6 +111,11 @@ planted faults 229 s, with the rectifier and limiter extracted. The clamp
 runs at tt set the length of the row phase. In the same run the model
 command took 160, 174 and 141 s of CPU (tt, ss_cold, ff_hot, ngspice and
 Python together), and its rerun under the model fault 216, 224 and 192 s.
+A second ``.ci/run`` on a fresh clone of commit c21bfbc, which shares the
+fits' helpers and changes no figure, took 30.5 minutes, just over the aim,
+with 1606 s for the rows and 192 s for the faults. The same rows and
+faults passed, so the scatter between the two runs is in the wall time of
+the clamp runs on a shared machine.
 
 The clamp and wakeup runs were retaken on the limiter with the new onset
 pull-down and the larger Miller capacitor, as one clamp run (``signoff sim
