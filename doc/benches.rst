@@ -114,8 +114,8 @@ Python together), and its rerun under the model fault 216, 224 and 192 s.
 A second ``.ci/run`` on a fresh clone of commit c21bfbc, which shares the
 fits' helpers and changes no figure, took 30.5 minutes, just over the aim,
 with 1606 s for the rows and 192 s for the faults. The same rows and
-faults passed, so the scatter between the two runs is in the wall time of
-the clamp runs on a shared machine.
+faults passed. Which runs took the extra 276 s of the row phase was not
+traced.
 
 The clamp and wakeup runs were retaken on the limiter with the new onset
 pull-down and the larger Miller capacitor, as one clamp run (``signoff sim
