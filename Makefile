@@ -15,7 +15,7 @@ CROSSING_CORES ?= $(shell nproc)
 MODULES := rectifier limiter reference pgood loadswitch
 OSDI := $(MODULES:%=build/model/%.osdi)
 
-.PHONY: all netlists layout model pictures symbols signoff crossings test clean
+.PHONY: all netlists layout model model-params pictures symbols signoff crossings test clean
 
 all: netlists layout model
 
@@ -42,6 +42,12 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 	@test -s $@ || { echo "magic wrote no layout for $*" >&2; exit 1; }
+
+# copy the fitted model cards of a whole signoff run into model/params
+model-params:
+	@test -n "$(RUN)" -a -n "$(RUN_NAME)" || \
+	  { echo "make model-params needs RUN=<signoff run folder> and RUN_NAME=<words naming the run>" >&2; exit 2; }
+	$(PYTHON) -m ilmrect.model.params "$(RUN)" "$(RUN_NAME)" model/params
 
 # draw the committed layout pictures
 pictures: $(GDS)
