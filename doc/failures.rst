@@ -1476,3 +1476,37 @@ its 30 us hold, with VREC still moving by 1.36 mV (tt) and 2.37 mV
 (ss_cold) between its last two 5 us windows against the 1 mV test. That
 level now holds for 60 us. The same run then gave every model row at the
 three corners, and the settling test is unchanged.
+
+Power-down current over the stretch goal
+----------------------------------------
+
+The idle bench gives 1754 nA with PD high at ff_hot (VREC 1.5 V, 70 C)
+against the stretch goal of 100 nA. A copy of that run (cells of the CI
+run on c21bfbc, extracted limiter) with an ammeter in each block's VREC
+pin split it up:
+
+=========================  ===========  ===========
+Block                      PD low       PD high
+=========================  ===========  ===========
+reference                  1265 nA      1265 nA
+limiter supply             292 nA       292 nA
+limiter divider (VSENSE)   91 nA        91 nA
+power-good cell            302 nA       78 nA
+rectifier leakage          28 nA        28 nA
+=========================  ===========  ===========
+
+PD keeps the reference and the limiter biased, so that VREC stays clamped in
+power-down. Each try below went further than that rule allows, in the same
+copy and only there, to find the floor:
+
+1. An NMOS (lvt, W 1, L 0.5) pulls the reference's VN to VSS while PD is
+   high. The reference falls to 71 nA, but REFOK falls with it, the onset
+   clamp takes over at 1.5 V, and the limiter draws 726 uA.
+2. As 1, with the limiter's REFOK pin held high by PD (an ideal OR in the
+   copy) and the shunt gate pulled to VSS by an NMOS on PD. 291 nA, with
+   VREC no longer clamped.
+3. As 2, with the limiter's divider switched off by a PMOS on PD. 209 nA.
+   What is left is leakage and the power-good cell's divider at 70 C.
+
+Even with the clamp given up, the macro stays twice over the goal, and the
+clamp in power-down is a requirement. The stretch row stays missed.
