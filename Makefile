@@ -12,10 +12,11 @@ GDS := $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 CROSSINGS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ss_low_passives,ff_high_passives
 CROSSING_BENCHES := pce loop startup threshold brownout
 CROSSING_CORES ?= $(shell nproc)
+CURVE_CORES ?= $(shell nproc)
 MODULES := rectifier limiter reference pgood loadswitch
 OSDI := $(MODULES:%=build/model/%.osdi)
 
-.PHONY: all netlists layout model pictures symbols signoff crossings test clean
+.PHONY: all netlists layout model pictures symbols signoff crossings curve test clean
 
 all: netlists layout model
 
@@ -66,6 +67,10 @@ crossings: netlists layout
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	  grep -E "^(row |$$bench )" build/crossings/$$bench.log; \
 	done; exit $$status
+
+# run the pce bench at tt over the delivered powers of the curve, outside CI
+curve: netlists layout model
+	$(PYTHON) -m ilmrect.curve --jobs $(CURVE_CORES) --out build/curve --csv doc/curve.csv
 
 test:
 	$(PYTHON) -m pytest -q tests

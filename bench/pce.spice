@@ -1,14 +1,29 @@
-ilmrect pce: -6 dBm delivered, 15 kohm parallel 10 pF
+ilmrect pce: pdbm delivered (default -6 dBm), 15 kohm parallel 10 pF
 .include ../spice/ilmrect.spice
 .include rfsource.spice
 
+* delivered power in dBm
+.param pdbm=-6
+
+* trial 1 start
+* 0.75 to 0.77 V open-circuit delivers 251 uW (-6 dBm) at every corner,
+* because the rectifier looks like 3.4 kohm parallel 110 fF there. Other
+* powers scale 0.76 V by the square root of power. VREC starts where 76.7 %
+* of the power would hold it on 15 kohm (1.70 V at -6 dBm), at most 1.75 V
+* to stay under the limiter, and MID keeps its ratio of 0.80 V to 1.70 V.
+.param amp={0.76*pow(10, (pdbm + 6)/20)}
+.param vrec0={min(sqrt(0.767e-3*pow(10, pdbm/10)*15e3), 1.75)}
+.param vmid0={vrec0*0.80/1.70}
+
 * RF drive
-* Trial 1 amplitude: 0.75 to 0.77 V open-circuit delivers 251 uW at every
-* corner, because the rectifier looks like 3.4 kohm parallel 110 fF there.
-.param amp=0.76 vrec0=1.70 vmid0=0.80
 xsource srcp srcn 0 rfsource amplitude={amp} onset=-10.92896n
 vip srcp rfp 0
 vin srcn rfn 0
+
+* Carry the target and the amplitude on nodes, because .control can't read
+* a .param and the waveform file must name the target it was run at.
+vtarget target 0 {pdbm}
+vamplitude amplitude 0 {amp}
 
 * macro, PD held low
 xdut rfp rfn vrec vout pgood pd 0 ilmrect
@@ -26,21 +41,19 @@ csensor vout 0 1p
 * ten-cycle ramp ends at t = 0), because a ramp from t = 0 pulls VREC down by
 * 100 mV and the rectifier's high output resistance makes it recover slowly.
 .ic v(vrec)={vrec0} v(xdut.xrectifier.mid)={vmid0}
-.save v(rfp) v(rfn) i(vip) i(vin) v(vrec) i(vload) i(vstore) v(xdut.xrectifier.mid)
+.save v(rfp) v(rfn) i(vip) i(vin) v(vrec) i(vload) i(vstore) v(xdut.xrectifier.mid) v(target) v(amplitude)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let ptarget = 10^(-6/10)*1e-3
 let period = 1/915e6
 
 * Cap the step at 30 ps (36 points a cycle). A 10 ps run gives the same PCE
 * to 0.01 point.
 
 * trial 1 at the estimated amplitude, 100 cycles
-set amplitude = 0.76
 tran 30p 109.29n 0 30p
 let tend = 100*period
 let tstart = tend - 20*period
@@ -50,7 +63,8 @@ meas tran trial_vrec avg v(vrec) from=$&tstart to=$&tend
 meas tran trial_iload avg i(vload) from=$&tstart to=$&tend
 meas tran trial_istore avg i(vstore) from=$&tstart to=$&tend
 meas tran trial_vmid avg v(xdut.xrectifier.mid) from=$&tstart to=$&tend
-let trial1_amp_v = $amplitude
+let ptarget = 10^(v(target)[0]/10)*1e-3
+let trial1_amp_v = v(amplitude)[0]
 let trial1_pin_w = trial_pin
 print trial1_amp_v trial1_pin_w trial_vrec trial_vmid
 
@@ -58,9 +72,14 @@ print trial1_amp_v trial1_pin_w trial_vrec trial_vmid
 * VREC is still charging at the end of trial 1, so its final value is taken
 * as the whole output current into the load alone. This holds because the
 * rectifier's own output resistance (50 to 130 kohm) is far above the load.
+* Keep the start under the limiter's level, because a clamped first trial
+* makes this estimate several hundred mV high.
 let ratio = sqrt(ptarget/trial_pin)
-let next = $amplitude*ratio
+let next = trial1_amp_v*ratio
 let vrecfinal = 15e3*(trial_iload + trial_istore)*ratio
+if vrecfinal > 1.75
+  let vrecfinal = 1.75
+end
 let vmidstart = trial_vmid*vrecfinal/trial_vrec
 set amplitude = $&next
 set vrecnext = $&vrecfinal
@@ -79,12 +98,46 @@ let tend = 350*period
 let tstart = tend - 20*period
 let pinst = v(rfp)*i(vip) + v(rfn)*i(vin)
 meas tran trial_pin avg pinst from=$&tstart to=$&tend
+meas tran trial_vrec avg v(vrec) from=$&tstart to=$&tend
 meas tran trial_iload avg i(vload) from=$&tstart to=$&tend
 meas tran trial_istore avg i(vstore) from=$&tstart to=$&tend
-let trial2_amp_v = $amplitude
+meas tran trial_vmid avg v(xdut.xrectifier.mid) from=$&tstart to=$&tend
+let ptarget = 10^(v(target)[0]/10)*1e-3
+let trial2_amp_v = v(amplitude)[0]
 let trial2_pin_w = trial_pin
 let trial2_settle_pct = 100*trial_istore/trial_iload
 print trial2_amp_v trial2_pin_w trial2_settle_pct
-wrdata pce.dat v(rfp) v(rfn) i(vip) i(vin) v(vrec) i(vload) i(vstore)
+
+* trial 3, 350 cycles, only when trial 2 missed the target by over 0.1 dB
+* The secant runs again from trial 2's currents, which have nearly settled.
+let trial2_miss_db = abs(10*log10(trial_pin/ptarget))
+if trial2_miss_db > 0.1
+  let ratio = sqrt(ptarget/trial_pin)
+  let next = trial2_amp_v*ratio
+  let vrecfinal = 15e3*(trial_iload + trial_istore)*ratio
+  if vrecfinal > 1.75
+    let vrecfinal = 1.75
+  end
+  let vmidstart = trial_vmid*vrecfinal/trial_vrec
+  set amplitude = $&next
+  set vrecnext = $&vrecfinal
+  set vmidnext = $&vmidstart
+  alterparam amp = $amplitude
+  alterparam vrec0 = $vrecnext
+  alterparam vmid0 = $vmidnext
+  reset
+  tran 30p 382.514n 0 30p
+  let tend = 350*period
+  let tstart = tend - 20*period
+  let pinst = v(rfp)*i(vip) + v(rfn)*i(vin)
+  meas tran trial_pin avg pinst from=$&tstart to=$&tend
+  meas tran trial_iload avg i(vload) from=$&tstart to=$&tend
+  meas tran trial_istore avg i(vstore) from=$&tstart to=$&tend
+  let trial3_amp_v = v(amplitude)[0]
+  let trial3_pin_w = trial_pin
+  let trial3_settle_pct = 100*trial_istore/trial_iload
+  print trial3_amp_v trial3_pin_w trial3_settle_pct
+end
+wrdata pce.dat v(rfp) v(rfn) i(vip) i(vin) v(vrec) i(vload) i(vstore) v(target)
 .endc
 .end

@@ -11,7 +11,6 @@ import numpy as np
 RF_HZ = 915e6
 AVERAGE_CYCLES = 20
 SETTLED_RATIO = 0.01
-PCE_PIN_DBM = -6.0
 PIN_TOLERANCE_DB = 0.1
 PGOOD_HIGH = 0.7
 PGOOD_LOW = 0.3
@@ -21,7 +20,7 @@ CLAMP_SETTLE_SPAN = 0.5e-6
 CLAMP_SETTLED_SLOPE = 1e3
 
 COLUMNS = {
-    "pce": ["time", "v(rfp)", "v(rfn)", "i(vip)", "i(vin)", "v(vrec)", "i(vload)", "i(vstore)"],
+    "pce": ["time", "v(rfp)", "v(rfn)", "i(vip)", "i(vin)", "v(vrec)", "i(vload)", "i(vstore)", "v(target)"],
     "clamp": ["time", "v(rfp)", "v(rfn)", "i(vip)", "i(vin)", "v(vrec)"],
     "threshold": ["time", "v(vrec)", "v(pgood)"],
     "startup": ["time", "v(source)", "v(vrec)", "v(vref)", "v(refok)"],
@@ -114,16 +113,37 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
-def pce(wave, target_dbm=PCE_PIN_DBM, frequency=RF_HZ, cycles=AVERAGE_CYCLES):
+def target_dbm(wave):
+    """The delivered power in dBm that the deck aimed at, from its constant target column."""
+    target = wave["v(target)"]
+    if np.ptp(target) > 1e-6:
+        raise MeasureError(f"the target column runs from {target.min():.4g} to {target.max():.4g} dBm, not one value")
+    return float(target[0])
+
+
+def check_target(wave, requested):
+    """Refuse a waveform whose target is not the power that signoff asked for, when it asked for one."""
+    if requested is None:
+        return
+    try:
+        value = float(requested)
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_PDBM is '{requested}', not a number") from error
+    if abs(target_dbm(wave) - value) > 1e-6:
+        raise MeasureError(f"the deck aimed at {target_dbm(wave):g} dBm, but {value:g} dBm was asked for")
+
+
+def pce(wave, frequency=RF_HZ, cycles=AVERAGE_CYCLES):
     """Efficiency from the pin powers over whole cycles, once the storage capacitor has settled."""
     time = wave["time"]
+    target = target_dbm(wave)
     start, stop = last_cycles(time, frequency, cycles)
     power_in = delivered_power(wave, start, stop)
 
     # refuse a trial that missed its delivered power
-    if abs(dbm(power_in) - target_dbm) > PIN_TOLERANCE_DB:
+    if abs(dbm(power_in) - target) > PIN_TOLERANCE_DB:
         raise MeasureError(f"{dbm(power_in):.2f} dBm was delivered, more than {PIN_TOLERANCE_DB} dB "
-                           f"off the {target_dbm:g} dBm the figure is defined at")
+                           f"off the {target:g} dBm the figure is defined at")
     power_out = window_mean(time, wave["v(vrec)"] * wave["i(vload)"], start, stop)
     load_current = window_mean(time, wave["i(vload)"], start, stop)
     store_current = window_mean(time, wave["i(vstore)"], start, stop)
@@ -369,6 +389,7 @@ def weakfeed(wave, stop):
 def measure(kind, path, onset=0.0, stop=0.0, start=0.0, ramp=None):
     wave = read_waveform(path, COLUMNS[kind])
     if kind == "pce":
+        check_target(wave, os.environ.get("SIGNOFF_PDBM"))
         return pce(wave)
     if kind == "clamp":
         return clamp(wave)

@@ -22,7 +22,8 @@ def write_wave(path, columns, data):
 MINUS_6_DBM_V = math.sqrt(10**(-6 / 10) * 1e-3 * 1000.0)
 
 
-def rf_wave(tmp_path, amplitude=MINUS_6_DBM_V, resistance=1000.0, vrec=1.2, rload=15e3, store=0.0, cycles=40, sign=1.0):
+def rf_wave(tmp_path, amplitude=MINUS_6_DBM_V, resistance=1000.0, vrec=1.2, rload=15e3, store=0.0, cycles=40, sign=1.0,
+            target=-6.0):
     """A differential sine into a resistive input, so each pin takes amplitude**2 / (2 R) on average."""
     time = np.linspace(0, cycles * PERIOD, cycles * 200 + 1)
     vp = amplitude * np.sin(2 * math.pi * FREQUENCY * time)
@@ -30,7 +31,7 @@ def rf_wave(tmp_path, amplitude=MINUS_6_DBM_V, resistance=1000.0, vrec=1.2, rloa
     ip = sign * vp / resistance
     iload = np.full_like(time, vrec / rload)
     columns = measure.COLUMNS["pce"]
-    data = [time, vp, vn, ip, -ip, np.full_like(time, vrec), iload, np.full_like(time, store)]
+    data = [time, vp, vn, ip, -ip, np.full_like(time, vrec), iload, np.full_like(time, store), np.full_like(time, target)]
     return write_wave(tmp_path / "pce.dat", columns, data)
 
 
@@ -51,9 +52,57 @@ def test_pce_of_known_sine(tmp_path):
 
 def test_pce_catches_factor_of_two(tmp_path):
     base = measure.pce(read(rf_wave(tmp_path), "pce"))["pce_pct"]
-    double = measure.pce(read(rf_wave(tmp_path, amplitude=MINUS_6_DBM_V * math.sqrt(2)), "pce"),
-                         target_dbm=-6 + 10 * math.log10(2))["pce_pct"]
+    double = measure.pce(read(rf_wave(tmp_path, amplitude=MINUS_6_DBM_V * math.sqrt(2),
+                                      target=-6 + 10 * math.log10(2)), "pce"))["pce_pct"]
     assert double == pytest.approx(base / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("target, delivered", [(-15.0, -6.0), (-6.0, -15.0)])
+def test_pce_judges_against_the_deck_target(tmp_path, target, delivered):
+    print(f"pce: {delivered:g} dBm delivered against a {target:g} dBm target must be refused")
+    amplitude = MINUS_6_DBM_V * 10**((delivered + 6) / 20)
+    with pytest.raises(measure.MeasureError, match=f"off the {target:g} dBm"):
+        measure.pce(read(rf_wave(tmp_path, amplitude=amplitude, target=target), "pce"))
+
+
+def test_pce_at_minus_15_dbm(tmp_path):
+    amplitude = MINUS_6_DBM_V * 10**(-9 / 20)
+    figures = measure.pce(read(rf_wave(tmp_path, amplitude=amplitude, vrec=0.4, target=-15.0), "pce"))
+    power_in = 2 * amplitude**2 / (2 * 1000.0)
+    assert figures["pin_dbm"] == pytest.approx(-15.0, abs=0.01)
+    assert figures["pce_pct"] == pytest.approx(100 * 0.4**2 / 15e3 / power_in, rel=1e-3)
+
+
+def test_pce_refuses_a_moving_target(tmp_path):
+    path = rf_wave(tmp_path)
+    lines = path.read_text().splitlines()
+    fields = lines[-1].split()
+    fields[-1] = "-1.500000000e+01"
+    lines[-1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="not one value"):
+        measure.pce(read(path, "pce"))
+
+
+def test_pce_needs_its_target_column(tmp_path):
+    path = rf_wave(tmp_path)
+    lines = [" ".join(line.split()[:-1]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="expected"):
+        read(path, "pce")
+
+
+@pytest.mark.parametrize("requested, target", [("-15", -6.0), ("-6", -15.0)])
+def test_command_refuses_a_target_signoff_did_not_ask_for(tmp_path, monkeypatch, requested, target):
+    amplitude = MINUS_6_DBM_V * 10**((target + 6) / 20)
+    rf_wave(tmp_path, amplitude=amplitude, target=target)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_PDBM", requested)
+    assert measure.main(["pce", "pce.dat"]) == 1
+    monkeypatch.setenv("SIGNOFF_PDBM", "minus six")
+    assert measure.main(["pce", "pce.dat"]) == 1
+    monkeypatch.setenv("SIGNOFF_PDBM", f"{target:g}")
+    assert measure.main(["pce", "pce.dat"]) == 0
 
 
 @pytest.mark.parametrize("offset_db", [-0.15, 0.15])

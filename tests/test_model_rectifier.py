@@ -228,10 +228,20 @@ def test_pce_deck_takes_the_bench_deck(tmp_path):
     tran = pce.deck(corner)
     assert f".include {tmp_path / 'header.spice'}" in tran
     assert "xdut rfp rfn vrec vout pgood pd 0 ilmrect\n" in tran
-    assert "let ptarget = 10^(-6/10)*1e-3" in tran
+    assert "\n.param pdbm=-6\n" in tran
     curve = pce.deck(corner, dbm=-12)
-    assert "let ptarget = 10^(-12/10)*1e-3" in curve
-    assert ".param amp=0.3809" in curve
+    assert "\n.param pdbm=-12\n" in curve and "\n.param pdbm=-6\n" not in curve
+    # the deck scales its own first trial from the target
+    assert ".param amp={0.76*pow(10, (pdbm + 6)/20)}" in curve
+
+
+def test_pce_deck_from_a_given_start(tmp_path):
+    corner = Corner("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", ROOT)
+    again = pce.deck(corner, dbm=0, start=(1.2526, 1.9))
+    assert "\n.param amp=1.2526\n" in again and "\n.param pdbm=0\n" in again
+    # a start above the limiter is held at the deck's ceiling
+    assert "\n.param vrec0=1.750\n" in again
+    assert "\n.param vrec0=0.339\n" in pce.deck(corner, dbm=-15, start=(0.2148, 0.339))
 
 
 def test_pce_deck_on_the_model(tmp_path):
@@ -241,15 +251,30 @@ def test_pce_deck_on_the_model(tmp_path):
     assert "xdut rfp rfn vrec vout pgood pd 0 ilmrect_model\n" in model
     assert f"pre_osdi {ROOT / 'build' / 'model' / 'rectifier.osdi'}" in model
     assert "xrectifier.mid" not in model and ".ic v(vrec)={vrec0} v(spare)={vmid0}" in model
-    # the second trial starts under the limiter at 0 dBm
-    assert "if vrecfinal > 1.75" in model
-    assert "if vrecfinal" not in pce.deck(corner, cards=cards)
+    # both secant steps keep the next start under the limiter
+    assert model.count("if vrecfinal > 1.75") == 2
+
+
+def test_last_trial_amplitude(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("trial1_amp_v = 7.6000000e-01\ntrial2_amp_v = 2.1699300e-01\ntrial2_pin_w = 3.2e-05\n")
+    assert pce.last_amplitude(log) == pytest.approx(0.216993)
+    log.write_text("trial3_amp_v = 2.1430900e-01\ntrial2_amp_v = 2.1699300e-01\n")
+    assert pce.last_amplitude(log) == pytest.approx(0.214309)
+    log.write_text("trial1_amp_v = 7.6000000e-01\n")
+    with pytest.raises(SimulationError, match="no second-trial"):
+        pce.last_amplitude(log)
+
+
+def test_curve_figure_names():
+    assert [pce.figure_name(dbm) for dbm in (-15, 0)] == ["pce_m15_pct", "pce_0_pct"]
+    assert [pce.vrec_name(dbm) for dbm in (-15, 0)] == ["vrec_m15_v", "vrec_0_v"]
 
 
 def test_pce_deck_refuses_a_changed_bench(tmp_path):
     root = tmp_path / "root"
     (root / "bench").mkdir(parents=True)
-    (root / "bench" / "pce.spice").write_text((ROOT / "bench" / "pce.spice").read_text().replace("ptarget", "target"))
+    (root / "bench" / "pce.spice").write_text((ROOT / "bench" / "pce.spice").read_text().replace(".param pdbm=", ".param dbm="))
     corner = Corner("tt", tmp_path, tmp_path / "h", tmp_path / "n", root)
     with pytest.raises(SimulationError, match="has changed"):
         pce.deck(corner, dbm=-12)

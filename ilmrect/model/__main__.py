@@ -19,14 +19,15 @@ def print_parameters(parameters):
 
 
 def comparison(corner, card_path):
-    """Transistor and model PCE at -6 dBm delivered, and the model's curve."""
+    """Transistor and model PCE at -6 dBm delivered, and the model's curve with its loaded VREC."""
     tran = pce.run(corner, "pce_tran")
     figures = {"pce_tran_pct": tran["pce_pct"], "pce_tran_vrec_v": tran["vrec_v"]}
     for dbm in pce.CURVE_DBM:
-        # The comparison point keeps the bench's own two trials.
+        # The comparison point keeps the bench's own trials.
         result = pce.run(corner, f"pce_model_{pce.figure_name(dbm)[:-4]}", dbm=dbm, cards=card_path,
                          retry=dbm != pce.COMPARISON_DBM)
         figures[pce.figure_name(dbm)] = result["pce_pct"]
+        figures[pce.vrec_name(dbm)] = result["vrec_v"]
         if dbm == pce.COMPARISON_DBM:
             figures["pce_model_pct"] = result["pce_pct"]
             figures["pce_model_vrec_v"] = result["vrec_v"]

@@ -1,7 +1,5 @@
 """PCE runs of the pce bench's own deck"""
 
-import math
-
 from ilmrect import measure
 from ilmrect.model.sim import SimulationError
 
@@ -9,17 +7,21 @@ LOAD_OHMS = 15e3
 COMPARISON_DBM = -6.0
 CURVE_DBM = (-15, -12, -9, -6, -3, 0)
 
-# The pce bench's first trial drives 0.76 V open-circuit for -6 dBm and starts
-# VREC at 1.70 V. Other powers scale the amplitude with the square root of
-# power and start VREC on the load at a typical efficiency, under the limiter.
-BENCH_AMPLITUDE = 0.76
-EFFICIENCY_GUESS = 0.7
+# the deck's own ceiling on a trial's VREC start, under the limiter
 VREC_CEILING = 1.75
 RETRIES = 3
 
 
+def power_label(dbm):
+    return "0" if dbm == 0 else f"m{abs(dbm):g}"
+
+
 def figure_name(dbm):
-    return "pce_0_pct" if dbm == 0 else f"pce_m{abs(dbm):g}_pct"
+    return f"pce_{power_label(dbm)}_pct"
+
+
+def vrec_name(dbm):
+    return f"vrec_{power_label(dbm)}_v"
 
 
 def replace_once(text, old, new, deck):
@@ -29,14 +31,22 @@ def replace_once(text, old, new, deck):
     return text.replace(old, new)
 
 
-def starting_point(dbm):
-    amplitude = BENCH_AMPLITUDE * 10 ** ((dbm - COMPARISON_DBM) / 20)
-    vrec = min(math.sqrt(EFFICIENCY_GUESS * 1e-3 * 10 ** (dbm / 10) * LOAD_OHMS), VREC_CEILING)
-    return amplitude, vrec
+def replace_line(text, start, new, deck):
+    """Replace the one line that begins with start."""
+    lines = text.split("\n")
+    found = [index for index, line in enumerate(lines) if line.startswith(start)]
+    if len(found) != 1:
+        raise SimulationError(f"{deck}: expected one line starting '{start}', found {len(found)}; "
+                              f"the bench deck has changed")
+    lines[found[0]] = new
+    return "\n".join(lines)
 
 
 def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", start=None):
-    """The pce bench's deck at a delivered power, on the transistors or, with cards, on the model."""
+    """The pce bench's deck at a delivered power, on the transistors or, with cards, on the model.
+
+    start, an amplitude and a VREC, replaces the deck's own first-trial estimate.
+    """
     name = "pce.spice"
     text = (corner.root / "bench" / name).read_text()
 
@@ -50,23 +60,17 @@ def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", start=None)
         text = replace_once(text, "xdut rfp rfn vrec vout pgood pd 0 ilmrect\n",
                             "xdut rfp rfn vrec vout pgood pd 0 ilmrect_model\n", name)
         # The model has no stage node. A spare node carries the bench's start
-        # value of MID through both trials and loads nothing.
+        # value of MID through every trial and loads nothing.
         text = text.replace("xdut.xrectifier.mid", "spare")
         text = replace_once(text, ".save ", "rspare spare 0 1meg\n.save ", name)
         text = replace_once(text, ".control\n", ".control\n" + corner.osdi_lines() + "\n", name)
 
-    # delivered power and the first trial
-    if dbm != COMPARISON_DBM or start:
-        amplitude, vrec = start or starting_point(dbm)
-        if dbm != COMPARISON_DBM:
-            text = replace_once(text, "let ptarget = 10^(-6/10)*1e-3", f"let ptarget = 10^({dbm:g}/10)*1e-3", name)
-        text = replace_once(text, ".param amp=0.76 vrec0=1.70", f".param amp={amplitude:.4f} vrec0={vrec:.3f}", name)
-        text = replace_once(text, "set amplitude = 0.76\n", f"set amplitude = {amplitude:.4f}\n", name)
-        # Keep the second trial's start under the limiter's level, because a
-        # clamped first trial makes the secant's VREC several hundred mV high.
-        text = replace_once(text, "let vrecfinal = 15e3*(trial_iload + trial_istore)*ratio\n",
-                            "let vrecfinal = 15e3*(trial_iload + trial_istore)*ratio\n"
-                            f"if vrecfinal > {VREC_CEILING}\nlet vrecfinal = {VREC_CEILING}\nend\n", name)
+    # delivered power and the first trial's start
+    text = replace_line(text, ".param pdbm=", f".param pdbm={dbm:g}", name)
+    if start:
+        amplitude, vrec = start
+        text = replace_line(text, ".param amp=", f".param amp={amplitude:.4f}", name)
+        text = replace_line(text, ".param vrec0=", f".param vrec0={min(vrec, VREC_CEILING):.3f}", name)
     text = replace_once(text, "wrdata pce.dat ", f"wrdata {filename} ", name)
     return text
 
@@ -75,14 +79,14 @@ def run(corner, label, dbm=COMPARISON_DBM, cards=None, retry=False):
     """Run the pce deck and measure it as the pce bench does.
 
     With retry, a run that misses its delivered power or has not settled is
-    run again from its own second trial, with the amplitude scaled by the
+    run again from its own last trial, with the amplitude scaled by the
     square root of the power ratio, up to RETRIES times.
     """
     filename = f"{label}.dat"
     corner.run(label, deck(corner, dbm, cards, filename))
     wave = corner.read(filename, measure.COLUMNS["pce"])
     for _ in range(RETRIES if retry else 0):
-        amplitude = second_amplitude(corner.directory / f"{label}.log")
+        amplitude = last_amplitude(corner.directory / f"{label}.log")
         start, stop = measure.last_cycles(wave["time"], measure.RF_HZ, measure.AVERAGE_CYCLES)
         delivered = measure.dbm(measure.delivered_power(wave, start, stop))
         load = measure.window_mean(wave["time"], wave["i(vload)"], start, stop)
@@ -100,14 +104,19 @@ def run(corner, label, dbm=COMPARISON_DBM, cards=None, retry=False):
         corner.run(label, deck(corner, dbm, cards, filename, start=(amplitude, vrec)))
         wave = corner.read(filename, measure.COLUMNS["pce"])
     try:
-        return measure.pce(wave, target_dbm=dbm)
+        measure.check_target(wave, dbm)
+        return measure.pce(wave)
     except measure.MeasureError as error:
         raise SimulationError(f"{label}: {error}") from error
 
 
-def second_amplitude(log):
-    """The second trial's amplitude, as the deck prints it."""
+def last_amplitude(log):
+    """The amplitude of the deck's last trial, as it prints it."""
+    amplitudes = {}
     for line in log.read_text(errors="replace").splitlines():
-        if line.strip().startswith("trial2_amp_v"):
-            return float(line.split("=")[1])
-    raise SimulationError(f"{log} prints no second-trial amplitude")
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in ("trial2_amp_v", "trial3_amp_v"):
+            amplitudes[words[0]] = float(words[2])
+    if not amplitudes:
+        raise SimulationError(f"{log} prints no second-trial amplitude")
+    return amplitudes[max(amplitudes)]
