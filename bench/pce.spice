@@ -84,6 +84,8 @@ let vmidstart = trial_vmid*vrecfinal/trial_vrec
 set amplitude = $&next
 set vrecnext = $&vrecfinal
 set vmidnext = $&vmidstart
+set amplitude1 = $&trial1_amp_v
+set power1 = $&trial1_pin_w
 
 * trial 2, 350 cycles
 * VREC can rest up to 40 mV below its final value for several hundred cycles
@@ -109,11 +111,28 @@ let trial2_settle_pct = 100*trial_istore/trial_iload
 print trial2_amp_v trial2_pin_w trial2_settle_pct
 
 * trial 3, 350 cycles, only when trial 2 missed the target by over 0.1 dB
-* The secant runs again from trial 2's currents, which have nearly settled.
+* Step the amplitude along the power law through trials 1 and 2. From
+* -6 dBm up the power can grow as amplitude to about 1.3 (ff_high_passives
+* at -6 dBm, tt at -3 and 0 dBm), so a step that assumes amplitude squared
+* falls short. An exponent outside 0.5 to 4 falls back to 2. VREC and MID
+* start from trial 2's currents, which have nearly settled.
 let trial2_miss_db = abs(10*log10(trial_pin/ptarget))
 if trial2_miss_db > 0.1
   let ratio = sqrt(ptarget/trial_pin)
-  let next = trial2_amp_v*ratio
+  let exponent = 2
+  let stride = log10(trial2_amp_v/$amplitude1)
+  if abs(stride) > 1e-3
+    let exponent = log10(trial_pin/$power1)/stride
+  end
+  if exponent < 0.5
+    let exponent = 2
+  end
+  if exponent > 4
+    let exponent = 2
+  end
+  let next = trial2_amp_v*(ptarget/trial_pin)^(1/exponent)
+  let trial3_exponent = exponent
+  print trial3_exponent
   let vrecfinal = 15e3*(trial_iload + trial_istore)*ratio
   if vrecfinal > 1.75
     let vrecfinal = 1.75

@@ -21,7 +21,8 @@ comparator and load switch from their schematics.
      - 1
      - 27 to 35 s, extracted
      - a trial of 100 RF cycles and a trial of 350, from ``.ic`` values,
-       with the step capped at 30 ps
+       with the step capped at 30 ps, and a third trial of 350 cycles
+       when the second lands more than 0.1 dB off
    * - clamp
      - 4
      - 634 s (tt, 10 pF, PD low), extracted, over the budget
@@ -146,10 +147,14 @@ on the safe side of the 8 us row, and is kept.
 
 The whole-macro RF benches (pce, clamp, wakeup) dominate. The wake-up run
 starts with uic from zero, since its figure is the time from onset, and
-the clamp run starts from onset for the same reason. The pce bench needs
-no search beyond its second trial, because the first trial's delivered
-power sets the second trial's amplitude by a secant on amplitude squared.
-At two of the crossings that is not enough, as the crossings page records.
+the clamp run starts from onset for the same reason. The pce bench's first
+trial's delivered power sets the second trial's amplitude by a secant on
+amplitude squared. When the second trial still lands more than 0.1 dB off
+the target, the same secant runs a third trial from the second trial's
+currents. At tt, ss_cold and ff_hot the third trial does not run, and a
+``signoff sim`` run takes 50 s of CPU with the kit's parsing and the post
+script. At the ff_high_passives crossing it runs (the second trial ends at
+-6.13 dBm) and the run takes 69 s.
 
 Model bench
 -----------
@@ -242,12 +247,14 @@ low through 10 kohm, so each closes its own switch onto the same load, and
 both are measured by ``ilmrect.measure``'s ``pce``, with its 0.1 dB and
 1 % settling rules. ``pce_err_pp`` is the magnitude of their difference.
 The curve ``pce_m15_pct`` to ``pce_0_pct`` runs the same deck on the model
-at -15 to 0 dBm delivered. The first trial's amplitude is scaled from
-0.76 V by the square root of the power, and the second trial starts VREC at
-most at 1.75 V, so that a first trial held by the limiter does not start
-the second one above the limiter's level. A curve point that misses its
-delivered power or has not settled is run again from its own second trial,
-up to three times. The comparison point is never run again.
+at -15 to 0 dBm delivered, through the deck's ``pdbm`` parameter, and
+``vrec_m15_v`` to ``vrec_0_v`` give the loaded VREC of each point. The
+deck scales its first trial's amplitude from 0.76 V by the square root of
+the power, and starts every trial with VREC at most at 1.75 V, so that a
+first trial held by the limiter does not start the next one above the
+limiter's level. A curve point that misses its delivered power or has not
+settled is run again from its own last trial, up to three times. The
+comparison point is never run again.
 
 The table gives the figures of the model bench of the present design, from
 ``signoff sim signoff/ilmrect.toml model --corner C --out
