@@ -150,11 +150,40 @@ starts with uic from zero, since its figure is the time from onset, and
 the clamp run starts from onset for the same reason. The pce bench's first
 trial's delivered power sets the second trial's amplitude by a secant on
 amplitude squared. When the second trial still lands more than 0.1 dB off
-the target, the same secant runs a third trial from the second trial's
-currents. At tt, ss_cold and ff_hot the third trial does not run, and a
-``signoff sim`` run takes 50 s of CPU with the kit's parsing and the post
-script. At the ff_high_passives crossing it runs (the second trial ends at
--6.13 dBm) and the run takes 69 s.
+the target, a third trial starts from the second trial's currents, with
+the amplitude stepped along the power law through the first two trials.
+At tt, ss_cold and ff_hot the third trial does not run at -6 dBm, and a
+``signoff sim`` run takes about 50 s of CPU (``/usr/bin/time`` around it,
+with the extraction, the kit's parsing and the post script). At the
+ff_high_passives crossing it runs, because the second trial ends at
+-6.13 dBm, and the run takes 67 s.
+
+PCE curve
+---------
+
+``make curve`` runs the pce bench at tt at -15, -10, -6, -3 and 0 dBm
+delivered (``signoff sim signoff/ilmrect.toml pce --corner tt --at
+pdbm=P``), up to ``CURVE_CORES`` at once (all cores by default), into
+``build/curve/``. It writes ``doc/curve.csv``, whose first line names the
+commit and the date of the run, with the columns below. A point that gives
+no figure is written with its reason and makes the target fail after every
+point is written. CI does not run it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Column
+     - Content
+   * - ``dbm``
+     - delivered power in dBm over the last 20 RF cycles, or the target for
+       a point without a figure
+   * - ``pce_pct``
+     - PCE into 15 kohm parallel 10 pF, in %
+   * - ``vrec_v``
+     - loaded VREC in V
+   * - ``note``
+     - the reason a point gave no figure, otherwise empty
 
 Model bench
 -----------
@@ -341,6 +370,43 @@ The rectifier's part stays within its 150 s, and the whole command within
 its 5 minutes. The fit's Python time is set by the closed-loop step, which
 solves the source at every point for every trial of the search and starts
 from three values of the knee.
+
+The model figures above predate the pce deck's ``pdbm`` parameter and
+third trial. With them, ``signoff sim signoff/ilmrect.toml model --corner tt --out
+build/runs/model_tt2`` gave the same ``pce_tran_pct``, ``pce_model_pct`` and
+``pce_err_pp`` (0.20), and the curve below, in which every point met its
+power within the deck's three trials and none was run again. Against the
+earlier tt run, the points moved by 0.07 to 0.49 point. The largest move, at
+-3 dBm, follows the delivered power inside the 0.1 dB tolerance (-3.00
+against -3.05 dBm) on the limiter's steep slope. The ss_cold and ff_hot
+runs were not repeated. The tt command took 161 s of user CPU in all
+(``/usr/bin/time`` around ``signoff sim``), 110 s of it in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Model at tt
+     - -15 dBm
+     - -12 dBm
+     - -9 dBm
+     - -6 dBm
+     - -3 dBm
+     - 0 dBm
+   * - ``pce_*_pct``
+     - 22.80
+     - 38.74
+     - 58.66
+     - 75.68
+     - 43.35
+     - 22.88
+   * - ``vrec_*_v``
+     - 0.328
+     - 0.605
+     - 1.052
+     - 1.692
+     - 1.806
+     - 1.853
 
 Model command, block runs and wake-ups
 --------------------------------------

@@ -1476,3 +1476,22 @@ its 30 us hold, with VREC still moving by 1.36 mV (tt) and 2.37 mV
 (ss_cold) between its last two 5 us windows against the 1 mV test. That
 level now holds for 60 us. The same run then gave every model row at the
 three corners, and the settling test is unchanged.
+
+PCE bench off its delivered power above -6 dBm
+----------------------------------------------
+
+The two-trial pce bench landed at -6.13 dBm at the ff_high_passives crossing
+(``signoff sim signoff/crossings/crossings.toml pce --corner
+ff_high_passives``), which the measurement refuses. A third trial was added
+that runs when the second is more than 0.1 dB off, with the same step on
+amplitude squared from the second trial. It gave 73.36 % at -6.04 dBm there,
+but at tt the curve points at -3 and 0 dBm still ended at -3.13 and
+-0.29 dBm (the first ``make curve`` run). From -6 dBm up the delivered power
+grows as the amplitude to about 1.3, not 2, so the rectifier takes a
+smaller share of the available power as the drive rises, and a step that
+assumes amplitude squared falls short every time. Which part of the input
+impedance moves was not traced. The third
+trial now steps along the power law through the first two trials (exponents
+1.32 at ff_high_passives and 1.25 to 1.27 at -3 and 0 dBm), which gave
+-6.00 dBm and 73.25 % at ff_high_passives, and -2.99 and 0.01 dBm at tt
+(``make curve`` on commit 4ad25a6).
