@@ -153,8 +153,9 @@ amplitude squared. When the second trial still lands more than 0.1 dB off
 the target, a third trial starts from the second trial's currents, with
 the amplitude stepped along the power law through the first two trials.
 At tt, ss_cold and ff_hot the third trial does not run at -6 dBm, and a
-``signoff sim`` run takes about 50 s of CPU (``/usr/bin/time`` around it,
-with the extraction, the kit's parsing and the post script). At the
+``signoff sim`` run takes 50 s of CPU at ss_cold and ff_hot and 40 s at tt
+(the whole ``signoff sim`` process, with the extraction, the kit's parsing
+and the post script). At the
 ff_high_passives crossing it runs, because the second trial ends at
 -6.13 dBm, and the run takes 67 s.
 

@@ -1490,8 +1490,8 @@ but at tt the curve points at -3 and 0 dBm still ended at -3.13 and
 grows as the amplitude to about 1.3, not 2, so the rectifier takes a
 smaller share of the available power as the drive rises, and a step that
 assumes amplitude squared falls short every time. Which part of the input
-impedance moves was not traced. The third
-trial now steps along the power law through the first two trials (exponents
-1.32 at ff_high_passives and 1.25 to 1.27 at -3 and 0 dBm), which gave
+impedance moves was not traced. The third trial now steps along the power
+law through the first two trials (exponents 1.32 at ff_high_passives and
+1.25 to 1.27 at -3 and 0 dBm), which gave
 -6.00 dBm and 73.25 % at ff_high_passives, and -2.99 and 0.01 dBm at tt
 (``make curve`` on commit 4ad25a6).
