@@ -171,6 +171,12 @@ let voltage_ratio = {$voltage_plot}.voltage_ratio
 let loopgain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
+
+* write the loop gain for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat gain_db phase_deg
+
 if vecmax(gain_db) < 0
   echo "loop: the loop gain stays below 0 dB, no crossover"
   set good = 0

@@ -18,7 +18,7 @@ csensor vout 0 1p
 vpd pdrive 0 0
 rpd pdrive pd 10k
 
-.save v(vrec) v(vout) v(pgood)
+.save v(vrec) v(vout) v(pgood) v(xmacro.vref) v(xmacro.refok)
 
 .control
 set num_threads=1
@@ -39,5 +39,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wakeup.dat v(vrec) v(vout) v(pgood)
+
+* write the reference signals for the datasheet plot
+wrdata wakeup_reference.dat v(xmacro.vref) v(xmacro.refok)
 .endc
 .end

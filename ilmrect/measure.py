@@ -357,13 +357,19 @@ def weakfeed(wave, stop):
     band_low = float(np.interp(rises[0], time, level))
     band_high = float(np.interp(bursts[-1], time, level)) if bursts else band_low
     vout = [float(np.interp(moment, time, wave["v(vout)"])) for moment in falls]
-    return {
+    figures = {
         "pgood_rises": len(rises),
         "vout_at_fall_min_v": min(vout),
         "band_low_v": band_low,
         "band_high_v": band_high,
         "band_mv": 1e3 * (band_high - band_low),
     }
+
+    # shortest PGOOD high time inside the band, the least a sensor can count on
+    lengths = [fall - max(rise for rise in rises if rise < fall) for fall in bursts if rises[0] < fall]
+    if lengths:
+        figures["burst_us"] = 1e6 * min(lengths)
+    return figures
 
 
 def measure(kind, path, onset=0.0, stop=0.0, start=0.0, ramp=None):

@@ -402,6 +402,16 @@ def test_weakfeed_without_bursts_has_no_band(tmp_path):
     figures = measure.weakfeed(read(path, "weakfeed"), stop=30e-6)
     assert figures["pgood_rises"] == 1
     assert figures["band_mv"] == 0
+    assert "burst_us" not in figures
+
+
+@pytest.mark.parametrize("bursts", [
+    [(5e-6, 8e-6), (12e-6, 14e-6), (20e-6, 36e-6)],
+    [(5e-6, 7e-6), (12e-6, 15e-6), (20e-6, 36e-6)],
+])
+def test_weakfeed_takes_shortest_burst_in_either_order(tmp_path, bursts):
+    figures = measure.weakfeed(read(burst_wave(tmp_path, bursts), "weakfeed"), stop=30e-6)
+    assert figures["burst_us"] == pytest.approx(2.0, abs=0.01)
 
 
 @pytest.mark.parametrize("late", [False, True])
