@@ -14,8 +14,9 @@ CROSSING_BENCHES := pce loop startup threshold brownout
 CROSSING_CORES ?= $(shell nproc)
 MODULES := rectifier limiter reference pgood loadswitch
 OSDI := $(MODULES:%=build/model/%.osdi)
+CURVE ?= doc/curve.csv
 
-.PHONY: all netlists layout model pictures symbols signoff crossings test clean
+.PHONY: all netlists layout model pictures plots symbols signoff crossings test clean
 
 all: netlists layout model
 
@@ -49,6 +50,12 @@ pictures: $(GDS)
 	  cell=$$(basename $$gds .gds); \
 	  $(PYTHON_EXE) layout/png.py $$gds doc/$${cell}_layout.png || exit 1; \
 	done
+
+# draw the datasheet plots and characteristics table from one sign-off run
+plots:
+	@test -n "$(RUN)" || { echo "make plots needs RUN=<run folder>" >&2; exit 1; }
+	@test -n "$(RUN_NAME)" || { echo "make plots needs RUN_NAME=\"<words naming the run>\"" >&2; exit 1; }
+	$(PYTHON) -m ilmrect.plots --run "$(RUN)" --name "$(RUN_NAME)" --curve "$(CURVE)"
 
 # regenerate the leaf symbols from their port lists
 symbols:

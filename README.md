@@ -116,6 +116,9 @@ outside CI, as `doc/crossings.rst` describes. Each configuration also
 applies its planted faults in `tests/faults/` to a copy of the project and
 checks that the row or LVS that guards each one fails.
 `.ci/run` does all of the above from a clean clone.
+`make plots RUN=<run folder> RUN_NAME="<words naming the run>"` draws the
+datasheet's curves and writes its characteristics table from one sign-off
+run, and needs matplotlib and NumPy.
 
 ## Pins
 
