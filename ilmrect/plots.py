@@ -42,19 +42,18 @@ class Context:
             raise RunError(f"{folder} is missing")
         return folder
 
-    def source(self, bench, figure=""):
-        """Words for the netlist behind a bench's waveforms."""
-        netlist = results.bench_netlist(self.run, bench, figure, self.cells)
-        if netlist != "extracted":
-            return netlist
-        drawn = [characteristics.CELL_WORDS.get(cell, cell) for cell in characteristics.CELL_WORDS
-                 if self.cells.get(cell) is True]
-        others = [characteristics.CELL_WORDS.get(cell, cell) for cell in characteristics.CELL_WORDS
-                  if self.cells.get(cell) is False]
-        text = f"transistors, {characteristics.join_words(drawn)} from their extracted layouts"
+    def source(self, bench):
+        """Words for the netlists behind a deck bench's waveforms."""
+        used = results.bench_cells(self.run, bench, self.cells)
+        order = [cell for cell in results.CELL_ORDER if cell in used]
+        drawn = [characteristics.CELL_WORDS[cell] for cell in order if self.cells[cell]]
+        others = [characteristics.CELL_WORDS[cell] for cell in order if not self.cells[cell]]
+        parts = []
+        if drawn:
+            parts.append(f"extracted {results.join_words(drawn)}")
         if others:
-            text += f", {characteristics.join_words(others)} from their schematics"
-        return text
+            parts.append(f"schematic {results.join_words(others)}")
+        return "transistors: " + ", ".join(parts)
 
 
 def read_wave(path, columns):
@@ -109,7 +108,7 @@ def draw_pce_curve(context, path):
             if point["note"]:
                 pce_axes.annotate(point["note"], (point["dbm"], point["pce_pct"]), fontsize=6,
                                   xytext=(4, -10), textcoords="offset points")
-        notes.append(f"Transistor points at tt from make curve, {curve_run}.")
+        notes.append(f"Squares: transistors at tt from make curve ({curve_run}).")
     else:
         notes.append("No transistor curve was given, so no transistor points are drawn.")
 
@@ -121,7 +120,7 @@ def draw_pce_curve(context, path):
         axes.grid(True, alpha=0.3)
         if axes.get_legend_handles_labels()[0]:
             axes.legend(fontsize=7)
-    caption = (f"Model curves: the Verilog-A model fitted at each corner in the {context.name} "
+    caption = (f"Run: {context.name}. Lines: the Verilog-A model, fitted at each corner in that run "
                f"(model bench). " + " ".join(notes))
     finish(figure, caption, path)
 
@@ -159,7 +158,7 @@ def draw_wakeup(context, path):
                         textcoords="offset points", fontsize=7)
     rail_axes.set_title(f"Wake-up from a -6 dBm onset, 100 pF storage, {where}")
     logic_axes.set_xlabel("Time (us)")
-    caption = (f"From the {context.name}, wakeup bench at {where}, the corner with the latest PGOOD; "
+    caption = (f"Run: {context.name}. Wakeup bench at {where}, the corner with the latest PGOOD; "
                f"{context.source('wakeup')}.{note}")
     finish(figure, caption, path)
 
@@ -194,7 +193,7 @@ def draw_pgood_transfer(context, path):
     axes.set_title(f"Power-good transfer at tt, hysteresis {1e3 * (rise - fall):.0f} mV")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    caption = f"From the {context.name}, threshold bench at tt; {context.source('threshold')}."
+    caption = f"Run: {context.name}. Threshold bench at tt; {context.source('threshold')}."
     finish(figure, caption, path)
 
 
@@ -225,10 +224,10 @@ def draw_loop_gain(context, path):
     gain_axes.set_ylabel("Loop gain (dB)")
     phase_axes.set_ylabel("Phase (deg)")
     phase_axes.set_xlabel("Frequency (Hz)")
-    gain_axes.set_title(f"Limiter loop gain at its least phase margin, {where}")
+    gain_axes.set_title(f"Limiter loop gain at its least phase margin\n{where}", fontsize=11)
     for axes in (gain_axes, phase_axes):
         axes.grid(True, which="both", alpha=0.3)
-    caption = (f"From the {context.name}, loop bench at {where}, the case with the least phase margin over "
+    caption = (f"Run: {context.name}. Loop bench at {where}, the case with the least phase margin over "
                f"the rows {' and '.join(LOOP_ROWS)}; {context.source('loop')}.")
     finish(figure, caption, path)
 
@@ -261,7 +260,7 @@ def draw_weakfeed(context, path):
         axes.set_ylabel("V")
     rail_axes.set_title(f"Weak field at tt, shortest PGOOD burst {band['burst_us']:.2f} us")
     logic_axes.set_xlabel("Time (us)")
-    caption = (f"From the {context.name}, weakfeed bench at tt, a Norton feed whose open-circuit level is swept "
+    caption = (f"Run: {context.name}. Weakfeed bench at tt, a Norton feed whose open-circuit level is swept "
                f"through the band where PGOOD duty-cycles; {context.source('weakfeed')}.")
     finish(figure, caption, path)
 

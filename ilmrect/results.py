@@ -9,6 +9,7 @@ from pathlib import Path
 from ilmrect import measure
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+CELL_ORDER = ["rectifier", "limiter", "reference", "pgood", "loadswitch"]
 TYPICAL = "tt"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 CURVE_HEADER = ["dbm", "pce_pct", "vrec_v", "note"]
@@ -215,22 +216,39 @@ def instantiated_cells(deck, cells):
     return used
 
 
-def bench_netlist(run, bench, figure, cells):
-    """Model, schematic or extracted, as the bench ran in this run."""
+def bench_cells(run, bench, cells):
+    """Cells that a deck bench places, from the first of its run decks."""
     folder = Path(run) / "spec" / bench
-    if bench == "model":
-        if figure not in MODEL_FIGURES:
-            raise RunError(f"model figure {figure} is not known to be the model's own or a comparison")
-        if not MODEL_FIGURES[figure]:
-            return "model"
-        return "model against " + ("extracted" if any(cells.values()) else "schematic")
     decks = sorted(folder.glob("*/run.sp"))
     if not decks:
         raise RunError(f"{folder} holds no run.sp")
     used = instantiated_cells(decks[0], cells)
     if not used:
         raise RunError(f"{decks[0]} places none of the cells {', '.join(sorted(cells))}")
-    return "extracted" if any(cells[cell] for cell in used) else "schematic"
+    return used
+
+
+def bench_netlist(run, bench, figure, cells):
+    """Model, model against extracted, extracted CELLS or schematic, as the bench ran in this run."""
+    if bench == "model":
+        if figure not in MODEL_FIGURES:
+            raise RunError(f"model figure {figure} is not known to be the model's own or a comparison")
+        if not MODEL_FIGURES[figure]:
+            return "model"
+        return "model against " + ("extracted" if any(cells.values()) else "schematic")
+    used = bench_cells(run, bench, cells)
+    drawn = [cell for cell in CELL_ORDER if cell in used and cells[cell]]
+    drawn += sorted(cell for cell in used if cells[cell] and cell not in CELL_ORDER)
+    if not drawn:
+        return "schematic"
+    return "extracted " + join_words(drawn)
+
+
+def join_words(words):
+    words = list(words)
+    if len(words) < 2:
+        return "".join(words)
+    return ", ".join(words[:-1]) + " and " + words[-1]
 
 
 # printed figures

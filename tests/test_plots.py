@@ -101,7 +101,7 @@ def test_rows_of_a_complete_run(tmp_path):
     assert by_name["clamp"]["typical"] == "1.762 to 1.766"
     assert by_name["clamp"]["limit"] == "at most 1.95 (project row)"
     assert by_name["pce"]["limit"] == "at least 30"
-    assert by_name["pce"]["netlist"] == "extracted"
+    assert by_name["pce"]["netlist"] == "extracted rectifier"
     assert by_name["wakeup_model"]["netlist"] == "model"
     assert by_name["wakeup_model"]["status"] == "missed, stretch"
 
