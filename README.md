@@ -116,9 +116,19 @@ outside CI, as `doc/crossings.rst` describes. Each configuration also
 applies its planted faults in `tests/faults/` to a copy of the project and
 checks that the row or LVS that guards each one fails.
 `.ci/run` does all of the above from a clean clone.
-`make plots RUN=<run folder> RUN_NAME="<words naming the run>"` draws the
-datasheet's curves and writes its characteristics table from one sign-off
-run, and needs matplotlib and NumPy.
+
+Three more targets run outside CI and record what they make:
+
+- `make curve` runs the transistor pce bench at tt at -15, -10, -6, -3 and
+  0 dBm delivered and writes `doc/curve.csv`, which names its run.
+- `make plots RUN=<run folder> RUN_NAME="<words naming the run>"` draws the
+  datasheet's curves and writes its characteristics table
+  (`doc/characteristics.rst`) from one whole sign-off run and
+  `doc/curve.csv`. It needs matplotlib and NumPy
+  (`python3 -m pip install matplotlib numpy`).
+- `make model-params RUN=<run folder> RUN_NAME="<words naming the run>"`
+  copies the model's fitted parameters at tt, ss_cold and ff_hot from the
+  same kind of run into `model/params/`.
 
 ## Pins
 
@@ -236,6 +246,12 @@ Norton-fed wake-up. It also prints the model's wake-up from a -6 dBm onset
 and its PCE curve from -15 to 0 dBm. `doc/benches.rst` describes its runs,
 residuals and CPU time.
 
+To simulate the sensor chip with the model, load the five compiled modules,
+include `spice/ilmrect_model.spice` and one of `model/params/tt.spice`,
+`ss_cold.spice` or `ff_hot.spice`, and place `ilmrect_model` with the
+macro's pins. Each parameter file names, in its first line, the run it was
+fitted in.
+
 ## Layout
 
 The rectifier and the limiter are drawn, each by one Magic script in
@@ -271,8 +287,8 @@ fault, its Icarus reset test and its OpenROAD flow do not apply.
 | `spice/` | the hand-written top levels of the transistors and of the model |
 | `layout/` | Magic layout scripts, and the script that draws the layout pictures |
 | `bench/` | ngspice testbenches |
-| `model/` | Verilog-A leaves of the model |
+| `model/` | Verilog-A leaves of the model, and the fitted parameter sets in `model/params/` |
 | `ilmrect/` | Python waveform measurements used by the benches, and the model fit (`ilmrect/model/`) |
 | `tests/` | pytest tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, copies of the locked limits, pending list |
-| `doc/` | design review, design failures, bench CPU times, crossings, layout pictures |
+| `doc/` | datasheet with its generated table and plots, design review, design failures, bench CPU times, crossings, PCE curve, layout pictures |
