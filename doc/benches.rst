@@ -53,8 +53,9 @@ comparator and load switch from their schematics.
      - 1
      - 328 s (ss_cold), over the budget
      - RF from onset at a 1 ns step until 1.5 us after PGOOD rises; PGOOD
-       rises at 4.8 us (tt), 5.7 us (ss_cold) and 6.5 us (ff_hot); the RF
-       is simulated on the extracted rectifier and limiter
+       rises at 5.3 us (tt), 6.3 us (ss_cold) and 6.8 us (ff_hot) with the
+       longer REFOK timer (213, 285 and 283 s of CPU); the RF is simulated
+       on the extracted rectifier and limiter
    * - clampstep
      - 2, or 10 at ff_hot
      - 28 to 38 s, extracted

@@ -216,8 +216,19 @@ configuration. The rest of ``make crossings`` was not rerun.
        REFOK on the 1 us ramp, settling in 4.03 and 4.16 us), but at
        ff_cold REFOK rises with VREF 1.93 % off on the 1 us ramp, and
        ss_cold_high gives 0.96 %
+   * - startup
+     - all six, after MLK and the longer REFOK timer
+     - ff_cold now gives 0.34 % on the 1 us ramp (2.05 % just before the
+       change) and 0.88 % on the 100 us ramp, settling in 3.08 us; the
+       other crossings give 0.02 to 0.27 % (1 us) and 0.18 to 0.89 %
+       (100 us); ss_cold_high now settles in 5.23 us (4.64 us before), read
+       at the limiter's boost kick after REFOK
 
-The ff_cold miss of the reference is new and was not traced.
+The ff_cold miss and its fix are described in Design failures, under
+"REFOK before VREF has settled at ff and 0 C". The last row comes from ``signoff
+sim signoff/crossings/crossings.toml startup --corner CROSSING --samples
+0``, one crossing at a time. The other benches were not rerun after that
+change.
 
 Earlier runs
 ------------

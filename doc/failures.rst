@@ -1476,3 +1476,116 @@ its 30 us hold, with VREC still moving by 1.36 mV (tt) and 2.37 mV
 (ss_cold) between its last two 5 us windows against the 1 mV test. That
 level now holds for 60 us. The same run then gave every model row at the
 three corners, and the settling test is unchanged.
+
+REFOK before VREF has settled at ff and 0 C
+-------------------------------------------
+
+At the ff_cold crossing (``signoff sim signoff/crossings/crossings.toml
+startup --corner ff_cold --samples 0``) REFOK rose with VREF 2.05 % high on
+the 1 us ramp and 0.87 % on the 100 us ramp. A scratch copy of that run
+saved the reference's inner nodes and put 0 V sources in series with the
+VREF pins of the limiter and the power-good comparator.
+
+The kick ended at 0.93 us. VREF peaked 10 % high at 1.3 us, and REFOK rose
+at 2.41 us with VREF still 2 % high, although VN was within 0.7 mV of its
+final value from 2.0 us on. Two things held VREF up:
+
+- The limiter pushed up to 17 nA into VREF between 1.6 and 2.1 us. Its bias
+  IB_LIM is charged by MPL alone (110 nA) into the limiter's bias diode and
+  the gate of its boost limit MRL, and it reached its final 0.585 V only
+  near 2 us. As the tail current came up, the OTA's tail node rose from
+  0.77 to 0.93 V, and the input pair's gate capacitance carried that step
+  into VREF. At 0 C the onset clamp holds VREC at 1.746 V, within 10 mV of
+  the limiter's own level. At ff_hot it holds VREC at 1.64 V, and the tail
+  rose by about 0.05 V.
+- At 0 C the kick leaves the core further above its final current (VN
+  70 mV high at 0.9 us, against 39 mV at ff_hot), so VREF peaks higher and
+  falls back with a time constant near 0.4 us. RT CT is the same as at
+  ff_hot, because the models give res_xhigh_po no temperature coefficient.
+
+With the limiter's VREF pin fed from an ideal copy of VREF (scratch only)
+the error at REFOK was 0.99 %, and with the comparator's pin fed the same
+way as well it was 0.4 %.
+
+Three changes were tried in scratch runs on the 1 us ramp. The figures are
+at ff_cold, with the settling time at ss_cold in parentheses (3.97 us
+before):
+
+1. A follower from SU into IB_LIM, on only while the kick lasts, so the
+   limiter's bias settles during the kick. A regular-Vt device (W 0.42,
+   L 1) gave 1.14 % (4.01 us) and an lvt device 1.08 % (4.19 us). The lvt
+   figure equals that of the same circuit with the limiter's pin on an
+   ideal copy, so the limiter's share was gone. At tt and ff_hot the error
+   fell from 0.82 and 0.81 % to 0.26 and 0.37 %.
+2. With the lvt follower, a kick that ends sooner or pushes less. MD at
+   W 4 and W 8 gave 1.33 and 1.14 % (4.41 and 5.35 us), because the kick
+   ended at the same time while VREF rose steeply. MS at L 3 and L 4 gave
+   0.74 and 0.83 % (4.69 and 5.21 us), and a clamp of an lvt and a
+   regular-Vt diode on SU gave 0.66 % (4.71 us). Each trades the overshoot
+   at ff and 0 C against the start at ss_cold, so none was kept.
+3. The lvt follower with RT at 620, 650, 680 and 700 um (570 um before).
+   The errors were 0.97, 0.58, 0.45 and 0.31 %, with VREF 0.99, 0.81, 0.64
+   and 0.57 % high 50 ns before the REFOK edge, and 4.19 us at ss_cold in
+   every case.
+
+Note that the figure is read at the REFOK edge itself, where VREF moves by
+about 0.5 % within 10 ns (the limiter's onset switch and pull-down let go,
+and VREC steps up by about 15 mV). A run's figure can therefore sit up to
+0.4 % under VREF's error just before the edge, and scratch runs without
+the sign-off start-up file differed from ``signoff sim`` by up to 0.2 %.
+Before the change VREF was 1.13 % (tt) and 0.93 % (ff_hot) high 50 ns
+before the edge, and those rows read 0.82 and 0.64 % only because of the
+edge.
+
+The reference now has the lvt follower MLK and RT at 700 um (5.2 Mohm, RT
+CT about 4.1 us). The new row ``refok_settled_cold`` runs the startup bench
+on the 1 us ramp at 0 C at each corner, which at ff_hot is the ff_cold
+crossing. The figures below are from ``signoff sim signoff/ilmrect.toml
+startup``, from ``--at tramp=1u --at temp=0`` for the cold row, and from
+``signoff sim wakeup``, before and after the change.
+
+.. list-table:: Startup and wake-up with MLK and the longer timer
+   :header-rows: 1
+
+   * - Corner
+     - refok_error_pct, 1 us
+     - refok_error_pct, 100 us
+     - refok_settled_cold
+     - settle_us
+     - t_pgood_us
+   * - tt
+     - 0.039 (0.820)
+     - 0.617 (0.617)
+     - 0.119
+     - 1.97 (3.71)
+     - 5.28 (4.78)
+   * - ss_cold
+     - 0.245 (0.126)
+     - 0.069 (0.056)
+     - 0.245
+     - 4.21 (3.95)
+     - 6.26 (5.67)
+   * - ff_hot
+     - 0.001 (0.640)
+     - 0.873 (0.969)
+     - 0.343 (2.053)
+     - 2.98 (2.66)
+     - 6.78 (6.48)
+
+PGOOD now comes 0.3 to 0.6 us later, with VREC at the PGOOD edge at
+1.486 V (tt), 1.601 V (ss_cold) and 1.490 V (ff_hot). The ss_cold settling
+time rose because the limiter's push no longer lifts VREF into its band
+from below. The dip bench gives VREF within 0.46 % (tt), 0.54 % (ss_cold)
+and 0.11 % (ff_hot) at the new PGOOD edge with one REFOK and one PGOOD edge,
+and the quiescent current at tt is 1.462 uA (``signoff sim idle``). With 30
+mismatch samples (``signoff sim threshold --samples 30``) the 3-sigma
+thresholds are 1.623 V rising and 1.211 V falling at ss_cold (1.631 and
+1.214 V before), and 1.595 and 1.239 V at ff_hot, with a hysteresis of at
+least 110 mV. The falling threshold at ss_cold keeps 11 mV to its 1.2 V
+bound.
+
+At the ss_cold_high crossing the settling time is now 5.23 us against
+5 us (4.64 us before). It is read at a kick of 3.1 % about 1.5 us after
+REFOK, when the limiter's boost ramp comes in, and the later REFOK moves
+that kick along with it. VREF itself was within 0.17 % of its final value
+50 ns before REFOK there.
