@@ -1529,6 +1529,7 @@ law through the first two trials (exponents 1.32 at ff_high_passives and
 1.25 to 1.27 at -3 and 0 dBm), which gave
 -6.00 dBm and 73.25 % at ff_high_passives, and -2.99 and 0.01 dBm at tt
 (``make curve`` on commit 4ad25a6).
+
 REFOK before VREF has settled at ff and 0 C
 -------------------------------------------
 
