@@ -197,7 +197,7 @@ set rowb [expr {$top_a + 32.0}]
 set entries {{nfet_01v8 50 0.35 1 VSS VSS VSS}}
 foreach unit {F F F S F F F F F F S F F F} {
     if {$unit eq "F"} {
-        lappend entries {nfet_01v8 50 0.35 4 VSS FLOOR FLOOR}
+        lappend entries {nfet_01v8 50 0.35 2 VSS FLOOR FLOOR}
     } else {
         lappend entries {nfet_01v8 50 0.35 2 VSS GATE VREC}
     }

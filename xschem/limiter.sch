@@ -166,8 +166,8 @@ C {devices/lab_pin.sym} 440 60 0 0 {name=l32 sig_type=std_logic lab=MIR}
 T {output sink, holds the idle gate on FLOOR} 420 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 60 0 0 {name=MF1
 L=0.35
-W=200
-nf=4
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -182,11 +182,11 @@ C {devices/lab_pin.sym} 680 30 0 1 {name=l33 sig_type=std_logic lab=FLOOR}
 C {devices/lab_pin.sym} 680 90 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 60 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 60 0 0 {name=l36 sig_type=std_logic lab=FLOOR}
-T {twelve times the shunt at its L, for an idle shunt of 1/12 of the tail; at six times the idle shunt leaked 1 uA at ff, 70 C with high passives, and the loop had no crossover at 1 uA} 620 100 0 0 0.2 0.2 {}
+T {six times the shunt at its L: idle shunt 1/6 of the tail} 620 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 60 0 0 {name=MF2
 L=0.35
-W=200
-nf=4
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -203,8 +203,8 @@ C {devices/lab_pin.sym} 840 60 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 60 0 0 {name=l40 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 980 60 0 0 {name=MF3
 L=0.35
-W=200
-nf=4
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -221,8 +221,8 @@ C {devices/lab_pin.sym} 1000 60 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 60 0 0 {name=l44 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 60 0 0 {name=MF4
 L=0.35
-W=200
-nf=4
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -239,8 +239,8 @@ C {devices/lab_pin.sym} 1160 60 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 60 0 0 {name=l48 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 60 0 0 {name=MF5
 L=0.35
-W=200
-nf=4
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -257,8 +257,8 @@ C {devices/lab_pin.sym} 1320 60 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 60 0 0 {name=l52 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 60 0 0 {name=MF6
 L=0.35
-W=200
-nf=4
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -275,8 +275,8 @@ C {devices/lab_pin.sym} 1480 60 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1440 60 0 0 {name=l56 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 60 0 0 {name=MF7
 L=0.35
-W=200
-nf=4
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -293,8 +293,8 @@ C {devices/lab_pin.sym} 1640 60 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1600 60 0 0 {name=l60 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 60 0 0 {name=MF8
 L=0.35
-W=200
-nf=4
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -311,8 +311,8 @@ C {devices/lab_pin.sym} 1800 60 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1760 60 0 0 {name=l64 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 60 0 0 {name=MF9
 L=0.35
-W=200
-nf=4
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -329,8 +329,8 @@ C {devices/lab_pin.sym} 1960 60 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 60 0 0 {name=l68 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 60 0 0 {name=MF10
 L=0.35
-W=200
-nf=4
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -347,8 +347,8 @@ C {devices/lab_pin.sym} 2120 60 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2080 60 0 0 {name=l72 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 60 0 0 {name=MF11
 L=0.35
-W=200
-nf=4
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -365,8 +365,8 @@ C {devices/lab_pin.sym} 2280 60 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2240 60 0 0 {name=l76 sig_type=std_logic lab=FLOOR}
 C {sky130_fd_pr/nfet_01v8.sym} 2420 60 0 0 {name=MF12
 L=0.35
-W=200
-nf=4
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
