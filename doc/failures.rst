@@ -1529,3 +1529,44 @@ law through the first two trials (exponents 1.32 at ff_high_passives and
 1.25 to 1.27 at -3 and 0 dBm), which gave
 -6.00 dBm and 73.25 % at ff_high_passives, and -2.99 and 0.01 dBm at tt
 (``make curve`` on commit 4ad25a6).
+
+Doubled floor lifts the clamp step at ff_hot
+--------------------------------------------
+
+At the ff_high_passives crossing (ff, 70 C, high resistors and capacitors)
+the shunt leaks about 1 uA with its gate on the floor, which is the whole of
+the 1 uA loop point, so the loop gain stays near -0.2 dB at DC and the loop
+bench gives no phase margin there. The floor was doubled to twelve times the
+shunt (the twelve floor devices at W 200 in four 50 um fingers, and each
+floor unit of the drawn row at nf 4 with the same interdigitation and
+dummies). DRC, LVS and the limiter's own row passed (``signoff run
+signoff/limiter.toml``, 91.2 deg at ss_cold), and the cell kept its outline
+of 211 by 211 um. These runs used the extracted rectifier and limiter:
+
+==========================================  ================  ================
+Run                                         Six times         Twelve times
+==========================================  ================  ================
+loop, ff_high_passives, 1 uA, 10/100 pF     no figure         169.0/161.8 deg
+loop, ff_high_passives, 500 uA, 10/100 pF   not run           88.6/88.4 deg
+loop, tt, least loaded/switch open          85.95/81.09 deg   85.96/80.65 deg
+loop, ff_hot, least loaded/switch open      not run           87.64/87.59 deg
+loop, ss_cold, least loaded/switch open     not run           86.20/83.13 deg
+clamp, ff_hot, peak                         1.787 V           1.792 V
+clampstep, ff_hot, 100 pF                   1.906 V           1.934 V
+clampstep, ff_hot, ten samples at 10 pF     1.897 to 1.931 V  1.922 to 1.964 V
+==========================================  ================  ================
+
+The crossing runs were ``signoff sim signoff/crossings/crossings.toml loop
+--corner ff_high_passives --samples 0 --at ishunt=1u`` (and ``500u``), and the
+six-times clampstep figures come from a rerun of the same bench on commit
+cf16d39. The clamp run at ff_hot gave no figure at 100 pF with PD low,
+because two time stamps of its waveform file were equal at the printed
+precision and the measurement refused the file.
+
+Five of the ten clampstep samples went over the 1.95 V limit. A copy of the
+100 pF clampstep run with extra measures showed the cause. Before the step
+the floor rested at 0.163 V against 0.190 V, and the shunt gate took 123 ns
+against 113 ns to reach 0.5 V after the step, so VREC overshot further. The
+floor was put back at six times the shunt. The idle, onset and wakeup
+benches were not run on the wider floor. The loop at 1 uA on the hot fast
+corner needs a fix that does not rest the shunt gate lower.
