@@ -1559,7 +1559,8 @@ clampstep, ff_hot, ten samples at 10 pF     1.897 to 1.931 V  1.922 to 1.964 V
 The crossing runs were ``signoff sim signoff/crossings/crossings.toml loop
 --corner ff_high_passives --samples 0 --at ishunt=1u`` (and ``500u``), and the
 six-times clampstep figures come from a rerun of the same bench on commit
-cf16d39. The clamp run at ff_hot gave no figure at 100 pF with PD low,
+cf16d39. The other six-times figures are those of the design before the
+change and were not rerun. The clamp run at ff_hot gave no figure at 100 pF with PD low,
 because two time stamps of its waveform file were equal at the printed
 precision and the measurement refused the file.
 
