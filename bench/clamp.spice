@@ -29,7 +29,7 @@ csensor vout 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 
 * run from onset to REFOK, then on in steps of 0.25 us until the 20-cycle
 * mean of VREC rises by less than 1 mV/us over the last 0.5 us

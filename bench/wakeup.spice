@@ -37,7 +37,7 @@ if tnow < 13.9u
 end
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata wakeup.dat v(vrec) v(vout) v(pgood)
 
 * write the reference signals for the datasheet plot

@@ -1467,7 +1467,7 @@ and a clamp run at tt ends 9.2 us after REFOK (``signoff sim clamp --corner
 tt``, 10 pF, PD low, 634 s of CPU).
 
 Model fit's limiter point unsettled on the repaired limiter
-----------------------------------------------------------
+-----------------------------------------------------------
 
 The first ``signoff sim model`` at the three corners on the merged design,
 with the 3.7 pF Miller capacitor and the new onset pull-down, stopped at tt
@@ -1642,6 +1642,7 @@ At the ss_cold_high crossing the settling time is now 5.23 us against
 REFOK, when the limiter's boost ramp comes in, and the later REFOK moves
 that kick along with it. VREF itself was within 0.17 % of its final value
 50 ns before REFOK there.
+
 Doubled floor lifts the clamp step at ff_hot
 --------------------------------------------
 
@@ -1683,3 +1684,47 @@ against 113 ns to reach 0.5 V after the step, so VREC overshot further. The
 floor was put back at six times the shunt. The idle, onset and wakeup
 benches were not run on the wider floor. The loop at 1 uA on the hot fast
 corner needs a fix that does not rest the shunt gate lower.
+
+Power-good hysteresis against the weak-field band
+-------------------------------------------------
+
+The band in which PGOOD duty-cycles (see "PGOOD duty-cycles in a weak
+field") is about 0.27 V of hysteresis wide, and the step could not be
+widened on the first reference, whose core PMOS mirror (MPA against MPB,
+20 um2 a side) sets most of the spread of VRISE and VFALL (see the threshold
+mismatch budget in the design review). Two more tries scaled that mirror's
+units at the same W/L, so that only their mismatch and capacitance change,
+together with MPO:
+
+1. Units of W 2.36 L 8.49 (40 um2 a side) and the step RDM at 136 um with
+   RDT at 1781 um. ``signoff sim threshold --samples 30`` gave a sigma of
+   VRISE of 37.6 mV against about 47 mV at ss_cold, VRISE at 3 sigma of
+   1.632 V, VFALL at 3 sigma of 1.218 V and a hysteresis of 197 mV there,
+   and the weakfeed band at tt narrowed to 87 mV (shortest burst 10.7 us).
+   Merged with the REFOK mend of the entry above, though, the larger
+   capacitance on VP slowed the core: REFOK rose with VREF 1.43 % off on the
+   1 us ramp at ff_hot and 0 C (row refok_settled_cold), and the reference
+   settled in 4.89 us at ss_cold against 5 us (``signoff sim startup``).
+2. Units of W 2 L 7.2 (28.8 um2 a side), RDM 114 um and RDT 1794 um. The
+   startup rows hold (4.47 us at ss_cold, 0.57 % on the cold row) and the
+   threshold rows hold with about 15 mV to spare at ss_cold (VRISE at 3
+   sigma 1.634 V, VFALL 1.215 V), with a hysteresis of 162 to 175 mV. The
+   weakfeed band fell to 68, 70 and 32 mV (tt, ss_cold, ff_hot) from 143,
+   151 and 52 mV. But VRISE rose to 1.51 to 1.52 V, so PGOOD came at
+   7.24 us at ff_hot in the wakeup bench, and the model's wake-up at ff_hot
+   reached 7.89 us against its limit of 8 us (``signoff sim model --corner
+   ff_hot``).
+3. The units of 2, with RDM at 91 um and RDT at 1764 um, so that VRISE
+   stays near 1.49 V and only VFALL moves down, as far as its 3-sigma row
+   allows. ``signoff sim threshold --samples 30`` gives VRISE at 3 sigma of
+   1.607 V and VFALL at 3 sigma of 1.215 V at ss_cold (1.217 V at tt), and a
+   hysteresis of 137 to 150 mV, against 116 to 129 mV on the first
+   reference. ``signoff sim wakeup`` raises PGOOD at 5.30, 6.29 and 6.74 us
+   (tt, ss_cold, ff_hot), and the model at ff_hot wakes at 7.38 us. The
+   weakfeed band is 144, 99 and 25 mV wide (tt, ss_cold, ff_hot), with
+   shortest bursts of 6.3, 6.6 and 12.6 us.
+
+The macro keeps 3. A hysteresis that clears the band needs about twice the
+present one, which the 3-sigma windows allow only with a VREF spread
+several times smaller than what a larger mirror gave here, so the band
+stays, and the datasheet gives it with the burst length.

@@ -15,8 +15,8 @@ C {devices/ipin.sym} 0 -20 0 0 {name=p5 lab=PD}
 C {devices/iopin.sym} 0 0 0 0 {name=p6 lab=VSS}
 C {devices/opin.sym} 0 20 0 0 {name=p7 lab=PGOOD}
 C {devices/opin.sym} 0 40 0 0 {name=p8 lab=SW_N}
-T {Divider: three 0.35 um wide devices of 1300, 114 and 1794 um (18.3 Mohm, 82 nA at 1.5 V). Rising tap TB = 1300/3208, falling tap TA = 1414/3208,} 300 -200 0 0 0.25 0.25 {}
-T {so VRISE = 2.47 VREF (1.49 V) and VFALL = 2.27 VREF (1.37 V). The step is as wide as the 3-sigma rows allow, each with about 15 mV to spare at ss_cold, to narrow the weak-field band. The end resistance of a device is 0.6 kohm, so the ratios hold to 0.01 %.} 300 -170 0 0 0.25 0.25 {}
+T {Divider: three 0.35 um wide devices of 1300, 91 and 1764 um (18 Mohm, 83 nA at 1.5 V). Rising tap TB = 1300/3155, falling tap TA = 1391/3155,} 300 -200 0 0 0.25 0.25 {}
+T {so VRISE = 2.43 VREF (1.47 V) and VFALL = 2.27 VREF (1.37 V). VFALL sits as low as its 3-sigma row allows, with about 15 mV to spare at ss_cold, to narrow the weak-field band. VRISE stays low, because 1.52 V delayed the model's wake-up at ff_hot to 7.89 us. The end resistance of a device is 0.6 kohm, so the ratios hold to 0.01 %.} 300 -170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1290 0 0 {name=CF model=cap_mim_m3_1 W=6.33 L=6.33 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1260 0 1 {name=l190 lab=VREC}
 C {devices/lab_pin.sym} 300 1320 0 1 {name=l191 lab=TA}
@@ -697,23 +697,23 @@ C {devices/lab_pin.sym} 820 3040 0 1 {name=l342 lab=INP}
 C {devices/lab_pin.sym} 820 3100 0 1 {name=l343 lab=VSS}
 T {wire estimate, divider taps to the pair} 760 3110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 100 0 0 {name=RDT
-L=1794
+L=1764
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 70 0 1 {name=l3000 lab=VREC}
 C {devices/lab_pin.sym} 300 130 0 1 {name=l3001 lab=TA}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l3002 lab=VSS}
-T {divider top, 1794 um} 240 140 0 0 0.15 0.15 {}
+T {divider top, 1764 um} 240 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 100 0 0 {name=RDM
-L=114
+L=91
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 560 70 0 1 {name=l3010 lab=TA}
 C {devices/lab_pin.sym} 560 130 0 1 {name=l3011 lab=TB}
 C {devices/lab_pin.sym} 540 100 0 0 {name=l3012 lab=VSS}
-T {hysteresis step, 114 um} 500 140 0 0 0.15 0.15 {}
+T {hysteresis step, 91 um} 500 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 100 0 0 {name=RDB
 L=1300
 model=res_xhigh_po_0p35
@@ -732,10 +732,10 @@ C {devices/lab_pin.sym} 300 2180 0 1 {name=l3030 lab=VREF}
 C {devices/lab_pin.sym} 300 2240 0 1 {name=l3031 lab=VRF}
 C {devices/lab_pin.sym} 280 2210 0 0 {name=l3032 lab=VSS}
 T {kickback filter, 0.57 Mohm} 240 2250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1290 0 0 {name=CM model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1290 0 0 {name=CM model=cap_mim_m3_1 W=23.05 L=23.05 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1260 0 1 {name=l3033 lab=TA}
 C {devices/lab_pin.sym} 1080 1320 0 1 {name=l3034 lab=TB}
-T {hysteresis leg, 20.6 x 20.6 (0.85 pF), scaled with RDM} 1020 1330 0 0 0.15 0.15 {}
+T {hysteresis leg, 23.05 x 23.05 (1.06 pF), scaled with RDM} 1020 1330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 1290 0 0 {name=CB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1260 0 1 {name=l3035 lab=TB}
 C {devices/lab_pin.sym} 1340 1320 0 1 {name=l3036 lab=VSS}
