@@ -165,12 +165,13 @@ schematic reference). A start-up branch kicks the core and is ended from
 VREF. REFOK is the AND of three conditions: VREC above a headroom level of
 about 1.04 V, VREF caught up with the core current (0.84 VREF above the
 core's own node), and a timer capacitor charged through a resistor (RT CT
-of about 3.3 us) once the kick has ended. The core's PMOS units are
-W 1.67 L 6, nearer weak inversion than the first cut's L 10. With twice the
-branch current the core settles within about 1.5 us of the end of the kick
-at every corner, in scratch runs of the schematic reference that the design
-failure notes record, so the timer could be cut from about 3.5 us to about
-2.1 us (tt) after the kick. The timer is emptied whenever VREC falls
+of about 4.1 us) once the kick has ended. RT is sized for a 1 us VREC ramp
+at the fast corner and 0 C, where the core overshoots most after the kick.
+The core's PMOS units are W 2 L 7.2 (28.8 um2 a mirror side), because the
+core mirror's mismatch sets most of the spread of the power-good
+thresholds. A small NMOS driven by the kick also charges the limiter's bias
+node during the kick, so the limiter's tail has settled before REFOK and
+no longer drags VREF through its input pair. The timer is emptied whenever VREC falls
 under the headroom level, so each recovery from a dip is a fresh start, and
 a weak feedback device latches the timer so that RF ripple on VREC cannot
 make REFOK chatter. The reference also supplies the limiter and comparator
@@ -204,8 +205,11 @@ A small PMOS (MRK) therefore sends about 5 % of the boost into the mirror,
 which turns that local feedback negative.
 
 The power-good cell divides VREC with three long resistors into a rising
-tap (VRISE = 2.42 VREF, 1.46 V) and a falling tap (VFALL = 2.30 VREF,
-1.39 V), and PGOOD selects the tap, so the hysteresis is a resistor ratio.
+tap (VRISE = 2.43 VREF, 1.47 V) and a falling tap (VFALL = 2.27 VREF,
+1.37 V), and PGOOD selects the tap, so the hysteresis is a resistor ratio.
+VFALL is as low as its 3-sigma row allows, to narrow the band of field in
+which PGOOD duty-cycles, and VRISE stays near 1.49 V so that the wake-up
+at the fast corner keeps its margin.
 The rising tap's switch takes its gate from PGOOD through an inverter, so on
 a rising edge the falling tap is connected before the rising one is
 released, and a slow crossing of VRISE gives one clean edge.
