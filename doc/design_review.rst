@@ -222,12 +222,15 @@ their extracted layouts.
        cell height and a tail boost that stepped in with REFOK. The trunks
        now run only between their own tracks, VREF sits beside VSS alone,
        and the boost ramps in, coming in about 0.7 us after REFOK. VREF
-       is now within 0.91 % at the REFOK edge on both ramps (ff_hot,
+       was within 0.91 % at the REFOK edge on both ramps (ff_hot,
        100 us ramp, where the faster core's larger line sensitivity leaves
        VREF 0.9 % under its final value) and within 0.47 % at the new PGOOD
        edge after a dip (``signoff run`` and ``signoff sim dip`` at the
-       three corners, extracted limiter).
-     - startup bench, row ``refok_settled``; dip bench, rows
+       three corners, extracted limiter). At the ff_cold crossing it was
+       later found 2.05 % off on the 1 us ramp, and the limiter's bias node
+       is now charged during the kick and RT lengthened, as the design
+       failure notes describe.
+     - startup bench, rows ``refok_settled`` and ``refok_settled_cold``; dip bench, rows
        ``dip_single_edge``, ``dip_refok_restart`` and ``dip_vref_settled``
    * - R14
      - The feed-forward capacitor across the divider's top leg
@@ -309,13 +312,17 @@ failure notes, and the rows named here judge them in every sign-off run.
        because closing the switch pulls VREC down by about 0.27 V against
        96 mV of hysteresis, and every rise is a power-on reset of the sensor.
      - costs the user a reset every burst
-     - The hysteresis is as wide as the 3-sigma rows on VRISE and VFALL
-       allow. A step of 98 um met them on the earlier limiter and narrowed
-       the band to 98 to 106 mV, but on the repaired limiter's mismatch
-       draw it put VRISE at 3 sigma at 1.6545 V, so the step is 70 um again
-       and the band is 52 to 151 mV of open-circuit level over the corners
-       (``signoff sim weakfeed``, extracted rectifier and limiter).
-       Removing it needs a tighter VREF spread. The rising tap switch now
+     - The reference's core mirror units were made 1.44 times larger, which
+       cut the sigma of VRISE from about 47 to 41 mV at ss_cold, and VFALL
+       was moved down to the edge of its 3-sigma row. The hysteresis went
+       from 116 to 129 mV to 137 to 150 mV, and the band from 143, 151 and
+       52 mV to 144, 99 and 25 mV of open-circuit level at tt, ss_cold and
+       ff_hot (``signoff sim threshold`` and ``signoff sim weakfeed`` on
+       the design as merged, extracted rectifier and limiter). VRISE could
+       not move up with it, because the model's wake-up at ff_hot reached
+       7.89 us at a VRISE of 1.52 V. Removing the band needs about twice the
+       hysteresis. The design failure notes give the three tries. The
+       datasheet gives the band and the burst length. The rising tap switch now
        closes after the falling one, because the new bench showed a 5 ns
        PGOOD pulse on a slow crossing of VRISE.
      - weakfeed bench, row ``weakfeed_vout`` (least VOUT at any PGOOD fall,
