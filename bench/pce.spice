@@ -5,6 +5,9 @@ ilmrect pce: pdbm delivered (default -6 dBm), 15 kohm parallel 10 pF
 * delivered power in dBm
 .param pdbm=-6
 
+* length of a settling trial in s, 0 for none
+.param settle=0
+
 * trial 1 start
 * 0.75 to 0.77 V open-circuit delivers 251 uW (-6 dBm) at every corner,
 * because the rectifier looks like 3.4 kohm parallel 110 fF there. Other
@@ -24,6 +27,7 @@ vin srcn rfn 0
 * a .param and the waveform file must name the target it was run at.
 vtarget target 0 {pdbm}
 vamplitude amplitude 0 {amp}
+vsettle settle 0 {settle*1e6}
 
 * macro, PD held low
 xdut rfp rfn vrec vout pgood pd 0 ilmrect
@@ -41,7 +45,7 @@ csensor vout 0 1p
 * ten-cycle ramp ends at t = 0), because a ramp from t = 0 pulls VREC down by
 * 100 mV and the rectifier's high output resistance makes it recover slowly.
 .ic v(vrec)={vrec0} v(xdut.xrectifier.mid)={vmid0}
-.save v(rfp) v(rfn) i(vip) i(vin) v(vrec) i(vload) i(vstore) v(xdut.xrectifier.mid) v(target) v(amplitude)
+.save v(rfp) v(rfn) i(vip) i(vin) v(vrec) i(vload) i(vstore) v(xdut.xrectifier.mid) v(target) v(amplitude) v(settle)
 
 .control
 set num_threads=1
@@ -77,6 +81,8 @@ print trial1_amp_v trial1_pin_w trial_vrec trial_vmid
 let ratio = sqrt(ptarget/trial_pin)
 let next = trial1_amp_v*ratio
 let vrecfinal = 15e3*(trial_iload + trial_istore)*ratio
+let settle_s = 1e-6*v(settle)[0]
+set settlestop = $&settle_s
 if vrecfinal > 1.75
   let vrecfinal = 1.75
 end
@@ -116,9 +122,19 @@ print trial2_amp_v trial2_pin_w trial2_settle_pct
 * at -6 dBm, tt at -3 and 0 dBm), so a step that assumes amplitude squared
 * falls short. An exponent outside 0.5 to 4 falls back to 2. VREC and MID
 * start from trial 2's currents, which have nearly settled.
+* With settle set, trial 3 always runs and lasts settle, for the points
+* where the limiter clamps. Its loop needs several microseconds to pull VREC
+* down to its own level, and the storage test over 20 cycles can't see a
+* drift that slow. Only the last 1.2 us are kept, for the measurement's drift
+* test over 1 us. The trial aims 0.05 dB above the target, because the power
+* falls as VREC comes down (0.07 dB at -3 dBm and 0.11 dB at 0 dBm at tt).
 let trial2_miss_db = abs(10*log10(trial_pin/ptarget))
-if trial2_miss_db > 0.1
+if trial2_miss_db > 0.1 | $settlestop > 0
   let ratio = sqrt(ptarget/trial_pin)
+  let paim = ptarget
+  if $settlestop > 0
+    let paim = ptarget*10^(0.005)
+  end
   let exponent = 2
   let stride = log10(trial2_amp_v/$amplitude1)
   if abs(stride) > 1e-3
@@ -130,7 +146,7 @@ if trial2_miss_db > 0.1
   if exponent > 4
     let exponent = 2
   end
-  let next = trial2_amp_v*(ptarget/trial_pin)^(1/exponent)
+  let next = trial2_amp_v*(paim/trial_pin)^(1/exponent)
   let trial3_exponent = exponent
   print trial3_exponent
   let vrecfinal = 15e3*(trial_iload + trial_istore)*ratio
@@ -145,8 +161,17 @@ if trial2_miss_db > 0.1
   alterparam vrec0 = $vrecnext
   alterparam vmid0 = $vmidnext
   reset
-  tran 30p 382.514n 0 30p
-  let tend = 350*period
+  if $settlestop > 0
+    let settle_keep = $settlestop - 1.2e-6
+    if settle_keep < 0
+      let settle_keep = 0
+    end
+    tran 30p $settlestop $&settle_keep 30p
+    let tend = $settlestop
+  else
+    tran 30p 382.514n 0 30p
+    let tend = 350*period
+  end
   let tstart = tend - 20*period
   let pinst = v(rfp)*i(vip) + v(rfn)*i(vin)
   meas tran trial_pin avg pinst from=$&tstart to=$&tend
@@ -157,6 +182,6 @@ if trial2_miss_db > 0.1
   let trial3_settle_pct = 100*trial_istore/trial_iload
   print trial3_amp_v trial3_pin_w trial3_settle_pct
 end
-wrdata pce.dat v(rfp) v(rfn) i(vip) i(vin) v(vrec) i(vload) i(vstore) v(target)
+wrdata pce.dat v(rfp) v(rfn) i(vip) i(vin) v(vrec) i(vload) i(vstore) v(target) v(settle)
 .endc
 .end

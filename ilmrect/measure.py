@@ -18,9 +18,12 @@ PGOOD_HIGH_FLOOR_V = 0.5
 PGOOD_LOW_FLOOR_V = 0.2
 CLAMP_SETTLE_SPAN = 0.5e-6
 CLAMP_SETTLED_SLOPE = 1e3
+SETTLING_SPAN = 1e-6
+SETTLED_DRIFT_V = 1e-3
 
 COLUMNS = {
-    "pce": ["time", "v(rfp)", "v(rfn)", "i(vip)", "i(vin)", "v(vrec)", "i(vload)", "i(vstore)", "v(target)"],
+    "pce": ["time", "v(rfp)", "v(rfn)", "i(vip)", "i(vin)", "v(vrec)", "i(vload)", "i(vstore)", "v(target)",
+            "v(settle)"],
     "clamp": ["time", "v(rfp)", "v(rfn)", "i(vip)", "i(vin)", "v(vrec)"],
     "threshold": ["time", "v(vrec)", "v(pgood)"],
     "startup": ["time", "v(source)", "v(vrec)", "v(vref)", "v(refok)"],
@@ -113,12 +116,25 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
+def constant(wave, column, unit):
+    """The one value of a column that a deck holds constant."""
+    values = wave[column]
+    if np.ptp(values) > 1e-6:
+        raise MeasureError(f"the {column} column runs from {values.min():.4g} to {values.max():.4g} {unit}, not one value")
+    return float(values[0])
+
+
 def target_dbm(wave):
-    """The delivered power in dBm that the deck aimed at, from its constant target column."""
-    target = wave["v(target)"]
-    if np.ptp(target) > 1e-6:
-        raise MeasureError(f"the target column runs from {target.min():.4g} to {target.max():.4g} dBm, not one value")
-    return float(target[0])
+    """The delivered power in dBm that the deck aimed at."""
+    return constant(wave, "v(target)", "dBm")
+
+
+def settling_length(wave):
+    """Length in s of the deck's settling trial, or 0 when it ran none."""
+    length = 1e-6 * constant(wave, "v(settle)", "us")
+    if length < 0:
+        raise MeasureError(f"the settling trial is {1e6 * length:.4g} us long, not 0 or more")
+    return length
 
 
 def check_target(wave, requested):
@@ -152,6 +168,14 @@ def pce(wave, frequency=RF_HZ, cycles=AVERAGE_CYCLES):
     if abs(store_current) > SETTLED_RATIO * load_current:
         raise MeasureError(f"VREC has not settled: the storage capacitor carries "
                            f"{100 * store_current / load_current:.2g} % of the load current")
+
+    # A long last trial is asked for where the limiter clamps, because its
+    # loop drifts for microseconds with the storage current already small.
+    if settling_length(wave) > 0:
+        drift = settling_slope(time, wave["v(vrec)"], start, stop, span=SETTLING_SPAN) * SETTLING_SPAN
+        if abs(drift) > SETTLED_DRIFT_V:
+            raise MeasureError(f"VREC has not settled: it moved {1e3 * drift:+.2f} mV over the last "
+                               f"{1e6 * SETTLING_SPAN:g} us of the settling trial")
     return {
         "pce_pct": 100 * power_out / power_in,
         "vrec_v": window_mean(time, wave["v(vrec)"], start, stop),

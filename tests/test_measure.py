@@ -1,6 +1,7 @@
 """Measurement module tests"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -23,15 +24,20 @@ MINUS_6_DBM_V = math.sqrt(10**(-6 / 10) * 1e-3 * 1000.0)
 
 
 def rf_wave(tmp_path, amplitude=MINUS_6_DBM_V, resistance=1000.0, vrec=1.2, rload=15e3, store=0.0, cycles=40, sign=1.0,
-            target=-6.0):
-    """A differential sine into a resistive input, so each pin takes amplitude**2 / (2 R) on average."""
-    time = np.linspace(0, cycles * PERIOD, cycles * 200 + 1)
+            target=-6.0, settle_us=0.0, drift=0.0, points=200):
+    """A differential sine into a resistive input, so each pin takes amplitude**2 / (2 R) on average.
+
+    drift is VREC's slope in V/s, with VREC reaching vrec at the end of the run.
+    """
+    time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
     vp = amplitude * np.sin(2 * math.pi * FREQUENCY * time)
     vn = -vp
     ip = sign * vp / resistance
-    iload = np.full_like(time, vrec / rload)
+    level = vrec + drift * (time - time[-1])
+    iload = level / rload
     columns = measure.COLUMNS["pce"]
-    data = [time, vp, vn, ip, -ip, np.full_like(time, vrec), iload, np.full_like(time, store), np.full_like(time, target)]
+    data = [time, vp, vn, ip, -ip, level, iload, np.full_like(time, store), np.full_like(time, target),
+            np.full_like(time, settle_us)]
     return write_wave(tmp_path / "pce.dat", columns, data)
 
 
@@ -77,7 +83,7 @@ def test_pce_refuses_a_moving_target(tmp_path):
     path = rf_wave(tmp_path)
     lines = path.read_text().splitlines()
     fields = lines[-1].split()
-    fields[-1] = "-1.500000000e+01"
+    fields[measure.COLUMNS["pce"].index("v(target)")] = "-1.500000000e+01"
     lines[-1] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError, match="not one value"):
@@ -86,7 +92,9 @@ def test_pce_refuses_a_moving_target(tmp_path):
 
 def test_pce_needs_its_target_column(tmp_path):
     path = rf_wave(tmp_path)
-    lines = [" ".join(line.split()[:-1]) for line in path.read_text().splitlines()]
+    column = measure.COLUMNS["pce"].index("v(target)")
+    lines = [" ".join(field for index, field in enumerate(line.split()) if index != column)
+             for line in path.read_text().splitlines()]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError, match="expected"):
         read(path, "pce")
@@ -127,6 +135,51 @@ def test_pce_fails_on_reversed_current_sign(tmp_path):
 def test_pce_fails_before_settling(tmp_path):
     with pytest.raises(measure.MeasureError, match="not settled"):
         measure.pce(read(rf_wave(tmp_path, store=0.05 * 1.2 / 15e3), "pce"))
+
+
+# A settling trial of 1.1 us, sampled coarsely to keep the file small.
+SETTLING_CYCLES = 1007
+
+
+@pytest.mark.parametrize("drift", [-1.5e3, 1.5e3])
+def test_settling_trial_refuses_a_drift(tmp_path, drift):
+    print(f"pce: VREC moving by {drift * 1e-3:+g} mV/us in a settling trial must be refused")
+    path = rf_wave(tmp_path, cycles=SETTLING_CYCLES, points=20, settle_us=1.1, drift=drift)
+    with pytest.raises(measure.MeasureError, match=re.escape(f"moved {drift * 1e-3:+.2f} mV over the last 1 us")):
+        measure.pce(read(path, "pce"))
+
+
+@pytest.mark.parametrize("drift", [-0.5e3, 0.5e3])
+def test_settling_trial_accepts_a_small_drift(tmp_path, drift):
+    path = rf_wave(tmp_path, cycles=SETTLING_CYCLES, points=20, settle_us=1.1, drift=drift)
+    figures = measure.pce(read(path, "pce"))
+    window = measure.AVERAGE_CYCLES * PERIOD
+    assert figures["vrec_v"] == pytest.approx(1.2 - drift * window / 2, abs=1e-7)
+
+
+def test_bench_trials_skip_the_drift_test(tmp_path):
+    print("pce: without a settling trial, the 20-cycle storage test alone applies")
+    assert measure.pce(read(rf_wave(tmp_path, drift=2e3), "pce"))["vrec_v"] == pytest.approx(1.2, abs=1e-4)
+
+
+def test_settling_trial_too_short_to_judge_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="too short to tell"):
+        measure.pce(read(rf_wave(tmp_path, cycles=900, points=20, settle_us=1.1), "pce"))
+
+
+@pytest.mark.parametrize("settle_us", [-1.1, float("nan")])
+def test_settling_trial_of_no_length_fails(tmp_path, settle_us):
+    path = rf_wave(tmp_path, cycles=SETTLING_CYCLES, points=20, settle_us=settle_us)
+    with pytest.raises(measure.MeasureError, match="not 0 or more|not finite"):
+        measure.pce(read(path, "pce"))
+
+
+def test_pce_needs_its_settle_column(tmp_path):
+    path = rf_wave(tmp_path)
+    lines = [" ".join(line.split()[:-1]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="expected"):
+        read(path, "pce")
 
 
 def test_pce_needs_whole_cycles(tmp_path):

@@ -255,6 +255,25 @@ def test_pce_deck_on_the_model(tmp_path):
     assert model.count("if vrecfinal > 1.75") == 2
 
 
+def test_pce_deck_with_a_settling_trial(tmp_path):
+    corner = Corner("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", ROOT)
+    assert "\n.param settle=0\n" in pce.deck(corner)
+    clamped = pce.deck(corner, dbm=0, settle=10e-6)
+    assert "\n.param settle=1e-05\n" in clamped and "\n.param settle=0\n" not in clamped
+    # the deck carries the length to the waveform in us
+    assert "vsettle settle 0 {settle*1e6}" in clamped
+
+
+def test_pce_deck_refuses_a_bench_without_its_settling_trial(tmp_path):
+    root = tmp_path / "root"
+    (root / "bench").mkdir(parents=True)
+    text = (ROOT / "bench" / "pce.spice").read_text().replace(".param settle=", ".param hold=")
+    (root / "bench" / "pce.spice").write_text(text)
+    corner = Corner("tt", tmp_path, tmp_path / "h", tmp_path / "n", root)
+    with pytest.raises(SimulationError, match="'.param settle='"):
+        pce.deck(corner, dbm=0, settle=10e-6)
+
+
 def test_last_trial_amplitude(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("trial1_amp_v = 7.6000000e-01\ntrial2_amp_v = 2.1699300e-01\ntrial2_pin_w = 3.2e-05\n")

@@ -24,8 +24,9 @@ def comparison(corner, card_path):
     figures = {"pce_tran_pct": tran["pce_pct"], "pce_tran_vrec_v": tran["vrec_v"]}
     for dbm in pce.CURVE_DBM:
         # The comparison point keeps the bench's own trials.
+        settle = pce.SETTLE_S if dbm in pce.CLAMPED_DBM else 0.0
         result = pce.run(corner, f"pce_model_{pce.figure_name(dbm)[:-4]}", dbm=dbm, cards=card_path,
-                         retry=dbm != pce.COMPARISON_DBM)
+                         retry=dbm != pce.COMPARISON_DBM, settle=settle)
         figures[pce.figure_name(dbm)] = result["pce_pct"]
         figures[pce.vrec_name(dbm)] = result["vrec_v"]
         if dbm == pce.COMPARISON_DBM:

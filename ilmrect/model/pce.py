@@ -7,6 +7,10 @@ LOAD_OHMS = 15e3
 COMPARISON_DBM = -6.0
 CURVE_DBM = (-15, -12, -9, -6, -3, 0)
 
+# points where the limiter clamps, and the length of their settling trial
+CLAMPED_DBM = (-3, 0)
+SETTLE_S = 10e-6
+
 # the deck's own ceiling on a trial's VREC start, under the limiter
 VREC_CEILING = 1.75
 RETRIES = 3
@@ -42,10 +46,11 @@ def replace_line(text, start, new, deck):
     return "\n".join(lines)
 
 
-def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", start=None):
+def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", start=None, settle=0.0):
     """The pce bench's deck at a delivered power, on the transistors or, with cards, on the model.
 
-    start, an amplitude and a VREC, replaces the deck's own first-trial estimate.
+    start, an amplitude and a VREC, replaces the deck's own first-trial estimate,
+    and settle sets the length of the deck's settling trial in s.
     """
     name = "pce.spice"
     text = (corner.root / "bench" / name).read_text()
@@ -67,6 +72,7 @@ def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", start=None)
 
     # delivered power and the first trial's start
     text = replace_line(text, ".param pdbm=", f".param pdbm={dbm:g}", name)
+    text = replace_line(text, ".param settle=", f".param settle={settle:g}", name)
     if start:
         amplitude, vrec = start
         text = replace_line(text, ".param amp=", f".param amp={amplitude:.4f}", name)
@@ -75,7 +81,7 @@ def deck(corner, dbm=COMPARISON_DBM, cards=None, filename="pce.dat", start=None)
     return text
 
 
-def run(corner, label, dbm=COMPARISON_DBM, cards=None, retry=False):
+def run(corner, label, dbm=COMPARISON_DBM, cards=None, retry=False, settle=0.0):
     """Run the pce deck and measure it as the pce bench does.
 
     With retry, a run that misses its delivered power or has not settled is
@@ -83,7 +89,7 @@ def run(corner, label, dbm=COMPARISON_DBM, cards=None, retry=False):
     square root of the power ratio, up to RETRIES times.
     """
     filename = f"{label}.dat"
-    corner.run(label, deck(corner, dbm, cards, filename))
+    corner.run(label, deck(corner, dbm, cards, filename, settle=settle))
     wave = corner.read(filename, measure.COLUMNS["pce"])
     for _ in range(RETRIES if retry else 0):
         amplitude = last_amplitude(corner.directory / f"{label}.log")
@@ -101,7 +107,7 @@ def run(corner, label, dbm=COMPARISON_DBM, cards=None, retry=False):
               f"running it again from {amplitude:.4f} V and VREC {vrec:.3f} V", flush=True)
         label = f"{label}_again"
         filename = f"{label}.dat"
-        corner.run(label, deck(corner, dbm, cards, filename, start=(amplitude, vrec)))
+        corner.run(label, deck(corner, dbm, cards, filename, start=(amplitude, vrec), settle=settle))
         wave = corner.read(filename, measure.COLUMNS["pce"])
     try:
         measure.check_target(wave, dbm)
