@@ -7,9 +7,10 @@ LOAD_OHMS = 15e3
 COMPARISON_DBM = -6.0
 CURVE_DBM = (-15, -12, -9, -6, -3, 0)
 
-# points where the limiter clamps, and the length of their settling trial
+# Points where the limiter clamps, and the length of their settling trial.
+# 10 us left the model's VREC moving by 1.4 mV/us at -3 dBm (tt).
 CLAMPED_DBM = (-3, 0)
-SETTLE_S = 10e-6
+SETTLE_S = 20e-6
 
 # the deck's own ceiling on a trial's VREC start, under the limiter
 VREC_CEILING = 1.75
