@@ -182,6 +182,12 @@ if trial2_miss_db > 0.1 | $settlestop > 0
   let trial3_settle_pct = 100*trial_istore/trial_iload
   print trial3_amp_v trial3_pin_w trial3_settle_pct
 end
+
+* A settling trial can end on a step of a few 10 fs, which 8 digits print as
+* a repeated time at 17 us.
+if $settlestop > 0
+  option numdgt=12
+end
 wrdata pce.dat v(rfp) v(rfn) i(vip) i(vin) v(vrec) i(vload) i(vstore) v(target) v(settle)
 .endc
 .end
