@@ -164,11 +164,24 @@ PCE curve
 
 ``make curve`` runs the pce bench at tt at -15, -10, -6, -3 and 0 dBm
 delivered (``signoff sim signoff/ilmrect.toml pce --corner tt --at
-pdbm=P``), up to ``CURVE_CORES`` at once (all cores by default), into
+pdbm=P -j 1``), up to ``CURVE_CORES`` at once (all cores by default), into
 ``build/curve/``. It writes ``doc/curve.csv``, whose first line names the
 commit and the date of the run, with the columns below. A point that gives
 no figure is written with its reason and makes the target fail after every
 point is written. CI does not run it.
+
+At -3 and 0 dBm the limiter clamps VREC, and its loop needs several
+microseconds to pull VREC down to its own level after the bench's start at
+1.75 V (time constants of about 4.9 us at -3 dBm and 2.4 us at 0 dBm at
+tt). These two points therefore add ``--at settle=17u`` and ``--at
+settle=12u``. With ``settle`` above zero the deck always runs trial 3, for
+that long instead of 350 cycles, keeps only its last 1.2 us, and aims it
+0.05 dB above the target, because the delivered power falls by 0.07 to
+0.11 dB while VREC comes down. The measurement then also requires the
+20-cycle mean of VREC to agree within 1 mV with the one 1 us earlier, and a
+point that has not settled is a miss. The deck's default of 0 leaves the
+-6 dBm bench as it was. A settling trial costs about 70 to 85 s of CPU a
+microsecond, so the two points take about 17 and 21 minutes of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +297,10 @@ the power, and starts every trial with VREC at most at 1.75 V, so that a
 first trial held by the limiter does not start the next one above the
 limiter's level. A curve point that misses its delivered power or has not
 settled is run again from its own last trial, up to three times. The
-comparison point is never run again.
+comparison point is never run again. The -3 and 0 dBm points run the deck
+with a settling trial of 20 us (``settle``, as for the PCE curve above),
+because with 10 us the model's VREC still moved by 1.39 mV over the last
+1 us at -3 dBm (tt).
 
 The table gives the figures of the model bench of the present design, from
 ``signoff sim signoff/ilmrect.toml model --corner C --out

@@ -1529,3 +1529,55 @@ law through the first two trials (exponents 1.32 at ff_high_passives and
 1.25 to 1.27 at -3 and 0 dBm), which gave
 -6.00 dBm and 73.25 % at ff_high_passives, and -2.99 and 0.01 dBm at tt
 (``make curve`` on commit 4ad25a6).
+
+Clamped curve points read before the limiter settled
+----------------------------------------------------
+
+``make curve`` on commit 4ad25a6 gave VREC 1.870 V at -3 dBm and 1.926 V at
+0 dBm at tt, against about 1.76 V in the clamp bench. The pce bench read
+them 350 cycles after a start at 1.75 V. Within the first cycles the carrier
+lifts VREC, and the shunt gate with it through the Miller capacitors, and
+the loop then removes the extra charge on the Miller capacitors slowly. The
+bench's storage test over 20 cycles passed throughout, with the storage
+capacitor carrying under 1 % of the load current.
+
+Two scratch copies of the tt deck ran one trial of 12 us from the start of
+trial 3 (1.2884 V at -3 dBm, 2.2301 V at 0 dBm, VREC at 1.75 V), with the
+shunt gate saved. The 20-cycle means were:
+
+==========  =====================  =====================  ======================
+Point       at 0.38 us             at 12 us               VREC drift over 1 us
+==========  =====================  =====================  ======================
+-3 dBm      1.8697 V, 46.35 %      1.7694 V, 42.16 %      -2.34 mV at 12 us
+0 dBm       1.9258 V, 24.66 %      1.7633 V, 21.22 %      -0.53 mV at 12 us
+==========  =====================  =====================  ======================
+
+The shunt gate moved by only 5.5 mV (0 dBm) and 7.5 mV (-3 dBm) over the
+same time. VREC approached its level with time constants of about 2.4 us at
+0 dBm and 4.9 us at -3 dBm, and the delivered power fell by 0.11 and
+0.07 dB. The runs took 1003 s and 856 s of CPU.
+
+Two ways to start the loop nearer its level failed:
+
+1. An ``.ic`` on the shunt gate for the long trial alone, switched by
+   ``.if`` on a deck parameter. Any ``.if`` in a deck that includes the
+   kit's combined models stops ngspice with ``Undefined parameter
+   [crdlm2]`` from capacitor models that are otherwise never evaluated, and
+   an ``.ic`` that is always present would change the -6 dBm bench.
+2. Starting VREC at the divider's reading of the limiter's level (VREC times
+   VREF over the tap voltage, from the trial before). At -3 dBm this gave
+   1.7927 V, about 28 mV above where the loop settles. The operating point
+   then drove the shunt gate high and VREC fell to 1.435 V in trial 2. Near
+   the level the operating point's gate moves about 13 mV for each mV of
+   VREC, so the start would need the level to about 1 mV. The run was
+   stopped.
+
+The deck now runs trial 3 as a settling trial of fixed length when its
+``settle`` parameter is set (17 us at -3 dBm and 12 us at 0 dBm in ``make
+curve``), aimed 0.05 dB above the target, and the measurement refuses a
+settling trial whose VREC moved by more than 1 mV over its last 1 us. With
+``settle`` at 0, ``signoff sim signoff/ilmrect.toml pce --corner tt`` still
+gave 75.4765 % at 1.68736 V (-5.99488 dBm) in 42 s of CPU. In the model
+command a 10 us settling trial at -3 dBm left the model's VREC moving by
+1.39 mV over the last 1 us (``signoff sim signoff/ilmrect.toml model --corner
+tt``), so the model's clamped points run for 20 us.
