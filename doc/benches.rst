@@ -181,7 +181,11 @@ that long instead of 350 cycles, keeps only its last 1.2 us, and aims it
 20-cycle mean of VREC to agree within 1 mV with the one 1 us earlier, and a
 point that has not settled is a miss. The deck's default of 0 leaves the
 -6 dBm bench as it was. A settling trial costs about 70 to 85 s of CPU a
-microsecond, so the two points take about 17 and 21 minutes of CPU.
+microsecond on an idle machine, so the two points take about 15 and 21
+minutes of CPU. Note that ``signoff sim`` stops an ngspice run after 30
+minutes of wall-clock time, which the -3 dBm point can exceed when the
+machine is shared (see the failure entry "Clamped curve points read before
+the limiter settled").
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +304,14 @@ settled is run again from its own last trial, up to three times. The
 comparison point is never run again. The -3 and 0 dBm points run the deck
 with a settling trial of 20 us (``settle``, as for the PCE curve above),
 because with 10 us the model's VREC still moved by 1.39 mV over the last
-1 us at -3 dBm (tt).
+1 us at -3 dBm (tt). With it, ``signoff sim signoff/ilmrect.toml model
+--corner tt --out build/runs/model_tt3`` on commit b6ce217 gave 40.75 % at
+1.7551 V (-3 dBm) and 20.67 % at 1.7588 V (0 dBm) on the model, against
+43.35 % at 1.806 V and 22.88 % at 1.853 V without the settling trial, and the
+same ``pce_err_pp`` (0.20). The other curve points did not change. The two
+settling runs took 21.5 and 20.6 s of CPU, and the whole command 284 s
+(``/usr/bin/time`` around ``signoff sim``, on a machine shared with other
+simulations, where the transistor PCE run alone took 53 s).
 
 The table gives the figures of the model bench of the present design, from
 ``signoff sim signoff/ilmrect.toml model --corner C --out

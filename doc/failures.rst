@@ -1581,3 +1581,16 @@ gave 75.4765 % at 1.68736 V (-5.99488 dBm) in 42 s of CPU. In the model
 command a 10 us settling trial at -3 dBm left the model's VREC moving by
 1.39 mV over the last 1 us (``signoff sim signoff/ilmrect.toml model --corner
 tt``), so the model's clamped points run for 20 us.
+
+The first ``make curve`` with the settling trial (commit 8687c55) gave
+20.95 % at 1.7633 V and -0.05 dBm at 0 dBm, with VREC moving by -0.51 mV
+over the last 1 us, in 904 s of CPU. Its -3 dBm point ran the whole 17 us
+in 1264 s of CPU, but the trial ended on a step of about 20 fs, which the
+8 digits of ``wrdata`` printed as a repeated time, and the measurement
+refused the file. The model command hit the same at -3 dBm. A settling
+trial is now written with 13 digits. In the second ``make curve`` (commit
+b6ce217), on a machine shared with other simulations, 0 dBm gave the same
+figures in 1512 s of CPU, and ``signoff sim`` stopped the -3 dBm run after
+its 30-minute wall-clock limit with 1670 s of CPU spent, so that point is a
+miss in the curve. It has not been run to the end with the 13-digit
+output.
