@@ -881,6 +881,7 @@ The clamp bench at ss_cold gives 1.792 V on 10 pF and 1.787 V on 100 pF
 (``signoff sim clamp --corner ss_cold``), against 1.793 V before. Its runs
 now end 4.2 to 4.4 us after onset and take about 384 s of CPU each, still
 over the 3 minute budget. The clamp bench was not rerun at tt and ff_hot.
+
 Slow hand-over from the onset clamp to the loop
 -----------------------------------------------
 
@@ -1083,6 +1084,7 @@ most 1.5 mV.
 A 20 ns step cap also gave a false pulse of its own in a scratch run of the
 same bench that 10, 5 and 2 ns caps did not, so the bench caps its step at
 10 ns.
+
 Rectifier model equations that did not fit
 ------------------------------------------
 
@@ -1308,6 +1310,7 @@ and its fit assumes h = 30 ps. The model's RF wake-up run (``rf_model`` of
 5.156 us. The same deck with a 30 ps cap gave 4.910 us, for 3.2 s of CPU.
 The wake-up run still uses the 1 ns cap, so ``t_pgood_us`` reads about
 0.25 us late at tt.
+
 Field step kicks VREF through the limiter's input pair
 ------------------------------------------------------
 
@@ -1728,3 +1731,68 @@ The macro keeps 3. A hysteresis that clears the band needs about twice the
 present one, which the 3-sigma windows allow only with a VREF spread
 several times smaller than what a larger mirror gave here, so the band
 stays, and the datasheet gives it with the burst length.
+
+Clamped curve points read before the limiter settled
+----------------------------------------------------
+
+``make curve`` on commit 4ad25a6 gave VREC 1.870 V at -3 dBm and 1.926 V at
+0 dBm at tt, against about 1.76 V in the clamp bench. The pce bench read
+them 350 cycles after a start at 1.75 V. Within the first cycles the carrier
+lifts VREC, and the shunt gate with it through the Miller capacitors, and
+the loop then removes the extra charge on the Miller capacitors slowly. The
+bench's storage test over 20 cycles passed throughout, with the storage
+capacitor carrying under 1 % of the load current.
+
+Two scratch copies of the tt deck ran one trial of 12 us from the start of
+trial 3 (1.2884 V at -3 dBm, 2.2301 V at 0 dBm, VREC at 1.75 V), with the
+shunt gate saved. The 20-cycle means were:
+
+==========  =====================  =====================  ======================
+Point       at 0.38 us             at 12 us               VREC drift over 1 us
+==========  =====================  =====================  ======================
+-3 dBm      1.8697 V, 46.35 %      1.7694 V, 42.16 %      -2.34 mV at 12 us
+0 dBm       1.9258 V, 24.66 %      1.7633 V, 21.22 %      -0.53 mV at 12 us
+==========  =====================  =====================  ======================
+
+The shunt gate moved by only 5.5 mV (0 dBm) and 7.5 mV (-3 dBm) over the
+same time. VREC approached its level with time constants of about 2.4 us at
+0 dBm and 4.9 us at -3 dBm, and the delivered power fell by 0.11 and
+0.07 dB. The runs took 1003 s and 856 s of CPU.
+
+Two ways to start the loop nearer its level failed:
+
+1. An ``.ic`` on the shunt gate for the long trial alone, switched by
+   ``.if`` on a deck parameter. Any ``.if`` in a deck that includes the
+   kit's combined models stops ngspice with ``Undefined parameter
+   [crdlm2]`` from capacitor models that are otherwise never evaluated, and
+   an ``.ic`` that is always present would change the -6 dBm bench.
+2. Starting VREC at the divider's reading of the limiter's level (VREC times
+   VREF over the tap voltage, from the trial before). At -3 dBm this gave
+   1.7927 V, about 28 mV above where the loop settles. The operating point
+   then drove the shunt gate high and VREC fell to 1.435 V in trial 2. Near
+   the level the operating point's gate moves about 13 mV for each mV of
+   VREC, so the start would need the level to about 1 mV. The run was
+   stopped.
+
+The deck now runs trial 3 as a settling trial of fixed length when its
+``settle`` parameter is set (17 us at -3 dBm and 12 us at 0 dBm in ``make
+curve``), aimed 0.05 dB above the target, and the measurement refuses a
+settling trial whose VREC moved by more than 1 mV over its last 1 us. With
+``settle`` at 0, ``signoff sim signoff/ilmrect.toml pce --corner tt`` still
+gave 75.4765 % at 1.68736 V (-5.99488 dBm) in 42 s of CPU. In the model
+command a 10 us settling trial at -3 dBm left the model's VREC moving by
+1.39 mV over the last 1 us (``signoff sim signoff/ilmrect.toml model --corner
+tt``), so the model's clamped points run for 20 us.
+
+The first ``make curve`` with the settling trial (commit 8687c55) gave
+20.95 % at 1.7633 V and -0.05 dBm at 0 dBm, with VREC moving by -0.51 mV
+over the last 1 us, in 904 s of CPU. Its -3 dBm point ran the whole 17 us
+in 1264 s of CPU, but the trial ended on a step of about 20 fs, which the
+8 digits of ``wrdata`` printed as a repeated time, and the measurement
+refused the file. The model command hit the same at -3 dBm. A settling
+trial is now written with 13 digits. In the second ``make curve`` (commit
+b6ce217), on a machine shared with other simulations, 0 dBm gave the same
+figures in 1512 s of CPU, and ``signoff sim`` stopped the -3 dBm run after
+its 30-minute wall-clock limit with 1670 s of CPU spent, so that point is a
+miss in the curve. It has not been run to the end with the 13-digit
+output.
