@@ -58,9 +58,14 @@ The rows are the specification's limits for each bench.
 Results
 -------
 
-The figures below are from one ``make crossings`` on the design with the
-shorter onset diode and the sooner boost in the limiter. A dash means that
-the run gave no figure.
+The figures below are from one whole ``make crossings`` on commit 2a38aaa,
+which has the circuits of the final design: the reference with its larger
+mirror units, the limiter's bias node charged during the kick and the
+longer REFOK timer, and the power-good divider with the 91 um step. The
+later commits change the pce deck only by a settling trial that runs when
+its ``settle`` parameter is set, which these runs leave at zero. The make
+target ran on four cores beside a whole sign-off run and the PCE curve,
+and took 65 minutes (145 minutes of CPU).
 
 .. list-table::
    :header-rows: 1
@@ -74,117 +79,107 @@ the run gave no figure.
      - ss_low_passives
      - ff_high_passives
    * - PCE, at least 30 % (pce)
-     - 72.8 %
-     - 73.3 %
-     - 74.9 %
-     - (not settled)
-     - 72.6 %
-     - (-6.12 dBm)
+     - 72.64 %
+     - 73.10 %
+     - 74.78 %
+     - 75.79 %
+     - 72.40 %
+     - 73.22 %
    * - VREC loaded, at least 1.1 V (pce)
-     - 1.665 V
-     - 1.646 V
-     - 1.678 V
-     - (not settled)
-     - 1.669 V
-     - (-6.12 dBm)
+     - 1.663 V
+     - 1.644 V
+     - 1.676 V
+     - 1.693 V
+     - 1.666 V
+     - 1.661 V
    * - Phase margin, at least 45 deg (loop, 10 points)
-     - 86.3 to 102.6 deg
-     - 89.4 to 155.3 deg
-     - 86.4 to 104.2 deg
-     - 86.2 to 104.5 deg, 100 uA has no figure
-     - 85.7 to 103.5 deg
-     - 90.2 to 121.7 deg, 1 uA has no figure
+     - 86.1 to 105.1 deg
+     - 87.5 to 146.3 deg
+     - 86.1 to 106.6 deg
+     - 85.7 to 111.2 deg
+     - 85.5 to 105.8 deg
+     - 88.2 to 166.0 deg
    * - Reference settling, at most 5 us (startup, 1 us ramp)
-     - 4.49 us
-     - 3.28 us
-     - 3.61 us
-     - 3.46 us
-     - 5.07 us, missed
-     - 5.74 us, missed
+     - 5.12 us, missed
+     - 1.93 us
+     - 3.37 us
+     - 3.02 us
+     - 4.09 us
+     - 4.66 us
    * - VREF error at REFOK, at most 1 % (startup, 1 us ramp)
-     - 0.36 %
-     - 0.92 %
-     - 0.24 %
-     - 0.85 %
-     - 1.52 %, missed
-     - 0.17 %
+     - 0.23 %
+     - 0.21 %
+     - 0.23 %
+     - 0.65 %
+     - 0.31 %
+     - 0.08 %
    * - VREF error at REFOK, at most 1 % (startup, 100 us ramp)
-     - 0.49 %
-     - 0.13 %
-     - 0.12 %
-     - 0.42 %
-     - 0.10 %
-     - 0.32 %
+     - 0.82 %
+     - 0.14 %
+     - 0.18 %
+     - 0.77 %
+     - 0.19 %
+     - 0.69 %
    * - VRISE, 1.25 to 1.65 V (threshold)
-     - 1.488 V
-     - 1.477 V
-     - 1.522 V
+     - 1.492 V
+     - 1.483 V
+     - 1.521 V
+     - 1.452 V
+     - 1.530 V
      - 1.442 V
-     - 1.523 V
-     - 1.440 V
    * - Hysteresis, at least 50 mV (threshold)
-     - 160 mV
-     - 146 mV
-     - 162 mV
-     - 146 mV
-     - 154 mV
-     - 151 mV
+     - 150 mV
+     - 137 mV
+     - 152 mV
+     - 136 mV
+     - 145 mV
+     - 141 mV
    * - VFALL, at least 1.2 V (threshold)
-     - 1.328 V
-     - 1.331 V
-     - 1.360 V
-     - 1.297 V
-     - 1.369 V
-     - 1.288 V
-   * - VOUT at PGOOD fall, at least 1.1 V (brownout, 20 pF)
-     - 1.237 V
-     - 1.237 V
-     - 1.265 V
-     - 1.209 V
-     - 1.279 V
-     - 1.196 V
-   * - Same, 100 pF
-     - 1.317 V
-     - 1.312 V
      - 1.342 V
-     - 1.281 V
+     - 1.346 V
+     - 1.370 V
+     - 1.316 V
+     - 1.386 V
+     - 1.301 V
+   * - VOUT at PGOOD fall, at least 1.1 V (brownout, 20 pF)
+     - 1.253 V
+     - 1.250 V
+     - 1.275 V
+     - 1.226 V
+     - 1.296 V
+     - 1.208 V
+   * - Same, 100 pF
+     - 1.325 V
+     - 1.326 V
      - 1.351 V
-     - 1.272 V
+     - 1.298 V
+     - 1.368 V
+     - 1.283 V
 
-The make target ran on four cores, beside other runs, and took about
-27 minutes.
+Every bench now gives a figure at every crossing. The threshold bench
+sweeps VREC with the RF idle, so ss_cold_high and ff_hot_low repeat the
+main configuration's ss_cold and ff_hot there.
 
 Misses
 ------
 
-Every miss below stands in ``signoff/pending`` under a ``crossing-`` key with
-its figure.
+One row is missed, and it stands in ``signoff/pending`` under the key
+``crossing-settling`` with its figure. At ss_cold_high the reference
+settles to 1 % in 5.12 us on the 1 us ramp. VREF is within 0.23 % when
+REFOK rises, and the late figure is read at the kick that the limiter's
+boost gives VREF about 1.5 us after REFOK, when the boost comes in. That is
+the open VREF isolation of the limiter, which the design failure notes
+follow through four tries.
 
-The pce bench gives no figure at two crossings, and neither is a measured
-PCE under 30 %. At ff_cold the bench's start from VREC 1.70 V is so close to
-the limiter's own level (about 1.72 V) that trial 2 ends with the storage
-capacitor still carrying 2.9 % of the load current, which the measurement
-refuses. At ff_high_passives the two-trial secant lands at -6.12 dBm, which
-the measurement refuses as more than 0.1 dB off. Note that the small margin
-between the loaded VREC (1.65 to 1.70 V) and the limiter's level at the fast
-corners is also a design concern, because ripple peaks can reach the limiter
-there.
+The two points that gave no figure in the runs before this one now do. At
+ff_high_passives the pce bench's third trial lands at -6.00 dBm, and the
+loop bench gives 166.0 deg at 1 uA on both storage capacitors. A doubled
+floor had fixed the 1 uA point in a separate try, which was taken back for
+its clamp step, and the run above was made without it, so the 1 uA point
+moved with the reference's changes. Why it moved was not traced.
 
-On the 1 us ramp the reference misses at the two passive crossings. At
-ss_low_passives VREF is 1.52 % off when REFOK rises and settles to 1 % in
-5.07 us, and at ff_high_passives it settles in 5.74 us with REFOK itself
-within 0.17 %. The late settling at ff_high_passives was not traced. On the
-100 us ramp every crossing holds.
-
-The loop bench gives no figure at ff_cold with 100 uA in the shunt, at both
-storage capacitors, because the loop gain at 10 Hz does not read as negative
-feedback, as in the earlier run. At ff_high_passives with 1 uA, at both
-capacitors, the operating point is found (VREC 1.680 V, shunt 1.009 uA) but
-the loop gain stays under 0 dB, so there is no crossover to read a margin
-at. Neither case was traced further.
-
-Rerun on the faster reference and the larger tail boost
--------------------------------------------------------
+Earlier rerun on the faster reference and the larger tail boost
+---------------------------------------------------------------
 
 After the reference was made faster and the limiter's tail boost larger,
 three benches were run again at the crossings where they had missed or
@@ -232,6 +227,14 @@ change.
 
 Earlier runs
 ------------
+
+The whole ``make crossings`` before the one above was made on the design
+with the shorter onset diode and the sooner boost in the limiter. The pce
+bench gave no figure at ff_cold, where trial 2 had not settled, and at
+ff_high_passives, where it landed at -6.12 dBm. The loop bench gave no
+figure at ff_cold with 100 uA and at ff_high_passives with 1 uA. On the
+1 us ramp the reference settled in 5.07 us at ss_low_passives, with VREF
+1.52 % off at REFOK, and in 5.74 us at ff_high_passives.
 
 The run before this one was made on the design with the bounded tail boost
 and before the limiter's trunks were shortened. The pce bench then also
