@@ -79,7 +79,7 @@ def read_point(dbm, folder):
     if len(logs) > 1:
         raise CurveError(f"{folder} holds {len(logs)} pce runs, expected one")
     if not logs:
-        return Point(dbm, note="no figure: the bench ran no measurement")
+        return Point(dbm, note=f"no figure: {stopped_reason(folder.parent / f'{label(dbm)}.log')}")
     check_extracted(logs[0].parent / "cells.spice")
     figures, reason = parse_post(logs[0].read_text(errors="replace"))
     if reason:
@@ -89,6 +89,18 @@ def read_point(dbm, folder):
     if abs(figures["pin_dbm"] - dbm) > PIN_TOLERANCE_DB:
         raise CurveError(f"{folder} delivered {figures['pin_dbm']:.2f} dBm, not {dbm:g} dBm")
     return Point(figures["pin_dbm"], figures["pce_pct"], figures["vrec_v"])
+
+
+def stopped_reason(log):
+    """Why signoff ran no measurement, from its own log of the point."""
+    try:
+        text = log.read_text(errors="replace")
+    except OSError:
+        return "the bench ran no measurement"
+    for line in text.splitlines():
+        if "had not finished after" in line:
+            return "signoff stopped the run, " + line.split(": ", 1)[-1].split(";")[0].split(" (")[0]
+    return "the bench ran no measurement"
 
 
 def sim_command(dbm, out):
@@ -153,6 +165,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="bench runs at once")
     parser.add_argument("--out", default="build/curve", help="folder of the runs")
     parser.add_argument("--csv", default="doc/curve.csv", help="file the curve is written to")
+    parser.add_argument("--points", type=float, nargs="+", choices=POINTS_DBM, metavar="DBM",
+                        help="run only these points, and read the others from their earlier runs under --out")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -160,8 +174,20 @@ def main(argv=None):
     first_line = provenance()
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
+    chosen = POINTS_DBM if args.points is None else [dbm for dbm in POINTS_DBM if dbm in args.points]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        points = list(pool.map(lambda dbm: run_point(dbm, folder), POINTS_DBM))
+        fresh = dict(zip(chosen, pool.map(lambda dbm: run_point(dbm, folder), chosen)))
+
+    # read the points not run now from their earlier runs
+    points = []
+    for dbm in POINTS_DBM:
+        if dbm not in fresh:
+            fresh[dbm] = read_point(dbm, folder / label(dbm))
+            print(f"curve: {dbm:g} dBm read from its earlier run in {folder / label(dbm)}", flush=True)
+        points.append(fresh[dbm])
+    if args.points is not None:
+        first_line += (f" Only {' and '.join(f'{dbm:g} dBm' for dbm in chosen)} ran in this call, and the other"
+                       f" points come from the earlier runs under {folder}.")
 
     # write every point, then fail on a miss
     write_csv(args.csv, first_line, points)

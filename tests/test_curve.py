@@ -106,3 +106,14 @@ def test_clamped_points_run_a_settling_trial(dbm, settle):
 def test_other_points_keep_the_bench_trials(dbm):
     command = curve.sim_command(dbm, Path("build/curve/x"))
     assert not any(word.startswith("settle=") for word in command)
+
+
+def test_point_stopped_by_a_time_out(tmp_path):
+    folder = tmp_path / "m3"
+    folder.mkdir()
+    (tmp_path / "m3.log").write_text(
+        "pce tt pdbm=-3.0 settle=17u: ngspice had not finished after 60 minutes (patience = 3 triples"
+        " every time-out); see the run log\n")
+    point = curve.read_point(-3, folder)
+    assert point.missed
+    assert point.note == "no figure: signoff stopped the run, ngspice had not finished after 60 minutes"
