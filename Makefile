@@ -83,7 +83,8 @@ crossings: netlists layout
 
 # run the pce bench at tt over the delivered powers of the curve, outside CI
 curve: netlists layout model
-	$(PYTHON) -m ilmrect.curve --jobs $(CURVE_CORES) --out build/curve --csv doc/curve.csv
+	$(PYTHON) -m ilmrect.curve --jobs $(CURVE_CORES) --out build/curve --csv doc/curve.csv \
+	  $(if $(CURVE_POINTS),--points $(CURVE_POINTS))
 
 test:
 	$(PYTHON) -m pytest -q tests
