@@ -1796,3 +1796,19 @@ figures in 1512 s of CPU, and ``signoff sim`` stopped the -3 dBm run after
 its 30-minute wall-clock limit with 1670 s of CPU spent, so that point is a
 miss in the curve. It has not been run to the end with the 13-digit
 output.
+
+Clamp runs stopped by the time-out on a loaded machine
+------------------------------------------------------
+
+A whole ``signoff run signoff/ilmrect.toml`` on commit 01d24a5 was started
+beside ``make crossings`` on four cores and ``make curve`` on two, so that
+about fourteen ngspice runs shared eight cores. Eight of the twelve clamp
+runs (tt and ff_hot) then had not finished after signoff's 30 minutes a
+run, and the clamp row was not measured. Every other row of that run was
+met. The same runs take 634 s (tt) to about 1000 s (ff_hot) of CPU on a
+free core, so the clamp bench only fits its time-out when the sign-off run
+has the machine to itself. That run was stopped, and the figures of the
+datasheet come from the sign-off run of ``.ci/run`` instead. The -3 dBm
+point of ``make curve`` (17 us of RF, about 1300 s of CPU on a free core)
+was stopped the same way at the pce bench's 60 minutes, and was run again
+on its own.
