@@ -183,10 +183,13 @@ that long instead of 350 cycles, keeps only its last 1.2 us, and aims it
 point that has not settled is a miss. The deck's default of 0 leaves the
 -6 dBm bench as it was. A settling trial costs about 70 to 85 s of CPU a
 microsecond on an idle machine, so the two points take about 15 and 21
-minutes of CPU. Note that ``signoff sim`` stops an ngspice run after 30
-minutes of wall-clock time, which the -3 dBm point can exceed when the
-machine is shared (see the failure entry "Clamped curve points read before
-the limiter settled").
+minutes of CPU. The pce bench allows an hour a run (``minutes = 60`` in the
+configuration), which the -3 dBm point still exceeded once beside a whole
+sign-off run. ``make curve CURVE_POINTS=-3`` then runs that point alone and
+reads the others from their runs under ``build/curve/``, and the CSV's first
+line says so. The committed curve was made that way: -15, -10, -6 and 0 dBm
+on commit 01d24a5 (2404 s of CPU together) and -3 dBm on b2f3c57 (1790 s),
+whose circuits, benches and configuration are the same.
 
 .. list-table::
    :header-rows: 1
