@@ -26,60 +26,67 @@ power-down input with a static pull-down.
 ## Results
 
 The figures below come from one `signoff run signoff/ilmrect.toml`, the
-CI sign-off step of `.ci/run` on a fresh clone of commit f5dafc3 (26.6
-minutes on 8 cores for the whole of `.ci/run`). The rectifier and the
+CI sign-off step of `.ci/run` on a fresh clone of commit b2f3c57, whose
+circuits, benches and configuration are those of this release. The
+datasheet (`doc/datasheet.rst`), its plots and `model/params/` come from
+the same run. The rectifier and the
 limiter are simulated from their extracted layouts, and the reference,
 power-good cell and load switch from their schematics, so every row that
 runs RF or the limiter loop (the PCE rows among them) is an extracted
 figure. `signoff` labels the rows "on the schematic" because three cells
 are not drawn. The model rows come from the Verilog-A model, fitted in the
 same run at the same corner from runs of those cells. The worst value over
-the corners and cases is given.
+the corners and cases is given. The rows whose bench is `model` come from
+the model.
 
 | Row | Specification | Worst figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| PCE, -6 dBm delivered, 15 kohm parallel 10 pF | at least 30 % | 72.7 % | ss_cold | pce | extracted rectifier and limiter |
-| VREC, same load | at least 1.1 V | 1.644 V | ff_hot | pce | extracted rectifier and limiter |
-| PCE at typical after extraction (stretch) | at least 45 % | 75.5 % | tt | pce | extracted rectifier and limiter |
-| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.787 V | ff_hot, 10 pF, PD high | clamp | extracted rectifier and limiter |
-| Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 86.0 deg | tt, 100 pF, 500 uA | loop | extracted limiter |
-| Same, switch open (project row) | at least 45 deg | 81.1 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
-| Power-good rising threshold | 1.25 to 1.65 V | 1.490 V | ss_cold | threshold | extracted limiter, schematic comparator |
-| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.631 V | ss_cold | threshold | same |
-| Hysteresis | at least 50 mV | 116 mV | ff_hot | threshold | same |
-| Hysteresis, 3 sigma | at least 50 mV | 110 mV | ff_hot | threshold | same |
-| Falling threshold (project row) | at least 1.2 V | 1.354 V | tt | threshold | same |
-| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.214 V | ss_cold | threshold | same |
-| Reference settling to 1 % | at most 5 us | 3.95 us | ss_cold, 1 us ramp | startup | schematic reference, extracted limiter |
-| VREF error when REFOK rises (project row) | at most 1 % | 0.97 % | ff_hot, 100 us ramp | startup | same |
-| Enabled quiescent current at 1.5 V | at most 2 uA | 1.46 uA | tt | idle | extracted limiter |
-| Power-down current, 70 C (stretch) | at most 100 nA | 1754 nA, missed | ff_hot | idle | extracted limiter |
-| PGOOD after a -6 dBm onset, 100 pF, tt | at most 8 us | 4.78 us | tt | wakeup | extracted rectifier and limiter |
-| PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 6.48 us | ff_hot | wakeup | same |
-| VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.531 to 1.645 V | every corner | wakeup | same |
-| VREC when PGOOD rises (project row) | 1.25 to 1.65 V | 1.601 V | ss_cold | wakeup | same |
-| PGOOD edges at wake-up (project row) | exactly 1 | 1 | every corner | wakeup | same |
-| Onset level when REFOK rises, 30 samples (project row) | at most 1.65 V | 1.611 V | ss_cold | onset | extracted limiter |
-| VOUT when PGOOD falls (project row) | at least 1.1 V | 1.261 V | tt, 20 pF | brownout | extracted limiter |
-| Least VOUT at a PGOOD fall in a weak field (project row) | at least 1.1 V | 1.361 V | tt | weakfeed | extracted limiter |
+| PCE, -6 dBm delivered, 15 kohm parallel 10 pF | at least 30 % | 72.6 % | ss_cold | pce | extracted rectifier and limiter |
+| VREC, same load | at least 1.1 V | 1.643 V | ff_hot | pce | extracted rectifier and limiter |
+| PCE at typical after extraction (stretch) | at least 45 % | 75.4 % | tt | pce | extracted rectifier and limiter |
+| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.785 V | ff_hot, 10 pF, PD high | clamp | extracted rectifier and limiter |
+| Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 85.9 deg | tt, 100 pF, 500 uA | loop | extracted limiter |
+| Same, switch open (project row) | at least 45 deg | 80.5 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
+| Power-good rising threshold | 1.25 to 1.65 V | 1.492 V | ss_cold | threshold | extracted limiter, schematic comparator |
+| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.607 V | ss_cold | threshold | same |
+| Hysteresis | at least 50 mV | 137 mV | ff_hot | threshold | same |
+| Hysteresis, 3 sigma | at least 50 mV | 130 mV | ff_hot | threshold | same |
+| Falling threshold (project row) | at least 1.2 V | 1.335 V | tt | threshold | same |
+| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.215 V | ss_cold | threshold | same |
+| Reference settling to 1 % | at most 5 us | 4.47 us | ss_cold, 1 us ramp | startup | schematic reference, extracted limiter |
+| VREF error when REFOK rises (project row) | at most 1 % | 0.80 % | ff_hot, 100 us ramp | startup | same |
+| Same, 1 us ramp at 0 C, the ff_cold crossing at ff_hot (project row) | at most 1 % | 0.65 % | ff_hot at 0 C, 1 us ramp | startup | same |
+| Enabled quiescent current at 1.5 V | at most 2 uA | 1.50 uA | tt | idle | extracted limiter |
+| Power-down current, 70 C (stretch) | at most 100 nA | 1792 nA, missed | ff_hot | idle | extracted limiter |
+| PGOOD after a -6 dBm onset, 100 pF, tt | at most 8 us | 5.30 us | tt | wakeup | extracted rectifier and limiter |
+| PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 6.74 us | ff_hot | wakeup | extracted rectifier and limiter |
+| VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.534 to 1.645 V | every corner | wakeup | extracted rectifier and limiter |
+| VREC when PGOOD rises (project row) | 1.25 to 1.65 V | 1.601 V | ss_cold | wakeup | extracted rectifier and limiter |
+| PGOOD edges at wake-up (project row) | exactly 1 | 1 | tt | wakeup | extracted rectifier and limiter |
+| Onset level when REFOK rises, 30 samples (project row) | at most 1.65 V | 1.609 V | ss_cold | onset | extracted limiter |
+| VOUT when PGOOD falls (project row) | at least 1.1 V | 1.243 V | tt, 20 pF | brownout | extracted limiter |
+| Least VOUT at a PGOOD fall in a weak field (project row) | at least 1.1 V | 1.343 V | tt | weakfeed | extracted rectifier and limiter |
+| VREC with PD open or driven (project row) | at most 1.95 V | 1.782 V | ff_hot | pdmodes | extracted limiter |
+| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.869 V | tt, 10 pF | clampstep | extracted rectifier and limiter |
+| Same, 10 pF, every one of 10 samples (project row) | at most 1.95 V | 1.897 V | ff_hot | clampstep | same |
 | PGOOD edges with PD open, PD from VOUT (project rows) | exactly 1, exactly 2 | 1, 2 | every corner | pdmodes | extracted limiter |
-| VREC with PD open or driven (project row) | at most 1.95 V | 1.784 V | ff_hot | pdmodes | extracted limiter |
-| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.906 V | ff_hot, 100 pF | clampstep | extracted rectifier and limiter |
-| Same, 10 pF, every one of 10 samples (project row) | at most 1.95 V | 1.931 V | ff_hot | clampstep | same |
 | PGOOD edges between the thresholds (project row) | exactly 0 | 0 | every corner | pgstart | extracted limiter |
 | PGOOD edges after a dip to 0.45 V, REFOK restarts (project rows) | exactly 1 each | 1, 1 | every corner | dip | extracted limiter |
-| VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.57 % | ss_cold, 1 us recovery | dip | extracted limiter |
+| VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.14 % | ff_hot, 1 us recovery | dip | extracted limiter |
 | PGOOD edges after a step 30 mV under and over VRISE (project rows) | exactly 0, exactly 1 | 0, 1 | every corner | pgstep | extracted limiter |
-| PGOOD after a -6 dBm onset, 100 pF, every corner | at most 8 us | 7.09 us | ff_hot | model | model |
+| PGOOD after a -6 dBm onset, 100 pF, every corner | at most 8 us | 7.38 us | ff_hot | model | model |
 | Model PCE against transistors at -6 dBm into 15 kohm | at most 4 points | 0.65 points | ff_hot | model | model against extracted rectifier and limiter |
 | Rectifier fit residual, PCE (project row) | at most 2 points | 1.79 points | ff_hot | model | model against extracted rectifier |
 | Rectifier fit residual, VREC (project row) | at most 20 mV | 15.1 mV | ff_hot | model | same |
-| Norton-fed wake-up, model minus transistors (project row) | -1 to 1 us | 0.58 us | ff_hot | model | model against extracted limiter |
+| Norton-fed wake-up, model minus transistors (project row) | -1 to 1 us | 0.04 us | ff_hot | model | model against extracted limiter |
 
-The model's wake-up from a -6 dBm onset is 4.87 us (tt), 5.84 us (ss_cold)
-and 7.09 us (ff_hot), against 4.78, 5.67 and 6.48 us on the transistors
-in the wakeup bench of the same run. The model's PCE at -6 dBm is 75.7 %,
-72.5 % and 72.5 %, against 75.5, 72.7 and 73.1 % on the transistors.
+The model's wake-up from a -6 dBm onset is 5.38 us (tt), 6.46 us (ss_cold)
+and 7.38 us (ff_hot), against 5.30, 6.29 and 6.74 us on the transistors
+in the wakeup bench of the same run. The model's PCE at -6 dBm is 75.6 %,
+72.5 % and 72.4 %, against 75.4, 72.6 and 73.1 % on the transistors.
+The model's PCE curve from -15 to 0 dBm at the three corners and the
+transistor curve at tt (`make curve`, `doc/curve.csv`) are plotted in the
+datasheet.
 Every open aim stands in `signoff/pending` with its reason. The drawn
 cells pass DRC and LVS in their own configurations, where the rectifier
 alone gives its own PCE row.
@@ -273,15 +280,18 @@ pictures below from the GDS.
 
 ![Limiter layout](doc/limiter_layout.png)
 
-## Not built yet
+## Open items
 
-The datasheet, the transistor PCE curve (`make curve`) and the committed
-parameter sets under `model/params/` are not built yet, and stand in
-`signoff/pending` under keys without a colon, with the limiter aims that
-are still open. The reference, power-good cell and load switch are
-simulated from their schematics. The macro has no clocked logic, only a
-few static gates inside the power-good cell, so the specification's logic
-fault, its Icarus reset test and its OpenROAD flow do not apply.
+Every part of the specification is built. What is still missed stands in
+`signoff/pending` with its figure and the tries that the design failure
+notes record: the power-down stretch row, the reference settling at one
+crossing (`doc/crossings.rst`), the limiter's hand-over, its current before
+REFOK and its VREF isolation, the weak-field band of the power-good
+comparator, and the CPU time of the clamp and wakeup runs. The reference,
+power-good cell and load switch are simulated from their schematics. The
+macro has no clocked logic, only a few static gates inside the power-good
+cell, so the specification's logic fault, its Icarus reset test and its
+OpenROAD flow do not apply.
 
 ## Folders
 
