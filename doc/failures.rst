@@ -1812,3 +1812,15 @@ datasheet come from the sign-off run of ``.ci/run`` instead. The -3 dBm
 point of ``make curve`` (17 us of RF, about 1300 s of CPU on a free core)
 was stopped the same way at the pce bench's 60 minutes, and was run again
 on its own.
+
+Model fault lost to a late REFOK edge
+-------------------------------------
+
+In the sign-off run of ``.ci/run`` on b2f3c57 the planted fault
+(the REFOK timer capacitor three times too large) stopped the model command
+at ss_cold, so the row that should fail gave no figure and the fault counted
+as not caught. With the longer RT, the tripled timer makes the model's REFOK
+rise slowly, and PGOOD, which the model gates at half of VREC, rose while
+REFOK was at 70 % of VREC. The Norton-fed run stopped 0.5 us after PGOOD,
+before REFOK passed the measurement's high level, and the command refused
+the run. The wake-up decks now run 3 us past PGOOD.

@@ -1010,7 +1010,7 @@ stop when v(pgood) > 1.0
 tran 1n {WAKE_LIMIT:g} 0 {{step}} uic
 let tnow = time[length(time)-1]
 if tnow < {WAKE_LIMIT * 0.999:g}
-  let tend = tnow + 0.5u
+  let tend = tnow + 3u
   delete all
   stop when time > $&tend
   resume
