@@ -5,6 +5,12 @@ rectifier pce: -6 dBm delivered, 15 kohm parallel 10 pF, rectifier alone
 * Trial 1 amplitude: 0.75 to 0.77 V open-circuit delivers 251 uW at every
 * corner, because the rectifier looks like 3.4 kohm parallel 110 fF there.
 .param amp=0.76 vrec0=1.70 vmid0=0.80
+
+* Carry the target power and the settling-trial length on nodes, because the
+* pce measurement reads both from the waveform file. This bench aims at
+* -6 dBm only and runs no settling trial.
+vtarget target 0 -6
+vsettle settle 0 0
 xsource srcp srcn 0 rfsource amplitude={amp} onset=-10.92896n
 vip srcp rfp 0
 vin srcn rfn 0
@@ -22,14 +28,13 @@ cstore nstore 0 10p
 * ten-cycle ramp ends at t = 0), because a ramp from t = 0 pulls VREC down by
 * 100 mV and the rectifier's high output resistance makes it recover slowly.
 .ic v(vrec)={vrec0} v(xdut.mid)={vmid0}
-.save v(rfp) v(rfn) i(vip) i(vin) v(vrec) i(vload) i(vstore) v(xdut.mid)
+.save v(rfp) v(rfn) i(vip) i(vin) v(vrec) i(vload) i(vstore) v(xdut.mid) v(target) v(settle)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let ptarget = 10^(-6/10)*1e-3
 let period = 1/915e6
 
 * Cap the step at 30 ps (36 points a cycle). A 10 ps run gives the same PCE
@@ -38,6 +43,7 @@ let period = 1/915e6
 * trial 1 at the estimated amplitude, 100 cycles
 set amplitude = 0.76
 tran 30p 109.29n 0 30p
+let ptarget = 10^(v(target)[0]/10)*1e-3
 let tend = 100*period
 let tstart = tend - 20*period
 let pinst = v(rfp)*i(vip) + v(rfn)*i(vin)
@@ -81,6 +87,6 @@ let trial2_amp_v = $amplitude
 let trial2_pin_w = trial_pin
 let trial2_settle_pct = 100*trial_istore/trial_iload
 print trial2_amp_v trial2_pin_w trial2_settle_pct
-wrdata pce.dat v(rfp) v(rfn) i(vip) i(vin) v(vrec) i(vload) i(vstore)
+wrdata pce.dat v(rfp) v(rfn) i(vip) i(vin) v(vrec) i(vload) i(vstore) v(target) v(settle)
 .endc
 .end

@@ -1824,3 +1824,18 @@ rise slowly, and PGOOD, which the model gates at half of VREC, rose while
 REFOK was at 70 % of VREC. The Norton-fed run stopped 0.5 us after PGOOD,
 before REFOK passed the measurement's high level, and the command refused
 the run. The wake-up decks now run 3 us past PGOOD.
+
+Rectifier-alone bench left behind by the pce measurement
+--------------------------------------------------------
+
+The landing CI run on the commit after 10a2fb1 gave SIGNOFF FAIL for
+the rectifier configuration: the pce measurement had gained the
+``v(target)`` and ``v(settle)`` columns for ``make curve``, and refused the
+waveform of ``bench/rectpce.spice``, which still wrote the old columns, at
+all three corners. The ilmrect and limiter configurations passed in that
+run. The rectifier-alone bench now carries the -6 dBm target and a zero
+settling length on nodes and writes them, and a test reads every
+configuration's measured benches and checks that each deck writes the
+columns its measurement reads. ``signoff run signoff/rectifier.toml`` then
+gave SIGNOFF PASS, with PCE 79.39 % at tt, 77.25 % at ss_cold and
+76.20 % at ff_hot on the extracted rectifier.
