@@ -118,6 +118,14 @@ fits' helpers and changes no figure, took 30.5 minutes, just over the aim,
 with 1606 s for the rows and 192 s for the faults. The same rows and
 faults passed. Which runs took the extra 276 s of the row phase was not
 traced.
+The ``.ci/run`` on a fresh clone of commit 8db9117, with the final
+circuits, took about 40 minutes on 8 cores, over the 30-minute aim, with
+2178 s for the rows and 217 s for the faults of
+``signoff run signoff/ilmrect.toml``. The landing CI run on b37c9b8,
+which has the same circuits, took 2998 s in all, of which its rows took 2689 s and its faults
+248 s. Since the timed runs above, the REFOK timer was lengthened and the
+model's wake-up decks were made to run 3 us past PGOOD; how much of the
+added time each change took was not traced.
 
 The clamp and wakeup runs were retaken on the limiter with the new onset
 pull-down and the larger Miller capacitor, as one clamp run (``signoff sim

@@ -1828,7 +1828,7 @@ the run. The wake-up decks now run 3 us past PGOOD.
 Rectifier-alone bench left behind by the pce measurement
 --------------------------------------------------------
 
-The landing CI run on the commit after 10a2fb1 gave SIGNOFF FAIL for
+The landing CI run on b37c9b8 gave SIGNOFF FAIL for
 the rectifier configuration: the pce measurement had gained the
 ``v(target)`` and ``v(settle)`` columns for ``make curve``, and refused the
 waveform of ``bench/rectpce.spice``, which still wrote the old columns, at

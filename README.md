@@ -26,14 +26,11 @@ power-down input with a static pull-down.
 ## Results
 
 The figures below come from one `signoff run signoff/ilmrect.toml`, the
-CI sign-off step of `.ci/run` on a fresh clone of commit b2f3c57, whose
+CI sign-off step of `.ci/run` on a fresh clone of commit 8db9117, whose
 circuits and benches are those of this release. The
 datasheet (`doc/datasheet.rst`), its plots and `model/params/` come from
-the same run. Every row of that run was met, but its fault check failed,
-because the model command stopped on the planted REFOK timer fault at
-ss_cold. The model's wake-up decks now run longer past PGOOD, which gives
-the same figures without the fault (`signoff sim model` at tt and ss_cold)
-and catches the fault there (12.45 us against 8 us). The rectifier and the
+the same run. It gave SIGNOFF PASS: every row was met except the stretch
+power-down row, and both planted faults were caught. The rectifier and the
 limiter are simulated from their extracted layouts, and the reference,
 power-good cell and load switch from their schematics, so every row that
 runs RF or the limiter loop (the PCE rows among them) is an extracted
