@@ -125,7 +125,12 @@ circuits, took about 40 minutes on 8 cores, over the 30-minute aim, with
 which has the same circuits, took 2998 s in all, of which its rows took 2689 s and its faults
 248 s. Since the timed runs above, the REFOK timer was lengthened and the
 model's wake-up decks were made to run 3 us past PGOOD; how much of the
-added time each change took was not traced.
+added time each change took was not traced. A second ``.ci/run`` on a
+fresh clone of a937fbe, which changes only documents, took about 27
+minutes, inside the aim, with 1337 s for the rows and 222 s for the
+faults, and the same verdicts. Why the row phase of the same circuits
+took 1337 s in one run and 2178 s in the other, both on an otherwise idle
+machine, was not traced.
 
 The clamp and wakeup runs were retaken on the limiter with the new onset
 pull-down and the larger Miller capacitor, as one clamp run (``signoff sim
