@@ -1,23 +1,21 @@
 """Each bench deck writes the columns that its measurement reads."""
-import re
 import shlex
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from ilmrect import measure
+from ilmrect import measure, results
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = sorted((ROOT / "signoff").rglob("*.toml"))
+CONFIGS = sorted(path for path in (ROOT / "signoff").rglob("*.toml") if not path.name.endswith(".limits.toml"))
 
 
 def measured_benches():
     """(config, bench name, deck, kind, files) for every bench whose post runs ilmrect.measure."""
     found = []
     for config in CONFIGS:
-        data = tomllib.loads(config.read_text())
-        for bench in data.get("bench", []):
+        benches = [bench for bench in results.load_config(config, ROOT)["bench"] if bench["project"]]
+        for bench in benches:
             words = shlex.split(bench.get("post", ""))
             if "ilmrect.measure" not in words:
                 continue
@@ -29,6 +27,9 @@ def measured_benches():
     return found
 
 
+MEASURED = measured_benches()
+
+
 def written_columns(deck, file):
     """The vectors of every wrdata line of the deck that writes file."""
     lines = [line.split() for line in deck.read_text().splitlines()]
@@ -36,12 +37,11 @@ def written_columns(deck, file):
 
 
 def test_some_benches_are_measured():
-    kinds = {kind for _, _, _, kind, _ in measured_benches()}
+    kinds = {kind for _, _, _, kind, _ in MEASURED}
     assert {"pce", "clamp", "wakeup"} <= kinds
 
 
-@pytest.mark.parametrize("config,name,deck,kind,files", measured_benches(),
-                         ids=[f"{c}:{n}" for c, n, _, _, _ in measured_benches()])
+@pytest.mark.parametrize("config,name,deck,kind,files", MEASURED, ids=[f"{c}:{n}" for c, n, _, _, _ in MEASURED])
 def test_deck_writes_the_measured_columns(config, name, deck, kind, files):
     for file in files:
         writes = written_columns(deck, file)
