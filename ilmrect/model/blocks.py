@@ -46,6 +46,9 @@ WAKE_NORTON_OHMS = 15e3
 WAKE_STORE = "100p"
 WAKE_ONSET = 10e-9
 WAKE_LIMIT = 30e-6
+# Each wake-up run goes on this long past PGOOD, so that a REFOK still
+# rising slowly when PGOOD rises is read past the measurement's high level.
+WAKE_AFTER_PGOOD = "3u"
 RF_AMPLITUDE = 0.448
 
 # fit settings
@@ -1010,7 +1013,7 @@ stop when v(pgood) > 1.0
 tran 1n {WAKE_LIMIT:g} 0 {{step}} uic
 let tnow = time[length(time)-1]
 if tnow < {WAKE_LIMIT * 0.999:g}
-  let tend = tnow + 3u
+  let tend = tnow + {WAKE_AFTER_PGOOD}
   delete all
   stop when time > $&tend
   resume
