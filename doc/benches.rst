@@ -122,8 +122,8 @@ The ``.ci/run`` on a fresh clone of commit 8db9117, with the final
 circuits, took about 40 minutes on 8 cores, over the 30-minute aim, with
 2178 s for the rows and 217 s for the faults of
 ``signoff run signoff/ilmrect.toml``. The landing CI run on b37c9b8,
-which has the same circuits, took 2998 s in all, of which its rows took 2689 s and its faults
-248 s. Since the timed runs above, the REFOK timer was lengthened and the
+which has the same circuits, took 2998 s in all, of which its rows took
+2689 s and its faults 248 s. Since the timed runs above, the REFOK timer was lengthened and the
 model's wake-up decks were made to run 3 us past PGOOD; how much of the
 added time each change took was not traced. A second ``.ci/run`` on a
 fresh clone of a937fbe, which changes only documents, took about 27

@@ -1828,14 +1828,14 @@ the run. The wake-up decks now run 3 us past PGOOD.
 Rectifier-alone bench left behind by the pce measurement
 --------------------------------------------------------
 
-The landing CI run on b37c9b8 gave SIGNOFF FAIL for
-the rectifier configuration: the pce measurement had gained the
-``v(target)`` and ``v(settle)`` columns for ``make curve``, and refused the
+The landing CI run on b37c9b8 gave SIGNOFF FAIL for the rectifier
+configuration: the pce measurement had gained the ``v(target)`` and
+``v(settle)`` columns for ``make curve``, and refused the
 waveform of ``bench/rectpce.spice``, which still wrote the old columns, at
 all three corners. The ilmrect and limiter configurations passed in that
 run. The rectifier-alone bench now carries the -6 dBm target and a zero
 settling length on nodes and writes them, and a test reads every
 configuration's measured benches and checks that each deck writes the
-columns its measurement reads. ``signoff run signoff/rectifier.toml`` then
-gave SIGNOFF PASS, with PCE 79.39 % at tt, 77.25 % at ss_cold and
-76.20 % at ff_hot on the extracted rectifier.
+columns its measurement reads. ``signoff run signoff/rectifier.toml`` on
+the tree committed as 8db9117 then gave SIGNOFF PASS, with PCE 79.39 % at
+tt, 77.25 % at ss_cold and 76.20 % at ff_hot on the extracted rectifier.

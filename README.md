@@ -63,7 +63,7 @@ the model.
 | PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 6.74 us | ff_hot | wakeup | extracted rectifier and limiter |
 | VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.534 to 1.645 V | every corner | wakeup | extracted rectifier and limiter |
 | VREC when PGOOD rises (project row) | 1.25 to 1.65 V | 1.601 V | ss_cold | wakeup | extracted rectifier and limiter |
-| PGOOD edges at wake-up (project row) | exactly 1 | 1 | tt | wakeup | extracted rectifier and limiter |
+| PGOOD edges at wake-up (project row) | exactly 1 | 1 | every corner | wakeup | extracted rectifier and limiter |
 | Onset level when REFOK rises, 30 samples (project row) | at most 1.65 V | 1.609 V | ss_cold | onset | extracted limiter |
 | VOUT when PGOOD falls (project row) | at least 1.1 V | 1.243 V | tt, 20 pF | brownout | extracted limiter |
 | Least VOUT at a PGOOD fall in a weak field (project row) | at least 1.1 V | 1.343 V | tt | weakfeed | extracted rectifier and limiter |
