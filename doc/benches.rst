@@ -62,6 +62,13 @@ comparator and load switch from their schematics.
      - 28 to 38 s, extracted
      - starts at 1.5 V from ``.ic`` values with REFOK high and runs 0.2 to
        0.6 us past the step; ten mismatch samples at ff_hot on 10 pF
+   * - clampload
+     - 2
+     - about 750 s, extracted, over the budget
+     - 20 us of Norton-fed settling with the RF idle, a 200 ns trial of the
+       -6 dBm amplitude, then RF at a 30 ps step cap to 3 us past the rise,
+       because the loop pulls VREC down from its peak at about 0.07 V/us
+       and is still falling there
    * - onset
      - 30 at ss_cold
      - 5.0 s, extracted

@@ -417,6 +417,12 @@ failure notes, and the rows named here judge them in every sign-off run.
        reference fit reads directly.
      - model bench CPU in the bench CPU table, fault
        ``refok_timer_cap_triple``, CI time
+   * - R26
+     - With 15 kohm parallel 10 pF on VREC, a rise from -6 to 0 dBm lifts
+       VREC to 2.06 V (tt) before the shunt turns on from its floor.
+     - blocks (1.95 V rating)
+     - None found within the power-down current, listed unmet
+     - row ``clamp_rise_loaded``
 
 Threshold mismatch budget
 -------------------------

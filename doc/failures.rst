@@ -1839,3 +1839,63 @@ configuration's measured benches and checks that each deck writes the
 columns its measurement reads. ``signoff run signoff/rectifier.toml`` on
 the tree committed as 8db9117 then gave SIGNOFF PASS, with PCE 79.39 % at
 tt, 77.25 % at ss_cold and 76.20 % at ff_hot on the extracted rectifier.
+
+Field rise with the PCE load on VREC
+------------------------------------
+
+The clampload bench settles the macro at -6 dBm delivered into 15 kohm
+parallel 10 pF with PD high, VOUT open and REFOK high, and then raises the
+open-circuit amplitude to 2.4 V (0.1 to 0.5 dBm delivered into the clamped
+rectifier) over ten carrier cycles or over 1 us. ``signoff sim clampload``
+at the three corners (extracted rectifier and limiter) gave peaks of
+2.060 V (ten cycles) and 2.040 V (1 us) at tt, 2.057 and 2.042 V at
+ss_cold, against 1.95 V. At ff_hot, where VREC rests lower before the
+rise (1.655 V), the ten-cycle rise peaked at 1.947 V. The clampstep bench had
+missed this, because its 12 kohm load holds VREC about 0.2 V lower before
+the step, and the clamp bench starts before REFOK, where the onset clamp
+holds VREC.
+
+Before the rise the load takes the rectifier's current, so VREC sits 50 mV
+under the loop's level (1.713 V at tt) and the OTA holds the shunt gate on
+its floor (0.33 V). The shunt current at 0 dBm needs about 0.64 V on the
+gate, four decades of current above the floor's idle 17 nA. The Miller
+capacitors lift the gate by 0.9 of the rise of VREC, and the OTA adds only
+its 100 nA tail, so VREC climbs about 0.3 V before the shunt takes the
+rectifier's surplus: at tt it reached 2.02 V 20 ns after the start of the
+ten-cycle rise. After the peak the OTA pulls VREC down at about 0.07 V/us.
+The 1 us rise gives nearly the same peak, at the end of the rise.
+
+Scratch copies of the tt runs, with devices added to the extracted limiter
+without wiring of their own, tried to close that gap (peaks at 2.4 V, ten
+cycles and 1 us, against 2.060 and 2.040 V unchanged):
+
+1. A rate detector: a PMOS (W 16, L 0.5) from VREC into the shunt gate,
+   with its gate on 0.5 pF that follows VREC through 0.8 Mohm and a PMOS
+   diode. At 2.6 V the 20-cycle means moved by under 0.1 mV. VREC rose by
+   0.33 V in 20 ns, so the held gate never lagged by more than the rise
+   itself and the PMOS stayed under its threshold.
+2. The held gate on a PMOS diode biased at 13 nA from IBIAS, with an
+   eight-times mirror into a node that a dead-band device sinks and an lvt
+   diode joins to the shunt gate. With the dead band copied from the OTA's
+   mirror (20 times) the ten-cycle peak at 2.6 V was 2.033 V, against
+   2.068 V in try 1. With a fixed dead band
+   of 2 uA from IBIAS the peaks were 2.038 and 2.006 V. That detector
+   raised the power-down current at ff_hot and 70 C from 1792 to 1873 nA
+   (idle bench).
+3. As 2 with five times the diode's bias (520 nA at rest): 2.018 V at ten
+   cycles. 9 pF of MIM on VREC inside the limiter: 2.058 V, and 2.032 V
+   together with 2.
+4. The floor cut from 24 fingers to 2, which raises the shunt's idle current
+   twelve times and rests the gate 78 mV higher: 1.971 and 1.951 V. The idle
+   bench at ff_hot and 70 C then gave 2343 nA in power-down and 2.58 uA
+   enabled, against 1792 nA and 2.03 uA.
+
+The detectors that draw about 100 nA at rest give at most 2 uA at the
+ten-cycle rise before VREC is already 0.2 V up, because their gain is the
+same 85 mV a decade as the shunt's. By the Miller ratio, holding 1.95 V
+needs the shunt gate to rest near 0.43 V at tt, about 250 nA of idle shunt
+current near the loop's level (hand estimate). The idle current that the
+floor sets flows at VREC 1.5 V too,
+which raises the power-down miss by far more than a tenth. The limiter is
+unchanged, and row ``clamp_rise_loaded`` stands in ``signoff/pending`` as
+unmet.
