@@ -102,10 +102,12 @@ reset
 
 * run to 0.5 us past the end of the rise, then on in steps of 0.25 us until
 * the 20-cycle mean of VREC moves by less than 1 mV/us over the last 0.5 us,
-* for at most 3 us past the rise
+* for at most 1 us past the rise
 * The figure is the peak, so a mean that is still falling at the end is
 * accepted, because the loop approaches its level without overshoot. A mean
-* still rising gives no figure. The step is capped at 30 ps (36 points a
+* still rising gives no figure. Both peaks come within 0.1 us of the end of
+* the rise, and the loop then needs over 10 us to bring VREC back to its
+* level, which a CI run can't afford. The step is capped at 30 ps (36 points a
 * cycle), as in the pce bench, because a 100 ps cap read the ten-cycle peak
 * 5 mV low at tt.
 let rise_end = 250n + v(trise)[0]
@@ -114,7 +116,7 @@ stop when time > $&first_stop
 tran 30p 20u 0 30p
 let settled = 0
 let chunk = 0
-while chunk < 11
+while chunk < 3
   let tnow = time[length(time) - 1]
   let end_from = tnow - 20*period
   let early_to = tnow - 0.5u
@@ -127,7 +129,7 @@ while chunk < 11
     let settled = 1
     break
   end
-  if chunk = 10
+  if chunk = 2
     break
   end
   let tnext = tnow + 0.25u

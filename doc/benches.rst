@@ -64,11 +64,11 @@ comparator and load switch from their schematics.
        0.6 us past the step; ten mismatch samples at ff_hot on 10 pF
    * - clampload
      - 2
-     - about 750 s, extracted, over the budget
+     - about 750 s to 3 us past the rise, extracted, over the budget
      - 20 us of Norton-fed settling with the RF idle, a 200 ns trial of the
-       -6 dBm amplitude, then RF at a 30 ps step cap to 3 us past the rise,
-       because the loop pulls VREC down from its peak at about 0.07 V/us
-       and is still falling there
+       -6 dBm amplitude, then RF at a 30 ps step cap to 1 us past the rise;
+       the loop pulls VREC down from its peak at about 0.07 V/us, and is
+       still falling there
    * - onset
      - 30 at ss_cold
      - 5.0 s, extracted
@@ -138,6 +138,15 @@ minutes, inside the aim, with 1337 s for the rows and 222 s for the
 faults, and the same verdicts. Why the row phase of the same circuits
 took 1337 s in one run and 2178 s in the other, both on an otherwise idle
 machine, was not traced.
+
+The clampload figure is the mean of six runs side by side (``signoff sim
+clampload`` at the three corners, on a first version of the deck that ran
+to 3 us past the rise). The ``.ci/run`` on a fresh clone of 2092a12, whose
+deck also ran to 3 us, ran on a slower machine: every run there took three
+to five times the CPU given here, the row phase took 99 minutes, and the
+clampload runs took 5025 s together. The deck now stops 1 us past the rise, which
+cuts its RF after the rise by about half and leaves both peaks as they
+were (2.0594 V at tt on the ten-cycle rise in both decks).
 
 The clamp and wakeup runs were retaken on the limiter with the new onset
 pull-down and the larger Miller capacitor, as one clamp run (``signoff sim

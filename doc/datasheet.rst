@@ -25,10 +25,10 @@ capacitors. The stage-2 NMOS devices sit in deep n-well on their own
 source, which removes their body effect.
 
 The limiter compares a tap of VREC with VREF in a five-transistor OTA that
-drives a shunt NMOS. A Miller capacitor from VREC to the shunt gate lets a
-fast rise of VREC open the shunt at once. Before the reference is trusted
-(REFOK low), an onset clamp holds the shunt gate from VREC, so VREC stays
-under 1.95 V from the first RF cycle.
+drives a shunt NMOS. A Miller capacitor from VREC to the shunt gate lifts
+the gate with a fast rise of VREC. Before the reference is trusted (REFOK
+low), an onset clamp holds the shunt gate from VREC, so VREC stays under
+1.95 V from the first RF cycle.
 
 The reference raises REFOK once VREC has headroom, VREF has caught up with
 the core current and a timer has run out. A dip of VREC under the headroom
@@ -140,14 +140,19 @@ exceed the conditions below, because nothing above them was run.
      - Simulated up to
      - Benches
    * - RF power delivered to RFP and RFN
-     - 0 dBm, from onset and as a step from -6 dBm
-     - clamp, clampstep
+     - 0 dBm, from onset and as a step from -6 dBm with 12 kohm on VREC;
+       the same step with 15 kohm parallel 10 pF on VREC fails the VREC
+       limit
+     - clamp, clampstep, clampload
    * - PD
      - 0 V to VREC, open, or driven from VOUT through 10 kohm
      - pdmodes
    * - VREC
-     - held under 1.95 V by the limiter at 0 dBm, with PD low or high
-     - clamp, pdmodes, clampstep
+     - held under 1.95 V by the limiter at 0 dBm, with PD low or high,
+       except after a rise of the field from -6 to 0 dBm within 1 us while
+       a load holds VREC just under the limiter's level, where it passes
+       2 V at tt and ss_cold
+     - clamp, pdmodes, clampstep, clampload
 
 Electrical characteristics
 --------------------------

@@ -1846,17 +1846,17 @@ Field rise with the PCE load on VREC
 The clampload bench settles the macro at -6 dBm delivered into 15 kohm
 parallel 10 pF with PD high, VOUT open and REFOK high, and then raises the
 open-circuit amplitude to 2.4 V (0.1 to 0.5 dBm delivered into the clamped
-rectifier) over ten carrier cycles or over 1 us. ``signoff sim clampload``
-at the three corners (extracted rectifier and limiter) gave peaks of
-2.060 V (ten cycles) and 2.040 V (1 us) at tt, 2.057 and 2.042 V at
-ss_cold, against 1.95 V. At ff_hot, where VREC rests lower before the
-rise (1.655 V), the ten-cycle rise peaked at 1.947 V. The clampstep bench had
-missed this, because its 12 kohm load holds VREC about 0.2 V lower before
-the step, and the clamp bench starts before REFOK, where the onset clamp
-holds VREC.
+rectifier) over ten carrier cycles or over 1 us. In the sign-off run of
+``.ci/run`` on 2092a12 (extracted rectifier and limiter) VREC peaked at
+2.059 V (ten cycles) and 2.039 V (1 us) at tt and at 2.044 and 2.029 V at
+ss_cold, against 1.95 V. At ff_hot, where VREC rests lower before the rise
+(1.655 V against 1.709 V at tt), the peaks were 1.947 and 1.930 V. The
+clampstep bench had missed this, because its 12 kohm load holds VREC about
+0.2 V lower before the step, and the clamp bench starts before REFOK, where
+the onset clamp holds VREC.
 
 Before the rise the load takes the rectifier's current, so VREC sits 50 mV
-under the loop's level (1.713 V at tt) and the OTA holds the shunt gate on
+under the loop's level (about 1.71 V at tt) and the OTA holds the shunt gate on
 its floor (0.33 V). The shunt current at 0 dBm needs about 0.64 V on the
 gate, four decades of current above the floor's idle 17 nA. The Miller
 capacitors lift the gate by 0.9 of the rise of VREC, and the OTA adds only
@@ -1866,8 +1866,10 @@ ten-cycle rise. After the peak the OTA pulls VREC down at about 0.07 V/us.
 The 1 us rise gives nearly the same peak, at the end of the rise.
 
 Scratch copies of the tt runs, with devices added to the extracted limiter
-without wiring of their own, tried to close that gap (peaks at 2.4 V, ten
-cycles and 1 us, against 2.060 and 2.040 V unchanged):
+without wiring of their own, tried to close that gap. They started from
+0.76 V open-circuit before the amplitude trial was added, and the peaks at
+2.4 V are given for ten cycles and 1 us, against 2.060 and 2.040 V with the
+limiter unchanged:
 
 1. A rate detector: a PMOS (W 16, L 0.5) from VREC into the shunt gate,
    with its gate on 0.5 pF that follows VREC through 0.8 Mohm and a PMOS
@@ -1895,7 +1897,26 @@ ten-cycle rise before VREC is already 0.2 V up, because their gain is the
 same 85 mV a decade as the shunt's. By the Miller ratio, holding 1.95 V
 needs the shunt gate to rest near 0.43 V at tt, about 250 nA of idle shunt
 current near the loop's level (hand estimate). The idle current that the
-floor sets flows at VREC 1.5 V too,
-which raises the power-down miss by far more than a tenth. The limiter is
-unchanged, and row ``clamp_rise_loaded`` stands in ``signoff/pending`` as
-unmet.
+floor sets flows at VREC 1.5 V too, which raises the power-down miss by far
+more than a tenth. The limiter is unchanged, and row ``clamp_rise_loaded``
+stands in ``signoff/pending`` as unmet.
+
+Sign-off run of CI on a slow machine
+------------------------------------
+
+The ``.ci/run`` on a fresh clone of 2092a12 gave SIGNOFF FAIL for ilmrect
+after 107 minutes. Every run there took three to five times the CPU of the
+bench CPU table (the threshold deck 25 to 28 s against 5.3 s, a loop run
+143 to 263 s against 39 to 46 s), and the threshold deck took 13 s on the
+same machine afterwards, beside three other runs. The eight clamp runs at tt and ff_hot then
+reached signoff's 30 minutes a run and gave no figure. Under the planted
+REFOK timer fault the model's wake-up run at tt wrote two equal time
+stamps at 13.2139 us, because its waveform was printed with eight digits,
+and the measurement refused it, so the fault was not counted as caught.
+Every other row and the clampload figures were read. The clamp bench now
+allows 60 minutes a run, the model's decks print twelve digits, and
+``.ci/run`` starts the drawn cells' configurations beside the macro's. On a
+machine this slow the whole run would still take about two hours, over
+CI's limit, because the clamp runs at tt and ff_hot would need about 50
+minutes each (estimated from the ratio of the clamp to the pce run in the
+bench CPU table).

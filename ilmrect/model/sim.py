@@ -114,6 +114,6 @@ def wrdata(filename, vectors):
     return "\n".join([
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=7",
+        "option numdgt=12",
         f"wrdata {filename} {' '.join(vectors)}",
     ])

@@ -27,10 +27,13 @@ power-down input with a static pull-down.
 
 The figures below come from one `signoff run signoff/ilmrect.toml`, the
 CI sign-off step of `.ci/run` on a fresh clone of commit 8db9117, whose
-circuits and benches are those of this release. The
+circuits are those of this release. The
 datasheet (`doc/datasheet.rst`), its plots and `model/params/` come from
 the same run. It gave SIGNOFF PASS: every row was met except the stretch
-power-down row, and both planted faults were caught. The rectifier and the
+power-down row, and both planted faults were caught. The clampload row
+was added later and comes from the sign-off step of `.ci/run` on commit
+2092a12, with the same circuits, where it is missed at tt and ss_cold and
+listed unmet in `signoff/pending`. The rectifier and the
 limiter are simulated from their extracted layouts, and the reference,
 power-good cell and load switch from their schematics, so every row that
 runs RF or the limiter loop (the PCE rows among them) is an extracted
@@ -70,6 +73,7 @@ the model.
 | VREC with PD open or driven (project row) | at most 1.95 V | 1.782 V | ff_hot | pdmodes | extracted limiter |
 | VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.869 V | tt, 10 pF | clampstep | extracted rectifier and limiter |
 | Same, 10 pF, every one of 10 samples (project row) | at most 1.95 V | 1.897 V | ff_hot | clampstep | same |
+| VREC after a -6 to 0 dBm rise over ten cycles or 1 us, 15 kohm parallel 10 pF on VREC, PD high (project row) | at most 1.95 V | 2.059 V, missed at tt and ss_cold | tt, ten cycles | clampload | extracted rectifier and limiter |
 | PGOOD edges with PD open, PD from VOUT (project rows) | exactly 1, exactly 2 | 1, 2 | every corner | pdmodes | extracted limiter |
 | PGOOD edges between the thresholds (project row) | exactly 0 | 0 | every corner | pgstart | extracted limiter |
 | PGOOD edges after a dip to 0.45 V, REFOK restarts (project rows) | exactly 1 each | 1, 1 | every corner | dip | extracted limiter |
@@ -287,12 +291,13 @@ Every part of the specification is built. What is still missed stands in
 `signoff/pending` with its figure and the tries that the design failure
 notes record: the power-down stretch row, the reference settling at one
 crossing (`doc/crossings.rst`), the limiter's hand-over, its current before
-REFOK and its VREF isolation, the weak-field band of the power-good
-comparator, and the CPU time of the clamp and wakeup runs. The reference,
-power-good cell and load switch are simulated from their schematics. The
-macro has no clocked logic, only a few static gates inside the power-good
-cell, so the specification's logic fault, its Icarus reset test and its
-OpenROAD flow do not apply.
+REFOK, its VREF isolation and its response to a fast rise of the field
+while a load holds VREC just under its level, the weak-field band of the
+power-good comparator, and the CPU time of the clamp, wakeup and clampload
+runs. The reference, power-good cell and load switch are simulated from
+their schematics. The macro has no clocked logic, only a few static gates
+inside the power-good cell, so the specification's logic fault, its Icarus
+reset test and its OpenROAD flow do not apply.
 
 ## Folders
 
