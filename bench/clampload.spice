@@ -114,7 +114,6 @@ let rise_end = 250n + v(trise)[0]
 let first_stop = rise_end + 0.5u
 stop when time > $&first_stop
 tran 30p 20u 0 30p
-let settled = 0
 let chunk = 0
 while chunk < 3
   let tnow = time[length(time) - 1]
@@ -126,7 +125,6 @@ while chunk < 3
   let slope = (mean_end - mean_early)/0.5u
   echo "clampload: at $&tnow s the 20-cycle mean is $&mean_end V, moving $&slope V/s"
   if abs(slope) < 1e3
-    let settled = 1
     break
   end
   if chunk = 2
@@ -161,7 +159,6 @@ let pin0_dbm = 10*log10(pin0_w/1e-3)
 let pin_dbm = 10*log10(pin_w/1e-3)
 
 * VREC before the rise, REFOK share over the whole run, and the peak after the rise
-let before = time lt 250n
 let after = time ge 250n
 let vrec_start = v(vrec)[index_rise]
 let vrec_end = v(vrec)[last]

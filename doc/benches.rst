@@ -146,7 +146,8 @@ deck also ran to 3 us, ran on a slower machine: every run there took three
 to five times the CPU given here, the row phase took 99 minutes, and the
 clampload runs took 5025 s together. The deck now stops 1 us past the rise, which
 cuts its RF after the rise by about half and leaves both peaks as they
-were (2.0594 V at tt on the ten-cycle rise in both decks).
+were (2.0594 V at tt on the ten-cycle rise in both decks, extracted
+rectifier and limiter).
 
 The clamp and wakeup runs were retaken on the limiter with the new onset
 pull-down and the larger Miller capacitor, as one clamp run (``signoff sim
