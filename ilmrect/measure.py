@@ -33,6 +33,7 @@ COLUMNS = {
     "dip": ["time", "v(vrec)", "v(vref)", "v(refok)", "v(pgood)"],
     "pgstep": ["time", "v(source)", "v(vrec)", "v(pgood)"],
     "weakfeed": ["time", "v(open)", "v(vrec)", "v(vout)", "v(pgood)"],
+    "pgslow": ["time", "v(source)", "v(vrec)", "v(pgood)", "v(window)"],
 }
 STEP_OFFSET_V = 0.03
 STEP_LEVEL_TOLERANCE_V = 0.002
@@ -416,6 +417,22 @@ def weakfeed(wave, stop):
     return figures
 
 
+def pgslow(wave):
+    """PGOOD edges while VREC climbs slowly through VRISE, with PGOOD low when the climb starts."""
+    time, window = wave["time"], wave["v(window)"]
+    inside = np.nonzero(window > 0.5)[0]
+    if not len(inside):
+        raise MeasureError("the run has no slow climb")
+    first, last = time[inside[0]], time[inside[-1]]
+    rises, falls = logic_edges(time, wave["v(pgood)"], wave["v(vrec)"])
+    edges = sorted(rises + falls)
+    if any(moment < first for moment in edges):
+        raise MeasureError("PGOOD switched before the slow climb: it must start under VRISE")
+    if not any(first <= moment <= last for moment in rises):
+        raise MeasureError("PGOOD did not rise during the slow climb: it must end over VRISE")
+    return {"pgood_edges": len(edges), "vrise_v": float(np.interp(rises[0], time, wave["v(vrec)"]))}
+
+
 def measure(kind, path, onset=0.0, stop=0.0, start=0.0, ramp=None):
     wave = read_waveform(path, COLUMNS[kind])
     if kind == "pce":
@@ -439,6 +456,8 @@ def measure(kind, path, onset=0.0, stop=0.0, start=0.0, ramp=None):
         return pgstep(read_waveform(ramp, COLUMNS[kind]), wave)
     if kind == "weakfeed":
         return weakfeed(wave, stop)
+    if kind == "pgslow":
+        return pgslow(wave)
     return brownout(wave, stop)
 
 

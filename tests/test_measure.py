@@ -450,6 +450,43 @@ def test_pgstep_command_needs_ramp(tmp_path, monkeypatch):
     assert measure.main(["pgstep", "pgstep.dat"]) == 1
 
 
+def pgslow_wave(tmp_path, vrise=1.46, runt=False, early=False, late=False):
+    time = np.linspace(0, 40e-6, 40001)
+    start, end = 10e-6, 40e-6 - 1e-6
+    vrec = np.interp(time, [0, 1e-6, 8e-6, start, end], [0, 1.15, 1.15, vrise - 0.04, vrise + 0.02])
+    window = np.where((time >= start) & (time <= end), 1.0, 0.0)
+    high = vrec > vrise
+    if runt:
+        high &= ~((vrec > vrise + 0.001) & (vrec < vrise + 0.002))
+    if early:
+        high |= (time > 9e-6) & (time < 9.5e-6)
+    if late:
+        high = np.zeros_like(high)
+    pgood = np.where(high, vrec, 0.0)
+    path = write_wave(tmp_path / "pgslow.dat", measure.COLUMNS["pgslow"], [time, vrec, vrec, pgood, window])
+    return read(path, "pgslow")
+
+
+def test_pgslow_counts_one_clean_edge(tmp_path):
+    figures = measure.pgslow(pgslow_wave(tmp_path))
+    assert figures["pgood_edges"] == 1
+    assert figures["vrise_v"] == pytest.approx(1.46, abs=1e-3)
+
+
+def test_pgslow_counts_both_edges_of_a_runt(tmp_path):
+    assert measure.pgslow(pgslow_wave(tmp_path, runt=True))["pgood_edges"] == 3
+
+
+def test_pgslow_refuses_an_edge_before_the_slow_climb(tmp_path):
+    with pytest.raises(measure.MeasureError, match="before the slow climb"):
+        measure.pgslow(pgslow_wave(tmp_path, early=True))
+
+
+def test_pgslow_refuses_a_climb_without_a_rise(tmp_path):
+    with pytest.raises(measure.MeasureError, match="did not rise"):
+        measure.pgslow(pgslow_wave(tmp_path, late=True))
+
+
 # clamp settling at the end of the run
 
 def test_clamp_refuses_rising_vrec(tmp_path):

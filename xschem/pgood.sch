@@ -523,7 +523,7 @@ C {devices/lab_pin.sym} 1100 2580 0 1 {name=l302 lab=DLB}
 C {devices/lab_pin.sym} 1100 2640 0 1 {name=l303 lab=VSS}
 C {devices/lab_pin.sym} 1100 2610 0 1 {name=l304 lab=VSS}
 C {devices/lab_pin.sym} 1060 2610 0 0 {name=l305 lab=DL}
-T {PGOOD = O2 and ENS. SW_N opens the switch at once through MPS and closes it through the 50 nA sink.} 300 400 0 0 0.25 0.25 {}
+T {PGOOD = O2S and ENS. SW_N opens the switch at once through MPS and closes it through the 50 nA sink.} 300 400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2840 0 0 {name=MGP1
 L=0.35
 W=0.42
@@ -541,8 +541,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 320 2810 0 1 {name=l306 lab=VREC}
 C {devices/lab_pin.sym} 320 2870 0 1 {name=l307 lab=PGN}
 C {devices/lab_pin.sym} 320 2840 0 1 {name=l308 lab=VREC}
-C {devices/lab_pin.sym} 280 2840 0 0 {name=l309 lab=O2}
-T {NAND of O2 and ENS} 240 2880 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 280 2840 0 0 {name=l309 lab=O2S}
+T {NAND of O2S and ENS} 240 2880 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 2840 0 0 {name=MGP2
 L=0.35
 W=0.42
@@ -578,7 +578,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 840 2810 0 1 {name=l314 lab=PGN}
 C {devices/lab_pin.sym} 840 2870 0 1 {name=l315 lab=GX}
 C {devices/lab_pin.sym} 840 2840 0 1 {name=l316 lab=VSS}
-C {devices/lab_pin.sym} 800 2840 0 0 {name=l317 lab=O2}
+C {devices/lab_pin.sym} 800 2840 0 0 {name=l317 lab=O2S}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 2840 0 0 {name=MGN2
 L=0.15
 W=0.42
@@ -780,3 +780,156 @@ C {devices/lab_pin.sym} 2920 2840 0 1 {name=l4006 lab=VSS}
 C {devices/lab_pin.sym} 2880 2840 0 0 {name=l4007 lab=PGOOD}
 T {rising tap drive, one gate after PGOOD} 2580 2880 0 0 0.15 0.15 {}
 T {The rising tap switch takes its gate from PGOOD through MTP and MTN, not from PGN, so the falling tap is connected before the rising one is released. With both taps open for a moment, the charge of MSB turning off reversed a slow crossing of VRISE and PGOOD dipped to 0.3 V for 5 ns.} 300 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3300 0 0 {name=MSP1
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 3270 0 1 {name=l5000 lab=VREC}
+C {devices/lab_pin.sym} 320 3330 0 1 {name=l5001 lab=SP}
+C {devices/lab_pin.sym} 320 3300 0 1 {name=l5002 lab=VREC}
+C {devices/lab_pin.sym} 280 3300 0 0 {name=l5003 lab=O2}
+T {Schmitt pull-up, least size} 240 3340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 3300 0 0 {name=MSP2
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 3270 0 1 {name=l5004 lab=SP}
+C {devices/lab_pin.sym} 580 3330 0 1 {name=l5005 lab=X}
+C {devices/lab_pin.sym} 580 3300 0 1 {name=l5006 lab=VREC}
+C {devices/lab_pin.sym} 540 3300 0 0 {name=l5007 lab=O2}
+T {Schmitt pull-up, least size} 500 3340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 3300 0 0 {name=MSN2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 3270 0 1 {name=l5008 lab=X}
+C {devices/lab_pin.sym} 840 3330 0 1 {name=l5009 lab=SN}
+C {devices/lab_pin.sym} 840 3300 0 1 {name=l5010 lab=VSS}
+C {devices/lab_pin.sym} 800 3300 0 0 {name=l5011 lab=O2}
+T {Schmitt pull-down, least size} 760 3340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 3300 0 0 {name=MSN1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 3270 0 1 {name=l5012 lab=SN}
+C {devices/lab_pin.sym} 1100 3330 0 1 {name=l5013 lab=VSS}
+C {devices/lab_pin.sym} 1100 3300 0 1 {name=l5014 lab=VSS}
+C {devices/lab_pin.sym} 1060 3300 0 0 {name=l5015 lab=O2}
+T {Schmitt pull-down, least size} 1020 3340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 3300 0 0 {name=MSPF
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 3270 0 1 {name=l5016 lab=VSS}
+C {devices/lab_pin.sym} 1360 3330 0 1 {name=l5017 lab=SP}
+C {devices/lab_pin.sym} 1360 3300 0 1 {name=l5018 lab=VREC}
+C {devices/lab_pin.sym} 1320 3300 0 0 {name=l5019 lab=X}
+T {lowers VT-, to 0.46 V at 1.47 V, tt} 1280 3340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 3300 0 0 {name=MSNF
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 3270 0 1 {name=l5020 lab=SN}
+C {devices/lab_pin.sym} 1620 3330 0 1 {name=l5021 lab=VREC}
+C {devices/lab_pin.sym} 1620 3300 0 1 {name=l5022 lab=VSS}
+C {devices/lab_pin.sym} 1580 3300 0 0 {name=l5023 lab=X}
+T {raises VT+, to 0.89 V at 1.47 V, tt} 1540 3340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 3300 0 0 {name=MIP
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 3270 0 1 {name=l5024 lab=VREC}
+C {devices/lab_pin.sym} 1880 3330 0 1 {name=l5025 lab=O2S}
+C {devices/lab_pin.sym} 1880 3300 0 1 {name=l5026 lab=VREC}
+C {devices/lab_pin.sym} 1840 3300 0 0 {name=l5027 lab=X}
+T {restores O2 polarity} 1800 3340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 3300 0 0 {name=MIN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2140 3270 0 1 {name=l5028 lab=O2S}
+C {devices/lab_pin.sym} 2140 3330 0 1 {name=l5029 lab=VSS}
+C {devices/lab_pin.sym} 2140 3300 0 1 {name=l5030 lab=VSS}
+C {devices/lab_pin.sym} 2100 3300 0 0 {name=l5031 lab=X}
+T {restores O2 polarity} 2060 3340 0 0 0.15 0.15 {}
+T {Schmitt trigger on O2: PGOOD is decided where O2 has passed VT+, about 0.4 V above VT-, so a kick of a few tens of mV on O2 when the taps change over cannot turn it back.} 300 3200 0 0 0.25 0.25 {}
