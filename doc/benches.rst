@@ -94,6 +94,11 @@ comparator and load switch from their schematics.
      - 1
      - 11.5 to 12.5 s
      - a slow ramp to find VRISE, then the two steps, in one deck
+   * - pgslow
+     - 3, and 30 at ff_hot
+     - about 120 s (ff_hot), extracted
+     - a 15 mV/us ramp to find VRISE, then a 2 mV/us climb through it at a
+       1 ns step cap, in one deck
    * - weakfeed
      - 1
      - 65 s (tt), extracted

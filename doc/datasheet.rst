@@ -34,7 +34,9 @@ The reference raises REFOK once VREC has headroom, VREF has caught up with
 the core current and a timer has run out. A dip of VREC under the headroom
 level empties the timer, so each recovery is a fresh start. The power-good
 cell divides VREC into a rising and a falling tap, and PGOOD selects the
-tap, so the hysteresis is a resistor ratio. PGOOD is held low while REFOK
+tap, so the hysteresis is a resistor ratio. The comparator reaches the
+output through a Schmitt trigger, so the kick of the tap changeover cannot
+turn PGOOD back on a slow crossing. PGOOD is held low while REFOK
 is low or PD is high. The load switch turns on over about 1 us, so the
 rectifier and the storage capacitor carry the inrush into the sensor's
 capacitance together.

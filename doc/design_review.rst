@@ -423,6 +423,12 @@ failure notes, and the rows named here judge them in every sign-off run.
      - blocks (1.95 V rating)
      - None found within the power-down current, listed unmet
      - row ``clamp_rise_loaded``
+   * - R27
+     - On a 2 mV/us rise through VRISE at ff_hot, the tap changeover turned
+       PGOOD back: three edges.
+     - costs the user a reset
+     - Schmitt trigger on the comparator's second stage
+     - rows ``pgood_slow_rise`` and ``pgood_slow_rise_mismatch``
 
 Threshold mismatch budget
 -------------------------

@@ -1920,3 +1920,38 @@ machine this slow the whole run would still take about two hours, over
 CI's limit, because the clamp runs at tt and ff_hot would need about 50
 minutes each (estimated from the ratio of the clamp to the pce run in the
 bench CPU table).
+
+PGOOD turned back by the tap changeover on a slow rise
+------------------------------------------------------
+
+On the pgslow bench (VREC climbing at 2 mV/us through VRISE, RF idle, step
+held at 1 ns) PGOOD rose, fell to 0 V and rose again within about 20 ns at
+ff_hot, nominal and in all 30 mismatch samples there (``signoff sim
+pgslow``, extracted rectifier and limiter); tt and ss_cold gave one edge.
+When PGOOD switched, the comparator's second stage O2 was still creeping
+through the NAND's threshold, at about 0.58 V. The tap changeover pulled
+the input about 11 mV under VRF for a few ns, O2 dipped by some 30 mV, and
+the NAND switched back before the falling tap's overdrive drove O2 away.
+The threshold bench's 25 mV/us ramp and the pgstep bench's 30 mV steps
+give O2 enough overdrive at the edge that it never showed there.
+
+Two tries, the second kept:
+
+1. O2 drove a plain six-transistor Schmitt trigger and an inverter before
+   the NAND (thresholds on O2 of 0.89 and 0.45 V at VREC 1.47 V, tt, DC
+   sweep of the trigger alone). pgslow gave one edge at the three corners
+   and in all 30 ff_hot samples, but the trigger drew up to 42 uA from
+   VREC while O2 passed its upper threshold (ff, 125 C, DC sweep). In the
+   ``.ci/run`` on a fresh clone of 5374ff8, VREC fell about 3 mV through
+   the 1 kohm source of the model fit's triangle at ff_hot in the 90 ns
+   before PGOOD rose, in step with that current, so the fit refused the
+   edge ("VREC moves the wrong way at a PGOOD edge") and the model rows
+   there gave no value.
+2. The same trigger with every one of its paths ending in a foot NMOS
+   mirrored from IBIAS like the second stage's sink, so it draws at most
+   about 40 to 80 nA. Its thresholds on O2 move up, to 1.10 and 0.70 V at
+   VREC 1.48 V (tt; 0.90 and 0.54 V at ss and -40 C, 1.22 and 0.95 V at ff
+   and 125 C, DC sweeps of the trigger alone), still some 0.3 V apart.
+   pgslow gave one edge at the three corners and in all 30 ff_hot samples,
+   and the model fit at ff_hot took the triangle's edges, with VREC rising
+   at 23 mV/us in the 0.2 us before the first (``signoff sim model``).

@@ -852,7 +852,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1100 3270 0 1 {name=l5012 lab=SN}
-C {devices/lab_pin.sym} 1100 3330 0 1 {name=l5013 lab=VSS}
+C {devices/lab_pin.sym} 1100 3330 0 1 {name=l5013 lab=F}
 C {devices/lab_pin.sym} 1100 3300 0 1 {name=l5014 lab=VSS}
 C {devices/lab_pin.sym} 1060 3300 0 0 {name=l5015 lab=O2}
 T {Schmitt pull-down, least size} 1020 3340 0 0 0.15 0.15 {}
@@ -870,11 +870,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1360 3270 0 1 {name=l5016 lab=VSS}
+C {devices/lab_pin.sym} 1360 3270 0 1 {name=l5016 lab=F}
 C {devices/lab_pin.sym} 1360 3330 0 1 {name=l5017 lab=SP}
 C {devices/lab_pin.sym} 1360 3300 0 1 {name=l5018 lab=VREC}
 C {devices/lab_pin.sym} 1320 3300 0 0 {name=l5019 lab=X}
-T {lowers VT-, to 0.46 V at 1.47 V, tt} 1280 3340 0 0 0.15 0.15 {}
+T {feedback, sets VT-} 1280 3340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 3300 0 0 {name=MSNF
 L=0.15
 W=0.42
@@ -893,7 +893,7 @@ C {devices/lab_pin.sym} 1620 3270 0 1 {name=l5020 lab=SN}
 C {devices/lab_pin.sym} 1620 3330 0 1 {name=l5021 lab=VREC}
 C {devices/lab_pin.sym} 1620 3300 0 1 {name=l5022 lab=VSS}
 C {devices/lab_pin.sym} 1580 3300 0 0 {name=l5023 lab=X}
-T {raises VT+, to 0.89 V at 1.47 V, tt} 1540 3340 0 0 0.15 0.15 {}
+T {feedback, sets VT+} 1540 3340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 3300 0 0 {name=MIP
 L=0.35
 W=0.42
@@ -932,4 +932,23 @@ C {devices/lab_pin.sym} 2140 3330 0 1 {name=l5029 lab=VSS}
 C {devices/lab_pin.sym} 2140 3300 0 1 {name=l5030 lab=VSS}
 C {devices/lab_pin.sym} 2100 3300 0 0 {name=l5031 lab=X}
 T {restores O2 polarity} 2060 3340 0 0 0.15 0.15 {}
-T {Schmitt trigger on O2: PGOOD is decided where O2 has passed VT+, about 0.4 V above VT-, so a kick of a few tens of mV on O2 when the taps change over cannot turn it back.} 300 3200 0 0 0.25 0.25 {}
+T {Schmitt trigger on O2, starved at its foot: VT+ 1.10 V and VT- 0.70 V at VREC 1.48 V (tt, DC sweep of the trigger alone), so a kick of a few tens of mV on O2 when the taps change over cannot turn PGOOD back, and it draws no more than its foot's 40 to 80 nA while O2 passes.} 300 3200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 3300 0 0 {name=MSF
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2400 3270 0 1 {name=l5032 lab=F}
+C {devices/lab_pin.sym} 2400 3330 0 1 {name=l5033 lab=VSS}
+C {devices/lab_pin.sym} 2400 3300 0 1 {name=l5034 lab=VSS}
+C {devices/lab_pin.sym} 2360 3300 0 0 {name=l5035 lab=IBIAS}
+T {Schmitt foot, as MN3: every path of the trigger ends here, so it draws at most about half IBIAS} 2320 3340 0 0 0.15 0.15 {}

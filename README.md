@@ -224,7 +224,10 @@ which PGOOD duty-cycles, and VRISE stays near 1.49 V so that the wake-up
 at the fast corner keeps its margin.
 The rising tap's switch takes its gate from PGOOD through an inverter, so on
 a rising edge the falling tap is connected before the rising one is
-released, and a slow crossing of VRISE gives one clean edge.
+released. The comparator's second stage reaches the output gate through a
+Schmitt trigger, some 0.3 V wide and starved at its foot by a copy of the
+second stage's sink, so the kick of that changeover cannot turn PGOOD back,
+and a crossing of VRISE at 2 mV/us gives one clean edge (pgslow rows).
 The comparator's output is forced low, and the rising tap selected, while
 REFOK is low or PD is high. PGOOD is enabled by REFOK and by a delay of
 about 0.7 us that runs from PD release, so at power-on the comparator has
