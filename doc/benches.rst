@@ -154,6 +154,13 @@ cuts its RF after the rise by about half and leaves both peaks as they
 were (2.0594 V at tt on the ten-cycle rise in both decks, extracted
 rectifier and limiter).
 
+The ``.ci/run`` on a fresh clone of 2bf8852, the first with the pgslow
+bench, took 77 minutes on 8 cores, with 4212 s for the rows and 361 s for
+the faults of ``signoff run signoff/ilmrect.toml``. The clamp runs at tt
+had passed 17 minutes of CPU each while still running there, against the
+634 s of the table. The CPU time of the pgslow runs in that run was not
+read; the table's figure is from one ``signoff sim`` run at ff_hot.
+
 The clamp and wakeup runs were retaken on the limiter with the new onset
 pull-down and the larger Miller capacitor, as one clamp run (``signoff sim
 clamp --corner tt --at cstore=10p --at pd=0 -j 1``) and one wakeup run

@@ -427,7 +427,8 @@ failure notes, and the rows named here judge them in every sign-off run.
      - On a 2 mV/us rise through VRISE at ff_hot, the tap changeover turned
        PGOOD back: three edges.
      - costs the user a reset
-     - Schmitt trigger on the comparator's second stage
+     - A Schmitt trigger, starved at its foot, between the second stage
+       and the output gate
      - rows ``pgood_slow_rise`` and ``pgood_slow_rise_mismatch``
 
 Threshold mismatch budget

@@ -26,14 +26,12 @@ power-down input with a static pull-down.
 ## Results
 
 The figures below come from one `signoff run signoff/ilmrect.toml`, the
-CI sign-off step of `.ci/run` on a fresh clone of commit 8db9117, whose
+CI sign-off step of `.ci/run` on a fresh clone of commit 2bf8852, whose
 circuits are those of this release. The
 datasheet (`doc/datasheet.rst`), its plots and `model/params/` come from
-the same run. It gave SIGNOFF PASS: every row was met except the stretch
-power-down row, and both planted faults were caught. The clampload row
-was added later and comes from the sign-off step of `.ci/run` on commit
-2092a12, with the same circuits, where it is missed at tt and ss_cold and
-listed unmet in `signoff/pending`. The rectifier and the
+the same run. Every row was met except the stretch power-down row and the
+clampload row, which is missed at tt and ss_cold and listed unmet in
+`signoff/pending`. The rectifier and the
 limiter are simulated from their extracted layouts, and the reference,
 power-good cell and load switch from their schematics, so every row that
 runs RF or the limiter loop (the PCE rows among them) is an extracted
@@ -46,47 +44,48 @@ the model.
 | Row | Specification | Worst figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
 | PCE, -6 dBm delivered, 15 kohm parallel 10 pF | at least 30 % | 72.6 % | ss_cold | pce | extracted rectifier and limiter |
-| VREC, same load | at least 1.1 V | 1.643 V | ff_hot | pce | extracted rectifier and limiter |
+| VREC, same load | at least 1.1 V | 1.644 V | ff_hot | pce | extracted rectifier and limiter |
 | PCE at typical after extraction (stretch) | at least 45 % | 75.4 % | tt | pce | extracted rectifier and limiter |
-| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.785 V | ff_hot, 10 pF, PD high | clamp | extracted rectifier and limiter |
+| VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.784 V | ff_hot, 10 pF, PD high | clamp | extracted rectifier and limiter |
 | Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 85.9 deg | tt, 100 pF, 500 uA | loop | extracted limiter |
 | Same, switch open (project row) | at least 45 deg | 80.5 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
-| Power-good rising threshold | 1.25 to 1.65 V | 1.492 V | ss_cold | threshold | extracted limiter, schematic comparator |
-| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.607 V | ss_cold | threshold | same |
-| Hysteresis | at least 50 mV | 137 mV | ff_hot | threshold | same |
-| Hysteresis, 3 sigma | at least 50 mV | 130 mV | ff_hot | threshold | same |
+| Power-good rising threshold | 1.25 to 1.65 V | 1.495 V | ss_cold | threshold | extracted limiter, schematic comparator |
+| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.612 V | ss_cold | threshold | same |
+| Hysteresis | at least 50 mV | 140 mV | ff_hot | threshold | same |
+| Hysteresis, 3 sigma | at least 50 mV | 133 mV | ff_hot | threshold | same |
 | Falling threshold (project row) | at least 1.2 V | 1.335 V | tt | threshold | same |
-| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.215 V | ss_cold | threshold | same |
+| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.216 V | ss_cold | threshold | same |
 | Reference settling to 1 % | at most 5 us | 4.47 us | ss_cold, 1 us ramp | startup | schematic reference, extracted limiter |
-| VREF error when REFOK rises (project row) | at most 1 % | 0.80 % | ff_hot, 100 us ramp | startup | same |
-| Same, 1 us ramp at 0 C, the ff_cold crossing at ff_hot (project row) | at most 1 % | 0.65 % | ff_hot at 0 C, 1 us ramp | startup | same |
+| VREF error when REFOK rises (project row) | at most 1 % | 0.81 % | ff_hot, 100 us ramp | startup | same |
+| Same, 1 us ramp at 0 C, the ff_cold crossing at ff_hot (project row) | at most 1 % | 0.73 % | ff_hot at 0 C, 1 us ramp | startup | same |
 | Enabled quiescent current at 1.5 V | at most 2 uA | 1.50 uA | tt | idle | extracted limiter |
 | Power-down current, 70 C (stretch) | at most 100 nA | 1792 nA, missed | ff_hot | idle | extracted limiter |
 | PGOOD after a -6 dBm onset, 100 pF, tt | at most 8 us | 5.30 us | tt | wakeup | extracted rectifier and limiter |
-| PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 6.74 us | ff_hot | wakeup | extracted rectifier and limiter |
-| VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.534 to 1.645 V | every corner | wakeup | extracted rectifier and limiter |
+| PGOOD after a -6 dBm onset, every corner (project row) | at most 8 us | 6.84 us | ff_hot | wakeup | extracted rectifier and limiter |
+| VOUT under the sensor load after wake-up | 1.1 to 1.95 V | 1.536 to 1.645 V | every corner | wakeup | extracted rectifier and limiter |
 | VREC when PGOOD rises (project row) | 1.25 to 1.65 V | 1.601 V | ss_cold | wakeup | extracted rectifier and limiter |
 | PGOOD edges at wake-up (project row) | exactly 1 | 1 | every corner | wakeup | extracted rectifier and limiter |
-| Onset level when REFOK rises, 30 samples (project row) | at most 1.65 V | 1.609 V | ss_cold | onset | extracted limiter |
-| VOUT when PGOOD falls (project row) | at least 1.1 V | 1.243 V | tt, 20 pF | brownout | extracted limiter |
+| Onset level when REFOK rises, 30 samples (project row) | at most 1.65 V | 1.610 V | ss_cold | onset | extracted limiter |
+| VOUT when PGOOD falls (project row) | at least 1.1 V | 1.240 V | tt, 20 pF | brownout | extracted limiter |
 | Least VOUT at a PGOOD fall in a weak field (project row) | at least 1.1 V | 1.343 V | tt | weakfeed | extracted rectifier and limiter |
-| VREC with PD open or driven (project row) | at most 1.95 V | 1.782 V | ff_hot | pdmodes | extracted limiter |
-| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.869 V | tt, 10 pF | clampstep | extracted rectifier and limiter |
+| VREC with PD open or driven (project row) | at most 1.95 V | 1.781 V | ff_hot | pdmodes | extracted limiter |
+| VREC after a -6 to 0 dBm step with REFOK high (project row) | at most 1.95 V | 1.870 V | tt, 10 pF | clampstep | extracted rectifier and limiter |
 | Same, 10 pF, every one of 10 samples (project row) | at most 1.95 V | 1.897 V | ff_hot | clampstep | same |
 | VREC after a -6 to 0 dBm rise over ten cycles or 1 us, 15 kohm parallel 10 pF on VREC, PD high (project row) | at most 1.95 V | 2.059 V, missed at tt and ss_cold | tt, ten cycles | clampload | extracted rectifier and limiter |
 | PGOOD edges with PD open, PD from VOUT (project rows) | exactly 1, exactly 2 | 1, 2 | every corner | pdmodes | extracted limiter |
 | PGOOD edges between the thresholds (project row) | exactly 0 | 0 | every corner | pgstart | extracted limiter |
 | PGOOD edges after a dip to 0.45 V, REFOK restarts (project rows) | exactly 1 each | 1, 1 | every corner | dip | extracted limiter |
-| VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.14 % | ff_hot, 1 us recovery | dip | extracted limiter |
+| VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.06 % | ff_hot, 1 us recovery | dip | extracted limiter |
 | PGOOD edges after a step 30 mV under and over VRISE (project rows) | exactly 0, exactly 1 | 0, 1 | every corner | pgstep | extracted limiter |
-| PGOOD after a -6 dBm onset, 100 pF, every corner | at most 8 us | 7.38 us | ff_hot | model | model |
+| PGOOD edges on a 2 mV/us rise through VRISE, 1 ns step (project rows) | exactly 1 | 1 | every corner, and every one of 30 samples at ff_hot | pgslow | extracted rectifier and limiter |
+| PGOOD after a -6 dBm onset, 100 pF, every corner | at most 8 us | 7.52 us | ff_hot | model | model |
 | Model PCE against transistors at -6 dBm into 15 kohm | at most 4 points | 0.65 points | ff_hot | model | model against extracted rectifier and limiter |
 | Rectifier fit residual, PCE (project row) | at most 2 points | 1.79 points | ff_hot | model | model against extracted rectifier |
 | Rectifier fit residual, VREC (project row) | at most 20 mV | 15.1 mV | ff_hot | model | same |
-| Norton-fed wake-up, model minus transistors (project row) | -1 to 1 us | 0.04 us | ff_hot | model | model against extracted limiter |
+| Norton-fed wake-up, model minus transistors (project row) | -1 to 1 us | 0.10 us | ff_hot | model | model against extracted limiter |
 
-The model's wake-up from a -6 dBm onset is 5.38 us (tt), 6.46 us (ss_cold)
-and 7.38 us (ff_hot), against 5.30, 6.29 and 6.74 us on the transistors
+The model's wake-up from a -6 dBm onset is 5.38 us (tt), 6.47 us (ss_cold)
+and 7.52 us (ff_hot), against 5.30, 6.28 and 6.84 us on the transistors
 in the wakeup bench of the same run. The model's PCE at -6 dBm is 75.6 %,
 72.5 % and 72.4 %, against 75.4, 72.6 and 73.1 % on the transistors.
 The model's PCE curve from -15 to 0 dBm at the three corners and the
