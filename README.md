@@ -224,8 +224,9 @@ at the fast corner keeps its margin.
 The rising tap's switch takes its gate from PGOOD through an inverter, so on
 a rising edge the falling tap is connected before the rising one is
 released. The comparator's second stage reaches the output gate through a
-Schmitt trigger, some 0.3 V wide and starved at its foot by a copy of the
-second stage's sink, so the kick of that changeover cannot turn PGOOD back,
+Schmitt trigger, 0.26 to 0.40 V wide on O2 at VREC 1.48 V (DC sweeps of
+the trigger's schematic alone at the three corners) and starved at its foot
+by a copy of the second stage's sink, so the kick of that changeover cannot turn PGOOD back,
 and a crossing of VRISE at 2 mV/us gives one clean edge (pgslow rows).
 The comparator's output is forced low, and the rising tap selected, while
 REFOK is low or PD is high. PGOOD is enabled by REFOK and by a delay of
