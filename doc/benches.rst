@@ -527,13 +527,20 @@ left out of these runs, and two of them shared the machine at a time.
    * - norton_tran
      - 0.9, 1.2, 1.6 s
      - the transistor top level with no RF, to 0.5 us after PGOOD
-   * - norton_model, rf_model
-     - 1.6, 1.9, 2.1 s
-     - the model top level; the RF run holds the bench's 1 ns step cap
+   * - norton_model
+     - not timed alone
+     - the model top level with no RF; with the RF run at its former 1 ns
+       step cap the two took 1.6, 1.9 and 2.1 s
+   * - rf_model
+     - 6.5, 7.4, 7.6 s
+     - the model top level from the RF onset at a 30 ps step cap, to 3 us
+       after PGOOD (``signoff sim signoff/ilmrect.toml model`` with the
+       pgood module's gated feedback, one corner a core)
    * - all of the above
      - 63, 66, 60 s
-     - against 150 s for this part of the command; the fits themselves
-       take about 3 s of CPU in Python
+     - with the RF run at its former 1 ns step cap, against 150 s for this
+       part of the command; the fits themselves take about 3 s of CPU in
+       Python
 
 The whole command, run as ``signoff sim signoff/ilmrect.toml model --corner
 C``, took 121.4, 120.0 and 124.0 s of CPU in ngspice over 31 runs and 40.5,

@@ -430,6 +430,12 @@ failure notes, and the rows named here judge them in every sign-off run.
      - A Schmitt trigger, starved at its foot, between the second stage
        and the output gate
      - rows ``pgood_slow_rise`` and ``pgood_slow_rise_mismatch``
+   * - R28
+     - The model's PGOOD kept its hysteresis state while gated and pulsed
+       at REFOK under its own VRISE at ff_hot: three edges at a 30 ps step.
+     - misleads the user's simulation
+     - The state's feedback takes the gated output
+     - row ``model_wakeup_edges``
 
 Threshold mismatch budget
 -------------------------

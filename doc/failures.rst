@@ -1308,8 +1308,7 @@ and its fit assumes h = 30 ps. The model's RF wake-up run (``rf_model`` of
 ``signoff sim signoff/ilmrect.toml model --corner tt``) caps the step at
 1 ns, where ngspice took a median step of 134 ps, and PGOOD rose at
 5.156 us. The same deck with a 30 ps cap gave 4.910 us, for 3.2 s of CPU.
-The wake-up run still uses the 1 ns cap, so ``t_pgood_us`` reads about
-0.25 us late at tt.
+The wake-up run now caps its step at 30 ps (next entry but one).
 
 Field step kicks VREF through the limiter's input pair
 ------------------------------------------------------
@@ -1955,3 +1954,38 @@ Two tries, the second kept:
    pgslow gave one edge at the three corners and in all 30 ff_hot samples,
    and the model fit at ff_hot took the triangle's edges, with VREC rising
    at 23 mV/us in the 0.2 us before the first (``signoff sim model``).
+
+Model PGOOD released at REFOK with its state set while gated
+------------------------------------------------------------
+
+The pgood module kept its hysteresis state while REFOK was low. While VREF
+climbed, VREC stood over k_rise times VREF, and the state went high; at the
+ff_hot onset level (VREC 1.336 V) it then stayed just over k_fall times
+VREF (1.338 V), so the output went up as soon as REFOK enabled it. The cell
+selects its rising tap from PGOOD, which is held low until REFOK, so it
+compares VREC with VRISE there, and the transistors gave one edge at
+6.84 us (wakeup bench of the sign-off run of ``.ci/run`` on 2bf8852).
+
+The model's RF wake-up had capped its step at 1 ns, about one step a
+carrier cycle. There VREC sat lower, and in the sign-off run of
+``.ci/run`` on 2bf8852 the pulse at REFOK reached only 0.351 V, 26 % of
+VREC, under the low level of the edge count. The run now caps the step at
+30 ps, and row ``model_wakeup_edges`` counts PGOOD's edges in it, a pulse
+that passes the low level (30 % of VREC) and falls back counting as a rise
+and a fall. With the module as it was (``signoff sim signoff/ilmrect.toml
+model``, extracted rectifier and limiter) PGOOD rose to 0.557 V, 42 % of
+VREC, at 4.16 us from onset, 0.05 us after REFOK, fell back, and rose at
+6.89 us: 3 edges at ff_hot. Scratch copies of the tt and ss_cold decks
+gave 1. In scratch copies of the ff_hot deck the same pulse reached 64 % of
+VREC at a 10 ps step, and from 0.791 V (the amplitude that delivers -6 dBm
+into 15 kohm parallel 10 pF) PGOOD rose for good at REFOK, at 3.38 us with
+VREC 1.381 V, under k_rise times VREF (1.453 V).
+
+The feedback term of the module's state now takes the gated output, so the
+threshold is the rising one while REFOK is low or PD high, as in the cell.
+The same ``signoff sim`` after the change counts 1 edge at the three
+corners. At ff_hot PGOOD rises at 6.93 us and peaks at 0.144 V (11 % of
+VREC) at REFOK, where the state is still settling from the start-up; from
+0.791 V it rises at 5.27 us with VREC 1.503 V (scratch copy). tt and
+ss_cold did not move (5.12 and 6.20 us), and the fitted parameters are
+unchanged, because the fit's triangle runs with REFOK settled.

@@ -228,6 +228,25 @@ def logic_edges(time, signal, supply):
     return rises, falls
 
 
+def logic_runts(time, signal, supply):
+    """Moments where a logic signal that was low passed its low level and fell
+    back under it without reaching its high level."""
+    high = signal > np.maximum(PGOOD_HIGH * supply, PGOOD_HIGH_FLOOR_V)
+    low = signal < np.maximum(PGOOD_LOW * supply, PGOOD_LOW_FLOOR_V)
+    runts = []
+    state, left = "high" if high[0] else "low", None
+    for index in range(1, len(time)):
+        if high[index]:
+            state, left = "high", None
+        elif low[index]:
+            if left is not None:
+                runts.append(float(time[left]))
+            state, left = "low", None
+        elif state == "low" and left is None:
+            left = index
+    return runts
+
+
 def _last_crossing(time, ratio, index, rising):
     found = crossings(time[: index + 1], ratio[: index + 1], 0.0, rising)
     return float(found[-1]) if len(found) else float(time[index])

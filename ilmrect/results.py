@@ -19,6 +19,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # model bench figures, by whether they compare the model with the transistors
 MODEL_FIGURES = {
     "t_pgood_us": False,
+    "rf_pgood_edges": False,
     "pce_err_pp": True,
     "fit_residual_pp": True,
     "fit_residual_mv": True,

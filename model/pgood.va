@@ -15,7 +15,7 @@ parameter real ib_nom = 1e-7;
 parameter real r_bias = 1e6;
 parameter real i_q = 0.4e-6;
 
-real vrec, v_mid, v_hys, i_bias, speed, y, enable, good;
+real vrec, v_mid, v_hys, i_bias, speed, y, y_out, enable, good;
 
 analog function real sigmoid;
     input z;
@@ -33,15 +33,19 @@ analog begin
     I(IBIAS, VSS) <+ i_bias;
     speed = max(i_bias, 0)/ib_nom;
 
-    // The state is stored as (1 + y)/2, so that a start from zero is the low state.
-    // A small leak toward that state keeps the node defined while there is no bias.
-    y = 2*V(high) - 1;
-    begin : comparator I(high) <+ ddt(tau_c*V(high)) - speed*0.5*(tanh(gain*(vrec - v_mid + y*v_hys/2)) - y); end
-    I(high) <+ 1e-6*V(high);
-
     // PGOOD needs REFOK high and PD low
     begin : enable_gate enable = sigmoid((V(REFOK, VSS) - 0.5*vrec)/0.025)*(1 - sigmoid((V(PD, VSS) - 0.5*vrec)/0.025)); end
-    begin : pgood_level good = enable*0.5*(1 + y); end
+
+    // The state is stored as (1 + y)/2, so that a start from zero is the low state.
+    // A small leak toward that state keeps the node defined while there is no bias.
+    // The threshold follows the gated output, as the cell's tap follows PGOOD:
+    // while REFOK is low or PD high it is the rising one.
+    y = 2*V(high) - 1;
+    begin : gated_state y_out = enable*(1 + y) - 1; end
+    begin : comparator I(high) <+ ddt(tau_c*V(high)) - speed*0.5*(tanh(gain*(vrec - v_mid + y_out*v_hys/2)) - y); end
+    I(high) <+ 1e-6*V(high);
+
+    begin : pgood_level good = 0.5*(1 + y_out); end
     I(PGOOD, VSS) <+ (V(PGOOD, VSS) - vrec*good)/1e3;
     I(SW_N, VSS) <+ (V(SW_N, VSS) - vrec*(1 - good))/1e3;
 

@@ -70,6 +70,15 @@ def test_missing_edge_fails():
         blocks.fit_thresholds(triangle_wave(1.8, 1.3, 0.1e-6))
 
 
+@pytest.mark.parametrize("runt, edges", [(0.0, 1), (0.42, 3), (0.25, 1)])
+def test_wakeup_edges_count_a_runt_as_two(runt, edges):
+    print(f"wake-up: PGOOD pulses to {runt:g} of VREC at 4 us and rises at 7 us")
+    time = np.arange(0, 10e-6, 1e-9)
+    vrec = np.minimum(time / 3e-6, 1) * 1.4
+    pgood = vrec * (runt * ((time > 4e-6) & (time < 4.3e-6)) + (time > 7e-6))
+    assert blocks.pgood_edges({"time": time, "v(vrec)": vrec, "v(pgood)": pgood}) == edges
+
+
 def test_comparator_time_constant_gives_its_delay():
     print("power-good: model delay grows with the time constant")
     short = blocks.comparator_delay(0.4e-6, 0.1)
@@ -326,6 +335,26 @@ def test_comparator_module_thresholds(tmp_path):
     ]))
     assert abs(printed(log, "vrise") - 1.44) < 0.01
     assert abs(printed(log, "vfall") - 1.35) < 0.01
+
+
+@pytest.mark.parametrize("refok_at, held", [(0.1e-6, True), (30e-6, False)])
+def test_comparator_module_holds_the_rising_threshold_while_gated(tmp_path, refok_at, held):
+    print("pgood module: VREC passes VRISE and comes back into the band; "
+          f"REFOK {'high throughout' if held else 'rises only afterwards'}")
+    log = run_module(tmp_path, [".model pgood_fit pgood k_rise=2.4 k_fall=2.25 tau_c=50n ib_nom=100n"], "\n".join([
+        "vrec vrec 0 pwl(0 1.0 10u 1.6 20u 1.4)",
+        "vref vref 0 0.6",
+        "ibias vrec ib 100n",
+        f"vrefok refok 0 pwl(0 0 {refok_at:g} 0 {refok_at + 0.1e-6:g} 1.4)",
+        "vpd pd 0 0",
+        "ndut vrec vref ib refok pd 0 pgood sw_n pgood_fit",
+    ]), "\n".join([
+        "tran 20n 40u 0 20n uic",
+        "meas tran vlate find v(pgood) at=39u",
+        "print vlate",
+    ]))
+    # in the band (1.35 to 1.44 V) PGOOD stays high only if it was high
+    assert abs(printed(log, "vlate") - (1.4 if held else 0.0)) < 0.02
 
 
 def test_reference_module_refok_after_headroom(tmp_path):

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from ilmrect.measure import MeasureError, logic_edges, window_mean
+from ilmrect.measure import MeasureError, logic_edges, logic_runts, window_mean
 from ilmrect.model.fitting import FitError, softplus, worst
 from ilmrect.model.sim import wrdata
 
@@ -50,6 +50,10 @@ WAKE_LIMIT = 30e-6
 # rising slowly when PGOOD rises is read past the measurement's high level.
 WAKE_AFTER_PGOOD = "3u"
 RF_AMPLITUDE = 0.448
+# The RF wake-up caps its step at 30 ps, about 36 steps a 1.09 ns carrier
+# cycle, as the rectifier's fit assumes; at 1 ns the swing reads low and a
+# short PGOOD pulse at REFOK is stepped over.
+RF_STEP = "30p"
 
 # fit settings
 PULLDOWN_RAMP = 2e-6
@@ -1037,6 +1041,17 @@ def pgood_time(corner, name, columns):
             float(np.interp(refok, wave["time"], wave["v(vrec)"])))
 
 
+def pgood_edges(wave):
+    """PGOOD's edges after onset to the end of the run, where a pulse that
+    passes the low level and falls back without reaching the high level counts
+    as a rise and a fall."""
+    time, vrec, pgood = wave["time"], wave["v(vrec)"], wave["v(pgood)"]
+    rises, falls = logic_edges(time, pgood, vrec)
+    runts = logic_runts(time, pgood, vrec)
+    return len([moment for moment in rises + falls if moment >= WAKE_ONSET]) + \
+        2 * len([moment for moment in runts if moment >= WAKE_ONSET])
+
+
 def wakeup(corner, cards):
     """Model wake-up from a -6 dBm onset, and the Norton-fed wake-up on the transistors and on the model."""
     try:
@@ -1076,6 +1091,7 @@ vin srcn rfn 0"""
     print("model: wake-up from a -6 dBm onset on the model", flush=True)
     deck, columns = wakeup_deck(corner.model_head(cards, top=True), "ilmrect_model", corner.osdi_lines(), rf,
                                 "rf_model wake-up from a -6 dBm onset, model")
-    corner.run("rf_model", deck.replace("{step}", "1n"))
-    figures["t_pgood_us"], figures["t_refok_us"], _ = pgood_time(corner, "rf_model", columns)
+    corner.run("rf_model", deck.replace("{step}", RF_STEP))
+    figures["t_pgood_us"], figures["t_refok_us"], figures["vrec_at_refok_v"] = pgood_time(corner, "rf_model", columns)
+    figures["rf_pgood_edges"] = pgood_edges(corner.read("rf_model.dat", columns))
     return figures

@@ -252,7 +252,7 @@ modules with `pre_osdi` in the deck's `.control` block.
 | rectifier | forward current as a square law above an onset that rises with VREC, input power drawn from the forward current only, reverse leakage of its own, input capacitance |
 | limiter | shunt gate as a node with the Miller capacitance, charged by a slew-limited OTA current with the boost, onset clamp and pull-down before REFOK |
 | reference | VREF as a lag gated by a headroom level, REFOK from a timer state emptied below that level, the bias currents |
-| pgood | comparator state with continuous positive feedback for the hysteresis, thresholds as ratios of VREF, gating by REFOK and PD |
+| pgood | comparator state with continuous positive feedback for the hysteresis, thresholds as ratios of VREF, gating by REFOK and PD; the feedback takes the gated output, so the threshold is the rising one while REFOK is low or PD high, as in the cell |
 | loadswitch | on-resistance against gate drive, and the gate's ramp |
 
 The `model` bench of `signoff/ilmrect.toml` is one command,
