@@ -160,6 +160,9 @@ the faults of ``signoff run signoff/ilmrect.toml``. The clamp runs at tt
 had passed 17 minutes of CPU each while still running there, against the
 634 s of the table. The CPU time of the pgslow runs in that run was not
 read; the table's figure is from one ``signoff sim`` run at ff_hot.
+The ``.ci/run`` on a fresh clone of 1196860, with the model's RF wake-up
+at a 30 ps step, took 78 minutes, with 3952 s for the rows and 342 s for
+the faults.
 
 The clamp and wakeup runs were retaken on the limiter with the new onset
 pull-down and the larger Miller capacitor, as one clamp run (``signoff sim

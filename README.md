@@ -26,8 +26,8 @@ power-down input with a static pull-down.
 ## Results
 
 The figures below come from one `signoff run signoff/ilmrect.toml`, the
-CI sign-off step of `.ci/run` on a fresh clone of commit 2bf8852, whose
-circuits are those of this release. The
+CI sign-off step of `.ci/run` on a fresh clone of commit 1196860, whose
+circuits and model are those of this release. The
 datasheet (`doc/datasheet.rst`), its plots and `model/params/` come from
 the same run. Every row was met except the stretch power-down row and the
 clampload row, which is missed at tt and ss_cold and listed unmet in
@@ -78,15 +78,16 @@ the model.
 | VREF error at the new PGOOD edge after the dip (project row) | at most 1 % | 0.06 % | ff_hot, 1 us recovery | dip | extracted limiter |
 | PGOOD edges after a step 30 mV under and over VRISE (project rows) | exactly 0, exactly 1 | 0, 1 | every corner | pgstep | extracted limiter |
 | PGOOD edges on a 2 mV/us rise through VRISE, 1 ns step (project rows) | exactly 1 | 1 | every corner, and every one of 30 samples at ff_hot | pgslow | extracted rectifier and limiter |
-| PGOOD after a -6 dBm onset, 100 pF, every corner | at most 8 us | 7.52 us | ff_hot | model | model |
+| PGOOD after a -6 dBm onset, 100 pF, every corner | at most 8 us | 6.93 us | ff_hot | model | model |
+| PGOOD edges in the model's wake-up from a -6 dBm onset, 30 ps step, a runt counting as two (project row) | exactly 1 | 1 | every corner | model | model |
 | Model PCE against transistors at -6 dBm into 15 kohm | at most 4 points | 0.65 points | ff_hot | model | model against extracted rectifier and limiter |
 | Rectifier fit residual, PCE (project row) | at most 2 points | 1.79 points | ff_hot | model | model against extracted rectifier |
 | Rectifier fit residual, VREC (project row) | at most 20 mV | 15.1 mV | ff_hot | model | same |
 | Norton-fed wake-up, model minus transistors (project row) | -1 to 1 us | 0.10 us | ff_hot | model | model against extracted limiter |
 
-The model's wake-up from a -6 dBm onset is 5.38 us (tt), 6.47 us (ss_cold)
-and 7.52 us (ff_hot), against 5.30, 6.28 and 6.84 us on the transistors
-in the wakeup bench of the same run. The model's PCE at -6 dBm is 75.6 %,
+The model's wake-up from a -6 dBm onset is 5.12 us (tt), 6.20 us (ss_cold)
+and 6.93 us (ff_hot) at a 30 ps step, against 5.30, 6.28 and 6.84 us on the
+transistors in the wakeup bench of the same run, at its 1 ns step. The model's PCE at -6 dBm is 75.6 %,
 72.5 % and 72.4 %, against 75.4, 72.6 and 73.1 % on the transistors.
 The model's PCE curve from -15 to 0 dBm at the three corners and the
 transistor curve at tt (`make curve`, `doc/curve.csv`) are plotted in the
