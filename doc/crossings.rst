@@ -120,21 +120,21 @@ and took 65 minutes (145 minutes of CPU).
      - 0.77 %
      - 0.19 %
      - 0.69 %
-   * - VRISE, 1.25 to 1.65 V (threshold)
+   * - VRISE, 1.25 to 1.65 V (threshold, 25 mV/us VREC triangle, comparator's delay included)
      - 1.492 V
      - 1.483 V
      - 1.521 V
      - 1.452 V
      - 1.530 V
      - 1.442 V
-   * - Hysteresis, at least 50 mV (threshold)
+   * - Hysteresis, at least 50 mV (threshold, same triangle)
      - 150 mV
      - 137 mV
      - 152 mV
      - 136 mV
      - 145 mV
      - 141 mV
-   * - VFALL, at least 1.2 V (threshold)
+   * - VFALL, at least 1.2 V (threshold, same triangle)
      - 1.342 V
      - 1.346 V
      - 1.370 V

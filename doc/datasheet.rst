@@ -182,8 +182,9 @@ from a sign-off run.
 
 .. figure:: pgood_transfer.png
 
-   PGOOD against VREC at tt on a slow triangle of VREC, with the rising
-   and falling thresholds.
+   PGOOD against VREC at tt on the threshold bench's 25 mV/us triangle of
+   VREC, with the rising and falling thresholds, which include the
+   comparator's delay.
 
 .. figure:: loop_gain.png
 

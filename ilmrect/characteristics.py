@@ -5,6 +5,13 @@ from pathlib import Path
 from ilmrect import results
 from ilmrect.results import RunError
 
+# Conditions of a bench that its rows' about texts leave out. The threshold
+# bench's VREC triangle (bench/threshold.spice) climbs and falls at 25 mV/us,
+# so each threshold carries the comparator's delay.
+BENCH_CONDITIONS = {
+    "threshold": "read on a 25 mV/us VREC triangle, which includes the comparator's delay",
+}
+
 CELL_WORDS = {
     "rectifier": "rectifier",
     "limiter": "limiter",
@@ -84,7 +91,7 @@ def characteristic_rows(run, config, values, status, cells):
         entries.append({
             "order": benches.index(bench),
             "name": row["name"],
-            "about": row["about"],
+            "about": ", ".join([row["about"]] + ([BENCH_CONDITIONS[bench]] if bench in BENCH_CONDITIONS else [])),
             "limit": limit_text(row),
             "least": format_number(least, unit),
             "typical": format_span(*typical, unit) if typical else f"({', '.join(corners)} only)",

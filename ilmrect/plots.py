@@ -193,7 +193,7 @@ def draw_pgood_transfer(context, path):
     axes.set_title(f"Power-good transfer at tt, hysteresis {1e3 * (rise - fall):.0f} mV")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    caption = f"Run: {context.name}. Threshold bench at tt; {context.source('threshold')}."
+    caption = f"Run: {context.name}. Threshold bench at tt, 25 mV/us VREC triangle; {context.source('threshold')}."
     finish(figure, caption, path)
 
 

@@ -106,6 +106,13 @@ def test_rows_of_a_complete_run(tmp_path):
     assert by_name["wakeup_model"]["status"] == "missed, stretch"
 
 
+def test_rows_name_their_bench_condition(tmp_path, monkeypatch):
+    monkeypatch.setattr(characteristics, "BENCH_CONDITIONS", {"pce": "read at a test condition"})
+    by_name = {entry["name"]: entry for entry in rows_of(make_run(tmp_path))}
+    assert by_name["pce"]["about"].endswith(", read at a test condition")
+    assert "test condition" not in by_name["wakeup_model"]["about"]
+
+
 def test_deck_on_schematics_only_is_schematic(tmp_path):
     entries = rows_of(make_run(tmp_path, extracted=()))
     assert {entry["name"]: entry["netlist"] for entry in entries}["pce"] == "schematic"

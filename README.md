@@ -49,12 +49,12 @@ the model.
 | VREC from RF onset at 0 dBm, switch open | at most 1.95 V | 1.784 V | ff_hot, 10 pF, PD high | clamp | extracted rectifier and limiter |
 | Limiter phase margin, shunt 1 to 500 uA | at least 45 deg | 85.9 deg | tt, 100 pF, 500 uA | loop | extracted limiter |
 | Same, switch open (project row) | at least 45 deg | 80.5 deg | tt, 100 pF, 1 uA | loop | extracted limiter |
-| Power-good rising threshold | 1.25 to 1.65 V | 1.495 V | ss_cold | threshold | extracted limiter, schematic comparator |
-| Rising threshold, 3 sigma of 30 samples | 1.25 to 1.65 V | 1.612 V | ss_cold | threshold | same |
-| Hysteresis | at least 50 mV | 140 mV | ff_hot | threshold | same |
-| Hysteresis, 3 sigma | at least 50 mV | 133 mV | ff_hot | threshold | same |
-| Falling threshold (project row) | at least 1.2 V | 1.335 V | tt | threshold | same |
-| Falling threshold, 3 sigma (project row) | at least 1.2 V | 1.216 V | ss_cold | threshold | same |
+| Power-good rising threshold, on a 25 mV/us VREC triangle, so the comparator's delay is included | 1.25 to 1.65 V | 1.495 V | ss_cold | threshold | extracted limiter, schematic comparator |
+| Rising threshold, 3 sigma of 30 samples, same triangle | 1.25 to 1.65 V | 1.612 V | ss_cold | threshold | same |
+| Hysteresis, same triangle | at least 50 mV | 140 mV | ff_hot | threshold | same |
+| Hysteresis, 3 sigma, same triangle | at least 50 mV | 133 mV | ff_hot | threshold | same |
+| Falling threshold, same triangle (project row) | at least 1.2 V | 1.335 V | tt | threshold | same |
+| Falling threshold, 3 sigma, same triangle (project row) | at least 1.2 V | 1.216 V | ss_cold | threshold | same |
 | Reference settling to 1 % | at most 5 us | 4.47 us | ss_cold, 1 us ramp | startup | schematic reference, extracted limiter |
 | VREF error when REFOK rises (project row) | at most 1 % | 0.81 % | ff_hot, 100 us ramp | startup | same |
 | Same, 1 us ramp at 0 C, the ff_cold crossing at ff_hot (project row) | at most 1 % | 0.73 % | ff_hot at 0 C, 1 us ramp | startup | same |
