@@ -162,7 +162,7 @@ had passed 17 minutes of CPU each while still running there, against the
 read; the table's figure is from one ``signoff sim`` run at ff_hot.
 The ``.ci/run`` on a fresh clone of 1196860, with the model's RF wake-up
 at a 30 ps step, took 78 minutes, with 3952 s for the rows and 342 s for
-the faults.
+the faults, and the one on a0e28db 79 minutes (4230 s and 429 s).
 
 The clamp and wakeup runs were retaken on the limiter with the new onset
 pull-down and the larger Miller capacitor, as one clamp run (``signoff sim

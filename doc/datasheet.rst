@@ -154,7 +154,7 @@ exceed the conditions below, because nothing above them was run.
        except after a rise of the field from -6 to 0 dBm within 1 us while
        a load holds VREC just under the limiter's level, where it passes
        2 V at tt and ss_cold (extracted rectifier and limiter, sign-off run
-       of ``.ci/run`` on 1196860)
+       of ``.ci/run`` on a0e28db)
      - clamp, pdmodes, clampstep, clampload
 
 Electrical characteristics

@@ -51,8 +51,7 @@ WAKE_LIMIT = 30e-6
 WAKE_AFTER_PGOOD = "3u"
 RF_AMPLITUDE = 0.448
 # The RF wake-up caps its step at 30 ps, about 36 steps a 1.09 ns carrier
-# cycle, as the rectifier's fit assumes; at 1 ns the swing reads low and a
-# short PGOOD pulse at REFOK is stepped over.
+# cycle, as the rectifier's fit assumes.
 RF_STEP = "30p"
 
 # fit settings

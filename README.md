@@ -26,7 +26,7 @@ power-down input with a static pull-down.
 ## Results
 
 The figures below come from one `signoff run signoff/ilmrect.toml`, the
-CI sign-off step of `.ci/run` on a fresh clone of commit 1196860, whose
+CI sign-off step of `.ci/run` on a fresh clone of commit a0e28db, whose
 circuits and model are those of this release. The
 datasheet (`doc/datasheet.rst`), its plots and `model/params/` come from
 the same run. Every row was met except the stretch power-down row and the
@@ -262,8 +262,8 @@ cells (the rectifier and limiter extracted), fits every module's parameters,
 writes their `.model` cards into the run folder as
 `ilmrect_model_cards.spice`, and then compares the model with the
 transistors at -6 dBm delivered into 15 kohm parallel 10 pF and in a
-Norton-fed wake-up. It also prints the model's wake-up from a -6 dBm onset
-and its PCE curve from -15 to 0 dBm. `doc/benches.rst` describes its runs,
+Norton-fed wake-up. It also prints the model's wake-up from a -6 dBm onset,
+with the number of PGOOD edges in it, and its PCE curve from -15 to 0 dBm. `doc/benches.rst` describes its runs,
 residuals and CPU time.
 
 To simulate the sensor chip with the model, load the five compiled modules,
