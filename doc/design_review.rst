@@ -432,8 +432,9 @@ failure notes, and the rows named here judge them in every sign-off run.
      - rows ``pgood_slow_rise`` and ``pgood_slow_rise_mismatch``
    * - R28
      - The model's PGOOD kept its hysteresis state while gated and pulsed
-       at REFOK under its own VRISE at ff_hot: three edges at a 30 ps step.
-     - misleads the user's simulation
+       at REFOK under its own VRISE: three edges at ff_hot (``signoff sim
+       model``, 30 ps step).
+     - misleads simulations
      - The state's feedback takes the gated output
      - row ``model_wakeup_edges``
 

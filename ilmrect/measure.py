@@ -209,12 +209,18 @@ def crossings(time, values, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def logic_edges(time, signal, supply):
-    """Rising and falling edges of a logic signal referenced to a moving supply, with hysteresis."""
+def logic_levels(signal, supply):
+    """Where a logic signal referenced to a moving supply is high, and where low."""
     # Hold a floor under both levels, because near VREC = 0 every signal is
     # within a fraction of the supply and noise would count as edges.
     high = signal > np.maximum(PGOOD_HIGH * supply, PGOOD_HIGH_FLOOR_V)
     low = signal < np.maximum(PGOOD_LOW * supply, PGOOD_LOW_FLOOR_V)
+    return high, low
+
+
+def logic_edges(time, signal, supply):
+    """Rising and falling edges of a logic signal referenced to a moving supply, with hysteresis."""
+    high, low = logic_levels(signal, supply)
     ratio = signal - 0.5 * supply
     rises, falls = [], []
     state = bool(high[0])
@@ -231,8 +237,7 @@ def logic_edges(time, signal, supply):
 def logic_runts(time, signal, supply):
     """Moments where a logic signal that was low passed its low level and fell
     back under it without reaching its high level."""
-    high = signal > np.maximum(PGOOD_HIGH * supply, PGOOD_HIGH_FLOOR_V)
-    low = signal < np.maximum(PGOOD_LOW * supply, PGOOD_LOW_FLOOR_V)
+    high, low = logic_levels(signal, supply)
     runts = []
     state, left = "high" if high[0] else "low", None
     for index in range(1, len(time)):

@@ -1027,9 +1027,8 @@ end
 """, ["time"] + vectors
 
 
-def pgood_time(corner, name, columns):
+def pgood_time(wave, name):
     """PGOOD's first rise after onset, with REFOK's rise and VREC there, in us and V."""
-    wave = corner.read(f"{name}.dat", columns)
     rises, _ = logic_edges(wave["time"], wave["v(pgood)"], wave["v(vrec)"])
     rises = [moment for moment in rises if moment >= WAKE_ONSET]
     if not rises:
@@ -1077,20 +1076,21 @@ vin srcn rfn 0"""
                                 "norton_tran Norton-fed wake-up, transistors")
     corner.run("norton_tran", deck.replace("{step}", "20n"))
     (figures["t_pgood_tran_us"], figures["t_refok_tran_us"],
-     figures["vrec_at_refok_tran_v"]) = pgood_time(corner, "norton_tran", columns)
+     figures["vrec_at_refok_tran_v"]) = pgood_time(corner.read("norton_tran.dat", columns), "norton_tran")
 
     print("model: Norton-fed wake-up on the model", flush=True)
     deck, columns = wakeup_deck(corner.model_head(cards, top=True), "ilmrect_model", corner.osdi_lines(), norton,
                                 "norton_model Norton-fed wake-up, model")
     corner.run("norton_model", deck.replace("{step}", "20n"))
     (figures["t_pgood_norton_model_us"], figures["t_refok_norton_model_us"],
-     figures["vrec_at_refok_norton_model_v"]) = pgood_time(corner, "norton_model", columns)
+     figures["vrec_at_refok_norton_model_v"]) = pgood_time(corner.read("norton_model.dat", columns), "norton_model")
     figures["t_pgood_err_us"] = figures["t_pgood_norton_model_us"] - figures["t_pgood_tran_us"]
 
     print("model: wake-up from a -6 dBm onset on the model", flush=True)
     deck, columns = wakeup_deck(corner.model_head(cards, top=True), "ilmrect_model", corner.osdi_lines(), rf,
                                 "rf_model wake-up from a -6 dBm onset, model")
     corner.run("rf_model", deck.replace("{step}", RF_STEP))
-    figures["t_pgood_us"], figures["t_refok_us"], figures["vrec_at_refok_v"] = pgood_time(corner, "rf_model", columns)
-    figures["rf_pgood_edges"] = pgood_edges(corner.read("rf_model.dat", columns))
+    wave = corner.read("rf_model.dat", columns)
+    figures["t_pgood_us"], figures["t_refok_us"], figures["vrec_at_refok_v"] = pgood_time(wave, "rf_model")
+    figures["rf_pgood_edges"] = pgood_edges(wave)
     return figures
