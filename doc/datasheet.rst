@@ -151,10 +151,13 @@ exceed the conditions below, because nothing above them was run.
      - pdmodes
    * - VREC
      - held under 1.95 V by the limiter at 0 dBm, with PD low or high,
-       except after a rise of the field from -6 to 0 dBm within 1 us while
-       a load holds VREC just under the limiter's level, where it passes
-       2 V at tt and ss_cold (extracted rectifier and limiter, sign-off run
-       of ``.ci/run`` on a0e28db)
+       except after a rise of the field from -6 to 0 dBm while a load
+       holds VREC just under the limiter's level: a rise within 1 us takes
+       VREC past 2 V at tt and ss_cold (sign-off run of ``.ci/run`` on
+       a0e28db), and a rise over 3 us also fails the limit at tt, with a
+       peak of 1.994 V (``signoff sim clampload --corner tt --at
+       trise=3u`` on 4c0edf4), both with the rectifier and limiter
+       extracted
      - clamp, pdmodes, clampstep, clampload
 
 Electrical characteristics

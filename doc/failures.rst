@@ -1862,7 +1862,12 @@ capacitors lift the gate by 0.9 of the rise of VREC, and the OTA adds only
 its 100 nA tail, so VREC climbs about 0.3 V before the shunt takes the
 rectifier's surplus: at tt it reached 2.02 V 20 ns after the start of the
 ten-cycle rise. After the peak the OTA pulls VREC down at about 0.07 V/us.
-The 1 us rise gives nearly the same peak, at the end of the rise.
+The 1 us rise gives nearly the same peak, at the end of the rise. A rise
+over 3 us is still too fast for that pull-down: ``signoff sim
+signoff/ilmrect.toml clampload --corner tt --at trise=3u`` on 4c0edf4
+(extracted rectifier and limiter) read a peak of 1.994 V, with the
+20-cycle mean of VREC falling at about 0.06 V/us over the microsecond
+after the rise.
 
 Scratch copies of the tt runs, with devices added to the extracted limiter
 without wiring of their own, tried to close that gap. They started from
