@@ -296,9 +296,9 @@ Every part of the specification is built. What is still missed stands in
 notes record: the power-down stretch row, the reference settling at one
 crossing (`doc/crossings.rst`), the limiter's hand-over, its current before
 REFOK, its VREF isolation and its response to a rise of the field, within
-1 us or over 3 us, while a load holds VREC just under its level, the weak-field band of the
-power-good comparator, and the CPU time of the clamp, wakeup and clampload
-runs. The reference, power-good cell and load switch are simulated from
+1 us or over 3 us, while a load holds VREC just under its level, the
+weak-field band of the power-good comparator, and the CPU time of the clamp,
+wakeup and clampload runs. The reference, power-good cell and load switch are simulated from
 their schematics. The macro has no clocked logic, only a few static gates
 inside the power-good cell, so the specification's logic fault, its Icarus
 reset test and its OpenROAD flow do not apply.
